@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+"""Gulf standby bench: idle current, retention and wake-up of the whole macro."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from gulf import column_slice, sim, stimulus, waves  # noqa: E402
+
+ROWS = 16
+BITS = 16
+MIXED_ROW = 9
+MIXED_WORD = 0x5555
+WAKE_TOLERANCE_V = 0.002
+ROOT = Path(__file__).resolve().parent.parent
+
+# Pin events in ns from the start: CLK stops low after the read at 90 ns, EN falls with CLK
+# stopped (the clock-free path to standby), CLK restarts, EN rises while CLK is high, the
+# macro rewrites two rows until t_wake has passed, reads, and EN falls while CLK is high,
+# during a read that must still run whole, then rises again while CLK is low.
+CLOCK_STOP = 110.0
+EN_FALL_STOPPED = 125.0
+IDLE_FROM = 300.0
+IDLE_TO = 400.0
+CLOCK_RESTART = 410.0
+PERIOD = stimulus.PERIOD_NS
+
+
+def word(row):
+    return MIXED_WORD if row == MIXED_ROW else 0
+
+
+def edges():
+    """CLK rises and what each captures: (time, enable, write, row)."""
+    plan = [(10.0, True, False, 0), (50.0, True, False, MIXED_ROW), (90.0, True, False, 0)]
+    start = CLOCK_RESTART
+    plan += [(start, False, False, 0)]
+    # EN rises 5 ns into this cycle's high phase; writes until t_wake (2 cycles) has passed
+    plan += [(start + PERIOD, True, True, 2), (start + 2 * PERIOD, True, True, 3)]
+    plan += [(start + 3 * PERIOD, True, False, MIXED_ROW)]
+    # EN falls 5 ns into this read's high phase; the read runs whole
+    plan += [(start + 4 * PERIOD, True, False, 0), (start + 5 * PERIOD, False, False, 0)]
+    # EN rises 25 ns into this cycle, with CLK low
+    plan += [(start + 6 * PERIOD, True, True, 4), (start + 7 * PERIOD, True, True, 5),
+             (start + 8 * PERIOD, True, False, MIXED_ROW), (start + 9 * PERIOD, False, False, 0)]
+    return plan
+
+
+def en_rise_times():
+    return [CLOCK_RESTART + 5.0, CLOCK_RESTART + 5 * PERIOD + 25.0]
+
+
+def pulse_source(name, node, points, vdd, ohms):
+    words = " ".join(f"{time:.3f}n {level * vdd:.4f}" for time, level in points)
+    return [f"v{name} {name}_src 0 pwl({words})", f"r{name} {name}_src {node} {ohms}"]
+
+
+def clock_points(plan):
+    points = [(0.0, 0)]
+    edge = stimulus.EDGE_NS
+    for time, *_ in plan:
+        points += [(time - edge / 2, 0), (time + edge / 2, 1), (time + PERIOD / 2 - edge / 2, 1),
+                   (time + PERIOD / 2 + edge / 2, 0)]
+    return points
+
+
+def level_points(changes, start):
+    """A PWL from (time, level) changes with real edges."""
+    points = [(0.0, start)]
+    level = start
+    for time, new in changes:
+        points += [(time, level), (time + stimulus.EDGE_NS, new)]
+        level = new
+    return points
+
+
+def pin_changes(plan, pick):
+    """Pin changes at CLK fall before each edge, from each edge's access."""
+    changes, level = [], pick(plan[0])
+    for time, *rest in plan[1:]:
+        new = pick((time, *rest))
+        if new != level:
+            changes.append((time - PERIOD / 2, new))
+            level = new
+    return pick(plan[0]), changes
+
+
+def deck(header, netlist, vdd, code):
+    plan = edges()
+    stop = plan[-1][0] + PERIOD
+    lines = ["* gulf standby", header.rstrip(), f".include {netlist}",
+             f".include {ROOT / 'cells' / 'gulf_column.spice'}", f".include {ROOT / 'cells' / 'gulf_macro.spice'}",
+             "vdd VDD 0 dc {vdd}",
+             f"xdut CLK EN WE {column_slice.bus('A', 4)} {column_slice.bus('D', BITS)} TRIM0 TRIM1 TRIM2 "
+             f"{column_slice.bus('Q', BITS)} VDD 0 gulf_macro"]
+    lines += [f"cq{bit} Q{bit} 0 20f" for bit in range(BITS)]
+    lines += pulse_source("clk", "CLK", clock_points(plan), vdd, stimulus.CLOCK_OHMS)
+    rises = en_rise_times()
+    en = [(EN_FALL_STOPPED, 0), (rises[0], 1), (CLOCK_RESTART + 4 * PERIOD + 5.0, 0), (rises[1], 1),
+          (plan[-1][0] - 5.0, 0)]
+    lines += pulse_source("en", "EN", level_points(en, 1), vdd, stimulus.PIN_OHMS)
+    start, changes = pin_changes(plan, lambda edge: int(edge[2]))
+    lines += pulse_source("we", "WE", level_points(changes, start), vdd, stimulus.PIN_OHMS)
+    for bit in range(4):
+        start, changes = pin_changes(plan, lambda edge, bit=bit: (edge[3] >> bit) & 1)
+        lines += pulse_source(f"a{bit}", f"A{bit}", level_points(changes, start), vdd, stimulus.PIN_OHMS)
+    for bit in range(BITS):
+        start, changes = pin_changes(plan, lambda edge, bit=bit: (word(edge[3]) >> bit) & 1)
+        lines += pulse_source(f"d{bit}", f"D{bit}", level_points(changes, start), vdd, stimulus.PIN_OHMS)
+    lines += column_slice.trim_sources(code, vdd)
+    # worst leakage: every cell holds 0 (read stack half on) but one mixed row for the reads
+    ics = []
+    for row in range(ROWS):
+        for bit in range(BITS):
+            value = (word(row) >> bit) & 1
+            ics.append(f".ic v(xdut.xcol{bit}.xc{row}.q)={value * vdd} v(xdut.xcol{bit}.xc{row}.qb)={(1 - value) * vdd}")
+        ics.append("")
+    lines += [line for line in ics if line]
+    lines += [f".ic v(xdut.xcol{bit}.rbl)={vdd} v(xdut.xcol{bit}.wbl)={vdd} v(xdut.xcol{bit}.wblb)={vdd}"
+              for bit in range(BITS)]
+    saves = ["v(CLK)", "v(EN)", "v(xdut.sae)", "v(xdut.vref)", "i(vdd)"] + [f"v(Q{bit})" for bit in range(BITS)]
+    checks = []
+    for name, at in (("after_standby", CLOCK_RESTART - 2.0), ("end", stop - 2.0)):
+        for row in range(ROWS):
+            for bit in range(BITS):
+                checks.append(f"meas tran {name}_{row}_{bit} find v(xdut.xcol{bit}.xc{row}.q) at={at:.3f}n")
+    cells = [f"v(xdut.xcol{bit}.xc{row}.q)" for row in range(ROWS) for bit in range(BITS)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves + cells),
+              f"tran 0.05n {stop:.3f}n 0 0.5n uic",
+              f"meas tran idle_current avg i(vdd) from={IDLE_FROM}n to={IDLE_TO}n",
+              "wrdata standby_waves.txt " + " ".join(saves), *checks, "echo gulf_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n", plan, stop
+
+
+def retention(found, vdd, writes):
+    """Cells that lost their bit: after standby, and at the end (rows rewritten with their own word)."""
+    lost = 0
+    for name in ("after_standby", "end"):
+        for row in range(ROWS):
+            for bit in range(BITS):
+                key = f"{name}_{row}_{bit}"
+                if key not in found:
+                    raise sim.SimulationError(f"storage check {key} was not measured")
+                want = (word(row) >> bit) & 1
+                lost += abs(found[key] - want * vdd) > 0.2 * vdd
+    return lost
+
+
+def read_errors(table, plan, vdd):
+    """Wrong bits of the reads after each wake and of the read during which EN fell."""
+    names, data = table
+    wave = {name: data[:, index] for index, name in enumerate(names)}
+    time = wave["time"]
+    wrong = 0
+    for index, (edge, enable, write, row) in enumerate(plan):
+        if edge < CLOCK_RESTART or not enable or write:
+            continue
+        start, end = edge * 1e-9, (edge + PERIOD) * 1e-9
+        fired = waves.crossing(time, wave["v(xdut.sae)"], vdd / 2, True, start, end)
+        for bit in range(BITS):
+            got = waves.level_at(time, wave[f"v(q{bit})"], end - 0.5e-9) > vdd / 2
+            wrong += fired is None or got != bool((word(row) >> bit) & 1)
+    return wrong, wave
+
+
+def wake_time(wave, vdd):
+    """From each EN rise to VREF within tolerance of its settled level (at the SAE of the wake read)."""
+    time, vref = wave["time"], wave["v(xdut.vref)"]
+    worst = 0.0
+    for rise in en_rise_times():
+        start = rise * 1e-9
+        sense = waves.crossing(time, wave["v(xdut.sae)"], vdd / 2, True, start, time[-1])
+        if sense is None:
+            raise sim.SimulationError(f"no read after the EN rise at {rise} ns")
+        settled = waves.level_at(time, vref, sense)
+        inside = (time >= start) & (time <= sense)
+        far = time[inside][abs(vref[inside] - settled) > WAKE_TOLERANCE_V]
+        worst = max(worst, (far[-1] - start) if len(far) else 0.0)
+    return worst
+
+
+def main():
+    env = sim.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    header = Path(env["SIGNOFF_HEADER"]).read_text()
+    vdd = float(env["SIGNOFF_VDD"])
+    text, plan, stop = deck(header, env["SIGNOFF_NETLIST"], vdd, column_slice.MID_CODE)
+    print(f"standby: {stop:.0f} ns at {vdd} V, {env['SIGNOFF_TEMP']} C, mid code", flush=True)
+    log = sim.run(text, folder, "standby")
+    found = sim.values(log)
+    if "idle_current" not in found:
+        raise sim.SimulationError("idle current was not measured")
+    wrong, wave = read_errors(sim.read_table(folder / "standby_waves.txt"), plan, vdd)
+    lost = retention(found, vdd, plan)
+    print(f"i_standby_na = {-found['idle_current'] * 1e9:.4f}")
+    print(f"retention_errors = {lost + wrong}")
+    print(f"t_wake_ns = {wake_time(wave, vdd) * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, waves.WaveError) as error:
+        print(f"standby: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,98 @@
+"""Run ngspice decks for the command benches and read back what they wrote."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                   r"interrupted due to error|no such command|unable to open|undefined parameter|"
+                   r"too (few|many) parameters for subcircuit|could not find a valid modelname|ic on non-existent node|no such vector", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run whose results must not be used."""
+
+
+def environment():
+    """Where the run folder, header and netlist are, from signoff's variables."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def header_at(header_text, vdd=None, temp=None):
+    """The corner's header with its supply or temperature replaced, the mismatch draw kept."""
+    text = header_text
+    if temp is not None:
+        text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
+        if count != 1:
+            raise SimulationError("header: expected exactly one .temp line")
+    if vdd is not None:
+        text, count = re.subn(r"(?m)^\.param vdd=\S+", f".param vdd={vdd}", text)
+        if count != 1:
+            raise SimulationError("header: expected exactly one '.param vdd=' line")
+    return text
+
+
+def check_log(text, name):
+    """Raise on any line that voids a run, or on a run that never finished."""
+    found = ERROR.search(text)
+    if found:
+        raise SimulationError(f"{name}: ngspice failed: {found.group(0).strip()}")
+    if "gulf_done" not in text:
+        raise SimulationError(f"{name}: ngspice stopped before the end of its control block")
+
+
+def run(deck_text, folder, name, minutes=30):
+    """Run one deck in batch mode; returns the log text. The deck must echo gulf_done last."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {done.returncode}")
+    check_log(text, name)
+    return text
+
+
+def values(text):
+    """Every 'name = number' line of a log; a name printed twice keeps its last value."""
+    found = {}
+    for key, word in VALUE.findall(text):
+        try:
+            found[key.lower()] = float(word)
+        except ValueError:
+            continue
+    return found
+
+
+def read_table(path):
+    """A wrdata file written with wr_singlescale and wr_vecnames: names and a 2-D array."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name}: missing")
+    lines = path.read_text().strip().split("\n")
+    if len(lines) < 3:
+        raise SimulationError(f"{path.name}: no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise SimulationError(f"{path.name}: a value is not a number ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise SimulationError(f"{path.name}: {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path.name}: a value is not finite")
+    return [name.lower() for name in names], data
