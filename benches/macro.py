@@ -93,15 +93,16 @@ def check_storage(found, plan, vdd):
                 if name not in found:
                     raise sim.SimulationError(f"storage check {name} was not measured")
                 want = (stored[row] >> bit) & 1
-                if abs(found[name] - want * vdd) > 0.2 * vdd:
+                if not abs(found[name] - want * vdd) <= 0.2 * vdd:
                     raise sim.SimulationError(f"before cycle {index}: row {row} bit {bit} holds "
                                               f"{found[name]:.3f} V, written {want}")
 
 
 def analyse(table, plan, vdd):
     """Bit errors, access time and the interlock gaps of every access."""
-    names, data = table
-    wave = {name: data[:, index] for index, name in enumerate(names)}
+    wave = sim.columns(table, ["time", "v(clk)", "v(xdut.sae)", "v(xdut.pre_b)", "v(xdut.wen)"] +
+                       [f"v(xdut.{kind}{row})" for kind in ("wwl", "rwl") for row in range(ROWS)] +
+                       [f"v(q{bit})" for bit in range(BITS)])
     time = wave["time"]
     expected, _ = expected_words(plan)
     errors, access, wl_to_pre, wl_to_wen = 0, [], [], []
@@ -112,6 +113,8 @@ def analyse(table, plan, vdd):
         start = stimulus.rise_ns(index) * 1e-9
         end = start + stimulus.PERIOD_NS * 1e-9
         clock = waves.crossing(time, wave["v(clk)"], vdd / 2, True, start - 1e-9, end)
+        if clock is None:
+            raise sim.SimulationError(f"cycle {index}: CLK never rose")
         line = wave[f"v(xdut.{'wwl' if cycle.write else 'rwl'}{cycle.row})"]
         wl_up = waves.crossing(time, line, vdd / 2, True, start - 1e-9, end)
         wl_low = waves.crossing(time, line, 0.1 * vdd, False, wl_up, end) if wl_up else None

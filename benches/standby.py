@@ -142,14 +142,13 @@ def retention(found, vdd, writes):
                 if key not in found:
                     raise sim.SimulationError(f"storage check {key} was not measured")
                 want = (word(row) >> bit) & 1
-                lost += abs(found[key] - want * vdd) > 0.2 * vdd
+                lost += not abs(found[key] - want * vdd) <= 0.2 * vdd
     return lost
 
 
 def read_errors(table, plan, vdd):
     """Wrong bits of the reads after each wake and of the read during which EN fell."""
-    names, data = table
-    wave = {name: data[:, index] for index, name in enumerate(names)}
+    wave = sim.columns(table, ["time", "v(xdut.sae)", "v(xdut.vref)"] + [f"v(q{bit})" for bit in range(BITS)])
     time = wave["time"]
     wrong = 0
     for index, (edge, enable, write, row) in enumerate(plan):

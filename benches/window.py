@@ -30,17 +30,17 @@ def main():
     pattern = {row: int(row == ONE_ROW) for row in range(column_slice.ROWS)}
     cycles = column_slice.read_cycles([ONE_ROW, ZERO_ROW])
     print(f"window: reading rows {ONE_ROW} and {ZERO_ROW} at {vdd} V, {env['SIGNOFF_TEMP']} C", flush=True)
-    text = column_slice.deck(header, netlist, cycles, pattern, code, vdd, column_slice.SLICE_SAVES,
+    settled = column_slice.reference_levels(header, netlist, vdd, folder, "window_reference")
+    text = column_slice.deck(header, netlist, cycles, pattern, code, vdd, settled[code], column_slice.SLICE_SAVES,
                              ["wrdata window_slice.txt " + " ".join(column_slice.SLICE_SAVES)])
     sim.run(text, folder, "window_slice")
     reads = column_slice.levels_at_sense(sim.read_table(folder / "window_slice.txt"), cycles, vdd, pattern)
-    one = next(read for read in reads[1:] if read["row"] == ONE_ROW)
-    zero = next(read for read in reads[1:] if read["row"] == ZERO_ROW)
+    one = next(read for read in reads if read["row"] == ONE_ROW)
+    zero = next(read for read in reads if read["row"] == ZERO_ROW)
     if not one["q"] or zero["q"]:
         print(f"window: read back {int(one['q'])} from row {ONE_ROW} and {int(zero['q'])} from row {ZERO_ROW}")
 
-    settled = column_slice.reference_levels(header, netlist, vdd, folder, "window_reference")
-    offset = column_slice.sense_offset(header, netlist, pattern, code, vdd, folder, "window_offset")
+    offset = column_slice.sense_offset(header, netlist, pattern, code, vdd, settled[code], folder, "window_offset")
     mid_shift = settled[column_slice.MID_CODE] - settled[code]
 
     print(f"rbl_one_v = {one['rbl']:.5f}")

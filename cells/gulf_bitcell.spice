@@ -1,12 +1,13 @@
 * gulf_bitcell: 8T cell, write port plus decoupled single-ended read port
+* Junction areas are the sg13_lv subcircuit's own estimate (as = 0).
 .subckt gulf_bitcell WWL RWL WBL WBLB RBL VDD VSS
-* pull-ups weakest, l above minimum: the write must win at sf_cold, 0.8 V
+* pull-ups weakest, l above minimum: 8.6 uA at sf_cold, 0.8 V, so the write wins
 XPU1 Q QB VDD VDD sg13_lv_pmos w=0.15u l=0.18u
 XPU2 QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.18u
-* pull-downs equal to the access devices; the read port takes no current from them
+* pull-downs equal to the access devices: no read current flows through them
 XPD1 Q QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPD2 QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* write access: twice the pull-up's strength per square for write margin
+* write access: 16 uA at sf_cold, 0.8 V, about twice the pull-up
 XPG1 Q WWL WBL VSS sg13_lv_nmos w=0.3u l=0.13u
 XPG2 QB WWL WBLB VSS sg13_lv_nmos w=0.3u l=0.13u
 * read stack: 0.6 x 0.15 = 0.09 um2 each, 4.6x minimum area, for a read-current sigma under 7%

@@ -44,15 +44,19 @@ def core():
     return lines
 
 
-def pattern_ics(pattern, vdd):
-    """Cell states by initial condition, bitlines precharged, VREF near mid code."""
+def pattern_ics(pattern, vdd, vref):
+    """Cell states by initial condition, bitlines precharged, VREF and the SAs' samples of it settled."""
     ics = [f".ic v({cell_node(row, 'q')})={pattern[row] * vdd} v({cell_node(row, 'qb')})={(1 - pattern[row]) * vdd}"
            for row in range(ROWS)]
-    ics.append(f".ic v(xcol.rbl)={vdd} v(xcol.wbl)={vdd} v(xcol.wblb)={vdd} v(VREF)={0.82 * vdd:.4f}")
+    ics.append(f".ic v(xcol.rbl)={vdd} v(xcol.wbl)={vdd} v(xcol.wblb)={vdd}")
+    # the cmim plates sit behind the kit model's series resistor, so they get their own condition
+    nodes = ["VREF", "xref.xcref.1", "xcol.xsa.ins", "xcol.xsa.xcs.1"]
+    nodes += [f"xsa{column}.{node}" for column in range(1, 16) for node in ("ins", "xcs.1")]
+    ics += [f".ic v({node})={vref:.5f}" for node in nodes]
     return ics
 
 
-def circuit(pattern, vdd):
+def circuit(pattern, vdd, vref):
     """The whole slice: the core, then control, decoder and sense delay with the other columns' loads."""
     lines = core() + [
         f"xctrl CLK EN WE {bus('A', 4)} {bus('D', 16)} EN_L WE_L {bus('A_L', 4)} {bus('D_L', 16)} "
@@ -65,7 +69,7 @@ def circuit(pattern, vdd):
         lines.append(f"crwl{row} RWL{row} 0 {OTHER_COLUMNS['rwl'] + WIRE_FF}f")
     lines += [f"cpre PRE_B 0 {OTHER_COLUMNS['pre_b'] + WIRE_FF}f",
               f"cwen WEN 0 {OTHER_COLUMNS['wen'] + WIRE_FF}f"]
-    return lines + pattern_ics(pattern, vdd)
+    return lines + pattern_ics(pattern, vdd, vref)
 
 
 def trim_sources(code, vdd):
@@ -78,22 +82,25 @@ def trim_sources(code, vdd):
     return lines
 
 
-def deck(header, netlist, cycles, pattern, code, vdd, saves, measures):
-    """A slice deck: header, cells, stimulus and a transient with the given measures."""
-    stop = stimulus.stop_ns(cycles)
+SETTLE_NS = 14.0
+
+
+def deck(header, netlist, cycles, pattern, code, vdd, vref, saves, measures):
+    """A slice deck: header, cells, stimulus and a transient that ends once the last read has latched."""
+    stop = stimulus.rise_ns(len(cycles) - 1) + SETTLE_NS
     lines = ["* gulf column slice", header.rstrip(), f".include {netlist}",
              f".include {ROOT / 'cells' / 'gulf_column.spice'}", "vdd VDD 0 dc {vdd}"]
-    lines += circuit(pattern, vdd)
+    lines += circuit(pattern, vdd, vref)
     lines += stimulus.sources(cycles, vdd)
     lines += trim_sources(code, vdd)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
-              f"tran 0.05n {stop:.3f}n 0 0.5n uic", *measures, "echo gulf_done", ".endc", ".end"]
+              f"tran 0.05n {stop:.3f}n 0 1n uic", *measures, "echo gulf_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_cycles(rows, code=None):
-    """A wake cycle, then one read a row; every cycle with EN high."""
-    return [Cycle(enable=True, row=rows[0])] + [Cycle(enable=True, row=row) for row in rows]
+def read_cycles(rows):
+    """One read a row, EN high throughout."""
+    return [Cycle(enable=True, row=row) for row in rows]
 
 
 SLICE_SAVES = ["v(CLK)", "v(SAE)", "v(VREF)", "v(xcol.rbl)", "v(Q)"] + \
@@ -102,23 +109,24 @@ SLICE_SAVES = ["v(CLK)", "v(SAE)", "v(VREF)", "v(xcol.rbl)", "v(Q)"] + \
 
 def levels_at_sense(table, cycles, vdd, pattern):
     """RBL, VREF and Q at each read's SAE rise, after checking every storage node there."""
-    names, data = table
-    column = {name: data[:, index] for index, name in enumerate(names)}
+    column = sim.columns(table, ["time", "v(sae)", "v(vref)", "v(xcol.rbl)", "v(q)"] +
+                         [f"v({cell_node(row, 'q')})" for row in range(ROWS)])
     time = column["time"]
     found = []
     for index, cycle in enumerate(cycles):
         if not cycle.enable or cycle.write:
             continue
         start = stimulus.rise_ns(index) * 1e-9
-        sense = waves.crossing(time, column["v(sae)"], vdd / 2, True, start, start + stimulus.PERIOD_NS * 1e-9)
+        # levels are taken as SAE starts to rise, before the sense amplifier's own kick
+        sense = waves.crossing(time, column["v(sae)"], 0.1 * vdd, True, start, start + stimulus.PERIOD_NS * 1e-9)
         if sense is None:
             raise sim.SimulationError(f"cycle {index}: SAE never rose on the read of row {cycle.row}")
         for row in range(ROWS):
             held = waves.level_at(time, column[f"v({cell_node(row, 'q')})"], sense)
-            if abs(held - pattern[row] * vdd) > 0.2 * vdd:
+            if not abs(held - pattern[row] * vdd) <= 0.2 * vdd:
                 raise sim.SimulationError(f"cycle {index}: cell of row {row} holds {held:.3f} V, "
                                           f"not its bit {pattern[row]}, before sensing")
-        late = start + (stimulus.PERIOD_NS - 1) * 1e-9
+        late = start + (SETTLE_NS - 1) * 1e-9
         found.append({"row": cycle.row, "sense_s": sense,
                       "rbl": waves.level_at(time, column["v(xcol.rbl)"], sense),
                       "vref": waves.level_at(time, column["v(vref)"], sense),
@@ -127,13 +135,13 @@ def levels_at_sense(table, cycles, vdd, pattern):
 
 
 def reference_levels(header, netlist, vdd, folder, name):
-    """VREF of every code, settled, from the reference alone (ops) in the slice's own netlist order."""
-    lines = ["* gulf reference codes", header.rstrip(), f".include {netlist}",
-             f".include {ROOT / 'cells' / 'gulf_column.spice'}", "vdd VDD 0 dc {vdd}"]
-    cycles = [Cycle(enable=True)]
-    lines += circuit({row: 0 for row in range(ROWS)}, vdd)
-    lines += [line for line in stimulus.sources(cycles, vdd) if not line.startswith(("vclk", "ven"))]
-    lines += ["vclk clk_src 0 dc 0", f"ven en_src 0 dc {vdd}"]
+    """Settled VREF of every code, from ops of the reference alone.
+
+    The reference is the first instance of every slice deck, so this deck draws the same mismatch for it.
+    """
+    lines = ["* gulf reference codes", header.rstrip(), f".include {netlist}", "vdd VDD 0 dc {vdd}",
+             "xref REF_EN TRIM0 TRIM1 TRIM2 VREF VDD 0 gulf_ref", f"ven ren_src 0 dc {vdd}",
+             f"ren ren_src REF_EN {stimulus.PIN_OHMS}"]
     lines += trim_sources(0, vdd)
     control = [".control"]
     for code in range(CODES):
@@ -166,13 +174,13 @@ def trim(header, netlist, folder):
     header = sim.header_at(header, vdd=TRIM_VDD, temp=TRIM_TEMP)
     pattern = {row: int(row == 15) for row in range(ROWS)}
     cycles = read_cycles([15, 0])
-    text = deck(header, netlist, cycles, pattern, MID_CODE, TRIM_VDD, SLICE_SAVES,
+    settled = reference_levels(header, netlist, TRIM_VDD, folder, "trim_reference")
+    text = deck(header, netlist, cycles, pattern, MID_CODE, TRIM_VDD, settled[MID_CODE], SLICE_SAVES,
                 ["wrdata trim_slice.txt " + " ".join(SLICE_SAVES)])
     sim.run(text, folder, "trim_slice")
     reads = levels_at_sense(sim.read_table(Path(folder) / "trim_slice.txt"), cycles, TRIM_VDD, pattern)
-    one = next(read for read in reads[1:] if read["row"] == 15)
-    zero = next(read for read in reads[1:] if read["row"] == 0)
-    settled = reference_levels(header, netlist, TRIM_VDD, folder, "trim_reference")
+    one = next(read for read in reads if read["row"] == 15)
+    zero = next(read for read in reads if read["row"] == 0)
     # VREF at SAE of every code: the settled level, moved as the mid code moved in the transient
     shift = (one["vref"] + zero["vref"]) / 2 - settled[MID_CODE]
     at_sense = [level + shift for level in settled]
@@ -181,18 +189,19 @@ def trim(header, netlist, folder):
             "vref_codes": at_sense}
 
 
-OFFSET_STEPS = 7
-OFFSET_SPAN = 0.064
+OFFSET_STEPS = 6
+OFFSET_SPAN = 0.048
 SENSE_NS = 0.4
+DECIDE_NS = 1.8
 
 
-def offset_deck(header, netlist, pattern, code, vdd):
+def offset_deck(header, netlist, pattern, code, vdd, vref):
     """The core alone, its column idle and precharge off, RBL set near VREF, one SAE edge a step."""
     lines = ["* gulf sense offset in situ", header.rstrip(), f".include {netlist}",
              f".include {ROOT / 'cells' / 'gulf_column.spice'}", "vdd VDD 0 dc {vdd}",
-             ".param delta=0 vref_level={0.8*vdd}"]
+             f".param delta=0 vref_level={vref:.5f}"]
     lines += core()
-    lines += [line for line in pattern_ics(pattern, vdd) if "rbl" not in line]
+    lines += [line for line in pattern_ics(pattern, vdd, vref) if "rbl" not in line]
     lines.append(".ic v(xcol.rbl)={vref_level+delta}")
     lines += ["vidle idle 0 dc 0", f"vhigh high 0 dc {vdd}"]
     lines += [f"rwwl{row} WWL{row} idle {stimulus.PIN_OHMS}" for row in range(ROWS)]
@@ -203,23 +212,22 @@ def offset_deck(header, netlist, pattern, code, vdd):
               f"{stimulus.EDGE_NS}n 10n 20n)",
               f"rsae sae_src SAE {stimulus.CLOCK_OHMS}"]
     lines += trim_sources(code, vdd)
-    sense = f"{SENSE_NS:.3f}n"
-    control = [".control", "save v(q) v(xcol.rbl) v(vref)", "op", "let level = v(vref)",
-               "alterparam vref_level = $&level", f"let low = -{OFFSET_SPAN}", f"let high = {OFFSET_SPAN}"]
+    # search state lives in shell variables, since each tran makes a new plot
+    control = [".control", "save v(q) v(xcol.rbl) v(vref)", f"set low = -{OFFSET_SPAN}", f"set high = {OFFSET_SPAN}"]
     for step in range(OFFSET_STEPS):
-        control += ["let middle = (low + high) / 2", "alterparam delta = $&middle", "reset",
-                    "tran 5p 2.5n", "let decided = -1", "let gap = -9",
-                    "meas tran decided find v(q) at=2.4n",
-                    f"meas tran gap find v(xcol.rbl)-v(vref) at={sense}",
+        control += ["let middle = ($low + $high) / 2", "set middlev = $&middle", "alterparam delta = $middlev",
+                    "reset", f"tran 50p {DECIDE_NS}n 0 20p", "let gapv = v(xcol.rbl) - v(vref)",
+                    f"meas tran decided find v(q) at={DECIDE_NS - 0.05:.3f}n",
+                    f"meas tran gap find gapv at={SENSE_NS:.3f}n",
                     f"echo offset_step{step} = $&gap decision $&decided",
-                    f"if decided > {vdd / 2}", "let high = middle", "else", "let low = middle", "end"]
+                    f"if decided > {vdd / 2}", "set high = $middlev", "else", "set low = $middlev", "end"]
     control += ["echo gulf_done", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
-def sense_offset(header, netlist, pattern, code, vdd, folder, name):
+def sense_offset(header, netlist, pattern, code, vdd, vref, folder, name):
     """In-situ sense offset: the RBL - VREF at SAE where the decision turns, kickback included."""
-    text = sim.run(offset_deck(header, netlist, pattern, code, vdd), folder, name)
+    text = sim.run(offset_deck(header, netlist, pattern, code, vdd, vref), folder, name)
     ones, zeros = [], []
     for step in range(OFFSET_STEPS):
         found = [line for line in text.split("\n") if line.startswith(f"offset_step{step} = ")]
@@ -230,8 +238,6 @@ def sense_offset(header, netlist, pattern, code, vdd, folder, name):
             gap, decided = float(words[2]), float(words[4])
         except (IndexError, ValueError):
             raise sim.SimulationError(f"{name}: unreadable step: {found[0]}") from None
-        if decided < 0 or gap < -1:
-            raise sim.SimulationError(f"{name}: step {step} measure failed")
         (ones if decided > vdd / 2 else zeros).append(gap)
     if not ones or not zeros:
         raise sim.SimulationError(f"{name}: offset outside +/-{OFFSET_SPAN * 1e3:.0f} mV (decisions all one way)")

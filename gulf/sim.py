@@ -43,7 +43,10 @@ def check_log(text, name):
     """Raise on any line that voids a run, or on a run that never finished."""
     found = ERROR.search(text)
     if found:
-        raise SimulationError(f"{name}: ngspice failed: {found.group(0).strip()}")
+        start = text.rfind("\n", 0, found.start()) + 1
+        end = text.find("\n", found.end())
+        line = text[start:end if end >= 0 else len(text)].strip()
+        raise SimulationError(f"{name}: ngspice failed: {line[:200]}")
     if "gulf_done" not in text:
         raise SimulationError(f"{name}: ngspice stopped before the end of its control block")
 
@@ -87,12 +90,24 @@ def read_table(path):
     if len(lines) < 3:
         raise SimulationError(f"{path.name}: no data")
     names = lines[0].split()
+    rows = [line.split() for line in lines[1:]]
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(names):
+            raise SimulationError(f"{path.name}: line {number} has {len(row)} values for {len(names)} names")
     try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+        data = np.array([[float(word) for word in row] for row in rows])
     except ValueError as error:
         raise SimulationError(f"{path.name}: a value is not a number ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise SimulationError(f"{path.name}: {len(names)} names but rows of another width")
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path.name}: a value is not finite")
     return [name.lower() for name in names], data
+
+
+def columns(table, required):
+    """The table's vectors by name; every required one must be there."""
+    names, data = table
+    found = {name: data[:, index] for index, name in enumerate(names)}
+    missing = [name for name in required if name not in found]
+    if missing:
+        raise SimulationError(f"vectors not saved: {', '.join(missing)}")
+    return found

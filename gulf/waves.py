@@ -17,6 +17,8 @@ def crossing(time, wave, threshold, rising, start, stop=None):
     """First time after start (and before stop) that the wave crosses threshold in one direction; None if never."""
     stop = time[-1] if stop is None else stop
     inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if len(inside) and inside[0] > 0:
+        inside = np.concatenate(([inside[0] - 1], inside))
     if len(inside) < 2:
         return None
     values = wave[inside] - threshold
@@ -24,9 +26,11 @@ def crossing(time, wave, threshold, rising, start, stop=None):
         hits = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
     else:
         hits = np.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0]
-    if len(hits) == 0:
-        return None
-    first = inside[hits[0]]
-    t0, t1 = time[first], time[first + 1]
-    v0, v1 = wave[first] - threshold, wave[first + 1] - threshold
-    return float(t0 + (t1 - t0) * (-v0) / (v1 - v0)) if v1 != v0 else float(t0)
+    for hit in hits:
+        first = inside[hit]
+        t0, t1 = time[first], time[first + 1]
+        v0, v1 = wave[first] - threshold, wave[first + 1] - threshold
+        when = float(t0 + (t1 - t0) * (-v0) / (v1 - v0)) if v1 != v0 else float(t1)
+        if start <= when <= stop:
+            return when
+    return None

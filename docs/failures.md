@@ -1,0 +1,62 @@
+# Design failures
+
+Each failure met while designing Gulf, with its cause and the fix. Block names
+are the files under cells/; benches are those of signoff/gulf.toml.
+
+## Sense amplifier and reference
+
+**Shared VREF against a floating RBL.** The first StrongARM compared RBL with
+the shared VREF directly, so VREF carried 16 times the input capacitance of
+RBL. During the decision VREF recovered through the string while RBL floated,
+which left about 30 mV of kick imbalance. Fix: each gulf_sa samples VREF on a
+local cmim while SAE is low and compares RBL with that sample, so both inputs
+float behind identical devices.
+
+**NAND latch loading the StrongARM by the stored bit.** With the latch inputs
+at the top of the stack, the input load depended on the previous read and gave
+an offset above 10 mV that followed it. Fix: set and reset devices driven from
+both StrongARM outputs into a weak keeper.
+
+**NAND latch slow at ss_cold, 0.8 V.** At 0.8 V the supply is below
+Vtn + |Vtp| and the losing output hangs near 0.5 V, adding about 0.5 ns. Fix:
+the same set and reset drivers.
+
+**Minimum-size latch devices.** The offset sigma was 10.3 mV. Fix: a
+0.6 x 0.3 um latch and a 1.5 um2 input pair, 7.2 mV.
+
+**Reference codes about 2% of VDD low.** The head switch adds about 0.7 of a
+string unit at the top. Fix: a half unit at the top of the string.
+
+**Code step 7 to 0 not settled within a cycle at ss_cold.** With a 2 um pass
+gate and 150 fF on VREF the step was still 4.7 mV off after 40 ns. Fix: 3 um
+pass gates and 100 fF.
+
+## Benches
+
+**Precharge release coupled onto a floating RBL in a block bench.** Releasing
+precharge put +25 mV on RBL in the sense amplifier's own bench. Fix: RBL set by
+an initial condition and a 10 Mohm hold resistor there. In the column the
+same coupling is real and stays: the '1' level at SAE lies about 15 mV above
+VDD.
+
+**An ngspice error that did not void the run.** The first N-curve deck used
+`$&vdd`, which after a `dc` expands to the whole v(vdd) vector. ngspice printed
+"alter: too many args" and went on with the old value. Fix: the supply comes
+into the control block as its own parameter, and gulf/ncurve.py fails on any
+error line of the log.
+
+**Cell states lost to the cmim's series resistor.** The column slice set VREF
+by an initial condition with uic, but the kit's cap_cmim holds its charge on an
+inner node behind 55 mohm, which started at 0 V and pulled VREF to 0.28 V at
+the start. The window bench then sensed against a reference still settling
+(0.58 V against 0.65 V). Fix: an initial condition on every cmim plate, the
+reference's and the 16 sample capacitors'.
+
+**Levels read in the middle of the kick.** Bitline and VREF levels taken at
+the SAE 50% crossing moved by 35 mV between two time-step settings, because
+the sense amplifier's kick is already under way there. Fix: the levels are
+taken as SAE crosses 10% of VDD.
+
+**Timestep too small in the macro at the default tolerance.** With
+`method=gear` alone the macro stopped at 96 ns (trouble at the control block's
+inverted clock). Fix: `reltol=1e-4` with gear, as the kit's notes advise.
