@@ -16,13 +16,12 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def cycles():
-    """Standby, checkerboard written and read on all rows, inverse written and read on four, standby."""
+    """Standby, checkerboard written and read on all rows, inverse written and read on four."""
     plan = [Cycle(enable=False)]
     plan += [Cycle(enable=True, write=True, row=row, data=checkerboard(row)) for row in range(ROWS)]
     plan += [Cycle(enable=True, row=row) for row in range(ROWS)]
     plan += [Cycle(enable=True, write=True, row=row, data=checkerboard(row) ^ 0xFFFF) for row in INVERSE_ROWS]
     plan += [Cycle(enable=True, row=row) for row in INVERSE_ROWS]
-    plan += [Cycle(enable=False)]
     return plan
 
 
@@ -53,7 +52,7 @@ def cell(bit, row):
 def checks(plan):
     """Instants to check every storage node: before the first read and before the reads of the inverse."""
     first_read = next(i for i, c in enumerate(plan) if c.enable and not c.write)
-    second = len(plan) - 1 - len(INVERSE_ROWS)
+    second = len(plan) - len(INVERSE_ROWS)
     return [first_read, second]
 
 
@@ -62,6 +61,8 @@ def deck(header, netlist, plan, code, vdd):
     lines = ["* gulf macro", header.rstrip(), f".include {netlist}",
              f".include {ROOT / 'cells' / 'gulf_column.spice'}", f".include {ROOT / 'cells' / 'gulf_macro.spice'}",
              "vdd VDD 0 dc {vdd}",
+             "* with gear alone the macro stops with 'timestep too small' near a wordline's fall",
+             ".options reltol=3e-4 klu",
              f"xdut CLK EN WE {column_slice.bus('A', 4)} {column_slice.bus('D', BITS)} TRIM0 TRIM1 TRIM2 "
              f"{column_slice.bus('Q', BITS)} VDD 0 gulf_macro"]
     lines += [f"cq{bit} Q{bit} 0 {Q_LOAD_FF}f" for bit in range(BITS)]
@@ -78,7 +79,7 @@ def deck(header, netlist, plan, code, vdd):
                 measures.append(f"meas tran c{index}_{row}_{bit} find v({cell(bit, row)}) at={at:.4e}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(saves + [f"v({cell(bit, row)})" for row in range(ROWS) for bit in range(BITS)]),
-              f"tran 0.05n {stop:.3f}n 0 0.5n", "wrdata macro_waves.txt " + " ".join(saves), *measures,
+              f"tran 0.05n {stop:.3f}n 0 2n", "wrdata macro_waves.txt " + " ".join(saves), *measures,
               "echo gulf_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -91,6 +91,8 @@ def deck(header, netlist, vdd, code):
     lines = ["* gulf standby", header.rstrip(), f".include {netlist}",
              f".include {ROOT / 'cells' / 'gulf_column.spice'}", f".include {ROOT / 'cells' / 'gulf_macro.spice'}",
              "vdd VDD 0 dc {vdd}",
+             "* the whole macro stops with 'timestep too small' at the default reltol",
+             ".options reltol=1e-4",
              f"xdut CLK EN WE {column_slice.bus('A', 4)} {column_slice.bus('D', BITS)} TRIM0 TRIM1 TRIM2 "
              f"{column_slice.bus('Q', BITS)} VDD 0 gulf_macro"]
     lines += [f"cq{bit} Q{bit} 0 20f" for bit in range(BITS)]
@@ -126,7 +128,7 @@ def deck(header, netlist, vdd, code):
                 checks.append(f"meas tran {name}_{row}_{bit} find v(xdut.xcol{bit}.xc{row}.q) at={at:.3f}n")
     cells = [f"v(xdut.xcol{bit}.xc{row}.q)" for row in range(ROWS) for bit in range(BITS)]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves + cells),
-              f"tran 0.05n {stop:.3f}n 0 0.5n uic",
+              f"tran 0.05n {stop:.3f}n 0 2n uic",
               f"meas tran idle_current avg i(vdd) from={IDLE_FROM}n to={IDLE_TO}n",
               "wrdata standby_waves.txt " + " ".join(saves), *checks, "echo gulf_done", ".endc", ".end"]
     return "\n".join(lines) + "\n", plan, stop
@@ -168,7 +170,8 @@ def wake_time(wave, vdd):
     worst = 0.0
     for rise in en_rise_times():
         start = rise * 1e-9
-        sense = waves.crossing(time, wave["v(xdut.sae)"], vdd / 2, True, start, time[-1])
+        # settled level as SAE starts to rise, before the sample switches kick VREF
+        sense = waves.crossing(time, wave["v(xdut.sae)"], 0.1 * vdd, True, start, time[-1])
         if sense is None:
             raise sim.SimulationError(f"no read after the EN rise at {rise} ns")
         settled = waves.level_at(time, vref, sense)

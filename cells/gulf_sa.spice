@@ -7,13 +7,13 @@
 * SAE = VREF - |Vtp|), before the tail conducts. From then on both inputs
 * are floating nodes of equal capacitance behind identical devices, so the
 * StrongARM's kick moves them alike, and the shared VREF is untouched during
-* the decision (it only tops the sample cap up after SAE falls). A half-width dummy on INP matches the switch's
-* overlap and channel charge.
+* the decision (it only tops the sample cap up after SAE falls). A
+* half-width dummy on INP matches the switch's overlap and channel charge.
 XMSMP INS SAE INN VDD sg13_lv_pmos w=0.3u l=0.13u
 XMDMY INP SAE INP VDD sg13_lv_pmos w=0.15u l=0.13u
-* local sample cap, 3.1 x 3.1 um (15 fF): must equal the RBL's capacitance
-* less this SA, each fF of difference shifts the offset by about 6 mV
-XCS INS VSS cap_cmim w=3.1u l=3.1u
+* local sample cap, 3.7 x 3.7 um (about 21 fF): equals the column's RBL less
+* this SA; in situ 3.1 um gave -20 mV and 3.9 um +5 mV of offset at tt, 85 C
+XCS INS VSS cap_cmim w=3.7u l=3.7u
 
 * input pair: 3 x 0.5 um (1.5 um2) each, a pair sigma of 4.5 mV; l long to
 * keep the overlap share of the kick low

@@ -122,8 +122,8 @@ TRIMMED = {"code": 3, "passing": [1, 2, 3, 4, 5], "v_zero": 0.1, "v_one": 0.7, "
 
 def test_macro_plan():
     plan = macro.cycles()
-    assert len(plan) == 42
-    assert not plan[0].enable and not plan[-1].enable
+    assert len(plan) == 41
+    assert not plan[0].enable and plan[-1].enable and not plan[-1].write
     writes = [c for c in plan if c.enable and c.write]
     reads = [c for c in plan if c.enable and not c.write]
     assert [c.row for c in writes] == list(range(16)) + [15, 0, 5, 10]
