@@ -60,8 +60,9 @@ def deck(header, netlist, plan, code, vdd):
     stop = stimulus.stop_ns(plan)
     lines = ["* gulf macro", header.rstrip(), f".include {netlist}",
              f".include {ROOT / 'cells' / 'gulf_column.spice'}", f".include {ROOT / 'cells' / 'gulf_macro.spice'}",
-             "vdd VDD 0 dc {vdd}",
-             "* with gear alone the macro stops with 'timestep too small' near a wordline's fall",
+             "* power-up ramp: an operating point of 256 cells and the flops can fail or sit metastable",
+             "vdd VDD 0 pwl(0 0 4n {vdd})",
+             "* steps beyond 0.5 ns or the default reltol end in 'timestep too small' (NaN in the models)",
              ".options reltol=3e-4 klu",
              f"xdut CLK EN WE {column_slice.bus('A', 4)} {column_slice.bus('D', BITS)} TRIM0 TRIM1 TRIM2 "
              f"{column_slice.bus('Q', BITS)} VDD 0 gulf_macro"]
@@ -79,7 +80,7 @@ def deck(header, netlist, plan, code, vdd):
                 measures.append(f"meas tran c{index}_{row}_{bit} find v({cell(bit, row)}) at={at:.4e}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(saves + [f"v({cell(bit, row)})" for row in range(ROWS) for bit in range(BITS)]),
-              f"tran 0.05n {stop:.3f}n 0 2n", "wrdata macro_waves.txt " + " ".join(saves), *measures,
+              f"tran 0.05n {stop:.3f}n 0 0.5n", "wrdata macro_waves.txt " + " ".join(saves), *measures,
               "echo gulf_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

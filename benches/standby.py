@@ -91,7 +91,7 @@ def deck(header, netlist, vdd, code):
     lines = ["* gulf standby", header.rstrip(), f".include {netlist}",
              f".include {ROOT / 'cells' / 'gulf_column.spice'}", f".include {ROOT / 'cells' / 'gulf_macro.spice'}",
              "vdd VDD 0 dc {vdd}",
-             "* the whole macro stops with 'timestep too small' at the default reltol",
+             "* steps beyond 0.5 ns or the default reltol end in 'timestep too small' (NaN in the models)",
              ".options reltol=1e-4",
              f"xdut CLK EN WE {column_slice.bus('A', 4)} {column_slice.bus('D', BITS)} TRIM0 TRIM1 TRIM2 "
              f"{column_slice.bus('Q', BITS)} VDD 0 gulf_macro"]
@@ -128,7 +128,7 @@ def deck(header, netlist, vdd, code):
                 checks.append(f"meas tran {name}_{row}_{bit} find v(xdut.xcol{bit}.xc{row}.q) at={at:.3f}n")
     cells = [f"v(xdut.xcol{bit}.xc{row}.q)" for row in range(ROWS) for bit in range(BITS)]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves + cells),
-              f"tran 0.05n {stop:.3f}n 0 2n uic",
+              f"tran 0.05n {stop:.3f}n 0 0.5n uic",
               f"meas tran idle_current avg i(vdd) from={IDLE_FROM}n to={IDLE_TO}n",
               "wrdata standby_waves.txt " + " ".join(saves), *checks, "echo gulf_done", ".endc", ".end"]
     return "\n".join(lines) + "\n", plan, stop

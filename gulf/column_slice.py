@@ -90,12 +90,13 @@ def deck(header, netlist, cycles, pattern, code, vdd, vref, saves, measures):
     stop = stimulus.rise_ns(len(cycles) - 1) + SETTLE_NS
     lines = ["* gulf column slice", header.rstrip(), f".include {netlist}",
              f".include {ROOT / 'cells' / 'gulf_column.spice'}", "vdd VDD 0 dc {vdd}",
-             "* the control block stops with 'timestep too small' at gear's default reltol", ".options reltol=3e-4"]
+             "* steps beyond 0.5 ns or the default reltol end in 'timestep too small' (NaN in the models)",
+             ".options reltol=3e-4 klu"]
     lines += circuit(pattern, vdd, vref)
     lines += stimulus.sources(cycles, vdd)
     lines += trim_sources(code, vdd)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
-              f"tran 0.05n {stop:.3f}n 0 2n uic", *measures, "echo gulf_done", ".endc", ".end"]
+              f"tran 0.05n {stop:.3f}n 0 0.5n uic", *measures, "echo gulf_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
