@@ -10,39 +10,41 @@ XMHEAD TOP ENB VDD VDD sg13_lv_pmos w=4u l=0.13u
 * VREF to VSS when off, the PMOS pass cannot hold a level near ground
 XMOFF VREF ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* String of 27 equal units, 1.43 kOhm each, and a half unit at the top
-* (39 kOhm, 20 uA at 0.8 V tt). Tap k sits 20 + k units above VSS; with the
+* String of 27 equal units, 1.16 kOhm each, and a half unit at the top
+* (32 kOhm, about 25 uA at 0.8 V tt, 34 uA at 1.0 V ff_hot). Tap k sits
+* 20 + k units above VSS; with the
 * head switch (about 0.7 unit at tt) r(k) = (20 + k)/28.2, 0.71 to 0.96, a
 * step of 3.5% of VDD. Equal units so the ratio holds over corners.
-* unit: 1 um wide, 5.23 um long, 260 Ohm/sq plus two 35 Ohm heads
-XRU7 TOP T7 VSS rppd w=1u l=2.48u b=0 ps=0.18u
-XRT7 T7 T6 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRT6 T6 T5 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRT5 T5 T4 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRT4 T4 T3 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRT3 T3 T2 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRT2 T2 T1 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRT1 T1 T0 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB1 T0 B1 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB2 B1 B2 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB3 B2 B3 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB4 B3 B4 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB5 B4 B5 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB6 B5 B6 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB7 B6 B7 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB8 B7 B8 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB9 B8 B9 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB10 B9 B10 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB11 B10 B11 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB12 B11 B12 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB13 B12 B13 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB14 B13 B14 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB15 B14 B15 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB16 B15 B16 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB17 B16 B17 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB18 B17 B18 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB19 B18 B19 VSS rppd w=1u l=5.23u b=0 ps=0.18u
-XRB20 B19 VSS VSS rppd w=1u l=5.23u b=0 ps=0.18u
+* unit: 1 um wide, 4.18 um long, 260 Ohm/sq plus two 35 Ohm heads; the
+* shorter of two cuts, for a wake within 80 ns at ss_cold
+XRU7 TOP T7 VSS rppd w=1u l=1.98u b=0 ps=0.18u
+XRT7 T7 T6 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRT6 T6 T5 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRT5 T5 T4 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRT4 T4 T3 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRT3 T3 T2 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRT2 T2 T1 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRT1 T1 T0 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB1 T0 B1 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB2 B1 B2 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB3 B2 B3 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB4 B3 B4 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB5 B4 B5 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB6 B5 B6 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB7 B6 B7 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB8 B7 B8 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB9 B8 B9 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB10 B9 B10 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB11 B10 B11 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB12 B11 B12 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB13 B12 B13 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB14 B13 B14 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB15 B14 B15 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB16 B15 B16 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB17 B16 B17 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB18 B17 B18 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB19 B18 B19 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB20 B19 VSS VSS rppd w=1u l=4.18u b=0 ps=0.18u
 
 * trim bit complements
 XMI0P TB0 TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -110,18 +112,17 @@ XMD7N0 SEL7 TRIM2 D7A VSS sg13_lv_nmos w=0.45u l=0.13u
 XMD7N1 D7A TRIM1 D7B VSS sg13_lv_nmos w=0.45u l=0.13u
 XMD7N2 D7B TRIM0 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
 
-* PMOS tap pass, one level: 3 um keeps it near the tap's 10 kOhm at
-* code 0, ss_cold (0.56 V source, gate at VSS, the weakest case)
-XMP0 VREF SEL0 T0 VDD sg13_lv_pmos w=3u l=0.13u
-XMP1 VREF SEL1 T1 VDD sg13_lv_pmos w=3u l=0.13u
-XMP2 VREF SEL2 T2 VDD sg13_lv_pmos w=3u l=0.13u
-XMP3 VREF SEL3 T3 VDD sg13_lv_pmos w=3u l=0.13u
-XMP4 VREF SEL4 T4 VDD sg13_lv_pmos w=3u l=0.13u
-XMP5 VREF SEL5 T5 VDD sg13_lv_pmos w=3u l=0.13u
-XMP6 VREF SEL6 T6 VDD sg13_lv_pmos w=3u l=0.13u
-XMP7 VREF SEL7 T7 VDD sg13_lv_pmos w=3u l=0.13u
+* PMOS tap pass, one level: at ss_cold the pass, not the string, sets the
+* wake into 16 sample caps; 6 um brings it from 75 to 62 ns
+XMP0 VREF SEL0 T0 VDD sg13_lv_pmos w=6u l=0.13u
+XMP1 VREF SEL1 T1 VDD sg13_lv_pmos w=6u l=0.13u
+XMP2 VREF SEL2 T2 VDD sg13_lv_pmos w=6u l=0.13u
+XMP3 VREF SEL3 T3 VDD sg13_lv_pmos w=6u l=0.13u
+XMP4 VREF SEL4 T4 VDD sg13_lv_pmos w=6u l=0.13u
+XMP5 VREF SEL5 T5 VDD sg13_lv_pmos w=6u l=0.13u
+XMP6 VREF SEL6 T6 VDD sg13_lv_pmos w=6u l=0.13u
+XMP7 VREF SEL7 T7 VDD sg13_lv_pmos w=6u l=0.13u
 
-* hold cap: 100 fF, with the 16 SA sample caps a 7 to 0 step still settles
-* to 2 mV in one cycle at ss_cold
-XCREF VREF VSS cap_cmim w=8.2u l=8.2u
+* hold cap: 50 fF; the 16 SA sample caps (340 fF) hold VREF as well
+XCREF VREF VSS cap_cmim w=5.8u l=5.8u
 .ends gulf_ref

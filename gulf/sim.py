@@ -51,8 +51,23 @@ def check_log(text, name):
         raise SimulationError(f"{name}: ngspice stopped before the end of its control block")
 
 
-def run(deck_text, folder, name, minutes=30):
-    """Run one deck in batch mode; returns the log text. The deck must echo gulf_done last."""
+# Tighter solver settings for a transient that ended in 'timestep too small'.
+# The kit's PSP models can return NaN when a step is too long, so the same deck
+# is run again with a tighter reltol and shorter steps; any other error is final.
+TIGHTER = (
+    {"reltol=3e-4 klu": "reltol=1e-4 klu", " 0 0.5n": " 0 0.3n"},
+    {"reltol=3e-4 klu": "reltol=1e-4", " 0 0.5n": " 0 0.2n"},
+)
+
+
+def tightened(deck_text, step):
+    """The deck with the solver settings of one rung of TIGHTER."""
+    for old, new in TIGHTER[step].items():
+        deck_text = deck_text.replace(old, new)
+    return deck_text
+
+
+def run_once(deck_text, folder, name, minutes):
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -64,10 +79,32 @@ def run(deck_text, folder, name, minutes=30):
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
     text = done.stdout + done.stderr
     log.write_text(text)
+    check_log(text, name)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit code {done.returncode}")
-    check_log(text, name)
     return text
+
+
+def run(deck_text, folder, name, minutes=30):
+    """Run one deck in batch mode; returns the log text. The deck must echo gulf_done last."""
+    try:
+        return run_once(deck_text, folder, name, minutes)
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        first = error
+    for step in range(len(TIGHTER)):
+        retry = tightened(deck_text, step)
+        if retry == deck_text:
+            break
+        print(f"{name}: {first}; run again with tighter steps ({step + 1} of {len(TIGHTER)})", flush=True)
+        try:
+            return run_once(retry, folder, f"{name}", minutes)
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            first = error
+    raise first
 
 
 def values(text):

@@ -244,3 +244,40 @@ def test_run_deck_exiting_non_zero_fails(tmp_path):
     deck = DIVIDER.format(extra="").replace("echo gulf_done", "echo gulf_done\nquit 1")
     with pytest.raises(sim.SimulationError, match="exit code 1"):
         sim.run(deck, tmp_path, "divider")
+
+
+def test_run_retries_a_timestep_failure_with_tighter_steps(monkeypatch, tmp_path):
+    decks = []
+
+    def fake(deck_text, folder, name, minutes):
+        decks.append(deck_text)
+        if len(decks) == 1:
+            raise sim.SimulationError(f"{name}: ngspice failed: doAnalyses: TRAN:  Timestep too small")
+        return "gulf_done"
+
+    monkeypatch.setattr(sim, "run_once", fake)
+    deck = ".options reltol=3e-4 klu\ntran 0.05n 100n 0 0.5n\n"
+    assert sim.run(deck, tmp_path, "macro") == "gulf_done"
+    assert decks == [deck, ".options reltol=1e-4 klu\ntran 0.05n 100n 0 0.3n\n"]
+
+
+def test_run_gives_up_after_the_last_rung(monkeypatch, tmp_path):
+    def fake(deck_text, folder, name, minutes):
+        raise sim.SimulationError(f"{name}: ngspice failed: Timestep too small")
+
+    monkeypatch.setattr(sim, "run_once", fake)
+    with pytest.raises(sim.SimulationError, match="Timestep too small"):
+        sim.run(".options reltol=3e-4 klu\ntran 0.05n 100n 0 0.5n\n", tmp_path, "macro")
+
+
+def test_run_does_not_retry_other_errors(monkeypatch, tmp_path):
+    calls = []
+
+    def fake(deck_text, folder, name, minutes):
+        calls.append(deck_text)
+        raise sim.SimulationError(f"{name}: ngspice failed: Error: unknown subckt")
+
+    monkeypatch.setattr(sim, "run_once", fake)
+    with pytest.raises(sim.SimulationError, match="unknown subckt"):
+        sim.run(".options reltol=3e-4 klu\ntran 0.05n 100n 0 0.5n\n", tmp_path, "macro")
+    assert len(calls) == 1

@@ -57,6 +57,47 @@ the SAE 50% crossing moved by 35 mV between two time-step settings, because
 the sense amplifier's kick is already under way there. Fix: the levels are
 taken as SAE crosses 10% of VDD.
 
-**Timestep too small in the macro at the default tolerance.** With
-`method=gear` alone the macro stopped at 96 ns (trouble at the control block's
-inverted clock). Fix: `reltol=1e-4` with gear, as the kit's notes advise.
+**Timestep too small in the macro and the slices.** With `method=gear` alone
+the macro stopped at 96 ns, and with a 2 ns step limit it stopped in most
+corners, at the first time point at ss_cold. The log shows the node voltages
+running to 1e30 V and NaN: a step too long for Newton's predictor, and at
+ss_cold an operating point of 256 cells and the flops that failed outright.
+Fix: the macro bench powers up with a 4 ns supply ramp instead of an operating
+point, every transient is limited to 0.5 ns steps, and reltol is 3e-4 (1e-4
+in the standby bench, whose idle current needs it).
+
+## Control, decoder and sense delay
+
+**Clock buffer too small.** A 1.2/0.6 um buffer into about 45 fF of flop
+clocks gave a clock-to-Q of 1.37 ns at tt. Fix: 8/4 um buffers, 0.63 ns.
+
+**Decoder three times slower than estimated.** At 0.8 V the PMOS gives 53 uA/um
+against 144 uA/um for the NMOS, and the first decoder had WLEN in the predecode,
+six stages from the wordline (3.6 ns at tt). Fix: predecode while WLEN is low,
+with WLEN entering only the last gate of each row.
+
+**EN flop racing the pulse.** With EN falling at a CLK rise, the pulse started
+only two stages after EN_L settled. Fix: the access clock is taken from the EN
+flop's master node, which is closed while CLK is high.
+
+**WE_L racing WEN and SAE_S.** Only 20 ps separated them at tt. Fix: WEN and
+SAE_S start two stages later, and WE is a predecode bit in the decoder.
+
+**WEN ending before the wordline was low.** The gap was -0.3 ns at tt, since the
+row gate's 0.6 um pull-up lets the wordline fall slowly; 14 stages still gave
+only +6 ps at ff_hot. Fix: 20 stages, +0.16 ns at ff_hot.
+
+**REF_EN falling with PRE_B.** -0.04 ns at ff_hot. Fix: the busy term is
+taken six stages later.
+
+**SAE falling slowly.** 0.64 ns after SAE_S at tt. Fix: a doubled SAE_S driver
+and NAND pull-up, and a 2 um SAE driver NMOS, 0.40 ns.
+
+## Cell
+
+**Narrow NMOS devices stronger than their width says.** At sf_cold, 0.8 V, an
+sg13_lv NMOS of 0.15 um gives 14.6 uA and one of 0.3 um only 16.3 uA, so the
+access and pull-down devices are close to 1:1 whatever their drawn ratio. The
+write margin therefore comes from the weak, long pull-up (8.6 uA), and a fault
+of minimum-width access devices moves WINM too little to be caught. The planted
+cell fault is a slipped decimal point in the pull-up width instead.
