@@ -56,7 +56,6 @@ def check_log(text, name):
 # is run again with a tighter reltol and shorter steps; any other error is final.
 TIGHTER = (
     {"reltol=3e-4 klu": "reltol=1e-4 klu", " 0 0.5n": " 0 0.3n"},
-    {"reltol=3e-4 klu": "reltol=1e-4", " 0 0.5n": " 0 0.2n"},
 )
 
 

@@ -101,3 +101,14 @@ access and pull-down devices are close to 1:1 whatever their drawn ratio. The
 write margin therefore comes from the weak, long pull-up (8.6 uA), and a fault
 of minimum-width access devices moves WINM too little to be caught. The planted
 cell fault is a slipped decimal point in the pull-up width instead.
+
+## Open
+
+**The trim passes every code.** At SAE the '1' bitline sits about 15 mV above
+VDD (the precharge release couples it up) and the '0' bitline near 0 V, so at
+0.8 V and 27 C every VREF from 0.71 to 0.96 VDD lies between them and the
+trim settles on code 3 in every run so far. The '1' edge cannot fall inside a
+span cut from VDD, so the trim corrects nothing while the swing is this large.
+The window rows hold with margin at code 3; a trim that moves with the die
+needs a smaller swing at SAE or a span that reaches the '0' edge, and is left
+for the stage that builds the trim FSM.
