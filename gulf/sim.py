@@ -51,17 +51,20 @@ def check_log(text, name):
         raise SimulationError(f"{name}: ngspice stopped before the end of its control block")
 
 
-# Tighter solver settings for a transient that ended in 'timestep too small'.
-# The kit's PSP models can return NaN when a step is too long, so the same deck
-# is run again with a tighter reltol and shorter steps; any other error is final.
-TIGHTER = (
-    {"reltol=3e-4 klu": "reltol=1e-4 klu", " 0 0.5n": " 0 0.3n"},
+# Other solver settings for a transient that ended in 'timestep too small'.
+# The kit's models can return NaN inside a step that Newton cannot close, and
+# where that happens depends on the integration method and the step limit, so
+# the same deck is run again with trapezoidal integration, then with a tighter
+# reltol and shorter steps. Any other error is final.
+RETRIES = (
+    {".options reltol=3e-4 klu": ".options reltol=3e-4 klu method=trap"},
+    {".options reltol=3e-4 klu": ".options reltol=1e-4 klu", " 0 0.5n": " 0 0.3n"},
 )
 
 
-def tightened(deck_text, step):
-    """The deck with the solver settings of one rung of TIGHTER."""
-    for old, new in TIGHTER[step].items():
+def with_settings(deck_text, step):
+    """The deck with the solver settings of one retry."""
+    for old, new in RETRIES[step].items():
         deck_text = deck_text.replace(old, new)
     return deck_text
 
@@ -92,13 +95,13 @@ def run(deck_text, folder, name, minutes=30):
         if "timestep too small" not in str(error).lower():
             raise
         first = error
-    for step in range(len(TIGHTER)):
-        retry = tightened(deck_text, step)
+    for step in range(len(RETRIES)):
+        retry = with_settings(deck_text, step)
         if retry == deck_text:
-            break
-        print(f"{name}: {first}; run again with tighter steps ({step + 1} of {len(TIGHTER)})", flush=True)
+            continue
+        print(f"{name}: {first}; run again with other solver settings ({step + 1} of {len(RETRIES)})", flush=True)
         try:
-            return run_once(retry, folder, f"{name}", minutes)
+            return run_once(retry, folder, name, minutes)
         except SimulationError as error:
             if "timestep too small" not in str(error).lower():
                 raise

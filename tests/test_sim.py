@@ -246,7 +246,7 @@ def test_run_deck_exiting_non_zero_fails(tmp_path):
         sim.run(deck, tmp_path, "divider")
 
 
-def test_run_retries_a_timestep_failure_with_tighter_steps(monkeypatch, tmp_path):
+def test_run_retries_a_timestep_failure_with_other_settings(monkeypatch, tmp_path):
     decks = []
 
     def fake(deck_text, folder, name, minutes):
@@ -258,7 +258,22 @@ def test_run_retries_a_timestep_failure_with_tighter_steps(monkeypatch, tmp_path
     monkeypatch.setattr(sim, "run_once", fake)
     deck = ".options reltol=3e-4 klu\ntran 0.05n 100n 0 0.5n\n"
     assert sim.run(deck, tmp_path, "macro") == "gulf_done"
-    assert decks == [deck, ".options reltol=1e-4 klu\ntran 0.05n 100n 0 0.3n\n"]
+    assert decks == [deck, ".options reltol=3e-4 klu method=trap\ntran 0.05n 100n 0 0.5n\n"]
+
+
+def test_run_skips_a_retry_that_changes_nothing(monkeypatch, tmp_path):
+    decks = []
+
+    def fake(deck_text, folder, name, minutes):
+        decks.append(deck_text)
+        if len(decks) == 1:
+            raise sim.SimulationError(f"{name}: ngspice failed: Timestep too small")
+        return "gulf_done"
+
+    monkeypatch.setattr(sim, "run_once", fake)
+    deck = ".options reltol=1e-4\ntran 0.05n 100n 0 0.5n uic\n"
+    assert sim.run(deck, tmp_path, "standby") == "gulf_done"
+    assert decks == [deck, ".options reltol=1e-4\ntran 0.05n 100n 0 0.3n uic\n"]
 
 
 def test_run_gives_up_after_the_last_rung(monkeypatch, tmp_path):
