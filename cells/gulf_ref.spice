@@ -14,38 +14,36 @@ XMOFF VREF ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * (32 kOhm, about 25 uA at 0.8 V tt, 34 uA at 1.0 V ff_hot). Tap k sits
 * 20 + k units above VSS; with the head switch (about 0.9 unit at tt)
 * r(k) = (20 + k)/28.4, 0.70 to 0.95, a step of 3.5% of VDD. Equal units so the ratio holds over corners.
-* Self-heating on (sw_et=1): with it off the kit's rppd leaves its thermal
-* node floating and transients end in NaN; at 25 uA it adds under 0.1 K.
 * unit: 1 um wide, 4.18 um long, 260 Ohm/sq plus two 35 Ohm heads; the
 * shorter of two cuts, for a wake within 80 ns at ss_cold
-XRU7 TOP T7 VSS rppd w=1u l=1.98u b=0 ps=0.18u sw_et=1
-XRT7 T7 T6 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRT6 T6 T5 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRT5 T5 T4 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRT4 T4 T3 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRT3 T3 T2 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRT2 T2 T1 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRT1 T1 T0 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB1 T0 B1 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB2 B1 B2 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB3 B2 B3 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB4 B3 B4 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB5 B4 B5 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB6 B5 B6 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB7 B6 B7 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB8 B7 B8 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB9 B8 B9 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB10 B9 B10 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB11 B10 B11 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB12 B11 B12 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB13 B12 B13 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB14 B13 B14 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB15 B14 B15 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB16 B15 B16 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB17 B16 B17 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB18 B17 B18 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB19 B18 B19 VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
-XRB20 B19 VSS VSS rppd w=1u l=4.18u b=0 ps=0.18u sw_et=1
+XRU7 TOP T7 VSS rppd w=1u l=1.98u b=0 ps=0.18u
+XRT7 T7 T6 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRT6 T6 T5 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRT5 T5 T4 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRT4 T4 T3 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRT3 T3 T2 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRT2 T2 T1 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRT1 T1 T0 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB1 T0 B1 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB2 B1 B2 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB3 B2 B3 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB4 B3 B4 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB5 B4 B5 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB6 B5 B6 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB7 B6 B7 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB8 B7 B8 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB9 B8 B9 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB10 B9 B10 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB11 B10 B11 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB12 B11 B12 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB13 B12 B13 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB14 B13 B14 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB15 B14 B15 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB16 B15 B16 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB17 B16 B17 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB18 B17 B18 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB19 B18 B19 VSS rppd w=1u l=4.18u b=0 ps=0.18u
+XRB20 B19 VSS VSS rppd w=1u l=4.18u b=0 ps=0.18u
 
 * trim bit complements
 XMI0P TB0 TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u

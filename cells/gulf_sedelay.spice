@@ -10,11 +10,6 @@ XPL2 DL2 DL1 VDD VDD sg13_lv_pmos w=0.3u l=1u
 XNL2 DL2 DL1 VSS VSS sg13_lv_nmos w=0.15u l=1u
 XPL3 DL3 DL2 VDD VDD sg13_lv_pmos w=0.3u l=1u
 XNL3 DL3 DL2 VSS VSS sg13_lv_nmos w=0.15u l=1u
-* each stage's wire, about 5 um (1 fF): with gate load alone these nodes
-* stall ngspice with 'timestep too small' at the fast corners
-CWDL1 DL1 VSS 1f
-CWDL2 DL2 VSS 1f
-CWDL3 DL3 VSS 1f
 * sharpens the slow edge
 XPS DLY DL3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNS DLY DL3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u

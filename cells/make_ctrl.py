@@ -60,14 +60,9 @@ a(f"* pulse width, {LONG_STAGES} stages of l = 1u, ~0.75 ns each at tt, 1.2x at 
 a("* 0.7x at ff_hot; they slow less than logic at ss_cold, so the wordline")
 a("* ends before 12 ns there; own first stage keeps the load off T1")
 s=inv("GCK")
-a("* each stage's wire, about 5 um (1 fF): with gate load alone these nodes")
-a("* stall ngspice with 'timestep too small' at the fast corners")
-for i in range(LONG_STAGES):
-    s=inv(s,"gulf_ctrl_invlong")
-    a(f"CW{s} {s} VSS 1f")
+for i in range(LONG_STAGES): s=inv(s,"gulf_ctrl_invlong")
 a("* sharpens the slow edge; falls at the wordline end")
 s=inv(s); TC=s
-a(f"CW{TC} {TC} VSS 1f")
 a("* short stages track the decoder: WEN ends after the wordline is low")
 for i in range(WEN_STAGES): s=inv(s)
 TD=s
