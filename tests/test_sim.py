@@ -261,19 +261,18 @@ def test_run_retries_a_timestep_failure_with_other_settings(monkeypatch, tmp_pat
     assert decks == [deck, ".options reltol=3e-4 klu method=trap\ntran 0.05n 100n 0 0.5n\n"]
 
 
-def test_run_skips_a_retry_that_changes_nothing(monkeypatch, tmp_path):
+def test_run_does_not_retry_a_deck_that_no_retry_changes(monkeypatch, tmp_path):
     decks = []
 
     def fake(deck_text, folder, name, minutes):
         decks.append(deck_text)
-        if len(decks) == 1:
-            raise sim.SimulationError(f"{name}: ngspice failed: Timestep too small")
-        return "gulf_done"
+        raise sim.SimulationError(f"{name}: ngspice failed: Timestep too small")
 
     monkeypatch.setattr(sim, "run_once", fake)
     deck = ".options reltol=1e-4\ntran 0.05n 100n 0 0.5n uic\n"
-    assert sim.run(deck, tmp_path, "standby") == "gulf_done"
-    assert decks == [deck, ".options reltol=1e-4\ntran 0.05n 100n 0 0.3n uic\n"]
+    with pytest.raises(sim.SimulationError, match="Timestep too small"):
+        sim.run(deck, tmp_path, "standby")
+    assert decks == [deck]
 
 
 def test_run_gives_up_after_the_last_rung(monkeypatch, tmp_path):

@@ -59,29 +59,29 @@ taken as SAE crosses 10% of VDD.
 
 **Timestep too small in the macro and the slices.** With `method=gear` alone
 the macro stopped at 96 ns, and with a 2 ns step limit it stopped in most
-corners, at the first time point at ss_cold. The logs show the node voltages
-running to 1e30 V and NaN, and the node that ngspice names is only the first
-node of the netlist (the control block's inverted clock in the macro, the
-reference's enable in a slice). Runs to the failing instant, each with one
-part changed, found three causes:
+corners, at the first time point at ss_cold. The logs show node voltages
+running to 1e30 V and NaN; the node that ngspice names is only the first node
+of the netlist (the control block's inverted clock in the macro, the
+reference's enable in a slice). Runs to the failing instant with one part
+changed gave these results:
 
-- an operating point of 256 cells and the flops that failed outright at
-  ss_cold (fix: the macro bench powers up with a 4 ns supply ramp);
-- the kit's rppd with self-heating off leaves its thermal node floating: with
-  the string's rppd replaced by plain resistors, or with sw_et=1, the tt,
-  1.0 V run went past its failing instant (fix: sw_et=1 in gulf_ref, which
-  heats the string by under 0.1 K);
-- the long-channel delay stages had gate load alone on their outputs: at
-  ff_hot, 0.8 V the run went past its failing instant only with 1 fF on each
-  stage (fix: 1 fF of stage wire in gulf_ctrl and gulf_sedelay).
+- at ss_cold the operating point of 256 cells and the flops failed outright;
+  the macro bench now powers up with a 4 ns supply ramp instead;
+- with the string's rppd as plain resistors, or with the rppd's self-heating
+  on (sw_et=1, which ties its otherwise floating thermal node), the tt, 1.0 V
+  run went past its failing instant;
+- with 1 fF on each long-channel delay stage, whose outputs carry gate load
+  alone, the ff_hot, 0.8 V run went past its failing instant;
+- the PSP model's noise node is reported singular at the operating point.
 
-The failures still move with the integration method and the step limit (the
-same tt, 0.8 V deck stops at 57.6 ns with gear and runs on with trapezoidal
-integration), so every transient is limited to 0.5 ns steps with reltol 3e-4
-(1e-4 in the standby bench, whose idle current needs it), and a run that still
-stops with 'timestep too small' is run again with trapezoidal integration,
-then with reltol 1e-4 and 0.3 ns steps. The retries are printed in the bench's
-log; any other error, or a third stop, fails the run.
+Both circuit changes only moved the stalls: with them the tt, 0.8 V macro
+stopped at 58 ns in both gear and trapezoidal integration, where it had run
+through before. They were taken out again. What stands: every transient is
+limited to 0.5 ns steps with reltol 3e-4 (1e-4 in the standby bench, whose
+idle current needs it), and a run that still stops with 'timestep too small'
+is run again with trapezoidal integration, then with reltol 1e-4 and 0.3 ns
+steps. The retries are printed in the bench's log; any other error, or a third
+stop, fails the run, and its rows stay in signoff/pending.
 
 ## Control, decoder and sense delay
 
