@@ -54,9 +54,9 @@ def check_log(text, name):
 # Other solver settings for a transient that ended in 'timestep too small'.
 # The kit's models can return NaN inside a step that Newton cannot close, and
 # where that happens depends on the integration method and the step limit, so
-# the same deck is run again once with trapezoidal integration. A tighter
-# reltol with shorter steps rescued no macro run and cost 35 minutes a run in
-# CI, so it is not tried. Any other error is final.
+# the same deck is run again once with trapezoidal integration. A further
+# retry with reltol 1e-4 and 0.3 ns steps ran over 25 minutes a macro run, too
+# long for CI, so it is not tried. Any other error is final.
 RETRIES = (
     {".options reltol=3e-4 klu": ".options reltol=3e-4 klu method=trap"},
 )

@@ -79,9 +79,11 @@ stopped at 58 ns in both gear and trapezoidal integration, where it had run
 through before. They were taken out again. What stands: every transient is
 limited to 0.5 ns steps with reltol 3e-4 (1e-4 in the standby bench, whose
 idle current needs it), and a run that still stops with 'timestep too small'
-is run again with trapezoidal integration, then with reltol 1e-4 and 0.3 ns
-steps. The retries are printed in the bench's log; any other error, or a third
-stop, fails the run, and its rows stay in signoff/pending.
+is run again once with trapezoidal integration. A further retry with reltol
+1e-4 and 0.3 ns steps was tried and dropped: in one CI run it went past 25
+minutes a macro run without finishing, and in an earlier one it stopped again
+at ff_hot, 1.0 V. The retry is printed in the bench's log; any other error, or
+a second stop, fails the run, and its rows stay in signoff/pending.
 
 ## Control, decoder and sense delay
 
