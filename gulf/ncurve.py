@@ -127,7 +127,16 @@ def wvnm(sweep):
 
 
 def winm(sweep):
-    """Least I_in above V_W + 50 mV where the swept node is at or above the other, A."""
+    """Least I_in above V_W + 50 mV where the swept node is at or above the other, A.
+
+    A cell that does not flip gives three crossings; its WINM is then the least
+    I_in between the first and the last, a negative current: the margin by which
+    the cell holds against the write.
+    """
+    found = crossings(sweep)
+    if len(found) == 3:
+        held = (sweep.v >= found[0]) & (sweep.v <= found[2])
+        return sweep.i_in[held].min()
     (v_w,) = crossings_exactly(sweep, 1, "write")
     taken = (sweep.v >= v_w + WRITE_OFFSET) & (sweep.v >= sweep.v_other)
     if not taken.any():

@@ -188,10 +188,16 @@ def test_read_curve_with_one_crossing_fails(tmp_path):
     fails(run_folder(tmp_path, {"read_qb.txt": monostable}), "read_qb.txt", "1 crossing", "expected 3")
 
 
-def test_write_curve_that_does_not_flip_fails(tmp_path):
+def test_write_curve_that_does_not_flip_gives_a_negative_winm(tmp_path):
     held = [(-0.1, -40), (0.0, -2), (0.1, 18), (0.3, 50), (0.5, -1), (0.65, -5), (0.85, 1),
             (0.9, 5)]
-    fails(run_folder(tmp_path, {"write_q.txt": held}), "write_q.txt", "3 crossing", "expected 1")
+    found = ncurve.figures(str(run_folder(tmp_path, {"write_q.txt": held})))
+    assert found["winm_ua"] == pytest.approx(-5, abs=0.01)
+
+
+def test_write_curve_with_two_crossings_fails(tmp_path):
+    odd = [(-0.1, -40), (0.0, -2), (0.1, 18), (0.3, 50), (0.5, -1), (0.65, -5), (0.9, -3)]
+    fails(run_folder(tmp_path, {"write_q.txt": odd}), "write_q.txt", "2 crossing", "expected 1")
 
 
 def test_write_port_curve_with_one_crossing_fails(tmp_path):

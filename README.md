@@ -40,7 +40,35 @@ stopped.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run` of signoff/gulf.toml on the schematic (no layout yet), CI run of 2026-12-25, before the last change to the N-curve WINM rule for a cell that does not flip (which moves no figure of the clean cell). "Not measured" means a run gave no value: ngspice stopped with 'timestep too small' in the macro at tt 1.0 V and at the hot and fast corners, and in 54 of the 200 window runs; those rows, the missed wake row and the parts not built yet are listed with their best figures in signoff/pending. The macro wrote and read the pattern with 0 bit errors at tt, ss_cold and sf_cold 0.8 V and ss_cold 1.0 V, with a worst access of 8.27 ns at ss_cold, 0.8 V (5.61 ns at tt).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Writes and reads the pattern, typical corner alone | at most 0 | 0 | bits | tt vdd=0.8 | 0 | 0 | met on the schematic |
+| Zero bit errors at each corner, 0.8 and 1.0 V, 40 ns cycle, after trim | at most 0 |  | bits |  |  |  | not measured |
+| Read access, clock edge to latched output, 0.8 V | at most 15 |  | ns |  |  |  | not measured |
+| Read window above the trimmed reference, less sense offset, 85 C | at least 50 |  | mV |  |  |  | not measured |
+| Read window below the trimmed reference, less sense offset, 85 C | at least 50 |  | mV |  |  |  | not measured |
+| Stretch: untrimmed window above the mid-code reference, 85 C | at least 30 |  | mV |  |  |  | not measured (stretch) |
+| Stretch: untrimmed window below the mid-code reference, 85 C | at least 30 |  | mV |  |  |  | not measured (stretch) |
+| Read voltage noise margin, mean - 3 sigma of 40 seeds, 0.8 V | at least 100 | 315.07 | mV | fs_hot vdd=0.8, 3sigma of 40 samples | 315.07 | 444.9 | met on the schematic |
+| Write current noise margin, mean - 3 sigma of 40 seeds, 0.8 V (the cell flips) | at least 0 | 4.821 | uA | ss_cold vdd=0.8, 3sigma of 40 samples | 4.821 | 23.84 | met on the schematic |
+| Write current noise margin, typical mean of 40 seeds, 0.8 V | at least 0 | 12.594 | uA | tt vdd=0.8, mean of 40 samples | 12.594 | 12.594 | met on the schematic |
+| Stretch: read current noise margin, mean - 3 sigma of 40 seeds, 0.8 V | at least 0 | 6.7004 | uA | ss_cold vdd=0.8, 3sigma of 40 samples | 6.7004 | 31.705 | met on the schematic (stretch) |
+| Stretch: read current noise margin, typical mean of 40 seeds, 0.8 V | at least 0 | 18.055 | uA | tt vdd=0.8, mean of 40 samples | 18.055 | 18.055 | met on the schematic (stretch) |
+| Standby supply current, reference and sense amplifiers off | at most 100 | 49.044 | nA | tt temp=27 vdd=0.8 | 49.044 | 49.044 | met on the schematic |
+| Model against transistors: read window at typical, each side | at most 10 |  | mV |  |  |  | not measured |
+| Trim FSM: self-checking bench failures against the reference model | at most 0 |  | cases |  |  |  | not measured |
+| Trim FSM: unknown output bits after reset, in Icarus | at most 0 |  | bits |  |  |  | not measured |
+| Trim FSM through the kit's OpenROAD flow: routing violations | at most 0 |  | violations |  |  |  | not measured |
+| Trim FSM: worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Trim FSM: worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Cells and reads wrong after standby and each wake, EN edges in both CLK phases | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| EN rise to VREF within 2 mV of its settled level, at most two cycles | at most 80 | 120.09 | ns | ss_cold | 117 | 120.09 | missed on the schematic |
+| Read window above the trimmed reference, less sense offset, cold corners | at least 50 |  | mV |  |  |  | not measured |
+| Read window below the trimmed reference, less sense offset, cold corners | at least 50 |  | mV |  |  |  | not measured |
+| Wordline below 10% before PRE_B falls through 90%, every access | at least 0 |  | ns |  |  |  | not measured |
+| Write wordline below 10% before WEN falls through 90%, every write | at least 0 |  | ns |  |  |  | not measured |
 
 ## Using it
 
