@@ -89,24 +89,16 @@ def run_once(deck_text, folder, name, minutes):
 
 def run(deck_text, folder, name, minutes=30):
     """Run one deck in batch mode; returns the log text. The deck must echo gulf_done last."""
-    try:
-        return run_once(deck_text, folder, name, minutes)
-    except SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        first = error
-    for step in range(len(RETRIES)):
-        retry = with_settings(deck_text, step)
-        if retry == deck_text:
-            continue
-        print(f"{name}: {first}; run again with other solver settings ({step + 1} of {len(RETRIES)})", flush=True)
+    decks = [deck_text] + [with_settings(deck_text, step) for step in range(len(RETRIES))]
+    decks = [deck for index, deck in enumerate(decks) if index == 0 or deck != deck_text]
+    for attempt, deck in enumerate(decks):
         try:
-            return run_once(retry, folder, name, minutes)
+            return run_once(deck, folder, name, minutes)
         except SimulationError as error:
-            if "timestep too small" not in str(error).lower():
+            if "timestep too small" not in str(error).lower() or attempt == len(decks) - 1:
                 raise
-            first = error
-    raise first
+            print(f"{name}: {error}; run again with other solver settings ({attempt + 1} of {len(decks) - 1})",
+                  flush=True)
 
 
 def values(text):

@@ -6,6 +6,7 @@ import shutil
 import numpy as np
 import pytest
 
+from waveforms import table  # noqa: E402
 from gulf import column_slice, sim, stimulus
 from gulf.stimulus import Cycle
 
@@ -39,15 +40,6 @@ def case(name):
         return handle.read()
 
 
-def table(knots_by_name, stop):
-    """Named piecewise-linear waves, sampled every 0.5 ns and at every knot, so that interpolation is exact."""
-    knots = {0.0, stop}
-    for points in knots_by_name.values():
-        knots |= {time for time, _ in points}
-    time = np.unique(np.concatenate([np.arange(0, stop, 0.5 * NS), sorted(knots)]))
-    time = time[time <= stop]
-    columns = [time] + [np.interp(time, *zip(*points)) for points in knots_by_name.values()]
-    return ["time"] + list(knots_by_name), np.column_stack(columns)
 
 
 def edges(changes, start=0):

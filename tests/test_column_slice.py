@@ -3,6 +3,7 @@ import os
 import numpy as np
 import pytest
 
+from waveforms import table  # noqa: E402
 from gulf import column_slice, sim, stimulus, waves
 from gulf.stimulus import Cycle
 
@@ -12,15 +13,6 @@ VDD = 0.8
 HEADER = "* tt vdd=0.8\n.temp 85\n.param vdd=1.0\n"
 
 
-def table(knots_by_name, stop):
-    """Named piecewise-linear waves, sampled every 0.5 ns and at every knot, so that interpolation is exact."""
-    knots = {0.0, stop}
-    for points in knots_by_name.values():
-        knots |= {time for time, _ in points}
-    time = np.unique(np.concatenate([np.arange(0, stop, 0.5 * NS), sorted(knots)]))
-    time = time[time <= stop]
-    columns = [time] + [np.interp(time, *zip(*points)) for points in knots_by_name.values()]
-    return ["time"] + list(knots_by_name), np.column_stack(columns)
 
 
 def sense_at(index):
