@@ -1,25 +1,36 @@
 # Gulf: make runs the macro at typical, make test runs every check
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all levels macro test pytest signoff pending clean
+.PHONY: all levels layout macro test pytest signoff pending clean
 
 all: macro
 
-levels:
-	$(PYTHON) cells/make_levels.py
+# Python packages of requirements.txt in a venv of the project's own
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
-macro: levels
-	signoff sim signoff/gulf.toml macro --corner tt --at vdd=0.8
+levels:
+	python3 cells/make_levels.py
+
+layout: $(VENV)/done
+	$(PYTHON) layout/column.py build/layout/gulf_column.gds
+	python3 cells/make_levels.py --lvs build/layout/gulf_column.spice
+
+macro: levels $(VENV)/done
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/gulf.toml macro --corner tt --at vdd=0.8
 	cat build/signoff/gulf.sim.macro/spec/table.md
 
 test: pytest signoff pending
 
-pytest:
+pytest: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
-signoff: levels
-	set -e; for config in $(CONFIGS); do signoff run $$config; done
+signoff: levels layout $(VENV)/done
+	set -e; for config in $(CONFIGS); do PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config; done
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -45,8 +45,8 @@ def stored_before(plan, index):
     return stored
 
 
-def cell(bit, row):
-    return f"xdut.xcol{bit}.xc{row}.q"
+def cell(bit, row, extracted=False):
+    return sim.column_node(f"xdut.xcol{bit}", f"xc{row}.q", extracted)
 
 
 def checks(plan):
@@ -56,14 +56,13 @@ def checks(plan):
     return [first_read, second]
 
 
-def deck(header, netlist, plan, code, vdd):
+def deck(header, netlist, plan, code, vdd, step_limit_ns=stimulus.STEP_LIMIT_NS):
     stop = stimulus.stop_ns(plan)
+    extracted = sim.column_extracted(netlist)
     lines = ["* gulf macro", header.rstrip(), f".include {netlist}",
-             f".include {ROOT / 'cells' / 'gulf_column.spice'}", f".include {ROOT / 'cells' / 'gulf_macro.spice'}",
+             *sim.level_includes(netlist, "gulf_column", "gulf_macro"),
              "* power-up ramp: an operating point of 256 cells and the flops can fail or sit metastable",
              "vdd VDD 0 pwl(0 0 4n {vdd})",
-             "* steps beyond 0.5 ns or the default reltol end in 'timestep too small' (NaN in the models)",
-             ".options reltol=3e-4 klu",
              f"xdut CLK EN WE {column_slice.bus('A', 4)} {column_slice.bus('D', BITS)} TRIM0 TRIM1 TRIM2 "
              f"{column_slice.bus('Q', BITS)} VDD 0 gulf_macro"]
     lines += [f"cq{bit} Q{bit} 0 {Q_LOAD_FF}f" for bit in range(BITS)]
@@ -77,10 +76,10 @@ def deck(header, netlist, plan, code, vdd):
         at = (stimulus.rise_ns(index) - 1) * 1e-9
         for row in range(ROWS):
             for bit in range(BITS):
-                measures.append(f"meas tran c{index}_{row}_{bit} find v({cell(bit, row)}) at={at:.4e}")
+                measures.append(f"meas tran c{index}_{row}_{bit} find v({cell(bit, row, extracted)}) at={at:.4e}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(saves + [f"v({cell(bit, row)})" for row in range(ROWS) for bit in range(BITS)]),
-              f"tran 0.05n {stop:.3f}n 0 0.5n", "wrdata macro_waves.txt " + " ".join(saves), *measures,
+              "save " + " ".join(saves + [f"v({cell(bit, row, extracted)})" for row in range(ROWS) for bit in range(BITS)]),
+              f"tran 0.05n {stop:.3f}n 0 {step_limit_ns}n", "wrdata macro_waves.txt " + " ".join(saves), *measures,
               "echo gulf_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -14,16 +14,20 @@ MIXED_WORD = 0x5555
 WAKE_TOLERANCE_V = 0.002
 ROOT = Path(__file__).resolve().parent.parent
 
-# Pin events in ns from the start: CLK stops low after the read at 90 ns, EN falls with CLK
-# stopped (the clock-free path to standby), CLK restarts, EN rises while CLK is high, the
-# macro rewrites two rows until t_wake has passed, reads, and EN falls while CLK is high,
-# during a read that must still run whole, then rises again while CLK is low.
-CLOCK_STOP = 110.0
-EN_FALL_STOPPED = 125.0
-IDLE_FROM = 300.0
-IDLE_TO = 400.0
-CLOCK_RESTART = 410.0
+# Pin events in ns from the start: one read, then CLK stops low and EN falls with CLK stopped
+# (the clock-free path to standby). CLK restarts with EN low and WE high, so a runt access
+# would write. EN rises while CLK is high, the macro rewrites rows until t_wake has passed and
+# reads; EN falls while CLK is high, during a read that must still run whole, and rises again
+# while CLK is low. A row is then written with its inverse and read in the next cycle, then
+# written back and read. The idle current is averaged 335 ns after EN falls, once the
+# bitlines' read-stack nodes have settled, and ends before the pins change for the restart.
+CLOCK_STOP = 50.0
+EN_FALL_STOPPED = 65.0
+IDLE_FROM = 400.0
+IDLE_TO = 500.0
+CLOCK_RESTART = 530.0
 PERIOD = stimulus.PERIOD_NS
+FULL = 0xFFFF
 
 
 def word(row):
@@ -31,18 +35,20 @@ def word(row):
 
 
 def edges():
-    """CLK rises and what each captures: (time, enable, write, row)."""
-    plan = [(10.0, True, False, 0), (50.0, True, False, MIXED_ROW), (90.0, True, False, 0)]
+    """CLK rises and what each captures: (time, enable, write, row, data)."""
     start = CLOCK_RESTART
-    plan += [(start, False, False, 0)]
-    # EN rises 5 ns into this cycle's high phase; writes until t_wake (2 cycles) has passed
-    plan += [(start + PERIOD, True, True, 2), (start + 2 * PERIOD, True, True, 3)]
-    plan += [(start + 3 * PERIOD, True, False, MIXED_ROW)]
-    # EN falls 5 ns into this read's high phase; the read runs whole
-    plan += [(start + 4 * PERIOD, True, False, 0), (start + 5 * PERIOD, False, False, 0)]
-    # EN rises 25 ns into this cycle, with CLK low
-    plan += [(start + 6 * PERIOD, True, True, 4), (start + 7 * PERIOD, True, True, 5),
-             (start + 8 * PERIOD, True, False, MIXED_ROW), (start + 9 * PERIOD, False, False, 0)]
+    plan = [(10.0, True, False, MIXED_ROW, MIXED_WORD)]
+    plan += [(start, False, True, MIXED_ROW, MIXED_WORD ^ FULL)]
+    plan += [(start + PERIOD, True, True, 2, 0), (start + 2 * PERIOD, True, True, 3, 0)]
+    plan += [(start + 3 * PERIOD, True, False, MIXED_ROW, MIXED_WORD)]
+    plan += [(start + 4 * PERIOD, True, False, 0, 0), (start + 5 * PERIOD, False, True, 0, FULL)]
+    plan += [(start + 6 * PERIOD, True, True, 4, 0), (start + 7 * PERIOD, True, True, 5, 0),
+             (start + 8 * PERIOD, True, False, MIXED_ROW, MIXED_WORD)]
+    plan += [(start + 9 * PERIOD, True, True, MIXED_ROW, MIXED_WORD ^ FULL),
+             (start + 10 * PERIOD, True, False, MIXED_ROW, MIXED_WORD ^ FULL),
+             (start + 11 * PERIOD, True, True, MIXED_ROW, MIXED_WORD),
+             (start + 12 * PERIOD, True, False, MIXED_ROW, MIXED_WORD)]
+    plan += [(start + 13 * PERIOD, False, True, 6, FULL)]
     return plan
 
 
@@ -85,14 +91,17 @@ def pin_changes(plan, pick):
     return pick(plan[0]), changes
 
 
+def node(bit, inner, extracted):
+    return sim.column_node(f"xdut.xcol{bit}", inner, extracted)
+
+
 def deck(header, netlist, vdd, code):
     plan = edges()
+    extracted = sim.column_extracted(netlist)
     stop = plan[-1][0] + PERIOD
     lines = ["* gulf standby", header.rstrip(), f".include {netlist}",
-             f".include {ROOT / 'cells' / 'gulf_column.spice'}", f".include {ROOT / 'cells' / 'gulf_macro.spice'}",
+             *sim.level_includes(netlist, "gulf_column", "gulf_macro"),
              "vdd VDD 0 dc {vdd}",
-             "* steps beyond 0.5 ns or the default reltol end in 'timestep too small' (NaN in the models)",
-             ".options reltol=1e-4",
              f"xdut CLK EN WE {column_slice.bus('A', 4)} {column_slice.bus('D', BITS)} TRIM0 TRIM1 TRIM2 "
              f"{column_slice.bus('Q', BITS)} VDD 0 gulf_macro"]
     lines += [f"cq{bit} Q{bit} 0 20f" for bit in range(BITS)]
@@ -107,7 +116,7 @@ def deck(header, netlist, vdd, code):
         start, changes = pin_changes(plan, lambda edge, bit=bit: (edge[3] >> bit) & 1)
         lines += pulse_source(f"a{bit}", f"A{bit}", level_points(changes, start), vdd, stimulus.PIN_OHMS)
     for bit in range(BITS):
-        start, changes = pin_changes(plan, lambda edge, bit=bit: (word(edge[3]) >> bit) & 1)
+        start, changes = pin_changes(plan, lambda edge, bit=bit: (edge[4] >> bit) & 1)
         lines += pulse_source(f"d{bit}", f"D{bit}", level_points(changes, start), vdd, stimulus.PIN_OHMS)
     lines += column_slice.trim_sources(code, vdd)
     # worst leakage: every cell holds 0 (read stack half on) but one mixed row for the reads
@@ -115,7 +124,8 @@ def deck(header, netlist, vdd, code):
     for row in range(ROWS):
         for bit in range(BITS):
             value = (word(row) >> bit) & 1
-            ics.append(f".ic v(xdut.xcol{bit}.xc{row}.q)={value * vdd} v(xdut.xcol{bit}.xc{row}.qb)={(1 - value) * vdd}")
+            ics.append(f".ic v({node(bit, f'xc{row}.q', extracted)})={value * vdd} "
+                       f"v({node(bit, f'xc{row}.qb', extracted)})={(1 - value) * vdd}")
         ics.append("")
     lines += [line for line in ics if line]
     lines += [f".ic v(xdut.xcol{bit}.rbl)={vdd} v(xdut.xcol{bit}.wbl)={vdd} v(xdut.xcol{bit}.wblb)={vdd}"
@@ -125,10 +135,10 @@ def deck(header, netlist, vdd, code):
     for name, at in (("after_standby", CLOCK_RESTART - 2.0), ("end", stop - 2.0)):
         for row in range(ROWS):
             for bit in range(BITS):
-                checks.append(f"meas tran {name}_{row}_{bit} find v(xdut.xcol{bit}.xc{row}.q) at={at:.3f}n")
-    cells = [f"v(xdut.xcol{bit}.xc{row}.q)" for row in range(ROWS) for bit in range(BITS)]
+                checks.append(f"meas tran {name}_{row}_{bit} find v({node(bit, f'xc{row}.q', extracted)}) at={at:.3f}n")
+    cells = [f"v({node(bit, f'xc{row}.q', extracted)})" for row in range(ROWS) for bit in range(BITS)]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves + cells),
-              f"tran 0.05n {stop:.3f}n 0 0.5n uic",
+              f"tran 0.05n {stop:.3f}n 0 {stimulus.STEP_LIMIT_NS}n uic",
               f"meas tran idle_current avg i(vdd) from={IDLE_FROM}n to={IDLE_TO}n",
               "wrdata standby_waves.txt " + " ".join(saves), *checks, "echo gulf_done", ".endc", ".end"]
     return "\n".join(lines) + "\n", plan, stop
@@ -153,14 +163,14 @@ def read_errors(table, plan, vdd):
     wave = sim.columns(table, ["time", "v(xdut.sae)", "v(xdut.vref)"] + [f"v(q{bit})" for bit in range(BITS)])
     time = wave["time"]
     wrong = 0
-    for index, (edge, enable, write, row) in enumerate(plan):
+    for index, (edge, enable, write, row, data) in enumerate(plan):
         if edge < CLOCK_RESTART or not enable or write:
             continue
         start, end = edge * 1e-9, (edge + PERIOD) * 1e-9
         fired = waves.crossing(time, wave["v(xdut.sae)"], vdd / 2, True, start, end)
         for bit in range(BITS):
             got = waves.level_at(time, wave[f"v(q{bit})"], end - 0.5e-9) > vdd / 2
-            wrong += fired is None or got != bool((word(row) >> bit) & 1)
+            wrong += fired is None or got != bool((data >> bit) & 1)
     return wrong, wave
 
 

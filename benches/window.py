@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Gulf read-window bench: trim on rows 0 and 15, window on other rows, less the in-situ sense offset."""
+"""Gulf read-window bench"""
 import sys
 from pathlib import Path
 
@@ -18,6 +18,7 @@ def main():
     netlist = env["SIGNOFF_NETLIST"]
     vdd = float(env["SIGNOFF_VDD"])
 
+    # trim on rows 0 and 15 at the trim condition
     print(f"window: trimming at {column_slice.TRIM_VDD} V, {column_slice.TRIM_TEMP} C on rows 0 and 15", flush=True)
     trimmed = column_slice.trim(header, netlist, folder)
     print(f"trim: passing codes {trimmed['passing']}, '0' {trimmed['v_zero']:.4f} V, '1' {trimmed['v_one']:.4f} V")
@@ -26,31 +27,44 @@ def main():
     code = trimmed["code"]
     print(f"trim_code = {code}")
 
-    # hottest leakage for the held '1': every other cell of the column holds 0
+    # read the held '1' under the hottest leakage, then a '0', with the offset source at zero
     pattern = {row: int(row == ONE_ROW) for row in range(column_slice.ROWS)}
     cycles = column_slice.read_cycles([ONE_ROW, ZERO_ROW])
     print(f"window: reading rows {ONE_ROW} and {ZERO_ROW} at {vdd} V, {env['SIGNOFF_TEMP']} C", flush=True)
     settled = column_slice.reference_levels(header, netlist, vdd, folder, "window_reference")
-    text = column_slice.deck(header, netlist, cycles, pattern, code, vdd, settled[code], column_slice.SLICE_SAVES,
-                             ["wrdata window_slice.txt " + " ".join(column_slice.SLICE_SAVES)])
+    state = column_slice.branch_nets(netlist)
+    saves = column_slice.MARGIN_SAVES + [f"v({net.lower()})" for net in column_slice.CONTROL_NETS] + \
+        [f"v({net})" for net in state if f"v({net})" not in column_slice.MARGIN_SAVES]
+    text = column_slice.deck(header, netlist, cycles, pattern, code, vdd, settled[code], saves,
+                             ["wrdata window_slice.txt " + " ".join(saves)], column_slice.REFERENCE_INPUT)
     sim.run(text, folder, "window_slice")
-    reads = column_slice.levels_at_sense(sim.read_table(folder / "window_slice.txt"), cycles, vdd, pattern)
+    reads = column_slice.branch_points(sim.read_table(folder / "window_slice.txt"), cycles, vdd, state)
+    for read in reads:
+        bit = pattern[read["row"]]
+        if not column_slice.read_right(read["q"], bit, vdd):
+            raise sim.SimulationError(f"row {read['row']} read {read['q']:.3f} V at its decision, not its bit {bit}")
+
+    # search the series offset of each read until it reads wrong
+    margins = {}
+    for read in reads:
+        bit = pattern[read["row"]]
+        estimate = read["gap"] if bit else -read["gap"]
+        name = f"window_margin_{bit}"
+        print(f"window: margin of the '{bit}' read, row {read['row']}, about {estimate * 1e3:.1f} mV", flush=True)
+        log = sim.run(column_slice.margin_deck(header, netlist, code, vdd, read, bit, estimate), folder, name)
+        margins[bit] = column_slice.margin_from_log(log, bit, vdd, name)
+
+    # the mid code sits this far above the trimmed one
+    mid_shift = settled[column_slice.MID_CODE] - settled[code]
     one = next(read for read in reads if read["row"] == ONE_ROW)
     zero = next(read for read in reads if read["row"] == ZERO_ROW)
-    if not one["q"] or zero["q"]:
-        print(f"window: read back {int(one['q'])} from row {ONE_ROW} and {int(zero['q'])} from row {ZERO_ROW}")
-
-    offset = column_slice.sense_offset(header, netlist, pattern, code, vdd, settled[code], folder, "window_offset")
-    mid_shift = settled[column_slice.MID_CODE] - settled[code]
-
     print(f"rbl_one_v = {one['rbl']:.5f}")
     print(f"rbl_zero_v = {zero['rbl']:.5f}")
     print(f"vref_v = {one['vref']:.5f}")
-    print(f"offset_mv = {offset * 1e3:.3f}")
-    print(f"high_mv = {(one['rbl'] - one['vref'] - offset) * 1e3:.3f}")
-    print(f"low_mv = {(zero['vref'] - zero['rbl'] + offset) * 1e3:.3f}")
-    print(f"untrimmed_high_mv = {(one['rbl'] - one['vref'] - mid_shift - offset) * 1e3:.3f}")
-    print(f"untrimmed_low_mv = {(zero['vref'] + mid_shift - zero['rbl'] + offset) * 1e3:.3f}")
+    print(f"high_mv = {margins[1] * 1e3:.3f}")
+    print(f"low_mv = {margins[0] * 1e3:.3f}")
+    print(f"untrimmed_high_mv = {(margins[1] - mid_shift) * 1e3:.3f}")
+    print(f"untrimmed_low_mv = {(margins[0] + mid_shift) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -5,45 +5,43 @@
 * enable
 XMENP ENB REF_EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMENN ENB REF_EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* head switch: 4 um keeps its on-resistance near 1% of the string at ss_cold
-XMHEAD TOP ENB VDD VDD sg13_lv_pmos w=4u l=0.13u
-* VREF to VSS when off, the PMOS pass cannot hold a level near ground
+* head switch: the one device that sees VDD across it in standby, so it
+* sets the block's 0.4 nA at tt, 27 C; 8 um is about 1% of the string
+XMHEAD H ENB VDD VDD sg13_lv_pmos w=8u l=0.13u
+* VREF to VSS while off
 XMOFF VREF ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* String of 27 equal units, 1.16 kOhm each, and a half unit at the top
-* (32 kOhm, about 25 uA at 0.8 V tt, 34 uA at 1.0 V ff_hot). Tap k sits
-* 20 + k units above VSS; with the head switch (about 0.9 unit at tt)
-* r(k) = (20 + k)/28.4, 0.70 to 0.95, a step of 3.5% of VDD. Equal units so the ratio holds over corners.
-* unit: 1 um wide, 4.18 um long, 260 Ohm/sq plus two 35 Ohm heads; the
-* shorter of two cuts, for a wake within 80 ns at ss_cold
-XRU7 TOP T7 VSS rppd w=1u l=1.98u b=0 ps=0.18u
-XRT7 T7 T6 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRT6 T6 T5 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRT5 T5 T4 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRT4 T4 T3 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRT3 T3 T2 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRT2 T2 T1 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRT1 T1 T0 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB1 T0 B1 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB2 B1 B2 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB3 B2 B3 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB4 B3 B4 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB5 B4 B5 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB6 B5 B6 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB7 B6 B7 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB8 B7 B8 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB9 B8 B9 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB10 B9 B10 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB11 B10 B11 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB12 B11 B12 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB13 B12 B13 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB14 B13 B14 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB15 B14 B15 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB16 B15 B16 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB17 B16 B17 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB18 B17 B18 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB19 B18 B19 VSS rppd w=1u l=4.18u b=0 ps=0.18u
-XRB20 B19 VSS VSS rppd w=1u l=4.18u b=0 ps=0.18u
+* String of equal rppd units, 2.5 kOhm each (1 x 9.4 um, 260 Ohm/sq and
+* two 35 Ohm heads). Code k leaves 9 - k units above the tap and 3 + k below,
+* so 12 units (30 kOhm, under 40 uA at 1.0 V ff_hot) carry the current at
+* every code, and r(k) = (3 + k)/12, 0.25 to 0.83, a step of 8.3% of VDD.
+* The span reaches low enough that the trim still sees the '0' edge with
+* the bitline 30% lighter than drawn. The tap impedance is 4.2 to 7.5 kOhm.
+* Every code has one switch at each rail, so switch resistance adds the
+* same small error to every code and no switch works near mid-rail.
+
+* above the tap
+XRT1 VREF TA VSS rppd w=1u l=9.4u b=0 ps=0.18u
+XRT2 TA U7 VSS rppd w=1u l=9.4u b=0 ps=0.18u
+XRU6 U7 U6 VSS rppd w=1u l=9.4u b=0 ps=0.18u
+XRU5 U6 U5 VSS rppd w=1u l=9.4u b=0 ps=0.18u
+XRU4 U5 U4 VSS rppd w=1u l=9.4u b=0 ps=0.18u
+XRU3 U4 U3 VSS rppd w=1u l=9.4u b=0 ps=0.18u
+XRU2 U3 U2 VSS rppd w=1u l=9.4u b=0 ps=0.18u
+XRU1 U2 U1 VSS rppd w=1u l=9.4u b=0 ps=0.18u
+XRU0 U1 U0 VSS rppd w=1u l=9.4u b=0 ps=0.18u
+
+* below the tap
+XRB1 VREF BA VSS rppd w=1u l=9.4u b=0 ps=0.18u
+XRB2 BA BB VSS rppd w=1u l=9.4u b=0 ps=0.18u
+XRB3 BB L0 VSS rppd w=1u l=9.4u b=0 ps=0.18u
+XRL1 L0 L1 VSS rppd w=1u l=9.4u b=0 ps=0.18u
+XRL2 L1 L2 VSS rppd w=1u l=9.4u b=0 ps=0.18u
+XRL3 L2 L3 VSS rppd w=1u l=9.4u b=0 ps=0.18u
+XRL4 L3 L4 VSS rppd w=1u l=9.4u b=0 ps=0.18u
+XRL5 L4 L5 VSS rppd w=1u l=9.4u b=0 ps=0.18u
+XRL6 L5 L6 VSS rppd w=1u l=9.4u b=0 ps=0.18u
+XRL7 L6 L7 VSS rppd w=1u l=9.4u b=0 ps=0.18u
 
 * trim bit complements
 XMI0P TB0 TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -53,75 +51,50 @@ XMI1N TB1 TRIM1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMI2P TB2 TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMI2N TB2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* 3:8 decode, NAND3 low selects; it drives a pass gate, so it stays small
-* code 0
-XMD0P0 SEL0 TB0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD0P1 SEL0 TB1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD0P2 SEL0 TB2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD0N0 SEL0 TB2 D0A VSS sg13_lv_nmos w=0.45u l=0.13u
-XMD0N1 D0A TB1 D0B VSS sg13_lv_nmos w=0.45u l=0.13u
-XMD0N2 D0B TB0 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
-* code 1
-XMD1P0 SEL1 TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD1P1 SEL1 TB1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD1P2 SEL1 TB2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD1N0 SEL1 TB2 D1A VSS sg13_lv_nmos w=0.45u l=0.13u
-XMD1N1 D1A TB1 D1B VSS sg13_lv_nmos w=0.45u l=0.13u
-XMD1N2 D1B TRIM0 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
-* code 2
-XMD2P0 SEL2 TB0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD2P1 SEL2 TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD2P2 SEL2 TB2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD2N0 SEL2 TB2 D2A VSS sg13_lv_nmos w=0.45u l=0.13u
-XMD2N1 D2A TRIM1 D2B VSS sg13_lv_nmos w=0.45u l=0.13u
-XMD2N2 D2B TB0 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
-* code 3
-XMD3P0 SEL3 TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD3P1 SEL3 TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD3P2 SEL3 TB2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD3N0 SEL3 TB2 D3A VSS sg13_lv_nmos w=0.45u l=0.13u
-XMD3N1 D3A TRIM1 D3B VSS sg13_lv_nmos w=0.45u l=0.13u
-XMD3N2 D3B TRIM0 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
-* code 4
-XMD4P0 SEL4 TB0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD4P1 SEL4 TB1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD4P2 SEL4 TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD4N0 SEL4 TRIM2 D4A VSS sg13_lv_nmos w=0.45u l=0.13u
-XMD4N1 D4A TB1 D4B VSS sg13_lv_nmos w=0.45u l=0.13u
-XMD4N2 D4B TB0 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
-* code 5
-XMD5P0 SEL5 TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD5P1 SEL5 TB1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD5P2 SEL5 TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD5N0 SEL5 TRIM2 D5A VSS sg13_lv_nmos w=0.45u l=0.13u
-XMD5N1 D5A TB1 D5B VSS sg13_lv_nmos w=0.45u l=0.13u
-XMD5N2 D5B TRIM0 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
-* code 6
-XMD6P0 SEL6 TB0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD6P1 SEL6 TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD6P2 SEL6 TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD6N0 SEL6 TRIM2 D6A VSS sg13_lv_nmos w=0.45u l=0.13u
-XMD6N1 D6A TRIM1 D6B VSS sg13_lv_nmos w=0.45u l=0.13u
-XMD6N2 D6B TB0 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
-* code 7
-XMD7P0 SEL7 TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD7P1 SEL7 TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD7P2 SEL7 TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMD7N0 SEL7 TRIM2 D7A VSS sg13_lv_nmos w=0.45u l=0.13u
-XMD7N1 D7A TRIM1 D7B VSS sg13_lv_nmos w=0.45u l=0.13u
-XMD7N2 D7B TRIM0 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+* 3:8 decode, SELB low and SEL high for the code; the code is static, so
+* the gates are small
+XD0 TB2 TB1 TB0 SELB0 SEL0 VDD VSS gulf_ref_dec
+XD1 TB2 TB1 TRIM0 SELB1 SEL1 VDD VSS gulf_ref_dec
+XD2 TB2 TRIM1 TB0 SELB2 SEL2 VDD VSS gulf_ref_dec
+XD3 TB2 TRIM1 TRIM0 SELB3 SEL3 VDD VSS gulf_ref_dec
+XD4 TRIM2 TB1 TB0 SELB4 SEL4 VDD VSS gulf_ref_dec
+XD5 TRIM2 TB1 TRIM0 SELB5 SEL5 VDD VSS gulf_ref_dec
+XD6 TRIM2 TRIM1 TB0 SELB6 SEL6 VDD VSS gulf_ref_dec
+XD7 TRIM2 TRIM1 TRIM0 SELB7 SEL7 VDD VSS gulf_ref_dec
 
-* PMOS tap pass, one level: at ss_cold the pass, not the string, sets the
-* wake into 16 sample caps; 6 um brings it from 75 to 62 ns
-XMP0 VREF SEL0 T0 VDD sg13_lv_pmos w=6u l=0.13u
-XMP1 VREF SEL1 T1 VDD sg13_lv_pmos w=6u l=0.13u
-XMP2 VREF SEL2 T2 VDD sg13_lv_pmos w=6u l=0.13u
-XMP3 VREF SEL3 T3 VDD sg13_lv_pmos w=6u l=0.13u
-XMP4 VREF SEL4 T4 VDD sg13_lv_pmos w=6u l=0.13u
-XMP5 VREF SEL5 T5 VDD sg13_lv_pmos w=6u l=0.13u
-XMP6 VREF SEL6 T6 VDD sg13_lv_pmos w=6u l=0.13u
-XMP7 VREF SEL7 T7 VDD sg13_lv_pmos w=6u l=0.13u
+* code switches at VDD, behind the head switch: 8 um, about 1% of the string at ss_cold
+XMU0 U0 SELB0 H VDD sg13_lv_pmos w=8u l=0.13u
+XMU1 U1 SELB1 H VDD sg13_lv_pmos w=8u l=0.13u
+XMU2 U2 SELB2 H VDD sg13_lv_pmos w=8u l=0.13u
+XMU3 U3 SELB3 H VDD sg13_lv_pmos w=8u l=0.13u
+XMU4 U4 SELB4 H VDD sg13_lv_pmos w=8u l=0.13u
+XMU5 U5 SELB5 H VDD sg13_lv_pmos w=8u l=0.13u
+XMU6 U6 SELB6 H VDD sg13_lv_pmos w=8u l=0.13u
+XMU7 U7 SELB7 H VDD sg13_lv_pmos w=8u l=0.13u
 
-* hold cap: 50 fF; the 16 SA sample caps (340 fF) hold VREF as well
+* code switches at VSS: 6 um matches the two PMOS above in resistance
+XML0 L0 SEL0 VSS VSS sg13_lv_nmos w=6u l=0.13u
+XML1 L1 SEL1 VSS VSS sg13_lv_nmos w=6u l=0.13u
+XML2 L2 SEL2 VSS VSS sg13_lv_nmos w=6u l=0.13u
+XML3 L3 SEL3 VSS VSS sg13_lv_nmos w=6u l=0.13u
+XML4 L4 SEL4 VSS VSS sg13_lv_nmos w=6u l=0.13u
+XML5 L5 SEL5 VSS VSS sg13_lv_nmos w=6u l=0.13u
+XML6 L6 SEL6 VSS VSS sg13_lv_nmos w=6u l=0.13u
+XML7 L7 SEL7 VSS VSS sg13_lv_nmos w=6u l=0.13u
+
+* hold cap: about 50 fF; the sense amplifiers' own VREF caps are sized with
+* it so that VREF carries the RBL's capacitance for each of them
 XCREF VREF VSS cap_cmim w=5.8u l=5.8u
 .ends gulf_ref
+
+* NAND3 and inverter of one decoded code
+.subckt gulf_ref_dec A B C SELB SEL VDD VSS
+XPA SELB A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPB SELB B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPC SELB C VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNA SELB A NA VSS sg13_lv_nmos w=0.45u l=0.13u
+XNB NA B NB VSS sg13_lv_nmos w=0.45u l=0.13u
+XNC NB C VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XPI SEL SELB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNI SEL SELB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+.ends gulf_ref_dec

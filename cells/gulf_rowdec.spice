@@ -2,7 +2,7 @@
 * Junction areas are the sg13_lv subcircuit's own estimate (as = 0).
 * Mode and address predecode while WLEN is low; WLEN enters only the last
 * gate of each row, after A_L and WE_L have settled: no wordline glitches.
-.subckt gulf_rowdec A_L0 A_L1 A_L2 A_L3 WE_L WLEN WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VSS
+.subckt gulf_rowdec A_L0 A_L1 A_L2 A_L3 WE_L WLEN WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WREP RREP VDD VSS
 
 * address and mode complements
 XIA0 A_L0 AB0 VDD VSS gulf_rowdec_inv
@@ -95,6 +95,18 @@ XWW14 WLW PW2 PH3 WWL14 VDD VSS gulf_rowdec_driver
 XRW14 WLR PR2 PH3 RWL14 VDD VSS gulf_rowdec_driver
 XWW15 WLW PW3 PH3 WWL15 VDD VSS gulf_rowdec_driver
 XRW15 WLR PR3 PH3 RWL15 VDD VSS gulf_rowdec_driver
+
+* replica wordlines, row drivers always selected, one loaded like a write
+* wordline (32 access gates, half with a side low) and one like a read
+* wordline (16 read gates, channel on, the largest load); gulf_ctrl ends WEN and the
+* access once both have fallen
+XREPW WLW VDD VDD WREP VDD VSS gulf_rowdec_driver
+XRWL VSS WREP VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=16
+XRWH VDD WREP VDD VSS sg13_lv_nmos w=0.3u l=0.13u m=16
+CWREPW WREP VSS 35f
+XREPR WLR VDD VDD RREP VDD VSS gulf_rowdec_driver
+XRRD VSS RREP VSS VSS sg13_lv_nmos w=0.6u l=0.15u m=16
+CWREPR RREP VSS 35f
 .ends gulf_rowdec
 
 * complement: four to eight predecode gates (~6 fF)
@@ -141,7 +153,7 @@ XPH WLN PH VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNE WLN EN NX1 VSS sg13_lv_nmos w=1.5u l=0.13u
 XNL NX1 PL NX2 VSS sg13_lv_nmos w=1.5u l=0.13u
 XNH NX2 PH VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-* wordline: 16 cells (~15 to 25 fF) plus 8 fF wire; 90% within 2.5 ns of CLK at ss_cold
+* wordline: 16 cells (~15 to 25 fF) plus 35 fF of wire; 90% within 2.5 ns of CLK at ss_cold
 XPD WL WLN VDD VDD sg13_lv_pmos w=4u l=0.13u
 XND WL WLN VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 .ends gulf_rowdec_driver

@@ -2,61 +2,76 @@
 .subckt gulf_sa INP INN SAE Q VDD VSS
 * Junction areas are the sg13_lv subcircuit's own estimate (as = 0).
 
-* VREF sample: INN is copied onto a local cmim of the RBL's own capacitance
-* while SAE is low, and the PMOS opens early in SAE's rise (at about
-* SAE = VREF - |Vtp|), before the tail conducts. From then on both inputs
-* are floating nodes of equal capacitance behind identical devices, so the
-* StrongARM's kick moves them alike, and the shared VREF is untouched during
-* the decision (it only tops the sample cap up after SAE falls). A
-* half-width dummy on INP matches the switch's overlap and channel charge.
-XMSMP INS SAE INN VDD sg13_lv_pmos w=0.3u l=0.13u
-XMDMY INP SAE INP VDD sg13_lv_pmos w=0.15u l=0.13u
-* local sample cap, 3.7 x 3.7 um (about 21 fF): equals the column's RBL less
-* this SA; in situ 3.1 um gave -20 mV and 3.9 um +5 mV of offset at tt, 85 C
-XCS INS VSS cap_cmim w=3.7u l=3.7u
+* INN is VREF itself. The reference is a low-impedance tap, so there is no
+* sample switch to settle at low codes or to open before the tail.
 
-* input pair: 3 x 0.5 um (1.5 um2) each, a pair sigma of 4.5 mV; l long to
-* keep the overlap share of the kick low
+* input pair
+* 3 x 0.5 um (1.5 um2) each, 4.5 mV of pair sigma; the gate charge it draws
+* is taken back by the cancellers, so the area is set by offset alone
 XMINP DP INP TAIL VSS sg13_lv_nmos w=3u l=0.5u
-XMINN DN INS TAIL VSS sg13_lv_nmos w=3u l=0.5u
+XMINN DN INN TAIL VSS sg13_lv_nmos w=3u l=0.5u
 
 * kick cancellers
-* The tail's fall draws about 2 fC into each input gate.
-* An NMOS with its gate on the input and source and drain on a delayed SAE
-* gives the same kind of charge back as its channel empties, and tracks the
-* input device over corners. Identical on both inputs.
-XMKP SAED INP SAED VSS sg13_lv_nmos w=1u l=0.5u
-XMKN SAED INS SAED VSS sg13_lv_nmos w=1u l=0.5u
-* delayed SAE, times the cancellers to the tail's fall
-XMDP1 SAEB SAE VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XMDN1 SAEB SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMDP2 SAED SAEB VDD VDD sg13_lv_pmos w=3u l=0.13u
+* The tail fills each input channel from its gate, about 200 mV on a bare
+* RBL. A copy of the input device with source and drain on KC empties its
+* channel back into the same gate as KC rises with the tail, over the same
+* range of input level and corner. Identical on both inputs.
+XMKP KC INP KC VSS sg13_lv_nmos w=3u l=0.5u
+XMKN KC INN KC VSS sg13_lv_nmos w=3u l=0.5u
+
+* INN load: 12 fF, so that VREF, with its hold cap and wire shared out over
+* 16 amplifiers, carries about the RBL's 16 fF (cells 9.5 fF, wire near 6 fF)
+* for each one and the two inputs take the same kick
+XCN INN VSS cap_cmim w=2.8u l=2.8u
+
+* local SAE buffer
+* The resets sit on SAE and the tail on SAED, two stages later, so the
+* resets are off before the tail conducts.
+* first stage skewed to trip early in SAE's rise
+XMDP1 SAEB SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMDN1 SAEB SAE VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+* tail driver, fast rise into 2 um of gate
+XMDP2 SAED SAEB VDD VDD sg13_lv_pmos w=5u l=0.13u
 XMDN2 SAED SAEB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+* canceller driver: 3 um rises KC in step with the tail's fall. A weaker one
+* let RBL dip up to 85 mV before the decision, and SAED itself emptied the
+* cancellers before the tail had turned on, a 200 mV bump.
+XMCP KC SAEB VDD VDD sg13_lv_pmos w=3u l=0.13u
+XMCN KC SAEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* tail, sized with the pair at ss_cold
-XMTAIL TAIL SAE VSS VSS sg13_lv_nmos w=4u l=0.13u
+* tail: 2 / 0.3 um lets DP and DN fall slowly, so the pair integrates longer
+* before the latch takes over; at 2 / 0.13 um the two worst of ten seeds
+* sat 20 to 50% further out at 1.0 V
+XMTAIL TAIL SAED VSS VSS sg13_lv_nmos w=2u l=0.3u
 
-* cross-coupled latch: 0.6 and 0.3 um2, its mismatch was half the offset at
-* minimum size because it regenerates slowly at 0.8 V
-XMLN1 OP ON DP VSS sg13_lv_nmos w=1.5u l=0.4u
-XMLN2 ON OP DN VSS sg13_lv_nmos w=1.5u l=0.4u
-XMLP1 OP ON VDD VDD sg13_lv_pmos w=0.75u l=0.4u
-XMLP2 ON OP VDD VDD sg13_lv_pmos w=0.75u l=0.4u
+* cross-coupled latch
+* NMOS 1.2 um2: at 0.6 um2, with a 4 um tail, they gave the largest share of
+* the offset, since their mismatch reaches the input almost undivided at 0.8 V
+XMLN1 OP ON DP VSS sg13_lv_nmos w=2u l=0.6u
+XMLN2 ON OP DN VSS sg13_lv_nmos w=2u l=0.6u
+* PMOS short for regeneration: VDD is below Vtn + |Vtp| at ss_cold
+XMLP1 OP ON VDD VDD sg13_lv_pmos w=2u l=0.2u
+XMLP2 ON OP VDD VDD sg13_lv_pmos w=2u l=0.2u
 
 * reset of outputs and input drains while SAE low
-XMRO1 OP SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMRO2 ON SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMRD1 DP SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMRD2 DN SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* 1 um: a 0.5 um reset left OP and ON apart within a cycle at ss_cold
+XMRO1 OP SAE VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMRO2 ON SAE VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMRD1 DP SAE VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMRD2 DN SAE VDD VDD sg13_lv_pmos w=1u l=0.13u
+* TAIL to VDD: every amplifier starts from the same tail level whatever its
+* inputs, so the kick on VREF from the other 15 follows the one on RBL
+XMRT TAIL SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * output latch: each StrongARM output sets both latch nodes at once, OP
 * falling pulls QI up and, through OPB, QBI down, and ON the reverse. A NAND
 * latch was 0.5 ns slower at ss_cold, 0.8 V, because its second gate waits on
 * the losing output, which hangs near VDD/2 when VDD < Vtn + |Vtp|.
-* inverters skewed high so they trip early on a falling OP or ON
-XMOPP OPB OP VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+* inverters near balanced: the losing output sags to 0.6 V at ss_cold and
+* must still read high
+XMOPP OPB OP VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMOPN OPB OP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMONP ONB ON VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMONP ONB ON VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMONN ONB ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * set and reset drivers
 XMSETP QI OP VDD VDD sg13_lv_pmos w=1u l=0.13u

@@ -5,8 +5,9 @@
 XPDI DB D VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNDI DB D VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* WBL low for D = 0: stack of 1 um devices, 3x the cell access, to pull the
-* bitline past the flip point within the wordline pulse at sf_cold, 0.8 V
+* WBL low for D = 0: two 1 um devices in series, about 1.7 times the drive of
+* the 0.3 um cell access, so the bitline stays near VSS while the access
+* pulls the cell past its flip point within the wordline pulse at sf_cold
 XNB1 WBL WEN NB VSS sg13_lv_nmos w=1u l=0.13u
 XNB2 NB DB VSS VSS sg13_lv_nmos w=1u l=0.13u
 

@@ -136,3 +136,177 @@ Second review
      - The least current is taken only where the swept node lies above the
        other storage node.
      - pytest case with a lower end-point current; winm row
+
+Review of the first landed circuit
+----------------------------------
+
+The netlists, benches and waveforms of the first landed circuit were read
+after a whole CI run, and failing decks were run again with one setting
+changed. The results name the runs listed in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - RV1
+     - Window slice, tt, 85 C, 0.8 V: the held '1' RBL fell 205 mV as SAE
+       rose, below VREF before Q moved; the bench read the levels before
+       the kick.
+     - high
+     - StrongARM kick cut at its cause; the window is the margin of the real
+       read, an offset in series with the SA's reference searched per side.
+     - window bench at every corner; RESULT_RV1
+   * - RV2
+     - Macro, ff_hot, 0.8 V: WEN fell -0.60 to +0.23 ns from the wordline's
+       end in identical cycles; 6 of 10 macro runs and 54 of 200 window runs
+       stopped with 'timestep too small'.
+     - high
+     - The 45-stage inverter chain replaced by two replica wordlines; solver
+       options set once in signoff/gulf.toml (gear, trtol 1, reltol 1e-3);
+       no retry, a stopped run fails.
+     - pytest case on tests/cases/benches/stalled_ctrl.sp (fails, never
+       retried); one write and one read against a 20 ps step run; RESULT_RV2
+   * - RV3
+     - Offset deck with an ideal 0.15 ns SAE: 49 of 132 search steps judged
+       Q between 10 and 90% of VDD.
+     - high
+     - The margin search of RV1 with the real SAE from gulf_sedelay loading
+       16 SAs; a step whose output is not near a rail fails the run.
+     - window bench; RESULT_RV3
+   * - RV4
+     - SAE driver sized for 50 fF against about 180 fF: 1.94 ns from 10 to
+       90% at tt, 2.73 ns at ss.
+     - medium
+     - Driver sized for 16 SAs and the wire, the load stated beside it.
+     - gulf_sedelay into 16 gulf_sa at ss_cold; RESULT_RV4
+   * - RV5
+     - 22 seeds, tt, 85 C, 0.8 V: offset mean +9.6 mV, sigma 9.9 mV; the
+       same seeds moved 10 to 13 mV at 1.0 V.
+     - medium
+     - The sample switch and its half-width dummy removed, equal input
+       loads, the offset recorded against VDD at fixed seeds.
+     - window rows at 0.8 and 1.0 V; RESULT_RV5
+   * - RV6
+     - Every trim slice at 0.8 V, 27 C: '1' at VDD + 15 mV, '0' at 0 V, every
+       code passes and the trim gives code 3 on every die.
+     - high
+     - SAE timed by a replica read stack so that the '0' level at SAE lies
+       inside the span at tt and ss; span moved down, code switches at the
+       rails.
+     - passing and trimmed codes of each corner in the status table;
+       RESULT_RV6
+   * - RV7
+     - The wake row reported 117 to 120 ns, the time to the first read's
+       SAE; the PMOS sample switch parked the sample node near |Vtp|.
+     - medium
+     - No sample switch; VREF, the node the SA compares, is a low-impedance
+       tap; t_wake taken on it.
+     - wake row at every corner; RESULT_RV7
+   * - RV8
+     - A write followed by a read of the same row was never run; the write
+       predecode line raced the wordline enable by about two stages.
+     - medium
+     - WLEN starts four stages after the access clock; the standby bench
+       writes a row with its inverse and reads it in the next cycle, then
+       writes it back and reads it.
+     - retention row at every corner; RESULT_RV8
+   * - RV9
+     - The fresh-clone CI took 82 min on 8 cores and 465 CPU-minutes, with 6
+       macro runs stopping early.
+     - medium
+     - Events and a 2 ns idle step limit set the steps, the window measured
+       in one ngspice session per sample, saved nodes only.
+     - CI wall and CPU time in the README; RESULT_RV9
+   * - RV10
+     - `make test` on a fresh machine failed: pytest was not installed.
+     - low
+     - make sets up build/venv from requirements.txt; .ci/run calls
+       `make test`.
+     - the final CI run in a fresh clone with an empty HOME; RESULT_RV10
+
+Review of the changed plan
+--------------------------
+
+The changes to control timing, sense path and trim span (doc/plan_changes.md)
+were reviewed by reading them against the specification, with small ngspice
+runs of kit devices alone (switch resistance at tt, ss, sf and fs, 0 to
+85 C, and a read-stack against inverter-chain timing proxy). The findings and
+the fixes taken into the design follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - sf, 0.8 V, trimmed at 27 C, read at 0 C: the '0' level at SAE sits
+       78 mV above tt, because the read stack is NMOS only while the
+       inverter chain averages both types. The trim lands on code 5 and
+       leaves 26 mV less offset on the '0' side.
+     - high
+     - SAE delay stages whose slow edge is set by an NMOS stack like the
+       read stack, so the '0' level at SAE follows the die's read current.
+       The span is placed with the '0' level near code 1 or 2 at tt and
+       code 7 high enough that the midpoint keeps the '0' side. The
+       midpoint rule itself is the specification's.
+     - window_low and window_low_cold rows (sf_cold included)
+   * - R3-2
+     - ss, 0 C, 0.8 V, codes 0 to 2 of the lowered span: a PMOS pass near
+       0.4 V has several megaohm-micrometres of on-resistance, so VREF
+       neither settles within a cycle nor recovers from the kick.
+     - medium
+     - The code switches sit at the rails: the code shorts rppd units at
+       the top of the string through PMOS to VDD or at its bottom through
+       NMOS to VSS, and VREF is one fixed tap.
+     - wake row and the window rows at ss_cold
+   * - R3-3
+     - ss, 0.8 V, codes 1 to 3: a transmission-gate sample switch barely
+       conducts near mid-rail, so the sample node keeps part of the last
+       kick while the bitline is precharged hard.
+     - medium
+     - The sense amplifier compares RBL with the low-impedance VREF of
+       R3-2, or its sample switch is shown to settle at ss_cold at every
+       code.
+     - window rows at ss_cold
+   * - R3-7
+     - Every read: the sample switch's NMOS opens one inverter after the
+       tail turns on, so part of the kick reaches VREF, by an amount that
+       depends on the code.
+     - low
+     - Any switch on an input opens before the tail conducts.
+     - window rows
+   * - R3-4
+     - The CI budget summed at the plan's own targets is 292 CPU-minutes,
+       over the 250 that lets a 2-core machine finish in 120 minutes.
+     - medium
+     - Window samples at about 30 s, macro runs under 10 minutes, the
+       points per cycle measured with trtol = 1 before the run counts are
+       fixed. The macro bench trims on a column slice, as before, not
+       inside the macro run.
+     - CI wall and CPU time in the README
+   * - R3-5
+     - Any read: a replica of the write wordline does not track the read
+       wordline, which carries about twice the gate area.
+     - medium
+     - Two replicas in gulf_rowdec, one on the write enable buffer loaded
+       like a write wordline and one on the read enable buffer loaded like
+       a read wordline; gulf_ctrl waits for both to fall.
+     - rows interlock_precharge and interlock_write_enable at every corner
+   * - R3-6
+     - EN captured low while CLK rises could leave a runt access clock if
+       the gate used the flop's output.
+     - medium
+     - No change: the access clock already takes EN from the EN flop's
+       master latch, which is transparent while CLK is low and closed while
+       it is high. The standby bench now holds WE high with D unlike the
+       stored word while EN is low across CLK edges.
+     - retention row

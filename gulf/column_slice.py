@@ -1,6 +1,8 @@
 """A column slice of the macro: control, decoder, sense delay, reference, one column, VREF loaded by 16 SAs."""
 from pathlib import Path
 
+import numpy as np
+
 from gulf import sim, stimulus, waves
 from gulf.stimulus import Cycle
 
@@ -14,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Gate loads of the 15 columns that the slice leaves out, from kit devices at tt:
 # access gate 0.47 fF, read gate 1.0 fF, precharge 4.3 fF, write driver 3.0 fF a column.
 OTHER_COLUMNS = {"wwl": 14, "rwl": 15, "pre_b": 65, "wen": 45}
-WIRE_FF = 8
+WIRE_FF = 35
 
 
 def bus(name, count):
@@ -25,15 +27,17 @@ def cell_node(row, side="q"):
     return f"xcol.xc{row}.{side}"
 
 
-def core():
+def core(reference="VREF"):
     """Reference, column and the 16 sense amplifiers on VREF, first in every slice deck.
 
     ngspice draws mismatch instance by instance in netlist order, so decks that
-    begin with these same lines hold the same sample of these blocks.
+    begin with these same lines hold the same sample of these blocks. The
+    column's SA takes its reference from the net named, which the window decks
+    tie to VREF through a series offset source.
     """
     lines = [
         "xref REF_EN TRIM0 TRIM1 TRIM2 VREF VDD 0 gulf_ref",
-        f"xcol {bus('WWL', ROWS)} {bus('RWL', ROWS)} PRE_B WEN D_L0 SAE VREF Q VDD 0 gulf_column",
+        f"xcol {bus('WWL', ROWS)} {bus('RWL', ROWS)} PRE_B WEN D_L0 SAE {reference} Q VDD 0 gulf_column",
         "cq Q 0 20f",
     ]
     # VREF sees the other 15 sense amplifiers; their bitlines sit at VDD, as after a read of ones
@@ -50,26 +54,34 @@ def pattern_ics(pattern, vdd, vref):
            for row in range(ROWS)]
     ics.append(f".ic v(xcol.rbl)={vdd} v(xcol.wbl)={vdd} v(xcol.wblb)={vdd}")
     # the cmim plates sit behind the kit model's series resistor, so they get their own condition
-    nodes = ["VREF", "xref.xcref.1", "xcol.xsa.ins", "xcol.xsa.xcs.1"]
-    nodes += [f"xsa{column}.{node}" for column in range(1, 16) for node in ("ins", "xcs.1")]
+    nodes = ["VREF", "xref.xcref.1", "xcol.xsa.xcn.1"] + [f"xsa{column}.xcn.1" for column in range(1, 16)]
     ics += [f".ic v({node})={vref:.5f}" for node in nodes]
     return ics
 
 
-def circuit(pattern, vdd, vref):
-    """The whole slice: the core, then control, decoder and sense delay with the other columns' loads."""
-    lines = core() + [
-        f"xctrl CLK EN WE {bus('A', 4)} {bus('D', 16)} EN_L WE_L {bus('A_L', 4)} {bus('D_L', 16)} "
+SENSE_DELAY = "xsed SAE_S SAE VDD 0 gulf_sedelay"
+
+
+def circuit(pattern, vdd, vref, reference="VREF"):
+    """The whole slice: the core and sense delay, then control and decoder with the other columns' loads."""
+    # the sense delay follows the core, so the margin decks, which drop control and decoder, keep its sample
+    lines = core(reference) + [SENSE_DELAY] + [
+        f"xctrl CLK EN WE {bus('A', 4)} {bus('D', 16)} WREP RREP EN_L WE_L {bus('A_L', 4)} {bus('D_L', 16)} "
         "PRE_B WLEN WEN SAE_S REF_EN VDD 0 gulf_ctrl",
-        f"xdec {bus('A_L', 4)} WE_L WLEN {bus('WWL', ROWS)} {bus('RWL', ROWS)} VDD 0 gulf_rowdec",
-        "xsed SAE_S SAE VDD 0 gulf_sedelay",
+        f"xdec {bus('A_L', 4)} WE_L WLEN {bus('WWL', ROWS)} {bus('RWL', ROWS)} WREP RREP VDD 0 gulf_rowdec",
     ]
+    return lines + control_loads() + pattern_ics(pattern, vdd, vref)
+
+
+def control_loads():
+    """The other columns' gates and the wires on the nets that control and decoder drive."""
+    lines = []
     for row in range(ROWS):
         lines.append(f"cwwl{row} WWL{row} 0 {OTHER_COLUMNS['wwl'] + WIRE_FF}f")
         lines.append(f"crwl{row} RWL{row} 0 {OTHER_COLUMNS['rwl'] + WIRE_FF}f")
     lines += [f"cpre PRE_B 0 {OTHER_COLUMNS['pre_b'] + WIRE_FF}f",
               f"cwen WEN 0 {OTHER_COLUMNS['wen'] + WIRE_FF}f"]
-    return lines + pattern_ics(pattern, vdd, vref)
+    return lines
 
 
 def trim_sources(code, vdd):
@@ -85,18 +97,18 @@ def trim_sources(code, vdd):
 SETTLE_NS = 14.0
 
 
-def deck(header, netlist, cycles, pattern, code, vdd, vref, saves, measures):
+def deck(header, netlist, cycles, pattern, code, vdd, vref, saves, measures, reference="VREF"):
     """A slice deck: header, cells, stimulus and a transient that ends once the last read has latched."""
     stop = stimulus.rise_ns(len(cycles) - 1) + SETTLE_NS
     lines = ["* gulf column slice", header.rstrip(), f".include {netlist}",
-             f".include {ROOT / 'cells' / 'gulf_column.spice'}", "vdd VDD 0 dc {vdd}",
-             "* steps beyond 0.5 ns or the default reltol end in 'timestep too small' (NaN in the models)",
-             ".options reltol=3e-4 klu"]
-    lines += circuit(pattern, vdd, vref)
+             f".include {ROOT / 'cells' / 'gulf_column.spice'}", "vdd VDD 0 dc {vdd}"]
+    lines += circuit(pattern, vdd, vref, reference)
+    if reference != "VREF":
+        lines.append(f"voffset {reference} VREF dc 0")
     lines += stimulus.sources(cycles, vdd)
     lines += trim_sources(code, vdd)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
-              f"tran 0.05n {stop:.3f}n 0 0.5n uic", *measures, "echo gulf_done", ".endc", ".end"]
+              f"tran 0.05n {stop:.3f}n 0 {stimulus.STEP_LIMIT_NS}n uic", *measures, "echo gulf_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -160,7 +172,7 @@ def reference_levels(header, netlist, vdd, folder, name):
 
 
 def passing_codes(v_zero, v_one, vref_codes):
-    """Offset-free rule: a code passes when its VREF lies between the '0' and '1' bitline levels at SAE."""
+    """Offset-free rule: a code passes when its VREF lies between the '0' and '1' bitline levels."""
     return [code for code, vref in enumerate(vref_codes) if v_zero < vref < v_one]
 
 
@@ -171,76 +183,311 @@ def choose_code(passing):
     return (passing[0] + passing[-1]) // 2
 
 
+# The SA's StrongARM outputs and the node its reference-side input device sees
+SA_OUTPUTS = ("v(xcol.xsa.op)", "v(xcol.xsa.on)")
+SA_REFERENCE = "v(vref)"
+DECISION_DROP = 0.1
+TRIM_SAVES = SLICE_SAVES + [name for name in SA_OUTPUTS + (SA_REFERENCE,)
+                            if name.lower() not in [saved.lower() for saved in SLICE_SAVES]]
+
+
+def levels_at_decision(table, cycles, vdd, pattern):
+    """RBL and the SA's reference input as each read decides, after checking every storage node there.
+
+    The decision is taken where the first StrongARM output has fallen a tenth of VDD below the supply:
+    the tail's kick is on both inputs by then, and the latch starts to regenerate.
+    """
+    outputs = [name.lower() for name in SA_OUTPUTS]
+    reference = SA_REFERENCE.lower()
+    column = sim.columns(table, ["time", "v(sae)", "v(xcol.rbl)", reference, *outputs] +
+                         [f"v({cell_node(row, 'q')})" for row in range(ROWS)])
+    time = column["time"]
+    lower = np.minimum(column[outputs[0]], column[outputs[1]])
+    found = []
+    for index, cycle in enumerate(cycles):
+        if not cycle.enable or cycle.write:
+            continue
+        start = stimulus.rise_ns(index) * 1e-9
+        end = start + stimulus.PERIOD_NS * 1e-9
+        sense = waves.crossing(time, column["v(sae)"], 0.1 * vdd, True, start, end)
+        if sense is None:
+            raise sim.SimulationError(f"cycle {index}: SAE never rose on the read of row {cycle.row}")
+        decided = waves.crossing(time, lower, (1 - DECISION_DROP) * vdd, False, sense, end)
+        if decided is None:
+            raise sim.SimulationError(f"cycle {index}: the sense amplifier never decided "
+                                      f"on the read of row {cycle.row}")
+        for row in range(ROWS):
+            held = waves.level_at(time, column[f"v({cell_node(row, 'q')})"], decided)
+            if not abs(held - pattern[row] * vdd) <= 0.2 * vdd:
+                raise sim.SimulationError(f"cycle {index}: cell of row {row} holds {held:.3f} V, "
+                                          f"not its bit {pattern[row]}, as the read decides")
+        found.append({"row": cycle.row, "decided_s": decided,
+                      "rbl": waves.level_at(time, column["v(xcol.rbl)"], decided),
+                      "reference": waves.level_at(time, column[reference], decided)})
+    return found
+
+
 def trim(header, netlist, folder):
-    """Trim on the slice at 0.8 V and 27 C: rows 0 to 14 hold 0, row 15 holds 1, as production does."""
+    """Trim on the slice at 0.8 V and 27 C: rows 0 to 14 hold 0, row 15 holds 1, as production does.
+
+    The transient reads both rows at the mid code. Each read's bitline level is referred to the settled
+    reference by the move of the reference at that read's decision, so the kick on both inputs counts.
+    """
     header = sim.header_at(header, vdd=TRIM_VDD, temp=TRIM_TEMP)
     pattern = {row: int(row == 15) for row in range(ROWS)}
     cycles = read_cycles([15, 0])
     settled = reference_levels(header, netlist, TRIM_VDD, folder, "trim_reference")
-    text = deck(header, netlist, cycles, pattern, MID_CODE, TRIM_VDD, settled[MID_CODE], SLICE_SAVES,
-                ["wrdata trim_slice.txt " + " ".join(SLICE_SAVES)])
+    text = deck(header, netlist, cycles, pattern, MID_CODE, TRIM_VDD, settled[MID_CODE], TRIM_SAVES,
+                ["wrdata trim_slice.txt " + " ".join(TRIM_SAVES)])
     sim.run(text, folder, "trim_slice")
-    reads = levels_at_sense(sim.read_table(Path(folder) / "trim_slice.txt"), cycles, TRIM_VDD, pattern)
+    reads = levels_at_decision(sim.read_table(Path(folder) / "trim_slice.txt"), cycles, TRIM_VDD, pattern)
     one = next(read for read in reads if read["row"] == 15)
     zero = next(read for read in reads if read["row"] == 0)
-    # VREF at SAE of every code: the settled level, moved as the mid code moved in the transient
-    shift = (one["vref"] + zero["vref"]) / 2 - settled[MID_CODE]
-    at_sense = [level + shift for level in settled]
-    passing = passing_codes(zero["rbl"], one["rbl"], at_sense)
+
+    # refer each level to the settled codes; the kick is taken at the mid code for all codes
+    kick_one = one["reference"] - settled[MID_CODE]
+    kick_zero = zero["reference"] - settled[MID_CODE]
+    passing = passing_codes(zero["rbl"] - kick_zero, one["rbl"] - kick_one, settled)
     return {"code": choose_code(passing), "passing": passing, "v_zero": zero["rbl"], "v_one": one["rbl"],
-            "vref_codes": at_sense}
+            "kick_zero": kick_zero, "kick_one": kick_one, "vref_codes": settled}
 
 
-OFFSET_STEPS = 6
-OFFSET_SPAN = 0.048
-SENSE_NS = 0.4
-DECIDE_NS = 1.8
+# --- Read margin ---------------------------------------------------------------
+
+REFERENCE_INPUT = "VSENSE"
+MARGIN_SAVES = ["v(sae)", "v(vref)", f"v({REFERENCE_INPUT.lower()})", "v(xcol.rbl)", "v(q)",
+                "v(xcol.xsa.op)", "v(xcol.xsa.on)"]
+# nets that control and decoder drive; the margin decks replay them from the slice
+CONTROL_NETS = ["SAE_S", "PRE_B", "WEN", "REF_EN", "D_L0"] + \
+    [f"{name}{row}" for name in ("WWL", "RWL") for row in range(ROWS)]
+BRANCH_LEAD_NS = 0.2
+REPLAY_OHMS = 10
+RAIL_FRACTION = 0.1
+MARGIN_BRACKET = 0.03
+MARGIN_STEPS = 5
 
 
-def offset_deck(header, netlist, pattern, code, vdd, vref):
-    """The core alone, its column idle and precharge off, RBL set near VREF, one SAE edge a step."""
-    lines = ["* gulf sense offset in situ", header.rstrip(), f".include {netlist}",
-             f".include {ROOT / 'cells' / 'gulf_column.spice'}", "vdd VDD 0 dc {vdd}",
-             f".param delta=0 vref_level={vref:.5f}"]
-    lines += core()
-    lines += [line for line in pattern_ics(pattern, vdd, vref) if "rbl" not in line]
-    lines.append(".ic v(xcol.rbl)={vref_level+delta}")
-    lines += ["vidle idle 0 dc 0", f"vhigh high 0 dc {vdd}"]
-    lines += [f"rwwl{row} WWL{row} idle {stimulus.PIN_OHMS}" for row in range(ROWS)]
-    lines += [f"rrwl{row} RWL{row} idle {stimulus.PIN_OHMS}" for row in range(ROWS)]
-    lines += [f"rwen WEN idle {stimulus.PIN_OHMS}", f"rdata D_L0 idle {stimulus.PIN_OHMS}",
-              f"rpre PRE_B high {stimulus.PIN_OHMS}", f"ren REF_EN high {stimulus.PIN_OHMS}",
-              f"vsae sae_src 0 pulse(0 {vdd} {SENSE_NS - stimulus.EDGE_NS / 2}n {stimulus.EDGE_NS}n "
-              f"{stimulus.EDGE_NS}n 10n 20n)",
-              f"rsae sae_src SAE {stimulus.CLOCK_OHMS}"]
-    lines += trim_sources(code, vdd)
-    # search state lives in shell variables, since each tran makes a new plot
-    control = [".control", "save v(q) v(xcol.rbl) v(vref)", f"set low = -{OFFSET_SPAN}", f"set high = {OFFSET_SPAN}"]
-    for step in range(OFFSET_STEPS):
-        control += ["let middle = ($low + $high) / 2", "set middlev = $&middle", "alterparam delta = $middlev",
-                    "reset", f"tran 50p {DECIDE_NS}n 0 20p", "let gapv = v(xcol.rbl) - v(vref)",
-                    f"meas tran decided find v(q) at={DECIDE_NS - 0.05:.3f}n",
-                    f"meas tran gap find gapv at={SENSE_NS:.3f}n",
-                    f"echo offset_step{step} = $&gap decision $&decided",
-                    f"if decided > {vdd / 2}", "set high = $middlev", "else", "set low = $middlev", "end"]
-    control += ["echo gulf_done", ".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
+def statements(text):
+    """Netlist statements as word lists: continuation lines joined, comments dropped."""
+    found = []
+    for line in text.splitlines():
+        line = line.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not found:
+                raise sim.SimulationError(f"netlist: continuation with nothing to continue: {line}")
+            found[-1] += line[1:].split()
+        else:
+            found.append(line.split())
+    return found
 
 
-def sense_offset(header, netlist, pattern, code, vdd, vref, folder, name):
-    """In-situ sense offset: the RBL - VREF at SAE where the decision turns, kickback included."""
-    text = sim.run(offset_deck(header, netlist, pattern, code, vdd, vref), folder, name)
-    ones, zeros = [], []
-    for step in range(OFFSET_STEPS):
-        found = [line for line in text.split("\n") if line.startswith(f"offset_step{step} = ")]
+def subcircuits(text):
+    """Each .subckt of a netlist by name: its ports and the statements inside."""
+    cells, name = {}, None
+    for words in statements(text):
+        key = words[0].lower()
+        if key == ".subckt":
+            name = words[1].lower()
+            cells[name] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif key.startswith(".ends"):
+            name = None
+        elif name is not None and not key.startswith("."):
+            cells[name][1].append(words)
+    return cells
+
+
+def element_nodes(words):
+    """The nodes of one element line and, for an instance, the subcircuit it calls."""
+    kind = words[0][0].lower()
+    if kind == "x":
+        plain = [word for word in words[1:] if "=" not in word]
+        if len(plain) < 2:
+            raise sim.SimulationError(f"netlist: instance without nodes: {' '.join(words)}")
+        return plain[:-1], plain[-1].lower()
+    if kind in "rclvid":
+        return words[1:3], None
+    if kind == "m":
+        return words[1:5], None
+    raise sim.SimulationError(f"netlist: element kind not handled: {' '.join(words)}")
+
+
+def state_nets(lines, cells):
+    """Every net that the lines given and the project cells below them hold, as ngspice names them.
+
+    Kit subcircuits (MOS, rppd, cmim) are not entered: their inner nodes sit
+    behind resistors, and the operating point solves them.
+    """
+    found = {}
+
+    def walk(body, prefix, ports):
+        for words in body:
+            nodes, model = element_nodes(words)
+            nets = [ports.get(node.lower(), prefix + node.lower()) for node in nodes]
+            for net in nets:
+                found.setdefault(net, None)
+            if model in cells:
+                names, inner = cells[model]
+                if len(names) != len(nets):
+                    raise sim.SimulationError(f"netlist: {words[0]} gives {len(nets)} nodes to {model}'s "
+                                              f"{len(names)} ports")
+                walk(inner, f"{prefix}{words[0].lower()}.", dict(zip(names, nets)))
+
+    walk(statements("\n".join(lines)), "", {})
+    return [net for net in found if net not in ("0", "vdd")]
+
+
+def branch_nets(netlist):
+    """The nets that hold a margin deck's state: those of the core and the sense delay, less replayed ones."""
+    cells = subcircuits(Path(netlist).read_text() + (ROOT / "cells" / "gulf_column.spice").read_text())
+    skip = {net.lower() for net in CONTROL_NETS} | {REFERENCE_INPUT.lower()}
+    return [net for net in state_nets(core(REFERENCE_INPUT) + [SENSE_DELAY], cells) if net not in skip]
+
+
+def thinned(time, wave, tolerance=2e-4):
+    """Knots of a piecewise-linear copy of a wave, within the tolerance (volts) of every sample."""
+    keep = [0]
+    anchor = 0
+    for index in range(2, len(time)):
+        span = slice(anchor + 1, index)
+        line = np.interp(time[span], [time[anchor], time[index]], [wave[anchor], wave[index]])
+        if np.max(np.abs(line - wave[span])) > tolerance:
+            keep.append(index - 1)
+            anchor = index - 1
+    keep.append(len(time) - 1)
+    return time[keep], wave[keep]
+
+
+def branch_points(table, cycles, vdd, state):
+    """For each read of the slice: the real decision, and the state and control waves to decide it again.
+
+    The branch is taken just before SAE starts to rise, while every SA is held in
+    reset. The read is judged where its wordline falls or SAE starts to fall,
+    whichever comes first; the output must be near a rail there. The estimate is
+    the input difference where the first StrongARM output has fallen a tenth of VDD.
+    """
+    controls = [f"v({net.lower()})" for net in CONTROL_NETS]
+    column = sim.columns(table, ["time", "v(sae)", "v(q)", "v(xcol.rbl)", "v(vref)",
+                                 f"v({REFERENCE_INPUT.lower()})", "v(xcol.xsa.op)", "v(xcol.xsa.on)"] +
+                         controls + [f"v({net})" for net in state])
+    lower = np.minimum(column["v(xcol.xsa.op)"], column["v(xcol.xsa.on)"])
+    time = column["time"]
+    found = []
+    for index, cycle in enumerate(cycles):
+        if not cycle.enable or cycle.write:
+            continue
+        start = stimulus.rise_ns(index) * 1e-9
+        end = start + stimulus.PERIOD_NS * 1e-9
+        rise = waves.crossing(time, column["v(sae)"], 0.02 * vdd, True, start, end)
+        sense = waves.crossing(time, column["v(sae)"], 0.1 * vdd, True, start, end)
+        if rise is None or sense is None:
+            raise sim.SimulationError(f"cycle {index}: SAE never rose on the read of row {cycle.row}")
+        reset = waves.crossing(time, column["v(sae)"], (1 - RAIL_FRACTION) * vdd, False, sense, end)
+        if reset is None:
+            raise sim.SimulationError(f"cycle {index}: SAE never fell after the read of row {cycle.row}")
+        closed = waves.crossing(time, column[f"v(rwl{cycle.row})"], (1 - RAIL_FRACTION) * vdd, False, sense, end)
+        if closed is None:
+            raise sim.SimulationError(f"cycle {index}: the wordline of row {cycle.row} never fell")
+        decision = min(reset, closed)
+        decided = waves.crossing(time, lower, (1 - RAIL_FRACTION) * vdd, False, sense, decision)
+        if decided is None:
+            raise sim.SimulationError(f"cycle {index}: the sense amplifier never moved on the read of row {cycle.row}")
+        branch = rise - BRANCH_LEAD_NS * 1e-9
+        inside = (time > branch) & (time < decision + 0.1e-9)
+        replay = {}
+        for net, name in zip(CONTROL_NETS, controls):
+            times = np.concatenate(([branch], time[inside], [decision + 0.1e-9]))
+            values = np.interp(times, time, column[name])
+            replay[net] = thinned(times - branch, values)
+        found.append({"row": cycle.row, "branch_s": branch, "sense_s": sense, "decision_s": decision,
+                      "q": waves.level_at(time, column["v(q)"], decision),
+                      "rbl": waves.level_at(time, column["v(xcol.rbl)"], sense),
+                      "vref": waves.level_at(time, column["v(vref)"], sense),
+                      "gap": waves.level_at(time, column["v(xcol.rbl)"] - column[f"v({REFERENCE_INPUT.lower()})"],
+                                            decided),
+                      "state": {net: waves.level_at(time, column[f"v({net})"], branch) for net in state},
+                      "replay": replay})
+    return found
+
+
+def read_right(q, bit, vdd):
+    """A read is right when the output sits within a tenth of VDD of the stored bit's rail."""
+    return q > (1 - RAIL_FRACTION) * vdd if bit else q < RAIL_FRACTION * vdd
+
+
+def margin_deck(header, netlist, code, vdd, read, bit, estimate):
+    """One read decided again from its branch state, the series offset searched until it reads wrong.
+
+    Control and decoder are left out: their nets replay the slice through a
+    small resistance, so the steps cost a fraction of the slice. The offset
+    raises the SA's reference input for a '1' and lowers it for a '0'.
+    """
+    stop = read["decision_s"] - read["branch_s"]
+    lines = ["* gulf read margin", header.rstrip(), f".include {netlist}",
+             f".include {ROOT / 'cells' / 'gulf_column.spice'}", "vdd VDD 0 dc {vdd}"]
+    lines += core(REFERENCE_INPUT) + [SENSE_DELAY, f"voffset {REFERENCE_INPUT} VREF dc 0"]
+    lines += control_loads() + trim_sources(code, vdd)
+
+    # replay what control and decoder drove
+    for net in CONTROL_NETS:
+        times, values = read["replay"][net]
+        knots = " ".join(f"{t * 1e9:.5f}n {v:.5f}" for t, v in zip(times, values))
+        lines += [f"vreplay_{net} {net}_replay 0 pwl({knots})", f"rreplay_{net} {net}_replay {net} {REPLAY_OHMS}"]
+
+    # hold every net at its branch level for the operating point
+    lines += [f".ic v({net})={level:.6f}" for net, level in read["state"].items()]
+    return "\n".join(lines + margin_search(stop, vdd, bit, estimate)) + "\n"
+
+
+def margin_search(stop, vdd, bit, estimate):
+    """The control block that searches the offset source, each step a transient judged at its end."""
+    sign = 1 if bit else -1
+
+    # bracket the estimate, upper end first, then halve; while no step has read wrong, step up by the bracket
+    judge = f"{stop * 1e9:.4f}n"
+    right = f"q_end > {(1 - RAIL_FRACTION) * vdd:.4f}" if bit else f"q_end < {RAIL_FRACTION * vdd:.4f}"
+    lower = max(estimate - MARGIN_BRACKET, 0.0)
+    upper = lower + 2 * MARGIN_BRACKET
+    control = [".control", "save v(q)", "set low = 0", f"set high = {vdd:.5f}"]
+    for step, fixed in enumerate([upper, lower] + [None] * MARGIN_STEPS):
+        if fixed is None:
+            control += ["let width = $high - $low", f"if width > {3 * MARGIN_BRACKET:.5f}",
+                        f"let middle = $low + {2 * MARGIN_BRACKET:.5f}", "else", "let middle = ($low + $high) / 2",
+                        "end", "set middlev = $&middle"]
+        else:
+            control += [f"set middlev = {fixed:.5f}"]
+        control += [f"let applied = {sign} * $middlev", "set appliedv = $&applied",
+                     "alter voffset dc = $appliedv", f"tran 0.05n {(stop + 0.05e-9) * 1e9:.4f}n 0 0.5n",
+                     f"meas tran q_end find v(q) at={judge}", f"echo margin_step{step} = $middlev $&q_end",
+                     f"if {right}", "if $middlev > $low", "set low = $middlev", "end",
+                     "else", "if $middlev < $high", "set high = $middlev", "end", "end"]
+    return control + ["echo gulf_done", ".endc", ".end"]
+
+
+def margin_from_log(text, bit, vdd, name):
+    """The largest offset that still reads right: midway between the closest right and wrong steps.
+
+    Zero offset counts as right: the slice has read the bit right there.
+    """
+    steps = []
+    for step in range(2 + MARGIN_STEPS):
+        found = [line for line in text.split("\n") if line.startswith(f"margin_step{step} = ")]
         if len(found) != 1:
-            raise sim.SimulationError(f"{name}: step {step} of the offset search was not measured")
+            raise sim.SimulationError(f"{name}: step {step} of the margin search was not measured")
         words = found[0].split()
         try:
-            gap, decided = float(words[2]), float(words[4])
+            offset, q = float(words[2]), float(words[3])
         except (IndexError, ValueError):
             raise sim.SimulationError(f"{name}: unreadable step: {found[0]}") from None
-        (ones if decided > vdd / 2 else zeros).append(gap)
-    if not ones or not zeros:
-        raise sim.SimulationError(f"{name}: offset outside +/-{OFFSET_SPAN * 1e3:.0f} mV (decisions all one way)")
-    return (min(ones) + max(zeros)) / 2
+        if not (np.isfinite(offset) and np.isfinite(q)):
+            raise sim.SimulationError(f"{name}: unreadable step: {found[0]}")
+        steps.append((offset, q))
+    right = [0.0] + [offset for offset, q in steps if read_right(q, bit, vdd)]
+    wrong = [offset for offset, q in steps if not read_right(q, bit, vdd)]
+    if not wrong:
+        raise sim.SimulationError(f"{name}: still reads right at {max(right) * 1e3:.1f} mV, the top of the search")
+    if max(right) >= min(wrong):
+        raise sim.SimulationError(f"{name}: reads right at {max(right) * 1e3:.1f} mV but wrong at "
+                                  f"{min(wrong) * 1e3:.1f} mV")
+    return (max(right) + min(wrong)) / 2

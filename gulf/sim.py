@@ -39,6 +39,31 @@ def header_at(header_text, vdd=None, temp=None):
     return text
 
 
+def level_includes(netlist, *names):
+    """Include lines for the levels typed out in cells/, except those the netlist already defines.
+
+    A level with a drawn layout comes extracted in signoff's netlist, and its schematic must
+    then stay out of the deck.
+    """
+    root = Path(__file__).resolve().parent.parent
+    text = Path(netlist).read_text().lower()
+    return [f".include {root / 'cells' / f'{name}.spice'}" for name in names
+            if f".subckt {name.lower()} " not in text]
+
+
+def column_extracted(netlist=None):
+    """Whether the netlist brings the drawn column, extracted and flat, in place of its schematic."""
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not Path(netlist).exists():
+        return False
+    return ".subckt gulf_column " in Path(netlist).read_text().lower()
+
+
+def column_node(instance, inner, extracted):
+    """A node inside a column instance: the extracted column names x1.n as x1_n."""
+    return f"{instance}.{inner.replace('.', '_') if extracted else inner}"
+
+
 def check_log(text, name):
     """Raise on any line that voids a run, or on a run that never finished."""
     found = ERROR.search(text)
@@ -51,25 +76,11 @@ def check_log(text, name):
         raise SimulationError(f"{name}: ngspice stopped before the end of its control block")
 
 
-# Other solver settings for a transient that ended in 'timestep too small'.
-# The kit's models can return NaN inside a step that Newton cannot close, and
-# where that happens depends on the integration method and the step limit, so
-# the same deck is run again once with trapezoidal integration. A further
-# retry with reltol 1e-4 and 0.3 ns steps ran over 25 minutes a macro run, too
-# long for CI, so it is not tried. Any other error is final.
-RETRIES = (
-    {".options reltol=3e-4 klu": ".options reltol=3e-4 klu method=trap"},
-)
+def run(deck_text, folder, name, minutes=30):
+    """Run one deck in batch mode; returns the log text. The deck must echo gulf_done last.
 
-
-def with_settings(deck_text, step):
-    """The deck with the solver settings of one retry."""
-    for old, new in RETRIES[step].items():
-        deck_text = deck_text.replace(old, new)
-    return deck_text
-
-
-def run_once(deck_text, folder, name, minutes):
+    A run that stops is a failure, and the deck is never run again with other settings.
+    """
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -85,20 +96,6 @@ def run_once(deck_text, folder, name, minutes):
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit code {done.returncode}")
     return text
-
-
-def run(deck_text, folder, name, minutes=30):
-    """Run one deck in batch mode; returns the log text. The deck must echo gulf_done last."""
-    decks = [deck_text] + [with_settings(deck_text, step) for step in range(len(RETRIES))]
-    decks = [deck for index, deck in enumerate(decks) if index == 0 or deck != deck_text]
-    for attempt, deck in enumerate(decks):
-        try:
-            return run_once(deck, folder, name, minutes)
-        except SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(decks) - 1:
-                raise
-            print(f"{name}: {error}; run again with other solver settings ({attempt + 1} of {len(decks) - 1})",
-                  flush=True)
 
 
 def values(text):

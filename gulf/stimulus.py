@@ -7,6 +7,8 @@ EDGE_NS = 0.15
 PIN_OHMS = 500
 CLOCK_OHMS = 200
 BITS = 16
+# step limit of the macro benches; the edges and the solver's error control set the steps
+STEP_LIMIT_NS = 2
 
 
 @dataclass(frozen=True)

@@ -78,6 +78,7 @@ def signoff(tmp_path, monkeypatch):
     (tools / "ngspice").write_text(FAKE_NGSPICE)
     (tools / "ngspice").chmod(0o755)
     (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text("* the cells of a bench\n")
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("GULF_TEST_LOGS", str(logs))
     for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
@@ -454,7 +455,7 @@ def standby_table(wrong=None, no_sae=(), sae_falls=(), vref=None):
     plan = standby.edges()
     stop = (plan[-1][0] + standby.PERIOD) * NS
     sae, q, level = [], {bit: [] for bit in range(16)}, [0] * 16
-    for index, (edge, enable, write, row) in enumerate(plan):
+    for index, (edge, enable, write, row, data) in enumerate(plan):
         if not enable or write:
             continue
         s = edge * NS
@@ -462,7 +463,7 @@ def standby_table(wrong=None, no_sae=(), sae_falls=(), vref=None):
             sae += [(s - 1 * NS, 1), (s + 3 * NS, 0)]
         elif index not in no_sae:
             sae += [(s + 3 * NS, 1), (s + 12 * NS, 0)]
-        target = standby.word(row) ^ wrong.get(index, 0)
+        target = data ^ wrong.get(index, 0)
         for bit in range(16):
             if (target >> bit) & 1 != level[bit]:
                 level[bit] = (target >> bit) & 1
@@ -473,7 +474,8 @@ def standby_table(wrong=None, no_sae=(), sae_falls=(), vref=None):
     return table(waves, stop)
 
 
-# reads after the clock restarts: index 6 (row 9 at 530 ns), 7 (row 0 at 570 ns), 11 (row 9 at 730 ns)
+# reads after the clock restarts: index 4 (row 9 at 650 ns), 5 (row 0 at 690 ns), 9 (row 9 at 850 ns),
+# 11 (row 9 with its inverse at 930 ns, the cycle after it was written) and 13 (row 9 at 1010 ns)
 def test_standby_reads_known_answer():
     wrong, wave = standby.read_errors(standby_table(), standby.edges(), VDD)
     assert wrong == 0
@@ -481,12 +483,26 @@ def test_standby_reads_known_answer():
 
 
 def test_standby_wrong_bits_counted_after_the_restart_only():
-    # index 1 (row 9 at 50 ns) is before the standby and is not this bench's figure
-    table_ = standby_table(wrong={7: 1 << 5, 11: 0x8001, 1: 0xFFFF})
+    # index 0 (row 9 at 10 ns) is before the standby and is not this bench's figure
+    table_ = standby_table(wrong={5: 1 << 5, 11: 0x8001, 0: 0xFFFF})
     assert standby.read_errors(table_, standby.edges(), VDD)[0] == 3
 
 
-@pytest.mark.parametrize("change", [{"no_sae": {11}}, {"sae_falls": {6}}], ids=["no_sae", "falling_sae"])
+def test_standby_plan_writes_and_reads_a_row_back_to_back():
+    plan = standby.edges()
+    pairs = [(first, second) for first, second in zip(plan, plan[1:]) if first[1] and second[1] and first[2]
+             and not second[2] and first[3] == second[3]]
+    assert {pair[0][4] for pair in pairs} == {standby.MIXED_WORD, standby.MIXED_WORD ^ 0xFFFF}
+    assert all(first[4] == second[4] for first, second in pairs)
+
+
+def test_standby_plan_disabled_edges_would_write_a_new_word():
+    for time, enable, write, row, data in standby.edges():
+        if not enable:
+            assert write and data != standby.word(row), time
+
+
+@pytest.mark.parametrize("change", [{"no_sae": {11}}, {"sae_falls": {4}}], ids=["no_sae", "falling_sae"])
 def test_standby_read_without_sae_rise_counts_every_bit(change):
     assert standby.read_errors(standby_table(**change), standby.edges(), VDD)[0] == 16
 
@@ -498,9 +514,9 @@ def vref_wake(first, second, residual=0.0, residual_until=None):
     points = [(0.0, 0.0), (rise_one, 0.0), (rise_one + 0.001, SETTLED + 0.010), (rise_one + first, SETTLED + 0.010)]
     if residual_until:
         points += [(rise_one + first + 0.001, SETTLED + residual), (rise_one + residual_until, SETTLED + residual)]
-    points += [(points[-1][0] + 0.001, SETTLED), (580.0, SETTLED), (581.0, 0.0), (rise_two, 0.0),
+    points += [(points[-1][0] + 0.001, SETTLED), (710.0, SETTLED), (711.0, 0.0), (rise_two, 0.0),
                (rise_two + 0.001, SETTLED - 0.010), (rise_two + second, SETTLED - 0.010),
-               (rise_two + second + 0.001, SETTLED), (900.0, SETTLED)]
+               (rise_two + second + 0.001, SETTLED), (1100.0, SETTLED)]
     return [(time * NS, volts) for time, volts in points]
 
 
@@ -518,8 +534,8 @@ def test_standby_wake_tolerance_is_2_mv(residual, wake_ns):
 
 
 def test_standby_wake_without_a_read_fails():
-    wave = standby.read_errors(standby_table(no_sae={11}), standby.edges(), VDD)[1]
-    with pytest.raises(sim.SimulationError, match="no read after the EN rise at 635.0 ns"):
+    wave = standby.read_errors(standby_table(no_sae={9, 11, 13}), standby.edges(), VDD)[1]
+    with pytest.raises(sim.SimulationError, match="no read after the EN rise at 755.0 ns"):
         standby.wake_time(wave, VDD)
 
 
@@ -533,7 +549,7 @@ def standby_log(off=None, idle=-3.25e-9):
 def test_standby_prints_figures(signoff, capsys):
     signoff(standby=standby_log(off={"end_9_4": 0.0}))
     write_table(signoff.folder / "standby_waves.txt",
-                *standby_table(wrong={6: 1 << 3}, vref=vref_wake(12.5, 20.0)))
+                *standby_table(wrong={4: 1 << 3}, vref=vref_wake(12.5, 20.0)))
     standby.main()
     found = printed(capsys)
     assert found == {"i_standby_na": 3.25, "retention_errors": 2, "t_wake_ns": 20.0}
@@ -559,24 +575,32 @@ def test_standby_run_without_waves_exits_non_zero(signoff, capsys):
 # === benches/window.py ==========================================================
 
 SETTLED_CODES = [0.40, 0.42, 0.44, 0.46, 0.48, 0.50, 0.52, 0.54]
-ONE = {"row": 8, "rbl": 0.75, "vref": 0.45, "q": True, "sense_s": 13e-9}
-ZERO = {"row": 7, "rbl": 0.10, "vref": 0.44, "q": False, "sense_s": 53e-9}
+ONE = {"row": 8, "rbl": 0.75, "vref": 0.45, "q": 0.8, "gap": 0.2}
+ZERO = {"row": 7, "rbl": 0.10, "vref": 0.44, "q": 0.0, "gap": -0.05}
 
 
-def patch_window(monkeypatch, calls, reads=(ONE, ZERO), offset=0.012, code=2):
-    def levels(table, cycles, vdd, pattern):
-        calls["levels"] = (cycles, pattern)
-        return list(reads)
+def margin_steps(margin, right_q, wrong_q):
+    """Seven search steps around a margin: right below it, wrong above it, the closest 1 mV either side."""
+    offsets = [margin + 0.03, margin - 0.03, margin + 0.015, margin - 0.0075, margin + 0.001, margin - 0.001,
+               margin + 0.0005]
+    lines = [f"margin_step{step} = {offset:.6f} {wrong_q if offset > margin else right_q}"
+             for step, offset in enumerate(offsets)]
+    return "\n".join(lines) + "\ngulf_done\n"
 
-    def sense(header, netlist, pattern, code_, vdd, vref, folder, name):
-        calls["offset"] = (code_, vref)
-        return offset
+
+def patch_window(monkeypatch, calls, reads=(ONE, ZERO), code=2):
+    def branches(table, cycles, vdd, state):
+        calls["branches"] = (cycles, state)
+        return [dict(read) for read in reads]
+
+    def margin_deck(header, netlist, code_, vdd, read, bit, estimate):
+        calls.setdefault("margins", []).append((code_, read["row"], bit, estimate))
+        return f"* margin of a {bit}\n"
 
     monkeypatch.setattr(column_slice, "trim", lambda header, netlist, folder: {**TRIMMED, "code": code})
     monkeypatch.setattr(column_slice, "reference_levels", lambda header, netlist, vdd, folder, name: SETTLED_CODES)
-    monkeypatch.setattr(column_slice, "levels_at_sense", levels)
-    monkeypatch.setattr(column_slice, "sense_offset", sense)
-    monkeypatch.setattr(sim, "run", lambda text, folder, name: "gulf_done\n")
+    monkeypatch.setattr(column_slice, "branch_points", branches)
+    monkeypatch.setattr(column_slice, "margin_deck", margin_deck)
     monkeypatch.setattr(sim, "read_table", lambda path: None)
 
 
@@ -584,29 +608,30 @@ def patch_window(monkeypatch, calls, reads=(ONE, ZERO), offset=0.012, code=2):
 def test_window_figures(signoff, monkeypatch, capsys, reads):
     calls = {}
     patch_window(monkeypatch, calls, reads)
+    # the '1' read holds to 179 mV and fails at 180.5 mV, the '0' read likewise at 44 and 45.5 mV
+    signoff(window_margin_1=margin_steps(0.180, 0.8, 0.0), window_margin_0=margin_steps(0.045, 0.0, 0.8),
+            any="gulf_done\n")
     window.main()
     found = printed(capsys)
     assert found["trim_code"] == 2
-    assert found["offset_mv"] == pytest.approx(12.0, abs=1e-9)
-    # (0.75 - 0.45 - 0.012) V and (0.44 - 0.10 + 0.012) V
-    assert found["high_mv"] == pytest.approx(288.0, abs=1e-9)
-    assert found["low_mv"] == pytest.approx(352.0, abs=1e-9)
+    assert found["high_mv"] == pytest.approx(179.75, abs=1e-6)
+    assert found["low_mv"] == pytest.approx(44.75, abs=1e-6)
     # mid code 4 sits 40 mV above code 2
-    assert found["untrimmed_high_mv"] == pytest.approx(248.0, abs=1e-9)
-    assert found["untrimmed_low_mv"] == pytest.approx(392.0, abs=1e-9)
+    assert found["untrimmed_high_mv"] == pytest.approx(139.75, abs=1e-6)
+    assert found["untrimmed_low_mv"] == pytest.approx(84.75, abs=1e-6)
     assert found["rbl_one_v"] == 0.75 and found["rbl_zero_v"] == 0.1 and found["vref_v"] == 0.45
-    cycles, pattern = calls["levels"]
+    cycles, state = calls["branches"]
     assert [cycle.row for cycle in cycles] == [8, 7]
-    assert [row for row, bit in pattern.items() if bit] == [8]
-    assert calls["offset"] == (2, 0.44)
+    assert "xcol.xsa.tail" not in state and "vref" in state
+    # each search starts from the gap where the SA moved, its sign taken for the bit read
+    assert sorted(calls["margins"]) == [(2, 7, 0, pytest.approx(0.05)), (2, 8, 1, pytest.approx(0.2))]
 
 
-def test_window_negative_offset_moves_the_figures_the_other_way(signoff, monkeypatch, capsys):
-    patch_window(monkeypatch, {}, offset=-0.005)
-    window.main()
-    found = printed(capsys)
-    assert found["high_mv"] == pytest.approx(305.0, abs=1e-9)
-    assert found["low_mv"] == pytest.approx(335.0, abs=1e-9)
+def test_window_misread_at_zero_offset_exits_non_zero(signoff, monkeypatch, capsys):
+    patch_window(monkeypatch, {}, reads=(ONE, {**ZERO, "q": 0.5}))
+    signoff(any="gulf_done\n")
+    exits_non_zero("window", capsys, "row 7 read 0.500 V at its decision, not its bit 0")
+    assert "high_mv" not in capsys.readouterr().out
 
 
 def test_window_failed_trim_exits_non_zero(signoff, monkeypatch, capsys):
@@ -644,10 +669,13 @@ def test_window_slice_without_waves_exits_non_zero(signoff, monkeypatch, capsys)
 
 
 @pytest.mark.parametrize("log", FAILED_LOGS)
-def test_window_failed_offset_run_exits_non_zero(signoff, monkeypatch, capsys, log):
-    monkeypatch.setattr(column_slice, "trim", lambda header, netlist, folder: TRIMMED)
-    monkeypatch.setattr(column_slice, "reference_levels", lambda header, netlist, vdd, folder, name: SETTLED_CODES)
-    monkeypatch.setattr(column_slice, "levels_at_sense", lambda table, cycles, vdd, pattern: [ONE, ZERO])
-    monkeypatch.setattr(sim, "read_table", lambda path: None)
-    signoff(window_slice="gulf_done\n", window_offset=case(log))
-    exits_non_zero("window", capsys, "window_offset")
+def test_window_failed_margin_run_exits_non_zero(signoff, monkeypatch, capsys, log):
+    patch_window(monkeypatch, {})
+    signoff(window_margin_1=case(log), any="gulf_done\n")
+    exits_non_zero("window", capsys, "window_margin_1")
+
+
+def test_window_margin_without_steps_exits_non_zero(signoff, monkeypatch, capsys):
+    patch_window(monkeypatch, {})
+    signoff(window_margin_1=margin_steps(0.180, 0.8, 0.0), any="gulf_done\n")
+    exits_non_zero("window", capsys, "window_margin_0: step 0 of the margin search was not measured")

@@ -124,30 +124,7 @@ def test_code_none_for_one_code_or_a_gap(passing):
     assert column_slice.choose_code(passing) is None
 
 
-def test_trim_moves_the_settled_codes_by_the_transient_shift(tmp_path, monkeypatch):
-    settled = [0.40, 0.43, 0.46, 0.49, 0.52, 0.55, 0.58, 0.61]
-    cycles = column_slice.read_cycles([15, 0])
-    # VREF at SAE is 0.505 and 0.495 V: 20 mV under the mid code's settled 0.52 V
-    reads = [{"rbl": 0.57, "vref": 0.505, "q": True}, {"rbl": 0.42, "vref": 0.495, "q": False}]
-    runs = []
-    monkeypatch.setattr(column_slice, "reference_levels", lambda header, netlist, vdd, folder, name: settled)
-    monkeypatch.setattr(sim, "run", lambda text, folder, name: runs.append((name, text)) or "gulf_done\n")
-    monkeypatch.setattr(sim, "read_table", lambda path: slice_table(cycles, PATTERN, reads))
-    trimmed = column_slice.trim(HEADER, "cells.spice", tmp_path)
-    assert trimmed["vref_codes"] == pytest.approx([level - 0.02 for level in settled], abs=1e-9)
-    assert trimmed["v_zero"] == pytest.approx(0.42, abs=1e-9)
-    assert trimmed["v_one"] == pytest.approx(0.57, abs=1e-9)
-    # 0.44 0.47 0.50 0.53 0.56 V pass
-    assert trimmed["passing"] == [2, 3, 4, 5, 6]
-    assert trimmed["code"] == 4
-    name, deck = runs[-1]
-    assert name == "trim_slice"
-    assert ".temp 27" in deck and ".param vdd=0.8" in deck
-    # the transient runs at the mid code, 4: TRIM2 high
-    assert "vtrim0 trim0_src 0 dc 0.0" in deck and "vtrim2 trim2_src 0 dc 0.8" in deck
-
-
-# --- reference_levels and sense_offset, from their logs ----------------------------
+# --- reference_levels, from its log ------------------------------------------------
 
 def test_reference_levels_from_a_log(tmp_path, monkeypatch):
     decks = []
@@ -168,53 +145,3 @@ def test_reference_levels_with_a_code_missing_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(sim, "run", lambda text, folder, name: log)
     with pytest.raises(sim.SimulationError, match=r"no VREF for codes \[5\]"):
         column_slice.reference_levels(HEADER, "cells.spice", VDD, tmp_path, "trim_reference")
-
-
-def offset_log(steps):
-    lines = [f"offset_step{step} = {gap:.6e} decision {decided:.6e}" for step, (gap, decided) in enumerate(steps)]
-    return "Circuit: * gulf sense offset in situ\n" + "\n".join(lines) + "\ngulf_done\n"
-
-
-# a search for an offset of -5.25 mV: ones at gaps 0, -3 and -4.5 mV, zeros at -24, -12 and -6 mV
-STEPS = [(0.0, 0.79), (-0.024, 0.01), (-0.012, 0.02), (-0.006, 0.0), (-0.003, 0.8), (-0.0045, 0.78)]
-
-
-def sense_offset(tmp_path, monkeypatch, text):
-    monkeypatch.setattr(sim, "run", lambda deck, folder, name: text)
-    return column_slice.sense_offset(HEADER, "cells.spice", PATTERN, 3, VDD, 0.65, tmp_path, "offset")
-
-
-def test_sense_offset_is_midway_between_closest_decisions(tmp_path, monkeypatch):
-    assert sense_offset(tmp_path, monkeypatch, offset_log(STEPS)) == pytest.approx(-0.00525, abs=1e-12)
-
-
-def test_sense_offset_of_a_positive_search(tmp_path, monkeypatch):
-    flipped = [(-gap, VDD - decided) for gap, decided in STEPS]
-    assert sense_offset(tmp_path, monkeypatch, offset_log(flipped)) == pytest.approx(0.00525, abs=1e-12)
-
-
-@pytest.mark.parametrize("decided", [0.79, 0.01])
-def test_sense_offset_with_decisions_all_one_way_fails(tmp_path, monkeypatch, decided):
-    text = offset_log([(gap, decided) for gap, _ in STEPS])
-    with pytest.raises(sim.SimulationError, match="decisions all one way"):
-        sense_offset(tmp_path, monkeypatch, text)
-
-
-def test_sense_offset_with_a_step_missing_fails(tmp_path, monkeypatch):
-    text = offset_log(STEPS).replace("offset_step3 = ", "offset_stepx = ")
-    with pytest.raises(sim.SimulationError, match="step 3 of the offset search was not measured"):
-        sense_offset(tmp_path, monkeypatch, text)
-
-
-def test_sense_offset_with_a_step_twice_fails(tmp_path, monkeypatch):
-    text = offset_log(STEPS + [(0.001, 0.8)]).replace("offset_step6 = ", "offset_step2 = ")
-    with pytest.raises(sim.SimulationError, match="step 2 "):
-        sense_offset(tmp_path, monkeypatch, text)
-
-
-@pytest.mark.parametrize("line", ["offset_step4 = -3.0e-03 decision", "offset_step4 = -3.0e-03 decision nan_v",
-                                  "offset_step4 = gap decision 0.8"])
-def test_sense_offset_with_an_unreadable_step_fails(tmp_path, monkeypatch, line):
-    text = offset_log(STEPS).replace("offset_step4 = -3.000000e-03 decision 8.000000e-01", line)
-    with pytest.raises(sim.SimulationError, match="unreadable step"):
-        sense_offset(tmp_path, monkeypatch, text)

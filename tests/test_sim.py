@@ -1,5 +1,7 @@
 import os
 import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,6 +9,25 @@ import pytest
 from gulf import sim
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "benches")
+PDK = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+@pytest.fixture
+def kit():
+    """ngspice and the kit must be there: a test that cannot run fails."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert (PDK / "libs.tech").is_dir(), f"no IHP kit at {PDK}"
+
+
+needs_pdk = pytest.mark.usefixtures("kit")
+
+
+def spiceinit(folder):
+    """The start-up file that loads the kit's compiled models, as signoff writes it."""
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {PDK / 'libs.tech' / 'ngspice' / 'osdi' / name}" for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def case(name):
@@ -192,7 +213,7 @@ def test_header_without_exactly_one_line_fails(header, change):
 
 # --- run, on real ngspice -------------------------------------------------------
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+needs_ngspice = pytest.mark.usefixtures("kit")
 
 DIVIDER = """* divider, 3k over 1k
 vin in 0 dc 1.0
@@ -246,52 +267,62 @@ def test_run_deck_exiting_non_zero_fails(tmp_path):
         sim.run(deck, tmp_path, "divider")
 
 
-def test_run_retries_a_timestep_failure_with_other_settings(monkeypatch, tmp_path):
-    decks = []
-
-    def fake(deck_text, folder, name, minutes):
-        decks.append(deck_text)
-        if len(decks) == 1:
-            raise sim.SimulationError(f"{name}: ngspice failed: doAnalyses: TRAN:  Timestep too small")
-        return "gulf_done"
-
-    monkeypatch.setattr(sim, "run_once", fake)
-    deck = ".options reltol=3e-4 klu\ntran 0.05n 100n 0 0.5n\n"
-    assert sim.run(deck, tmp_path, "macro") == "gulf_done"
-    assert decks == [deck, ".options reltol=3e-4 klu method=trap\ntran 0.05n 100n 0 0.5n\n"]
-
-
-def test_run_does_not_retry_a_deck_that_no_retry_changes(monkeypatch, tmp_path):
-    decks = []
-
-    def fake(deck_text, folder, name, minutes):
-        decks.append(deck_text)
-        raise sim.SimulationError(f"{name}: ngspice failed: Timestep too small")
-
-    monkeypatch.setattr(sim, "run_once", fake)
-    deck = ".options reltol=1e-4\ntran 0.05n 100n 0 0.5n uic\n"
-    with pytest.raises(sim.SimulationError, match="Timestep too small"):
-        sim.run(deck, tmp_path, "standby")
-    assert decks == [deck]
-
-
-def test_run_gives_up_after_the_last_rung(monkeypatch, tmp_path):
-    def fake(deck_text, folder, name, minutes):
-        raise sim.SimulationError(f"{name}: ngspice failed: Timestep too small")
-
-    monkeypatch.setattr(sim, "run_once", fake)
-    with pytest.raises(sim.SimulationError, match="Timestep too small"):
-        sim.run(".options reltol=3e-4 klu\ntran 0.05n 100n 0 0.5n\n", tmp_path, "macro")
-
-
-def test_run_does_not_retry_other_errors(monkeypatch, tmp_path):
+@needs_pdk
+def test_run_fails_a_stalled_deck_and_never_retries_it(monkeypatch, tmp_path):
+    # the first gulf_ctrl, 45 minimum inverters in series, stopped at 56.6 ns under the default trtol
+    print("running the stalled control deck once, about 10 s")
     calls = []
+    real = subprocess.run
 
-    def fake(deck_text, folder, name, minutes):
-        calls.append(deck_text)
-        raise sim.SimulationError(f"{name}: ngspice failed: Error: unknown subckt")
+    def counted(*args, **kwargs):
+        calls.append(args[0])
+        return real(*args, **kwargs)
 
-    monkeypatch.setattr(sim, "run_once", fake)
-    with pytest.raises(sim.SimulationError, match="unknown subckt"):
-        sim.run(".options reltol=3e-4 klu\ntran 0.05n 100n 0 0.5n\n", tmp_path, "macro")
+    monkeypatch.setattr(sim.subprocess, "run", counted)
+    spiceinit(tmp_path)
+    deck = (Path(CASES) / "stalled_ctrl.sp").read_text().replace("{pdk}", str(PDK))
+    with pytest.raises(sim.SimulationError, match="(?i)timestep too small"):
+        sim.run(deck, tmp_path, "stalled_ctrl")
     assert len(calls) == 1
+
+
+# --- level_includes -----------------------------------------------------------
+
+def test_levels_included_when_the_netlist_lacks_them(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt gulf_bitcell WWL RWL WBL WBLB RBL VDD VSS\n.ends\n")
+    lines = sim.level_includes(netlist, "gulf_column", "gulf_macro")
+    assert [line.split("/")[-1] for line in lines] == ["gulf_column.spice", "gulf_macro.spice"]
+    assert all(line.startswith(".include ") for line in lines)
+
+
+def test_extracted_level_is_not_included_again(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.SUBCKT GULF_COLUMN WWL0 WWL1 VDD VSS\n.ENDS\n")
+    lines = sim.level_includes(netlist, "gulf_column", "gulf_macro")
+    assert [line.split("/")[-1] for line in lines] == ["gulf_macro.spice"]
+
+
+def test_level_includes_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        sim.level_includes(tmp_path / "nothing.spice", "gulf_column")
+
+
+# --- column nodes ---------------------------------------------------------------
+
+def test_column_node_of_the_schematic_keeps_the_hierarchy():
+    assert sim.column_node("xdut.xcol3", "xc5.q", False) == "xdut.xcol3.xc5.q"
+
+
+def test_column_node_of_the_extracted_column_is_flat():
+    assert sim.column_node("xdut.xcol3", "xc5.q", True) == "xdut.xcol3.xc5_q"
+    assert sim.column_node("xcol", "rbl", True) == "xcol.rbl"
+
+
+def test_column_extracted_reads_the_netlist(tmp_path):
+    schematic, extracted = tmp_path / "a.spice", tmp_path / "b.spice"
+    schematic.write_text(".subckt gulf_bitcell WWL RWL WBL WBLB RBL VDD VSS\n.ends\n")
+    extracted.write_text("* gulf_column, extracted by Magic\n.subckt gulf_column WWL0 VDD VSS\n.ends\n")
+    assert sim.column_extracted(schematic) is False
+    assert sim.column_extracted(extracted) is True
+    assert sim.column_extracted(tmp_path / "missing.spice") is False

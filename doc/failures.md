@@ -74,16 +74,26 @@ changed gave these results:
   alone, the ff_hot, 0.8 V run went past its failing instant;
 - the PSP model's noise node is reported singular at the operating point.
 
-Both circuit changes only moved the stalls: with them the tt, 0.8 V macro
-stopped at 58 ns in both gear and trapezoidal integration, where it had run
-through before. They were taken out again. What stands: every transient is
-limited to 0.5 ns steps with reltol 3e-4 (1e-4 in the standby bench, whose
-idle current needs it), and a run that still stops with 'timestep too small'
-is run again once with trapezoidal integration. A further retry with reltol
-1e-4 and 0.3 ns steps was tried and dropped: in one CI run it went past 25
-minutes a macro run without finishing, and in an earlier one it stopped again
-at ff_hot, 1.0 V. The retry is printed in the bench's log; any other error, or
-a second stop, fails the run, and its rows stay in signoff/pending.
+Both circuit changes only moved the stalls, and were taken out again. The
+cause was found later by logging each Newton iterate of a stopped run: the
+kit's PSP103 has no Newton limiting, and the 45 minimum inverters in series in
+the first gulf_ctrl multiplied one step's linearisation error stage by stage,
+until an iterate reached kilovolts and a junction in gulf_ctrl returned NaN.
+ngspice restarted every retry from that NaN. gulf_ctrl alone stopped at
+56.6 ns at tt, 27 C, 0.8 V under the default truncation tolerance (the deck is
+kept as tests/cases/benches/stalled_ctrl.sp). Fix: the long chains of minimum
+inverters are gone (a replica wordline ends the access, see below), the solver
+settings are set once for every bench in signoff/gulf.toml, and the retry with
+other settings was removed: a run that stops fails.
+
+**Unselected cells flipped under the default truncation tolerance.** With
+the new control the macro ran through at every corner tried, but at ff_hot,
+0.8 V, trtol 7 and a 2 ns step limit, an unselected cell of row 0 changed
+state within one 0.5 ns step, several times, with its write wordline at 9 mV
+and in both directions, whatever its write bitlines did. No physical
+disturbance does that, and a rerun of the same cycles with trtol 1 held the
+cell. The storage check of the macro bench caught it and voided the run.
+Fix: trtol 1 for every bench, in signoff/gulf.toml.
 
 ## Control, decoder and sense delay
 
@@ -104,10 +114,18 @@ SAE_S start two stages later, and WE is a predecode bit in the decoder.
 
 **WEN ending before the wordline was low.** The gap was -0.3 ns at tt, since the
 row gate's 0.6 um pull-up lets the wordline fall slowly; 14 stages still gave
-only +6 ps at ff_hot. Fix: 20 stages, +0.16 ns at ff_hot.
+only +6 ps at ff_hot. The first fix was 20 more minimum inverters (+0.16 ns at
+ff_hot), and six more each for precharge and REF_EN's busy term. Those chains
+tracked the wordline poorly over corners and caused the solver stalls above.
+Fix: two replica wordlines in gulf_rowdec, driven by the write and read
+enable buffers and loaded like a real write and read wordline; gulf_ctrl ends
+WEN when both have fallen through a low-tripped NOR, and precharge two stages
+later.
 
-**REF_EN falling with PRE_B.** -0.04 ns at ff_hot. Fix: the busy term is
-taken six stages later.
+**A write wordline glitch on a write followed by a read of the same row.** The
+write predecode line falls through a 0.45 um NAND3 pull-up about two stages
+before WLEN rises. Fix: WLEN starts four stages after the access clock, not
+two.
 
 **SAE falling slowly.** 0.64 ns after SAE_S at tt. Fix: a doubled SAE_S driver
 and NAND pull-up, and a 2 um SAE driver NMOS, 0.40 ns.
