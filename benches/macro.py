@@ -158,7 +158,7 @@ def main():
     print(f"trim_code = {trimmed['code']}")
     plan = cycles()
     print(f"macro: {len(plan)} cycles at {vdd} V, {env['SIGNOFF_TEMP']} C", flush=True)
-    text = sim.run(deck(header, env["SIGNOFF_NETLIST"], plan, trimmed["code"], vdd), folder, "macro")
+    text = sim.run(deck(header, env["SIGNOFF_NETLIST"], plan, trimmed["code"], vdd), folder, "macro", minutes=55)
     check_storage(sim.values(text), plan, vdd)
     errors, access, gap_pre, gap_wen = analyse(sim.read_table(folder / "macro_waves.txt"), plan, vdd)
     print(f"bit_errors = {errors}")

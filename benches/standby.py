@@ -175,17 +175,24 @@ def read_errors(table, plan, vdd):
 
 
 def wake_time(wave, vdd):
-    """From each EN rise to VREF within tolerance of its settled level (at the SAE of the wake read)."""
+    """From each EN rise to VREF within tolerance of its settled level, the level just before the wake read.
+
+    The level is taken before the wake read's CLK rise, because the sense amplifiers kick VREF as SAE
+    rises; the read must happen, or the run fails.
+    """
     time, vref = wave["time"], wave["v(xdut.vref)"]
+    reads = [edge for edge, enable, write, *_ in edges() if enable and not write]
     worst = 0.0
     for rise in en_rise_times():
         start = rise * 1e-9
-        # settled level as SAE starts to rise, before the sample switches kick VREF
-        sense = waves.crossing(time, wave["v(xdut.sae)"], 0.1 * vdd, True, start, time[-1])
+        clock = next((edge for edge in reads if edge > rise), None)
+        sense = None if clock is None else waves.crossing(time, wave["v(xdut.sae)"], 0.1 * vdd, True,
+                                                          clock * 1e-9, time[-1])
         if sense is None:
             raise sim.SimulationError(f"no read after the EN rise at {rise} ns")
-        settled = waves.level_at(time, vref, sense)
-        inside = (time >= start) & (time <= sense)
+        quiet = (clock - 0.5) * 1e-9
+        settled = waves.level_at(time, vref, quiet)
+        inside = (time >= start) & (time <= quiet)
         far = time[inside][abs(vref[inside] - settled) > WAKE_TOLERANCE_V]
         worst = max(worst, (far[-1] - start) if len(far) else 0.0)
     return worst

@@ -22,8 +22,8 @@ XN1 D1 RB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XP2 SAEN D1 VDD VDD sg13_lv_pmos w=2.5u l=0.13u
 XN2 SAEN D1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
 
-* driver: sized for 180 fF, 16 sense amplifiers of up to 8 um of SAE gate
-* and the wire; 0.21 ns from 10 to 90% at ss_cold, 0.8 V
+* driver: about 180 fF, 16 sense amplifiers at 6 um of SAE gate each
+* (about 145 fF) and 35 fF of wire; 0.21 ns from 10 to 90% at ss_cold, 0.8 V
 XPD SAE SAEN VDD VDD sg13_lv_pmos w=32u l=0.13u ng=4
 XND SAE SAEN VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 .ends gulf_sedelay

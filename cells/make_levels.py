@@ -7,9 +7,9 @@ ROWS = 16
 BITS = 16
 HERE = Path(__file__).resolve().parent
 
-# Wire estimates from the drawn column: 14.7 um across and 5.3 um a row, about 0.15 fF/um
+# Wire estimates from the drawn column: 15.5 um across and 5.3 um a row, about 0.15 fF/um
 # with coupling; the bitline figures are the drawn column's extraction
-BITLINE_WIRE_FF = {"RBL": 20, "WBL": 15, "WBLB": 13}
+BITLINE_WIRE_FF = {"RBL": 21, "WBL": 14.5, "WBLB": 13}
 WORDLINE_WIRE_FF = 35
 GLOBAL_WIRE_FF = 35
 Q_WIRE_FF = 5

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # access gate 0.47 fF, read gate 1.0 fF, precharge 4.3 fF, write driver 3.0 fF a column.
 OTHER_COLUMNS = {"wwl": 14, "rwl": 15, "pre_b": 65, "wen": 45}
 WIRE_FF = 35
+LOAD_COLUMNS = 15
 
 
 def bus(name, count):
@@ -40,12 +41,30 @@ def core(reference="VREF"):
         f"xcol {bus('WWL', ROWS)} {bus('RWL', ROWS)} PRE_B WEN D_L0 SAE {reference} Q VDD 0 gulf_column",
         "cq Q 0 20f",
     ]
-    # VREF sees the other 15 sense amplifiers; their bitlines sit at VDD, as after a read of ones
-    for column in range(1, 16):
-        lines.append(f"xsa{column} VDD VREF SAE QX{column} VDD 0 gulf_sa")
-        lines.append(f"cqx{column} QX{column} 0 20f")
+    # VREF and SAE see the other 15 sense amplifiers; their bitlines sit at VDD, as after a read of ones
+    lines += ["xsaload VDD VREF SAE QX VDD 0 gulf_sa_load", f"cqx QX 0 {LOAD_COLUMNS * 20}f"]
     lines += [f"cvref VREF 0 {WIRE_FF}f", f"csae SAE 0 {WIRE_FF}f"]
     return lines
+
+
+def load_amplifiers(netlist):
+    """The other columns' sense amplifiers as one gulf_sa whose kit devices all carry m = 15.
+
+    Their inputs sit at the same levels and they switch together, so one copy
+    with every device multiplied loads VREF and SAE as the 15 do, at a third of
+    a slice's devices. Their mismatch is one draw, which does not reach the
+    tested column's decision.
+    """
+    cells = subcircuits(Path(netlist).read_text())
+    if "gulf_sa" not in cells:
+        raise sim.SimulationError(f"{Path(netlist).name}: no gulf_sa to copy for the load amplifiers")
+    ports, body = cells["gulf_sa"]
+    lines = [f".subckt gulf_sa_load {' '.join(ports)}"]
+    for words in body:
+        if not words[0].lower().startswith("x") or any(word.lower().startswith("m=") for word in words):
+            raise sim.SimulationError(f"gulf_sa: cannot multiply {' '.join(words)}")
+        lines.append(" ".join(words + [f"m={LOAD_COLUMNS}"]))
+    return lines + [".ends gulf_sa_load"]
 
 
 def pattern_ics(pattern, vdd, vref):
@@ -54,7 +73,7 @@ def pattern_ics(pattern, vdd, vref):
            for row in range(ROWS)]
     ics.append(f".ic v(xcol.rbl)={vdd} v(xcol.wbl)={vdd} v(xcol.wblb)={vdd}")
     # the cmim plates sit behind the kit model's series resistor, so they get their own condition
-    nodes = ["VREF", "xref.xcref.1", "xcol.xsa.xcn.1"] + [f"xsa{column}.xcn.1" for column in range(1, 16)]
+    nodes = ["VREF", "xref.xcref.1", "xcol.xsa.xcn.1", "xsaload.xcn.1"]
     ics += [f".ic v({node})={vref:.5f}" for node in nodes]
     return ics
 
@@ -101,7 +120,7 @@ def deck(header, netlist, cycles, pattern, code, vdd, vref, saves, measures, ref
     """A slice deck: header, cells, stimulus and a transient that ends once the last read has latched."""
     stop = stimulus.rise_ns(len(cycles) - 1) + SETTLE_NS
     lines = ["* gulf column slice", header.rstrip(), f".include {netlist}",
-             f".include {ROOT / 'cells' / 'gulf_column.spice'}", "vdd VDD 0 dc {vdd}"]
+             f".include {ROOT / 'cells' / 'gulf_column.spice'}", *load_amplifiers(netlist), "vdd VDD 0 dc {vdd}"]
     lines += circuit(pattern, vdd, vref, reference)
     if reference != "VREF":
         lines.append(f"voffset {reference} VREF dc 0")
@@ -340,7 +359,8 @@ def state_nets(lines, cells):
 
 def branch_nets(netlist):
     """The nets that hold a margin deck's state: those of the core and the sense delay, less replayed ones."""
-    cells = subcircuits(Path(netlist).read_text() + (ROOT / "cells" / "gulf_column.spice").read_text())
+    cells = subcircuits(Path(netlist).read_text() + (ROOT / "cells" / "gulf_column.spice").read_text() +
+                        "\n".join(load_amplifiers(netlist)))
     skip = {net.lower() for net in CONTROL_NETS} | {REFERENCE_INPUT.lower()}
     return [net for net in state_nets(core(REFERENCE_INPUT) + [SENSE_DELAY], cells) if net not in skip]
 
@@ -425,7 +445,7 @@ def margin_deck(header, netlist, code, vdd, read, bit, estimate):
     """
     stop = read["decision_s"] - read["branch_s"]
     lines = ["* gulf read margin", header.rstrip(), f".include {netlist}",
-             f".include {ROOT / 'cells' / 'gulf_column.spice'}", "vdd VDD 0 dc {vdd}"]
+             f".include {ROOT / 'cells' / 'gulf_column.spice'}", *load_amplifiers(netlist), "vdd VDD 0 dc {vdd}"]
     lines += core(REFERENCE_INPUT) + [SENSE_DELAY, f"voffset {REFERENCE_INPUT} VREF dc 0"]
     lines += control_loads() + trim_sources(code, vdd)
 

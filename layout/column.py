@@ -46,8 +46,13 @@ TAP_HEIGHT = 0.64              # two contacts
 SUPPLY_WIDTH = 0.60            # VDD and VSS lanes on Metal3
 COLUMN_LEFT = 2.4              # supply lanes and port ends left of the devices
 VSS_LANE, VDD_LANE = 0.6, 1.6
-CAP_LEFT = 0.9                 # the sample cap's Metal5 plate reaches over the VSS lane
-SAMPLE_LANE = 6.5              # INS lane, clear of the cap's bottom plate by Mn.e
+CAP_SIDE = 2.8                 # INN's cmim, w = l
+CAP_PLATE = 0.6                # the PCell's Metal5 bottom plate past its MIM
+TOPVIA1_SIZE = 0.42            # TV1.a
+TOPVIA1_PAD = 0.62             # Metal5 landing of a TopVia1
+TOPMETAL1_WIDTH = 1.64         # TM1.a
+TOPMETAL1_OVER_VIA = 0.42      # TopMetal1 past a TopVia1
+PLATE_TO_PAD = 0.30            # bottom plate to the VREF landing, over Mn.b
 
 PORTS = {"PRE_B", "WEN", "D", "SAE", "VREF", "Q"} | {f"{line}{row}" for line in ("WWL", "RWL") for row in range(16)}
 BITLINES = ("WBL", "WBLB", "RBL")
@@ -277,7 +282,7 @@ class Floor:
                 left = max(min(track.xs) - VIA_SIZE / 2 - VIA_ENDCAP, 0.0)
                 right = max(max(track.xs) + VIA_SIZE / 2 + VIA_ENDCAP, left + METAL_AREA / METAL_WIDTH + 0.01)
                 self.box(METAL[2], left, track.y - METAL_WIDTH / 2, right, track.y + METAL_WIDTH / 2)
-        self.sample_tracks = self.block_nets.get("INS", [])
+        self.block_tracks = self.block_nets
         self.block_nets = {}
         return used
 
@@ -360,58 +365,65 @@ def write_driver(floor):
 def sense_amplifier(floor):
     """gulf_sa, drawn from cells/gulf_sa.spice; INP is the column's RBL, INN its VREF."""
     bottom = floor.y
-    pair = lambda gate, nets: Mos("nmos", 1.5, 0.5, gate, nets)
+    half = lambda gate, nets: Mos("nmos", 1.5, 0.5, gate, nets)
 
     # input pair as A B B A halves between dummies, S/D mirrored in each pair of
     # halves: the centroids coincide, so linear gradients and the S/D direction
-    # cancel, and both inputs see the same neighbours
-    floor.row([Tap("ptap"), pair("VSS", ["VSS", "VSS"]),
-               pair("RBL", ["TAIL", "DP"]), pair("INS", ["DN", "TAIL"]),
-               pair("INS", ["TAIL", "DN"]), pair("RBL", ["DP", "TAIL"]),
-               pair("VSS", ["VSS", "VSS"])],
-              ["VSS", "TAIL", "DP", "DN"], ["VSS", "RBL", "INS"])
+    # cancel, and both inputs see the same neighbours. The dummies' VSS gate
+    # track is put between the RBL and VREF tracks to shield one input from
+    # the other: adjacent, they coupled 4 fF, with VSS between 1.5 fF.
+    floor.row([Tap("ptap"), half("VSS", ["VSS", "VSS"]),
+               half("RBL", ["TAIL", "DP"]), half("VREF", ["DN", "TAIL"]),
+               half("VREF", ["TAIL", "DN"]), half("RBL", ["DP", "TAIL"]),
+               half("VSS", ["VSS", "VSS"])],
+              ["VSS", "TAIL", "DP", "DN"], ["RBL", "VSS", "VREF"])
 
-    # kick cancellers side by side, sample switch and its dummy side by side
-    floor.row([Mos("nmos", 1.0, 0.5, "RBL", ["SAED", "SAED"]),
-               Mos("nmos", 1.0, 0.5, "INS", ["SAED", "SAED"]),
-               Tap("ntap"),
-               Mos("pmos", 0.3, 0.13, "SAE", ["INS", "VREF"]),
-               Mos("pmos", 0.15, 0.13, "SAE", ["RBL", "RBL"])],
-              ["SAED", "INS", "VREF", "RBL", "VDD"], ["RBL", "INS", "SAE"])
+    # kick cancellers right above the pair, in its order and between dummies:
+    # each input gets its charge back from a copy at the pair's own centroid,
+    # so a gradient moves both cancellers alike and leaves no kick difference
+    floor.row([Tap("ptap"), half("VSS", ["VSS", "VSS"]),
+               half("RBL", ["KC", "KC"]), half("VREF", ["KC", "KC"]),
+               half("VREF", ["KC", "KC"]), half("RBL", ["KC", "KC"]),
+               half("VSS", ["VSS", "VSS"])],
+              ["VSS", "KC"], ["RBL", "VSS", "VREF"])
+    inputs_top = floor.y
 
     # tail and the latch's NMOS
     floor.row([Tap("ptap"),
-               Mos("nmos", 4.0, 0.13, "SAE", ["VSS", "TAIL", "VSS"], ng=2),
-               Mos("nmos", 1.5, 0.4, "ON", ["DP", "OP"]),
-               Mos("nmos", 1.5, 0.4, "OP", ["ON", "DN"])],
-              ["VSS", "TAIL", "DP", "DN", "OP", "ON"], ["SAE", "ON", "OP"])
+               Mos("nmos", 2.0, 0.3, "SAED", ["VSS", "TAIL"]),
+               Mos("nmos", 2.0, 0.6, "ON", ["DP", "OP"]),
+               Mos("nmos", 2.0, 0.6, "OP", ["ON", "DN"])],
+              ["VSS", "TAIL", "DP", "DN", "OP", "ON"], ["SAED", "ON", "OP"])
 
     # latch PMOS and the reset devices
     floor.row([Tap("ntap"),
-               Mos("pmos", 0.75, 0.4, "ON", ["VDD", "OP"]),
-               Mos("pmos", 0.75, 0.4, "OP", ["ON", "VDD"]),
-               Mos("pmos", 0.5, 0.13, "SAE", ["OP", "VDD"]),
-               Mos("pmos", 0.5, 0.13, "SAE", ["VDD", "ON"]),
-               Mos("pmos", 0.5, 0.13, "SAE", ["DP", "VDD"]),
-               Mos("pmos", 0.5, 0.13, "SAE", ["VDD", "DN"])],
-              ["VDD", "OP", "ON", "DP", "DN"], ["ON", "OP", "SAE"])
+               Mos("pmos", 2.0, 0.2, "ON", ["VDD", "OP"]),
+               Mos("pmos", 2.0, 0.2, "OP", ["ON", "VDD"]),
+               Mos("pmos", 1.0, 0.13, "SAE", ["OP", "VDD"]),
+               Mos("pmos", 1.0, 0.13, "SAE", ["VDD", "ON"]),
+               Mos("pmos", 1.0, 0.13, "SAE", ["DP", "VDD"]),
+               Mos("pmos", 1.0, 0.13, "SAE", ["VDD", "DN"]),
+               Mos("pmos", 0.5, 0.13, "SAE", ["TAIL", "VDD"])],
+              ["VDD", "OP", "ON", "DP", "DN", "TAIL"], ["ON", "OP", "SAE"])
 
-    # delayed SAE for the cancellers
+    # local SAE buffer: SAEB, then the tail's SAED and the cancellers' KC
     floor.row([Tap("ptap"),
-               Mos("nmos", 0.6, 0.13, "SAE", ["SAEB", "VSS"]),
+               Mos("nmos", 1.2, 0.13, "SAE", ["SAEB", "VSS"]),
                Mos("nmos", 1.5, 0.13, "SAEB", ["VSS", "SAED"]),
+               Mos("nmos", 0.5, 0.13, "SAEB", ["KC", "VSS"]),
                Tap("ntap"),
-               Mos("pmos", 1.2, 0.13, "SAE", ["SAEB", "VDD"]),
-               Mos("pmos", 3.0, 0.13, "SAEB", ["SAED", "VDD", "SAED"], ng=2)],
-              ["VSS", "VDD", "SAEB", "SAED"], ["SAE", "SAEB"])
+               Mos("pmos", 0.3, 0.13, "SAE", ["SAEB", "VDD"]),
+               Mos("pmos", 5.0, 0.13, "SAEB", ["SAED", "VDD", "SAED"], ng=2),
+               Mos("pmos", 3.0, 0.13, "SAEB", ["KC", "VDD", "KC"], ng=2)],
+              ["VSS", "VDD", "SAEB", "SAED", "KC"], ["SAE", "SAEB"])
 
     # inverters of OP and ON
     floor.row([Tap("ptap"),
                Mos("nmos", 0.3, 0.13, "OP", ["OPB", "VSS"]),
                Mos("nmos", 0.3, 0.13, "ON", ["VSS", "ONB"]),
                Tap("ntap"),
-               Mos("pmos", 0.8, 0.13, "OP", ["OPB", "VDD"]),
-               Mos("pmos", 0.8, 0.13, "ON", ["VDD", "ONB"])],
+               Mos("pmos", 0.5, 0.13, "OP", ["OPB", "VDD"]),
+               Mos("pmos", 0.5, 0.13, "ON", ["VDD", "ONB"])],
               ["VSS", "VDD", "OPB", "ONB"], ["OP", "ON"])
 
     # set and reset drivers, keepers and the Q buffer: NMOS, then PMOS
@@ -429,22 +441,30 @@ def sense_amplifier(floor):
                Mos("pmos", 0.15, 0.3, "QBI", ["VDD", "QI"]),
                Mos("pmos", 3.0, 0.13, "QBI", ["Q", "VDD", "Q"], ng=2)],
               ["VDD", "QBI", "QI", "Q"], ["OP", "ON", "QI", "QBI"])
-    lanes = floor.finish(floor.free_lanes(16, reserved=[SAMPLE_LANE]), fixed={"INS": SAMPLE_LANE})
+    reference = round(floor.lanes["RBL"] - LANE_PITCH, 3)
+    lanes = floor.finish(floor.free_lanes(16, reserved=[reference]), fixed={"VREF": reference})
 
-    # sample cap over the rows: its bottom plate (Metal5) on the VSS lane, its
-    # top plate (TopMetal1, INS) out to the INS lane. The cap is the RBL's
-    # counterpart on the other input, so it stays beside the input rows.
-    cap = floor.pcell("cmim", w="3.7u", l="3.7u")
-    x, y = CAP_LEFT, snap((bottom + floor.y) / 2 - 1.85)
-    floor.top.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(db.DVector(x, y))))
-    middle = y + 1.85
+    # INN's cmim over the input rows, and the VREF lane between it and the RBL
+    # lane: the two inputs' loads and wires run side by side into the pair, so
+    # the SA's own switching couples into both alike and its difference cancels.
+    # The bottom plate (Metal5) is strapped to the VSS lane on Metal5.
+    lane, middle = lanes["VREF"], snap((bottom + inputs_top) / 2)
+    x = snap(lane - TOPVIA1_PAD / 2 - PLATE_TO_PAD - CAP_PLATE - CAP_SIDE)
+    cap = floor.pcell("cmim", w=f"{CAP_SIDE}u", l=f"{CAP_SIDE}u")
+    floor.top.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(db.DVector(x, middle - CAP_SIDE / 2))))
+
+    # strap the bottom plate to VSS
     floor.via_up(VSS_LANE, middle, 5)
-    floor.via_up(lanes["INS"], middle, 5)
-    floor.centred(METAL[5], lanes["INS"], middle, 0.62, 0.62)
-    floor.centred(TOPVIA1, lanes["INS"], middle, 0.42, 0.42)
-    floor.box(TOPMETAL1, x + 3.0, middle - 0.82, lanes["INS"] + 0.63, middle + 0.82)
-    low = min(track.y for track in floor.sample_tracks)
-    floor.box(METAL[3], lanes["INS"] - METAL_WIDTH / 2, min(low, middle) - 0.2, lanes["INS"] + METAL_WIDTH / 2, max(low, middle) + 0.4)
+    floor.box(METAL[5], VSS_LANE - SUPPLY_WIDTH / 2, middle - SUPPLY_WIDTH / 2, x - CAP_PLATE + 0.2, middle + SUPPLY_WIDTH / 2)
+
+    # take the top plate out to the VREF lane
+    floor.via_up(lane, middle, 5)
+    floor.centred(METAL[5], lane, middle, TOPVIA1_PAD, TOPVIA1_PAD)
+    floor.centred(TOPVIA1, lane, middle, TOPVIA1_SIZE, TOPVIA1_SIZE)
+    floor.box(TOPMETAL1, x + CAP_SIDE / 2, middle - TOPMETAL1_WIDTH / 2,
+              lane + TOPVIA1_SIZE / 2 + TOPMETAL1_OVER_VIA, middle + TOPMETAL1_WIDTH / 2)
+    ys = [track.y for track in floor.block_tracks["VREF"]]
+    floor.box(METAL[3], lane - METAL_WIDTH / 2, min(ys + [middle]) - 0.2, lane + METAL_WIDTH / 2, max(ys + [middle]) + 0.2)
 
 
 def main(path):

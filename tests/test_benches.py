@@ -78,7 +78,7 @@ def signoff(tmp_path, monkeypatch):
     (tools / "ngspice").write_text(FAKE_NGSPICE)
     (tools / "ngspice").chmod(0o755)
     (tmp_path / "header.spice").write_text(HEADER)
-    (tmp_path / "cells.spice").write_text("* the cells of a bench\n")
+    (tmp_path / "cells.spice").write_text(open(os.path.join(ROOT, "cells", "gulf_sa.spice")).read())
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("GULF_TEST_LOGS", str(logs))
     for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
@@ -622,7 +622,7 @@ def test_window_figures(signoff, monkeypatch, capsys, reads):
     assert found["rbl_one_v"] == 0.75 and found["rbl_zero_v"] == 0.1 and found["vref_v"] == 0.45
     cycles, state = calls["branches"]
     assert [cycle.row for cycle in cycles] == [8, 7]
-    assert "xcol.xsa.tail" not in state and "vref" in state
+    assert "xcol.xsa.tail" in state and "xsaload.tail" in state and "vref" in state
     # each search starts from the gap where the SA moved, its sign taken for the bit read
     assert sorted(calls["margins"]) == [(2, 7, 0, pytest.approx(0.05)), (2, 8, 1, pytest.approx(0.2))]
 
@@ -679,3 +679,17 @@ def test_window_margin_without_steps_exits_non_zero(signoff, monkeypatch, capsys
     patch_window(monkeypatch, {})
     signoff(window_margin_1=margin_steps(0.180, 0.8, 0.0), any="gulf_done\n")
     exits_non_zero("window", capsys, "window_margin_0: step 0 of the margin search was not measured")
+
+
+def test_standby_wake_ignores_the_kick_of_the_wake_read():
+    # VREF settles 20 ns after each EN rise, then the wake read kicks it 10 mV down, starting just before
+    # SAE crosses 10% (about 2.96 ns after CLK here)
+    rise_one, rise_two = standby.en_rise_times()
+    vref = vref_wake(20.0, 20.0)
+    reads = [edge for edge, enable, write, *_ in standby.edges() if enable and not write]
+    for rise in (rise_one, rise_two):
+        kick = next(edge for edge in reads if edge > rise) + 2.9
+        vref += [(kick * NS, SETTLED), ((kick + 0.2) * NS, SETTLED - 0.010), ((kick + 2.0) * NS, SETTLED)]
+    vref.sort()
+    wave = standby.read_errors(standby_table(vref=vref), standby.edges(), VDD)[1]
+    assert standby.wake_time(wave, VDD) == pytest.approx(20.0 * NS, abs=1e-15)

@@ -117,7 +117,7 @@ def fake_trim(tmp_path, monkeypatch, reads_table):
     monkeypatch.setattr(column_slice, "reference_levels", lambda header, netlist, vdd, folder, name: SETTLED)
     monkeypatch.setattr(sim, "run", lambda text, folder, name: runs.append((name, text)) or "gulf_done\n")
     monkeypatch.setattr(sim, "read_table", lambda path: reads_table)
-    return column_slice.trim(HEADER, "cells.spice", tmp_path), runs
+    return column_slice.trim(HEADER, str(column_slice.ROOT / "cells" / "gulf_sa.spice"), tmp_path), runs
 
 
 def shifted_table(one_reference, zero_reference, one_rbl, zero_rbl):

@@ -53,7 +53,7 @@ def test_garbled_netlists_fail(line, match):
 
 def test_branch_nets_of_the_project_cells():
     nets = column_slice.branch_nets(column_slice.ROOT / "cells" / "gulf_sa.spice")
-    assert "xcol.xsa.tail" in nets and "xsa15.op" in nets and "vref" in nets
+    assert "xcol.xsa.tail" in nets and "xsaload.op" in nets and "vref" in nets
     assert "vsense" not in nets and "sae_s" not in nets and "rwl8" not in nets
 
 
@@ -142,8 +142,8 @@ def test_branch_points_missing_events_fail(keyword, match):
 
 
 def test_branch_points_without_a_state_net_fail():
-    with pytest.raises(sim.SimulationError, match="vectors not saved: v\\(xsa3.dp\\)"):
-        column_slice.branch_points(slice_waves(CYCLES, [VDD, 0.0]), CYCLES, VDD, STATE + ["xsa3.dp"])
+    with pytest.raises(sim.SimulationError, match="vectors not saved: v\\(xsaload.dp\\)"):
+        column_slice.branch_points(slice_waves(CYCLES, [VDD, 0.0]), CYCLES, VDD, STATE + ["xsaload.dp"])
 
 
 # --- read and margin -------------------------------------------------------------------
@@ -222,7 +222,7 @@ def branch_read():
 @pytest.mark.parametrize("bit, sign", [(1, "1"), (0, "-1")])
 def test_margin_deck_raises_the_reference_for_a_one_and_lowers_it_for_a_zero(bit, sign):
     read = branch_read()[1 - bit]
-    deck = column_slice.margin_deck(HEADER, "cells.spice", 5, VDD, read, bit, 0.1)
+    deck = column_slice.margin_deck(HEADER, str(column_slice.ROOT / "cells" / "gulf_sa.spice"), 5, VDD, read, bit, 0.1)
     assert f"let applied = {sign} * $middlev" in deck
     assert deck.count("alter voffset dc = $appliedv") == 2 + column_slice.MARGIN_STEPS
     assert "voffset VSENSE VREF dc 0" in deck and "xsed SAE_S SAE VDD 0 gulf_sedelay" in deck
@@ -236,7 +236,7 @@ def test_margin_deck_raises_the_reference_for_a_one_and_lowers_it_for_a_zero(bit
 
 
 def test_margin_deck_starts_at_zero_below_a_small_estimate():
-    deck = column_slice.margin_deck(HEADER, "cells.spice", 5, VDD, branch_read()[0], 1, 0.01)
+    deck = column_slice.margin_deck(HEADER, str(column_slice.ROOT / "cells" / "gulf_sa.spice"), 5, VDD, branch_read()[0], 1, 0.01)
     assert "set middlev = 0.00000" in deck and "set middlev = 0.06000" in deck
 
 
@@ -259,3 +259,27 @@ def searched(tmp_path, margin, bit, estimate):
                                                       (0.0123, 0.0, 1e-3)])
 def test_search_finds_a_known_margin(tmp_path, bit, margin, estimate, within):
     assert searched(tmp_path, margin, bit, estimate) == pytest.approx(margin, abs=within)
+
+
+def test_load_amplifiers_multiply_every_device(tmp_path):
+    print("load amplifiers: one gulf_sa with m = 15 on each kit device")
+    lines = column_slice.load_amplifiers(column_slice.ROOT / "cells" / "gulf_sa.spice")
+    assert lines[0].startswith(".subckt gulf_sa_load inp inn sae q vdd vss")
+    assert lines[-1] == ".ends gulf_sa_load"
+    body = lines[1:-1]
+    assert body and all(line.endswith(" m=15") for line in body)
+    assert any("cap_cmim" in line for line in body)
+
+
+def test_load_amplifiers_without_a_sense_amplifier_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt gulf_ref REF_EN TRIM0 TRIM1 TRIM2 VREF VDD VSS\n.ends\n")
+    with pytest.raises(sim.SimulationError, match="no gulf_sa"):
+        column_slice.load_amplifiers(netlist)
+
+
+def test_load_amplifiers_refuse_a_device_already_multiplied(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt gulf_sa INP INN SAE Q VDD VSS\nXM1 Q INP VSS VSS sg13_lv_nmos w=1u l=0.13u m=2\n.ends\n")
+    with pytest.raises(sim.SimulationError, match="cannot multiply"):
+        column_slice.load_amplifiers(netlist)

@@ -7,29 +7,56 @@ are the files under cells/; benches are those of signoff/gulf.toml.
 
 **Shared VREF against a floating RBL.** The first StrongARM compared RBL with
 the shared VREF directly, so VREF carried 16 times the input capacitance of
-RBL. During the decision VREF recovered through the string while RBL floated,
-which left about 30 mV of kick imbalance. Fix: each gulf_sa samples VREF on a
-local cmim while SAE is low and compares RBL with that sample, so both inputs
-float behind identical devices.
+RBL and recovered through the string during the decision, about 30 mV of kick
+imbalance. The fix then was a sampled reference on a local cmim behind a PMOS
+switch. That switch could not pass the lowered code span at ss_cold and parked
+the sample node near |Vtp| in standby. Fix now: the reference is a
+low-impedance tap (a few kilohm), each amplifier puts a 12 fF cmim on VREF so
+that VREF carries about the RBL's capacitance for each of them, and the kick
+is taken back at its cause by cancellers.
 
-**NAND latch loading the StrongARM by the stored bit.** With the latch inputs
-at the top of the stack, the input load depended on the previous read and gave
-an offset above 10 mV that followed it. Fix: set and reset devices driven from
-both StrongARM outputs into a weak keeper.
+**The tail filled the input channels from RBL.** A held '1' fell about 205 mV
+as SAE rose. Fix: a copy of each input device, source and drain on a node KC
+that rises as the tail falls, empties its channel back into the same gate.
 
-**NAND latch slow at ss_cold, 0.8 V.** At 0.8 V the supply is below
-Vtn + |Vtp| and the losing output hangs near 0.5 V, adding about 0.5 ns. Fix:
-the same set and reset drivers.
+**Cancellers acting before the tail.** Driven from the tail's own gate
+signal, they emptied once it passed the input level minus Vt, before the tail
+conducted, a 200 mV bump on RBL. Fix: a separate KC driver, 3 um, sized to rise
+as the tail falls (a 1 um one let RBL dip 85 mV at the decision).
 
-**Minimum-size latch devices.** The offset sigma was 10.3 mV. Fix: a
-0.6 x 0.3 um latch and a 1.5 um2 input pair, 7.2 mV.
+**A floating tail made the kick on VREF depend on the data.** The tail charged
+to the highest input minus Vt, so the other 15 amplifiers kicked VREF 10 to
+20 mV harder than the tested one kicked a low RBL. Fix: TAIL reset to VDD.
 
-**Reference codes about 2% of VDD low.** The head switch adds about 0.7 of a
-string unit at the top. Fix: a half unit at the top of the string.
+**Offset of 14 to 17 mV.** With a 1 um2 pair, a 0.2 um2 latch and a 4 um tail,
+the latch NMOS set most of the offset, found by switching mismatch off one
+device group at a time. Fix: a 1.5 um2 pair, 1.2 um2 latch NMOS and a 2/0.3 um
+tail, 8 to 10 mV.
 
-**Code step 7 to 0 not settled within a cycle at ss_cold.** With a 2 um pass
-gate and 150 fF on VREF the step was still 4.7 mV off after 40 ns. Fix: 3 um
-pass gates and 100 fF.
+**Slow losing output at ss_cold.** The losing StrongARM output hangs near
+0.6 V for over 1 ns, and output inverters skewed high read it as low. Fix:
+balanced output inverters.
+
+**Weak SAE driver.** A 24 um driver gave 0.48 ns from 10 to 90% at tt, since
+an sg13_lv PMOS gives about 44 uA/um at 0.8 V. Fix: a three-stage taper into a
+32 um PMOS, 0.21 ns into 180 fF at ss_cold.
+
+**SAE with the read wordline.** The first replica (two read stacks on 24
+drains) fired SAE as the read wordline rose, with the '0' level at the
+decision at 0.57 V, above every code. Fix: one stack and a heavier replica
+load.
+
+**Replica load leaking in standby.** Replica drains with their sources at VSS
+leaked 0.6 nA. Fix: both diffusions of every load device on the replica node.
+
+**No '0' edge with the bitline 30% lighter.** Spans of 0.36 to 0.86 and 0.28
+to 0.84 of VDD lost the edge once the amplifier's reference kick grew to about
+60 mV. Fix: 0.25 to 0.83 of VDD, in steps of 8.3%.
+
+**Reference codes about 2% of VDD low (first circuit).** The head switch added
+about 0.7 of a string unit at the top. Fix then: a half unit at the top. The
+rail-switched string now puts one switch at each end for every code, so switch
+resistance moves every code alike.
 
 ## Benches
 
@@ -51,6 +78,30 @@ inner node behind 55 mohm, which started at 0 V and pulled VREF to 0.28 V at
 the start. The window bench then sensed against a reference still settling
 (0.58 V against 0.65 V). Fix: an initial condition on every cmim plate, the
 reference's and the 16 sample capacitors'.
+
+**Trim levels read before the decision.** The new amplifier decides 0.3 to
+0.6 ns after SAE rises, so at SAE's 10% point the '0' bitline still read 0.6
+to 0.8 V. Fix: the trim reads RBL and VREF where the first StrongARM output
+has fallen a tenth of VDD.
+
+**uic start kicked RBL.** With uic and only RBL and VREF set, the amplifier's
+inner nodes charging from 0 V pulled RBL from 0.8 to 0.55 V before SAE. Fix:
+margin decks start from an operating point with every net held by .ic.
+
+**Margin steps of 11 s.** `tran 0.01n` without a step limit capped every step
+at 10 ps. Fix: the slice's step settings.
+
+**Wake judged on a kicked level.** The standby bench took VREF's settled level
+where SAE crossed 10%, where the sense amplifiers already kick VREF by several
+millivolts, so every earlier point counted as unsettled and t_wake came out as
+the time to the wake read (116 ns at ff_hot against about 35 ns of real
+settling). Fix: the settled level is taken just before the wake read's CLK
+rise, with a pytest case whose kick starts just before SAE's 10% point.
+
+**Idle current averaged too soon after EN fell.** With the standby window
+85 ns after EN fell, the read-stack nodes were still charging and the bench
+read 187 nA. Fix: the window starts 335 ns after EN falls and ends before the
+pins change for the restart.
 
 **Levels read in the middle of the kick.** Bitline and VREF levels taken at
 the SAE 50% crossing moved by 35 mV between two time-step settings, because
@@ -129,6 +180,26 @@ two.
 
 **SAE falling slowly.** 0.64 ns after SAE_S at tt. Fix: a doubled SAE_S driver
 and NAND pull-up, and a 2 um SAE driver NMOS, 0.40 ns.
+
+## Layout
+
+**Metal1 area and spacing.** Bitline via landing pads on 0.3 um cell columns
+came to 0.0625 um2 against 0.09 um2 (M1.d), and a gate contact pad sat 0.07 um
+from the next S/D pad (M1.b). Fix: pads extended 0.3 um, the gate contact
+raised from 0.21 to 0.23 um, a spare track between rows.
+
+**Metal2 and Metal3.** Single-via tracks were under the Metal2 area (M2.d),
+and the two 0.6 um supply lanes were 0.2 um apart (M3.b). Fix: tracks at least
+0.73 um long, the VDD lane moved to x = 1.6 um.
+
+**The SA's inputs coupled 3.97 fF.** Their gate tracks were adjacent Metal2
+lines in both input rows, and VREF is shared by 16 columns. Fix: the dummies'
+VSS track between the RBL and VREF tracks, 1.5 fF.
+
+**Bitline wire three times the estimate.** The drawn cell pitch is 5.3 um by
+15.5 um, not 1.6 by 2.4, so RBL runs about 140 um and carries 21 fF of wire
+against 6 fF estimated. Fix: the levels and slices now carry the extracted
+bitline figures and 35 fF on each wordline and global line.
 
 ## Cell
 
