@@ -160,7 +160,7 @@ changed. The results name the runs listed in the README.
      - high
      - StrongARM kick cut at its cause; the window is the margin of the real
        read, an offset in series with the SA's reference searched per side.
-     - window bench at every corner; RESULT_RV1
+     - window bench at every corner; RBL moves -3 to +61 mV from SAE to the decision on a held '1' (tt, 85 C, 0.8 V); every window sample reads right; window_high met, mean - 3 sigma at least 186 mV (fs_hot, 0.8 V); window_low missed, -3.5 mV at ff_hot, 0.8 V (pending)
    * - RV2
      - Macro, ff_hot, 0.8 V: WEN fell -0.60 to +0.23 ns from the wordline's
        end in identical cycles; 6 of 10 macro runs and 54 of 200 window runs
@@ -170,27 +170,27 @@ changed. The results name the runs listed in the README.
        options set once in signoff/gulf.toml (gear, trtol 1, reltol 1e-3);
        no retry, a stopped run fails.
      - pytest case on tests/cases/benches/stalled_ctrl.sp (fails, never
-       retried); one write and one read against a 20 ps step run; RESULT_RV2
+       retried); one write and one read against a 20 ps step run; the pytest case passes; one write and one read at ff_hot, 0.8 V agree with a 20 ps step run within 3 ps (interlock gaps) and 2 ps (access); ngspice ran through in every run of the CI (10 macro, 250 window, 6 standby); 8 window runs at ss_cold, 0 C, 0.8 V gave no value for a bench reason (RV3)
    * - RV3
      - Offset deck with an ideal 0.15 ns SAE: 49 of 132 search steps judged
        Q between 10 and 90% of VDD.
      - high
      - The margin search of RV1 with the real SAE from gulf_sedelay loading
        16 SAs; a step whose output is not near a rail fails the run.
-     - window bench; RESULT_RV3
+     - window bench; every margin step is judged against a rail; as RV1. In the CI run 8 cold runs at ss_cold, 0.8 V failed because the slice ended before SAE fell; the bench now judges such a read where its wordline falls (pytest cases, and a nominal run there: 298 and 135 mV)
    * - RV4
      - SAE driver sized for 50 fF against about 180 fF: 1.94 ns from 10 to
        90% at tt, 2.73 ns at ss.
      - medium
      - Driver sized for 16 SAs and the wire, the load stated beside it.
-     - gulf_sedelay into 16 gulf_sa at ss_cold; RESULT_RV4
+     - gulf_sedelay into 16 gulf_sa at ss_cold; 0.19 ns from 10 to 90% at ss_cold, 0.8 V, in the slice; 0.21 ns into a plain 180 fF (block runs)
    * - RV5
      - 22 seeds, tt, 85 C, 0.8 V: offset mean +9.6 mV, sigma 9.9 mV; the
        same seeds moved 10 to 13 mV at 1.0 V.
      - medium
      - The sample switch and its half-width dummy removed, equal input
        loads, the offset recorded against VDD at fixed seeds.
-     - window rows at 0.8 and 1.0 V; RESULT_RV5
+     - window rows at 0.8 and 1.0 V; seeds 1 to 10, tt, 85 C: sigma 8.3 mV at 0.8 V and 10.5 mV at 1.0 V, each seed moving 5 mV or less between the supplies; 3 sigma is 25 and 31 mV against the plan's 24 mV; window rows as RV1
    * - RV6
      - Every trim slice at 0.8 V, 27 C: '1' at VDD + 15 mV, '0' at 0 V, every
        code passes and the trim gives code 3 on every die.
@@ -199,14 +199,14 @@ changed. The results name the runs listed in the README.
        inside the span at tt and ss; span moved down, code switches at the
        rails.
      - passing and trimmed codes of each corner in the status table;
-       RESULT_RV6
+       nominal trim slices of the CI macro runs at 0.8 V, 27 C: codes 0 to 2 fail and 3 to 7 pass at every corner, trim code 5; over the 250 window runs the code was 3 in 4, 4 in 56 and 5 in 190; untrimmed stretch rows met, least 75 mV below the reference
    * - RV7
      - The wake row reported 117 to 120 ns, the time to the first read's
        SAE; the PMOS sample switch parked the sample node near |Vtp|.
      - medium
      - No sample switch; VREF, the node the SA compares, is a low-impedance
        tap; t_wake taken on it.
-     - wake row at every corner; RESULT_RV7
+     - wake row at every corner; wake met at every corner, 24.0 to 28.7 ns (CI)
    * - RV8
      - A write followed by a read of the same row was never run; the write
        predecode line raced the wordline enable by about two stages.
@@ -214,20 +214,24 @@ changed. The results name the runs listed in the README.
      - WLEN starts four stages after the access clock; the standby bench
        writes a row with its inverse and reads it in the next cycle, then
        writes it back and reads it.
-     - retention row at every corner; RESULT_RV8
+     - retention row at every corner; retention met, 0 bits at every corner (CI)
    * - RV9
      - The fresh-clone CI took 82 min on 8 cores and 465 CPU-minutes, with 6
        macro runs stopping early.
      - medium
-     - Events and a 2 ns idle step limit set the steps, the window measured
-       in one ngspice session per sample, saved nodes only.
-     - CI wall and CPU time in the README; RESULT_RV9
+     - A 2 ns step limit while nothing switches; in the slices the other 15
+       columns' sense amplifiers are one copy with every kit device at m = 15
+       (their matching does not reach the tested column; the margins moved
+       by under 1.5 mV at ss_cold); the margin steps restart from the state
+       just before SAE, with the control and decoder nets replayed from the
+       full slice's read at zero offset; saved nodes only.
+     - CI wall and CPU time in the README; not met: 93 min wall and 704 CPU-minutes on 8 cores (README)
    * - RV10
      - `make test` on a fresh machine failed: pytest was not installed.
      - low
      - make sets up build/venv from requirements.txt; .ci/run calls
        `make test`.
-     - the final CI run in a fresh clone with an empty HOME; RESULT_RV10
+     - the final CI run in a fresh clone with an empty HOME; RBL moves -3 to +61 mV from SAE to the decision on a held '1' (tt, 85 C, 0.8 V); every window sample reads right; window_high met, mean - 3 sigma at least 186 mV (fs_hot, 0.8 V); window_low missed, -3.5 mV at ff_hot, 0.8 V (pending)0
 
 Review of the changed plan
 --------------------------

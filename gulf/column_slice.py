@@ -403,13 +403,14 @@ def branch_points(table, cycles, vdd, state):
         sense = waves.crossing(time, column["v(sae)"], 0.1 * vdd, True, start, end)
         if rise is None or sense is None:
             raise sim.SimulationError(f"cycle {index}: SAE never rose on the read of row {cycle.row}")
+        # a slow corner's SAE can still be high where the slice ends; the wordline's fall then decides
         reset = waves.crossing(time, column["v(sae)"], (1 - RAIL_FRACTION) * vdd, False, sense, end)
-        if reset is None:
-            raise sim.SimulationError(f"cycle {index}: SAE never fell after the read of row {cycle.row}")
         closed = waves.crossing(time, column[f"v(rwl{cycle.row})"], (1 - RAIL_FRACTION) * vdd, False, sense, end)
-        if closed is None:
-            raise sim.SimulationError(f"cycle {index}: the wordline of row {cycle.row} never fell")
-        decision = min(reset, closed)
+        ends = [instant for instant in (reset, closed) if instant is not None]
+        if not ends:
+            raise sim.SimulationError(f"cycle {index}: neither SAE nor the wordline of row {cycle.row} fell "
+                                      "after the read")
+        decision = min(ends)
         decided = waves.crossing(time, lower, (1 - RAIL_FRACTION) * vdd, False, sense, decision)
         if decided is None:
             raise sim.SimulationError(f"cycle {index}: the sense amplifier never moved on the read of row {cycle.row}")

@@ -78,7 +78,7 @@ def test_thinned_follows_a_curve_within_its_tolerance():
 STATE = ["vref", "xcol.xsa.tail"]
 
 
-def slice_waves(cycles, q_levels, sae=True, wordline=True, moves=True, closes=5.0):
+def slice_waves(cycles, q_levels, sae=True, wordline=True, moves=True, closes=5.0, sae_falls=True):
     """SAE rises 2.0 to 2.2 ns into each read and falls 6.0 to 6.2 ns; the read row's wordline falls at 5 ns.
 
     RBL sits 150 mV above VSENSE for the '1' read and 60 mV below it for the '0' read as OP falls a tenth at 2.5 ns.
@@ -92,7 +92,9 @@ def slice_waves(cycles, q_levels, sae=True, wordline=True, moves=True, closes=5.
     for index, cycle in enumerate(cycles):
         s = stimulus.rise_ns(index) * NS
         if sae:
-            knots["v(sae)"] += [(s + 2.0 * NS, 0.0), (s + 2.2 * NS, VDD), (s + 6.0 * NS, VDD), (s + 6.2 * NS, 0.0)]
+            knots["v(sae)"] += [(s + 2.0 * NS, 0.0), (s + 2.2 * NS, VDD)]
+            if sae_falls:
+                knots["v(sae)"] += [(s + 6.0 * NS, VDD), (s + 6.2 * NS, 0.0)]
         if wordline:
             knots[f"v(rwl{cycle.row})"] += [(s + 1.0 * NS, 0.0), (s + 1.2 * NS, VDD), (s + closes * NS, VDD),
                                             (s + (closes + 0.2) * NS, 0.0)]
@@ -134,11 +136,23 @@ def test_branch_points_judge_at_sae_fall_when_it_comes_first():
     assert found[0]["decision_s"] == pytest.approx((stimulus.rise_ns(0) + 6.02) * NS, abs=1e-15)
 
 
-@pytest.mark.parametrize("keyword, match", [("sae", "SAE never rose"), ("wordline", "wordline of row 8 never fell"),
-                                            ("moves", "never moved")])
-def test_branch_points_missing_events_fail(keyword, match):
+@pytest.mark.parametrize("change, match", [({"sae": False}, "SAE never rose"),
+                                           ({"wordline": False, "sae_falls": False}, "neither SAE nor the wordline"),
+                                           ({"moves": False}, "never moved")])
+def test_branch_points_missing_events_fail(change, match):
     with pytest.raises(sim.SimulationError, match=match):
-        column_slice.branch_points(slice_waves(CYCLES, [VDD, 0.0], **{keyword: False}), CYCLES, VDD, STATE)
+        column_slice.branch_points(slice_waves(CYCLES, [VDD, 0.0], **change), CYCLES, VDD, STATE)
+
+
+def test_branch_points_judge_at_the_wordline_when_sae_stays_high():
+    # a slow corner: the slice ends before SAE falls, the wordline falls at 5.02 ns
+    found = column_slice.branch_points(slice_waves(CYCLES, [VDD, 0.0], sae_falls=False), CYCLES, VDD, STATE)
+    assert found[0]["decision_s"] == pytest.approx((stimulus.rise_ns(0) + 5.02) * NS, abs=1e-15)
+
+
+def test_branch_points_judge_at_sae_when_the_wordline_stays_high():
+    found = column_slice.branch_points(slice_waves(CYCLES, [VDD, 0.0], wordline=False), CYCLES, VDD, STATE)
+    assert found[0]["decision_s"] == pytest.approx((stimulus.rise_ns(0) + 6.02) * NS, abs=1e-15)
 
 
 def test_branch_points_without_a_state_net_fail():

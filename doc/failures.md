@@ -212,11 +212,19 @@ cell fault is a slipped decimal point in the pull-up width instead.
 
 ## Open
 
-**The trim passes every code.** At SAE the '1' bitline sits about 15 mV above
-VDD (the precharge release couples it up) and the '0' bitline near 0 V, so at
-0.8 V and 27 C every VREF from 0.71 to 0.96 VDD lies between them and the
-trim settles on code 3 in every run so far. The '1' edge cannot fall inside a
-span cut from VDD, so the trim corrects nothing while the swing is this large.
-The window rows hold with margin at code 3; a trim that moves with the die
-needs a smaller swing at SAE or a span that reaches the '0' edge, and is left
-for the stage that builds the trim FSM.
+**The '0' side of the window spreads over a code step.** In the CI run of
+2026-12-25 every window sample read right, but the '0' margin ranged from
+28.8 to about 270 mV, and its mean less 3 sigma of 20 samples came to -3.5 mV
+at ff_hot, 0.8 V and 45.3 mV at best (tt, 1.0 V), against 50 mV. The code step
+is 66 mV at 0.8 V, and the midpoint of the passing codes can land anywhere
+from half a step to a step and a half above the die's '0' edge, so the margin
+spreads by a step. The sense offset adds to it (seed 10 is about -22 mV at
+tt). A finer step over a narrower span needs the span to keep its edge with
+the bitline 30% lighter or heavier, which set the present step; this is the
+first attempt at the row, and it stays in signoff/pending.
+
+**A slice ending before SAE fell.** At ss_cold, 0 C, 0.8 V, 8 of the 10 cold
+window runs of that CI run stopped with "SAE never fell", because the slice
+ends 14 ns after the last read's CLK rise and SAE's reset comes later there.
+Fix: the read is judged where its wordline falls when SAE is still high at the
+slice's end, with pytest cases for either order and for neither edge.

@@ -1,25 +1,48 @@
-# Review table
+# Status of the review findings
 
-Each finding of the design review (doc/design_review.rst) with the test or run
-that covers it and its result now. "CI" is the `signoff run` of
-signoff/gulf.toml on the schematic, 2026-12-25, whose figures are in the
-results table of the README.
+Each finding of the design reviews (doc/design_review.rst) with the test or
+run that covers it and its result now. "CI" is the `signoff run` of
+signoff/gulf.toml in a fresh clone, the `.ci/run` of 2026-12-25 at commit c12337e, whose figures are in the
+results table of the README; every figure there is on the schematic, with the
+drawn column's extracted bitline capacitance standing in for its wiring.
+
+## Findings
 
 | Finding | Covered by | Result now |
 |---|---|---|
-| DR1 write margins with the write port off | pytest curve shapes (tests/test_ncurve.py); row winm at every corner | pytest passes; winm met, worst 4.82 uA (mean - 3 sigma) at ss_cold; winm_ratio 0.38 against 0.2 (CI) |
-| DR2 wordline end, precharge and WEN on one edge | macro bench gaps, rows interlock_precharge and interlock_write_enable | gaps positive where measured (least 0.81 ns to PRE_B and 0.42 ns to WEN, ss_cold 1.0 V); not measured at tt 1.0 V and the hot corners, where the macro run stops (pending) |
-| DR3 read-current spread absorbed by the trim | window bench: trim on rows 0 and 15, window on rows 7 and 8; read stack 4.6 times minimum area | window at tt 0.8 V, 85 C: 147 to 182 mV high side, 635 to 671 mV low side per sample; 54 of 200 runs stop in ngspice, so the rows are not measured (pending) |
-| DR4 one sense time in the model | row model_window | not built yet (the model comes in the second stage); pending |
-| DR5 end crossings decided by sub-pA currents | ncurve sweep from -0.1 V to VDD + 0.1 V, both cold corners | rvnm and winm met at ss_cold and sf_cold (CI) |
-| DR6 EN not captured | standby bench, row retention | retention met, 0 bits at every corner (CI) |
-| DR7 trim midpoint a step off, gaps accepted | trim rule in gulf/column_slice.py with its pytest cases | the rule's cases pass; the FSM and its bench are not built yet (pending) |
-| DR8 VREF settling, TG mux | standby bench, row wake | missed: 117 to 120 ns against 80 ns at every corner; the figure equals the time to the first read, so the bench's test is suspect (pending) |
-| DR9 failed runs printing figures | pytest cases feeding each bench script a failed run (tests/test_benches.py, tests/test_ncurve.py) | pass |
-| DR10 window never judged cold | rows window_high_cold and window_low_cold | 5 of 40 cold runs give no value (pending) |
-| DR11 kickback left out | window bench: in-situ offset on the real RBL, VREF loaded by 16 sense amplifiers | in-situ offset per sample, -3.6 to +22 mV at tt 0.8 V, 85 C; rows as DR3 (pending) |
-| DR12 CI time | the CI log's timings | 80 min on 8 cores for the whole CI run; a macro run takes 20 min and a window run 81 s, over their budgets of 15 min and 30 s |
-| R2-1 trim search waits with EN low | trim FSM bench | not built yet; the rule stands in the trim_logic row of signoff/pending |
-| R2-2 window bench without the wordline path | window and trim slices drive only CLK and the pins | built; window at tt 0.8 V, 85 C: 147 to 182 mV high side, 635 to 671 mV low side per sample; 54 of 200 runs stop in ngspice, so the rows are not measured (pending) |
-| R2-3 reference on the clocked EN copy | REF_EN from the EN pin or a running access; the standby bench stops CLK before EN falls | standby leakage 49.0 nA at tt, 0.8 V, 27 C with CLK stopped before EN fell (CI) |
-| R2-4 WINM near the end point | pytest case with a lower end-point current; row winm | pytest passes; winm met, worst 4.82 uA (mean - 3 sigma) at ss_cold; winm_ratio 0.38 against 0.2 (CI) |
+| DR1 write margins with the write port off | pytest curve shapes; row winm at every corner | rvnm met, 315 mV at fs_hot; winm met, 4.82 uA at ss_cold; winm_ratio 0.38 (CI) |
+| DR2 wordline end, precharge and WEN on one edge | rows interlock_precharge and interlock_write_enable | both met at every corner and supply, least 0.41 ns to PRE_B and 0.35 ns to WEN at ff_hot, 1.0 V (CI) |
+| DR3 read-current spread absorbed by the trim | window bench: trim on rows 0 and 15, margins on rows 7 and 8 | every sample reads right; window_high met, 186 mV at fs_hot, 0.8 V; window_low missed, -3.5 mV at ff_hot, 0.8 V, best 45.3 mV at tt, 1.0 V (CI, pending) |
+| DR4 one sense time in the model | row model_window | not built yet (third stage); pending |
+| DR5 end crossings decided by sub-pA currents | N-curve sweep from -0.1 V to VDD + 0.1 V at both cold corners | rvnm met, 315 mV at fs_hot; winm met, 4.82 uA at ss_cold; winm_ratio 0.38 (CI) |
+| DR6 EN not captured | standby bench, row retention | retention met, 0 bits at every corner, with a row written and read back to back in both words and WE high with new data on every EN-low edge (CI) |
+| DR7 trim midpoint a step off, gaps accepted | trim rule in gulf/column_slice.py with its pytest cases | the cases pass; the FSM is not built yet (pending) |
+| DR8 VREF settling, TG mux | row wake | wake met at every corner, 24.0 to 28.7 ns (CI) |
+| DR9 failed runs printing figures | pytest cases feeding each bench a failed run | pass |
+| DR10 window never judged cold | rows window_high_cold and window_low_cold | window_high_cold above 200 mV where measured; window_low_cold -7.4 mV at sf_cold, 0.8 V (pending); ss_cold, 0.8 V gave no value in CI (bench mended since, nominal run 298 and 135 mV) |
+| DR11 kickback left out | window bench: margin of the real read | every sample reads right; window_high met, 186 mV at fs_hot, 0.8 V; window_low missed, -3.5 mV at ff_hot, 0.8 V, best 45.3 mV at tt, 1.0 V (CI, pending) |
+| DR12 CI time | the CI log | 93 min wall, 704 CPU-minutes on 8 cores: over the 40 min and 250 CPU-minute aims (README) |
+| R2-1 trim search waits with EN low | trim FSM bench | not built yet (pending) |
+| R2-2 window bench without the wordline path | the slices drive only CLK and the pins | every sample reads right; window_high met, 186 mV at fs_hot, 0.8 V; window_low missed, -3.5 mV at ff_hot, 0.8 V, best 45.3 mV at tt, 1.0 V (CI, pending) |
+| R2-3 reference on the clocked EN copy | standby bench stops CLK before EN falls | standby leakage 35.9 nA at tt, 0.8 V, 27 C (CI) |
+| R2-4 WINM near the end point | pytest case; row winm | rvnm met, 315 mV at fs_hot; winm met, 4.82 uA at ss_cold; winm_ratio 0.38 (CI) |
+| RV1 to RV10 | see the table of that review in doc/design_review.rst | |
+| R3-1 '0' level drifting with sf and fs | replica read stack in gulf_sedelay; window rows at sf_cold | trimmed at 27 C and read at 0 or 85 C, the code's '0' level moved by -9 to +17 mV (block runs); every sample reads right; window_high met, 186 mV at fs_hot, 0.8 V; window_low missed, -3.5 mV at ff_hot, 0.8 V, best 45.3 mV at tt, 1.0 V (CI, pending) |
+| R3-2 PMOS pass near mid-rail | rail-switched string, fixed tap | VREF within 2 mV 22 to 26 ns after EN (standby bench, tt and ff_hot); wake met at every corner, 24.0 to 28.7 ns (CI) |
+| R3-3 sample switch near mid-rail | no sample switch; VREF compared directly | window_high_cold above 200 mV where measured; window_low_cold -7.4 mV at sf_cold, 0.8 V (pending); ss_cold, 0.8 V gave no value in CI (bench mended since, nominal run 298 and 135 mV) |
+| R3-4 CI budget | the CI log | 93 min wall, 704 CPU-minutes on 8 cores: over the 40 min and 250 CPU-minute aims (README) |
+| R3-5 replica of the write wordline only | write and read replicas | both met at every corner and supply, least 0.41 ns to PRE_B and 0.35 ns to WEN at ff_hot, 1.0 V (CI) |
+| R3-6 runt access clock | access clock from the EN flop's master; WE high with new data across EN-low edges | retention met, 0 bits at every corner, with a row written and read back to back in both words and WE high with new data on every EN-low edge (CI) |
+| R3-7 switch opening after the tail | no switch on an input | by construction |
+
+## Runs named above
+
+| Run | What it shows |
+|---|---|
+| Time-step check, ff_hot, 0.8 V, final circuit: `python3 benches/step_check.py FOLDER 5` | CI settings (gear, trtol 1, reltol 1e-3, 2 ns step limit) against a 20 ps step limit, one write and one read: t_access 2.4975 against 2.4996 ns, wordline low to PRE_B 0.7087 against 0.7058 ns, to WEN 0.6049 against 0.6069 ns |
+| Default truncation tolerance, ff_hot, 0.8 V macro | an unselected cell changed state within one 0.5 ns step with its wordline at 9 mV; the storage check voided the run (doc/failures.md) |
+| gulf_ctrl with gulf_rowdec alone, 330 ns, default trtol | ran through at tt, ss, ff 0.8 V and ff 1.0 V; the first gulf_ctrl stopped at 56.6 ns at tt (tests/cases/benches/stalled_ctrl.sp) |
+| Crossings, `signoff sim benches/crossings.toml window` and `ncurve`, 0.8 V | ff MOS with wcs rppd and cmim, 85 C: trim code 5, high 283 mV, low 136 mV, RVNM 381 mV, WINM 20.1 uA; ss MOS with bcs passives (window at 85 C, N-curve at 0 C): trim code 5, high 288 mV, low 211 mV, RVNM 394 mV, WINM 8.4 uA. No block stopped working |
+| Trim slices, 0.8 V, 27 C, seed 0 | passing codes and trimmed code: tt 3 to 7, code 5; ss_cold 2 to 7, code 4; ff_hot 3 to 7, code 5; sf_cold 3 to 7, code 5; fs_hot 3 to 7, code 5 |
+| Sense offset, tt, 85 C, seeds 1 to 10, block deck | 0.8 V: mean -4.4 mV, sigma 8.3 mV; 1.0 V: mean -4.6 mV, sigma 10.5 mV; each seed moves 5 mV or less between the supplies (seed 10: -21.6 and -26.5 mV) |
+| Column, `signoff run signoff/gulf_column.toml` | DRC clean, LVS match (173 devices), column_errors 0 at tt, ss_cold and ff_hot on the extracted column, layout fault caught; extracted bitline wiring RBL 21.2 fF, WBL 14.5 fF, WBLB 13.2 fF, VREF inside the column 8.7 fF |
