@@ -98,8 +98,8 @@ XRW15 WLR PR3 PH3 RWL15 VDD VSS gulf_rowdec_driver
 
 * replica wordlines, row drivers always selected, one loaded like a write
 * wordline (32 access gates, half with a side low) and one like a read
-* wordline (16 read gates, channel on, the largest load); gulf_ctrl ends WEN and the
-* access once both have fallen
+* wordline (16 read gates, channel on, the largest load), each with 35 fF of
+* wire; gulf_ctrl ends WEN and the access once both have fallen
 XREPW WLW VDD VDD WREP VDD VSS gulf_rowdec_driver
 XRWL VSS WREP VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=16
 XRWH VDD WREP VDD VSS sg13_lv_nmos w=0.3u l=0.13u m=16

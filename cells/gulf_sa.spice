@@ -20,8 +20,11 @@ XMKP KC INP KC VSS sg13_lv_nmos w=3u l=0.5u
 XMKN KC INN KC VSS sg13_lv_nmos w=3u l=0.5u
 
 * INN load: 12 fF, so that VREF, with its hold cap and wire shared out over
-* 16 amplifiers, carries about the RBL's 16 fF (cells 9.5 fF, wire near 6 fF)
-* for each one and the two inputs take the same kick
+* 16 amplifiers, carries the RBL's capacitance for each one and the two inputs
+* take the same kick. It was sized for an RBL of 16 fF (cells 9.5 fF and an
+* estimated 6 fF of wire); the drawn column has 21 fF of RBL wire, so VREF is
+* now the lighter side by about 13 fF a column, and the trim, taken on the
+* real decisions, absorbs the mean of the kick difference this leaves.
 XCN INN VSS cap_cmim w=2.8u l=2.8u
 
 * local SAE buffer
