@@ -177,7 +177,7 @@ changed. The results name the runs listed in the README.
      - high
      - The margin search of RV1 with the real SAE from gulf_sedelay loading
        16 SAs; a step whose output is not near a rail fails the run.
-     - window bench; every margin step is judged against a rail; as RV1. In the CI run 8 cold runs at ss_cold, 0.8 V failed because the slice ended before SAE fell; the bench now judges such a read where its wordline falls (pytest cases, and a nominal run there: 298 and 135 mV)
+     - window bench; every margin step is judged against a rail; as RV1. In the CI run 8 cold runs at ss_cold, 0.8 V failed because the slice ended before SAE fell; the bench now judges such a read where its wordline falls (pytest cases, and a sampled `signoff sim` there: window_high_cold 198 mV met, window_low_cold -53.7 mV missed)
    * - RV4
      - SAE driver sized for 50 fF against about 180 fF: 1.94 ns from 10 to
        90% at tt, 2.73 ns at ss.

@@ -53,8 +53,10 @@ standby and window benches still simulate the schematic column, with the drawn
 column's extracted bitline capacitance as its wire load; putting the
 extraction in its place is on the pending list. The two cold window rows gave
 no value at ss_cold, 0.8 V in that run, because the slice ended before SAE
-fell; the bench now judges such a read where its wordline falls, and a nominal
-run there gave 298 mV above and 135 mV below the reference. Rows not met, and
+fell. The bench now judges such a read where its wordline falls; a
+`signoff sim` of the window bench at ss_cold, 0 C, after that change gave
+window_high_cold 198 mV (met) and window_low_cold -53.7 mV (missed) at 0.8 V,
+mean less 3 sigma of 10 samples. Rows not met, and
 parts not built yet, are listed with their best figures in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |

@@ -227,4 +227,5 @@ first attempt at the row, and it stays in signoff/pending.
 window runs of that CI run stopped with "SAE never fell", because the slice
 ends 14 ns after the last read's CLK rise and SAE's reset comes later there.
 Fix: the read is judged where its wordline falls when SAE is still high at the
-slice's end, with pytest cases for either order and for neither edge.
+slice's end, with pytest cases for either order and for neither edge. A
+`signoff sim` at ss_cold, 0 C, then gave a value in every run.

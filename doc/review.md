@@ -19,7 +19,7 @@ drawn column's extracted bitline capacitance standing in for its wiring.
 | DR7 trim midpoint a step off, gaps accepted | trim rule in gulf/column_slice.py with its pytest cases | the cases pass; the FSM is not built yet (pending) |
 | DR8 VREF settling, TG mux | row wake | wake met at every corner, 24.0 to 28.7 ns (CI) |
 | DR9 failed runs printing figures | pytest cases feeding each bench a failed run | pass |
-| DR10 window never judged cold | rows window_high_cold and window_low_cold | window_high_cold above 200 mV where measured; window_low_cold -7.4 mV at sf_cold, 0.8 V (pending); ss_cold, 0.8 V gave no value in CI (bench mended since, nominal run 298 and 135 mV) |
+| DR10 window never judged cold | rows window_high_cold and window_low_cold | window_high_cold met where measured, 198 mV at ss_cold, 0.8 V; window_low_cold missed, -53.7 mV at ss_cold and -7.4 mV at sf_cold, 0.8 V (pending); the ss_cold figures come from a `signoff sim` after the bench mend, since that corner gave no value in CI |
 | DR11 kickback left out | window bench: margin of the real read | every sample reads right; window_high met, 186 mV at fs_hot, 0.8 V; window_low missed, -3.5 mV at ff_hot, 0.8 V, best 45.3 mV at tt, 1.0 V (CI, pending) |
 | DR12 CI time | the CI log | 93 min wall, 704 CPU-minutes on 8 cores: over the 40 min and 250 CPU-minute aims (README) |
 | R2-1 trim search waits with EN low | trim FSM bench | not built yet (pending) |
@@ -29,7 +29,7 @@ drawn column's extracted bitline capacitance standing in for its wiring.
 | RV1 to RV10 | see the table of that review in doc/design_review.rst | |
 | R3-1 '0' level drifting with sf and fs | replica read stack in gulf_sedelay; window rows at sf_cold | trimmed at 27 C and read at 0 or 85 C, the code's '0' level moved by -9 to +17 mV (block runs); every sample reads right; window_high met, 186 mV at fs_hot, 0.8 V; window_low missed, -3.5 mV at ff_hot, 0.8 V, best 45.3 mV at tt, 1.0 V (CI, pending) |
 | R3-2 PMOS pass near mid-rail | rail-switched string, fixed tap | VREF within 2 mV 22 to 26 ns after EN (standby bench, tt and ff_hot); wake met at every corner, 24.0 to 28.7 ns (CI) |
-| R3-3 sample switch near mid-rail | no sample switch; VREF compared directly | window_high_cold above 200 mV where measured; window_low_cold -7.4 mV at sf_cold, 0.8 V (pending); ss_cold, 0.8 V gave no value in CI (bench mended since, nominal run 298 and 135 mV) |
+| R3-3 sample switch near mid-rail | no sample switch; VREF compared directly | window_high_cold met where measured, 198 mV at ss_cold, 0.8 V; window_low_cold missed, -53.7 mV at ss_cold and -7.4 mV at sf_cold, 0.8 V (pending); the ss_cold figures come from a `signoff sim` after the bench mend, since that corner gave no value in CI |
 | R3-4 CI budget | the CI log | 93 min wall, 704 CPU-minutes on 8 cores: over the 40 min and 250 CPU-minute aims (README) |
 | R3-5 replica of the write wordline only | write and read replicas | both met at every corner and supply, least 0.41 ns to PRE_B and 0.35 ns to WEN at ff_hot, 1.0 V (CI) |
 | R3-6 runt access clock | access clock from the EN flop's master; WE high with new data across EN-low edges | retention met, 0 bits at every corner, with a row written and read back to back in both words and WE high with new data on every EN-low edge (CI) |
