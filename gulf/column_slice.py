@@ -140,31 +140,20 @@ SLICE_SAVES = ["v(CLK)", "v(SAE)", "v(VREF)", "v(xcol.rbl)", "v(Q)"] + \
     [f"v({cell_node(row, side)})" for row in range(ROWS) for side in ("q", "qb")]
 
 
-def levels_at_sense(table, cycles, vdd, pattern):
-    """RBL, VREF and Q at each read's SAE rise, after checking every storage node there."""
-    column = sim.columns(table, ["time", "v(sae)", "v(vref)", "v(xcol.rbl)", "v(q)"] +
-                         [f"v({cell_node(row, 'q')})" for row in range(ROWS)])
-    time = column["time"]
-    found = []
+def read_windows(cycles):
+    """Each read's index and cycle, and its window from its CLK rise to the next."""
     for index, cycle in enumerate(cycles):
-        if not cycle.enable or cycle.write:
-            continue
-        start = stimulus.rise_ns(index) * 1e-9
-        # levels are taken as SAE starts to rise, before the sense amplifier's own kick
-        sense = waves.crossing(time, column["v(sae)"], 0.1 * vdd, True, start, start + stimulus.PERIOD_NS * 1e-9)
-        if sense is None:
-            raise sim.SimulationError(f"cycle {index}: SAE never rose on the read of row {cycle.row}")
-        for row in range(ROWS):
-            held = waves.level_at(time, column[f"v({cell_node(row, 'q')})"], sense)
-            if not abs(held - pattern[row] * vdd) <= 0.2 * vdd:
-                raise sim.SimulationError(f"cycle {index}: cell of row {row} holds {held:.3f} V, "
-                                          f"not its bit {pattern[row]}, before sensing")
-        late = start + (SETTLE_NS - 1) * 1e-9
-        found.append({"row": cycle.row, "sense_s": sense,
-                      "rbl": waves.level_at(time, column["v(xcol.rbl)"], sense),
-                      "vref": waves.level_at(time, column["v(vref)"], sense),
-                      "q": waves.level_at(time, column["v(q)"], late) > vdd / 2})
-    return found
+        if cycle.enable and not cycle.write:
+            start = stimulus.rise_ns(index) * 1e-9
+            yield index, cycle, start, start + stimulus.PERIOD_NS * 1e-9
+
+
+def sense_instant(time, sae, vdd, index, cycle, start, end):
+    """Where SAE rises through a tenth of VDD in a read's window; a read without it fails."""
+    sense = waves.crossing(time, sae, 0.1 * vdd, True, start, end)
+    if sense is None:
+        raise sim.SimulationError(f"cycle {index}: SAE never rose on the read of row {cycle.row}")
+    return sense
 
 
 def reference_levels(header, netlist, vdd, folder, name):
@@ -223,14 +212,8 @@ def levels_at_decision(table, cycles, vdd, pattern):
     time = column["time"]
     lower = np.minimum(column[outputs[0]], column[outputs[1]])
     found = []
-    for index, cycle in enumerate(cycles):
-        if not cycle.enable or cycle.write:
-            continue
-        start = stimulus.rise_ns(index) * 1e-9
-        end = start + stimulus.PERIOD_NS * 1e-9
-        sense = waves.crossing(time, column["v(sae)"], 0.1 * vdd, True, start, end)
-        if sense is None:
-            raise sim.SimulationError(f"cycle {index}: SAE never rose on the read of row {cycle.row}")
+    for index, cycle, start, end in read_windows(cycles):
+        sense = sense_instant(time, column["v(sae)"], vdd, index, cycle, start, end)
         decided = waves.crossing(time, lower, (1 - DECISION_DROP) * vdd, False, sense, end)
         if decided is None:
             raise sim.SimulationError(f"cycle {index}: the sense amplifier never decided "
@@ -394,14 +377,10 @@ def branch_points(table, cycles, vdd, state):
     lower = np.minimum(column["v(xcol.xsa.op)"], column["v(xcol.xsa.on)"])
     time = column["time"]
     found = []
-    for index, cycle in enumerate(cycles):
-        if not cycle.enable or cycle.write:
-            continue
-        start = stimulus.rise_ns(index) * 1e-9
-        end = start + stimulus.PERIOD_NS * 1e-9
+    for index, cycle, start, end in read_windows(cycles):
+        sense = sense_instant(time, column["v(sae)"], vdd, index, cycle, start, end)
         rise = waves.crossing(time, column["v(sae)"], 0.02 * vdd, True, start, end)
-        sense = waves.crossing(time, column["v(sae)"], 0.1 * vdd, True, start, end)
-        if rise is None or sense is None:
+        if rise is None:
             raise sim.SimulationError(f"cycle {index}: SAE never rose on the read of row {cycle.row}")
         # a slow corner's SAE can still be high where the slice ends; the wordline's fall then decides
         reset = waves.crossing(time, column["v(sae)"], (1 - RAIL_FRACTION) * vdd, False, sense, end)
