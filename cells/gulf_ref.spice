@@ -11,37 +11,36 @@ XMHEAD H ENB VDD VDD sg13_lv_pmos w=8u l=0.13u
 * VREF to VSS while off
 XMOFF VREF ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* String of equal rppd units, 2.5 kOhm each (1 x 9.4 um, 260 Ohm/sq and
-* two 35 Ohm heads). Code k leaves 9 - k units above the tap and 3 + k below,
-* so 12 units (30 kOhm, under 40 uA at 1.0 V ff_hot) carry the current at
-* every code, and r(k) = (3 + k)/12, 0.25 to 0.83, a step of 8.3% of VDD.
-* The span reaches low enough that the trim still sees the '0' edge with
-* the bitline 30% lighter than drawn. The tap impedance is 4.2 to 7.5 kOhm.
-* Every code has one switch at each rail, so switch resistance adds the
-* same small error to every code and no switch works near mid-rail.
+* String of equal rppd units, 3.0 kOhm each (1 x 11.3 um, 260 Ohm/sq and
+* two 35 Ohm heads). Code k leaves 8 - k units above the tap and 2 + k below,
+* so 10 units (30 kOhm, under 40 uA at 1.0 V ff_hot) carry the current at
+* every code, and r(k) = (2 + k)/10, 0.2 to 0.9 of VDD in steps of 10%.
+* The top code stays below the '1' bitline and its kick, and the codes
+* under the '0' bitline at the trim condition fail at tt and ss. The tap
+* impedance is 2.7 to 7.5 kOhm. Every code has one switch at each rail, so
+* switch resistance adds the same small error to every code and no switch
+* works near mid-rail.
 
 * above the tap
-XRT1 VREF TA VSS rppd w=1u l=9.4u b=0 ps=0.18u
-XRT2 TA U7 VSS rppd w=1u l=9.4u b=0 ps=0.18u
-XRU6 U7 U6 VSS rppd w=1u l=9.4u b=0 ps=0.18u
-XRU5 U6 U5 VSS rppd w=1u l=9.4u b=0 ps=0.18u
-XRU4 U5 U4 VSS rppd w=1u l=9.4u b=0 ps=0.18u
-XRU3 U4 U3 VSS rppd w=1u l=9.4u b=0 ps=0.18u
-XRU2 U3 U2 VSS rppd w=1u l=9.4u b=0 ps=0.18u
-XRU1 U2 U1 VSS rppd w=1u l=9.4u b=0 ps=0.18u
-XRU0 U1 U0 VSS rppd w=1u l=9.4u b=0 ps=0.18u
+XRT1 VREF U7 VSS rppd w=1u l=11.3u b=0 ps=0.18u
+XRU6 U7 U6 VSS rppd w=1u l=11.3u b=0 ps=0.18u
+XRU5 U6 U5 VSS rppd w=1u l=11.3u b=0 ps=0.18u
+XRU4 U5 U4 VSS rppd w=1u l=11.3u b=0 ps=0.18u
+XRU3 U4 U3 VSS rppd w=1u l=11.3u b=0 ps=0.18u
+XRU2 U3 U2 VSS rppd w=1u l=11.3u b=0 ps=0.18u
+XRU1 U2 U1 VSS rppd w=1u l=11.3u b=0 ps=0.18u
+XRU0 U1 U0 VSS rppd w=1u l=11.3u b=0 ps=0.18u
 
 * below the tap
-XRB1 VREF BA VSS rppd w=1u l=9.4u b=0 ps=0.18u
-XRB2 BA BB VSS rppd w=1u l=9.4u b=0 ps=0.18u
-XRB3 BB L0 VSS rppd w=1u l=9.4u b=0 ps=0.18u
-XRL1 L0 L1 VSS rppd w=1u l=9.4u b=0 ps=0.18u
-XRL2 L1 L2 VSS rppd w=1u l=9.4u b=0 ps=0.18u
-XRL3 L2 L3 VSS rppd w=1u l=9.4u b=0 ps=0.18u
-XRL4 L3 L4 VSS rppd w=1u l=9.4u b=0 ps=0.18u
-XRL5 L4 L5 VSS rppd w=1u l=9.4u b=0 ps=0.18u
-XRL6 L5 L6 VSS rppd w=1u l=9.4u b=0 ps=0.18u
-XRL7 L6 L7 VSS rppd w=1u l=9.4u b=0 ps=0.18u
+XRB1 VREF BA VSS rppd w=1u l=11.3u b=0 ps=0.18u
+XRB2 BA L0 VSS rppd w=1u l=11.3u b=0 ps=0.18u
+XRL1 L0 L1 VSS rppd w=1u l=11.3u b=0 ps=0.18u
+XRL2 L1 L2 VSS rppd w=1u l=11.3u b=0 ps=0.18u
+XRL3 L2 L3 VSS rppd w=1u l=11.3u b=0 ps=0.18u
+XRL4 L3 L4 VSS rppd w=1u l=11.3u b=0 ps=0.18u
+XRL5 L4 L5 VSS rppd w=1u l=11.3u b=0 ps=0.18u
+XRL6 L5 L6 VSS rppd w=1u l=11.3u b=0 ps=0.18u
+XRL7 L6 L7 VSS rppd w=1u l=11.3u b=0 ps=0.18u
 
 * trim bit complements
 XMI0P TB0 TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u

@@ -10,9 +10,11 @@
 XPRB RB SAE_S VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XNRG RB SAE_S RX VSS sg13_lv_nmos w=0.6u l=0.15u
 XNRD RX VDD VSS VSS sg13_lv_nmos w=0.6u l=0.15u
-* 44 read-port diffusions set the decision where a '0' bitline is near
-* 0.4 V at 0.8 V, 27 C; both on RB, so the load has no leakage path
-XNRL RB VSS RB VSS sg13_lv_nmos w=0.6u l=0.15u m=22
+* 66 read-port diffusions set the decision where a '0' bitline is near
+* 0.2 V at 0.8 V, 27 C, below the sense amplifier's input range at 85 C,
+* so the '0' side no longer spreads with the cell's read current; both on
+* RB, so the load has no leakage path
+XNRL RB VSS RB VSS sg13_lv_nmos w=0.6u l=0.15u m=33
 
 * taper into the driver
 * skewed high, so it trips early in RB's slow fall

@@ -9,6 +9,7 @@ from gulf.stimulus import Cycle
 ROWS = 16
 CODES = 8
 MID_CODE = 4
+TRIM_CODE = 7
 TRIM_VDD = 0.8
 TRIM_TEMP = 27
 ROOT = Path(__file__).resolve().parent.parent
@@ -232,26 +233,39 @@ def levels_at_decision(table, cycles, vdd, pattern):
 def trim(header, netlist, folder):
     """Trim on the slice at 0.8 V and 27 C: rows 0 to 14 hold 0, row 15 holds 1, as production does.
 
-    The transient reads both rows at the mid code. Each read's bitline level is referred to the settled
-    reference by the move of the reference at that read's decision, so the kick on both inputs counts.
+    The transient reads both rows at the top code. The '1' level is referred to the settled reference
+    by the move of the reference at its decision, so the kick on both inputs counts. The '0' read is
+    decided again at lower references until it reads wrong: at the trim condition the '0' bitline ends
+    below the input pair's range, where the decision follows the reference input's own level and not
+    the bitline's, so its edge is the lowest reference that still reads it right.
     """
     header = sim.header_at(header, vdd=TRIM_VDD, temp=TRIM_TEMP)
     pattern = {row: int(row == 15) for row in range(ROWS)}
     cycles = read_cycles([15, 0])
     settled = reference_levels(header, netlist, TRIM_VDD, folder, "trim_reference")
-    text = deck(header, netlist, cycles, pattern, MID_CODE, TRIM_VDD, settled[MID_CODE], TRIM_SAVES,
-                ["wrdata trim_slice.txt " + " ".join(TRIM_SAVES)])
+    state = branch_nets(netlist)
+    names = TRIM_SAVES + MARGIN_SAVES + [f"v({net.lower()})" for net in CONTROL_NETS] + [f"v({net})" for net in state]
+    saves = [name for number, name in enumerate(names) if name.lower() not in [n.lower() for n in names[:number]]]
+    text = deck(header, netlist, cycles, pattern, TRIM_CODE, TRIM_VDD, settled[TRIM_CODE], saves,
+                ["wrdata trim_slice.txt " + " ".join(saves)], REFERENCE_INPUT)
     sim.run(text, folder, "trim_slice")
-    reads = levels_at_decision(sim.read_table(Path(folder) / "trim_slice.txt"), cycles, TRIM_VDD, pattern)
+    table = sim.read_table(Path(folder) / "trim_slice.txt")
+    reads = levels_at_decision(table, cycles, TRIM_VDD, pattern)
     one = next(read for read in reads if read["row"] == 15)
     zero = next(read for read in reads if read["row"] == 0)
+    kick_one = one["reference"] - settled[TRIM_CODE]
 
-    # refer each level to the settled codes; the kick is taken at the mid code for all codes
-    kick_one = one["reference"] - settled[MID_CODE]
-    kick_zero = zero["reference"] - settled[MID_CODE]
-    passing = passing_codes(zero["rbl"] - kick_zero, one["rbl"] - kick_one, settled)
+    # the '0' edge: read row 0 again with the reference lowered step by step
+    branch = next(read for read in branch_points(table, cycles, TRIM_VDD, state) if read["row"] == 0)
+    if not read_right(branch["q"], 0, TRIM_VDD):
+        return {"code": None, "passing": [], "v_zero": zero["rbl"], "v_one": one["rbl"], "zero_edge": None,
+                "kick_one": kick_one, "vref_codes": settled}
+    log = sim.run(margin_deck(header, netlist, TRIM_CODE, TRIM_VDD, branch, 0, -branch["gap"]), folder,
+                  "trim_margin_0")
+    zero_edge = settled[TRIM_CODE] - margin_from_log(log, 0, TRIM_VDD, "trim_margin_0")
+    passing = passing_codes(zero_edge, one["rbl"] - kick_one, settled)
     return {"code": choose_code(passing), "passing": passing, "v_zero": zero["rbl"], "v_one": one["rbl"],
-            "kick_zero": kick_zero, "kick_one": kick_one, "vref_codes": settled}
+            "zero_edge": zero_edge, "kick_one": kick_one, "vref_codes": settled}
 
 
 # --- Read margin ---------------------------------------------------------------
@@ -266,7 +280,8 @@ BRANCH_LEAD_NS = 0.2
 REPLAY_OHMS = 10
 RAIL_FRACTION = 0.1
 MARGIN_BRACKET = 0.03
-MARGIN_STEPS = 5
+MARGIN_STEPS = 9
+MARGIN_RESOLUTION = 0.002
 
 
 def statements(text):
@@ -444,31 +459,35 @@ def margin_search(stop, vdd, bit, estimate):
     """The control block that searches the offset source, each step a transient judged at its end."""
     sign = 1 if bit else -1
 
-    # bracket the estimate, upper end first, then halve; while no step has read wrong, step up by the bracket
+    # bracket the estimate, upper end first; step up by the bracket until a step reads wrong, then halve
+    # until the right and wrong offsets lie within the resolution, and skip the steps left over
     judge = f"{stop * 1e9:.4f}n"
     right = f"q_end > {(1 - RAIL_FRACTION) * vdd:.4f}" if bit else f"q_end < {RAIL_FRACTION * vdd:.4f}"
     lower = max(estimate - MARGIN_BRACKET, 0.0)
     upper = lower + 2 * MARGIN_BRACKET
-    control = [".control", "save v(q)", "set low = 0", f"set high = {vdd:.5f}"]
+    control = [".control", "save v(q)", "set low = 0", f"set high = {vdd:.5f}", "set wrong = 0"]
     for step, fixed in enumerate([upper, lower] + [None] * MARGIN_STEPS):
-        if fixed is None:
-            control += ["let width = $high - $low", f"if width > {3 * MARGIN_BRACKET:.5f}",
-                        f"let middle = $low + {2 * MARGIN_BRACKET:.5f}", "else", "let middle = ($low + $high) / 2",
-                        "end", "set middlev = $&middle"]
-        else:
-            control += [f"set middlev = {fixed:.5f}"]
-        control += [f"let applied = {sign} * $middlev", "set appliedv = $&applied",
-                     "alter voffset dc = $appliedv", f"tran 0.05n {(stop + 0.05e-9) * 1e9:.4f}n 0 0.5n",
-                     f"meas tran q_end find v(q) at={judge}", f"echo margin_step{step} = $middlev $&q_end",
-                     f"if {right}", "if $middlev > $low", "set low = $middlev", "end",
-                     "else", "if $middlev < $high", "set high = $middlev", "end", "end"]
+        measure = [f"let applied = {sign} * $middlev", "set appliedv = $&applied",
+                   "alter voffset dc = $appliedv", f"tran 0.05n {(stop + 0.05e-9) * 1e9:.4f}n 0 0.5n",
+                   f"meas tran q_end find v(q) at={judge}", f"echo margin_step{step} = $middlev $&q_end",
+                   f"if {right}", "if $middlev > $low", "set low = $middlev", "end",
+                   "else", "set wrong = 1", "if $middlev < $high", "set high = $middlev", "end", "end"]
+        if fixed is not None:
+            control += [f"set middlev = {fixed:.5f}", *measure]
+            continue
+        control += ["let width = $high - $low", f"if width > {MARGIN_RESOLUTION:.5f}",
+                    "if $wrong > 0", "let middle = ($low + $high) / 2",
+                    "else", f"let middle = $low + {2 * MARGIN_BRACKET:.5f}", "end",
+                    "set middlev = $&middle", *measure,
+                    "else", f"echo margin_step{step} = done", "end"]
     return control + ["echo gulf_done", ".endc", ".end"]
 
 
 def margin_from_log(text, bit, vdd, name):
     """The largest offset that still reads right: midway between the closest right and wrong steps.
 
-    Zero offset counts as right: the slice has read the bit right there.
+    Zero offset counts as right: the slice has read the bit right there. A step that the search
+    skipped, once its right and wrong offsets lay within the resolution, prints done.
     """
     steps = []
     for step in range(2 + MARGIN_STEPS):
@@ -476,6 +495,8 @@ def margin_from_log(text, bit, vdd, name):
         if len(found) != 1:
             raise sim.SimulationError(f"{name}: step {step} of the margin search was not measured")
         words = found[0].split()
+        if step >= 2 and words[2:] == ["done"]:
+            continue
         try:
             offset, q = float(words[2]), float(words[3])
         except (IndexError, ValueError):

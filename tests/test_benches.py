@@ -580,11 +580,12 @@ ZERO = {"row": 7, "rbl": 0.10, "vref": 0.44, "q": 0.0, "gap": -0.05}
 
 
 def margin_steps(margin, right_q, wrong_q):
-    """Seven search steps around a margin: right below it, wrong above it, the closest 1 mV either side."""
+    """Seven search steps around a margin, right below it, wrong above it, the closest 1 mV either side, then skips."""
     offsets = [margin + 0.03, margin - 0.03, margin + 0.015, margin - 0.0075, margin + 0.001, margin - 0.001,
                margin + 0.0005]
     lines = [f"margin_step{step} = {offset:.6f} {wrong_q if offset > margin else right_q}"
              for step, offset in enumerate(offsets)]
+    lines += [f"margin_step{step} = done" for step in range(len(offsets), 2 + column_slice.MARGIN_STEPS)]
     return "\n".join(lines) + "\ngulf_done\n"
 
 

@@ -112,12 +112,30 @@ def test_levels_with_a_cell_off_its_bit_fail(row, held):
 
 # --- trim --------------------------------------------------------------------------------
 
-def fake_trim(tmp_path, monkeypatch, reads_table):
-    runs = []
+def zero_margin_log(margin):
+    """A search of the '0' read that reads right up to the margin and wrong above it."""
+    steps = [(margin + 0.03, VDD), (margin - 0.03, 0.0), (margin + 0.001, VDD), (margin - 0.001, 0.0)]
+    lines = [f"margin_step{step} = {offset:.6f} {q:.6e}" for step, (offset, q) in enumerate(steps)]
+    lines += [f"margin_step{step} = done" for step in range(len(steps), 2 + column_slice.MARGIN_STEPS)]
+    return "\n".join(lines) + "\ngulf_done\n"
+
+
+def fake_trim(tmp_path, monkeypatch, reads_table, margin=0.39, zero_q=0.0, log=None):
+    runs, margins = [], []
+    branches = [{"row": 15, "q": VDD, "gap": 0.2}, {"row": 0, "q": zero_q, "gap": -0.45}]
     monkeypatch.setattr(column_slice, "reference_levels", lambda header, netlist, vdd, folder, name: SETTLED)
-    monkeypatch.setattr(sim, "run", lambda text, folder, name: runs.append((name, text)) or "gulf_done\n")
+    monkeypatch.setattr(column_slice, "branch_nets", lambda netlist: ["xcol.xsa.dp"])
+    monkeypatch.setattr(column_slice, "branch_points", lambda table, cycles, vdd, state: branches)
+    monkeypatch.setattr(column_slice, "margin_deck", lambda header, netlist, code, vdd, read, bit, estimate:
+                        margins.append((code, read["row"], bit, estimate)) or "* margin deck\n")
+
+    def run(text, folder, name):
+        runs.append((name, text))
+        return (log or zero_margin_log(margin)) if name == "trim_margin_0" else "gulf_done\n"
+
+    monkeypatch.setattr(sim, "run", run)
     monkeypatch.setattr(sim, "read_table", lambda path: reads_table)
-    return column_slice.trim(HEADER, str(column_slice.ROOT / "cells" / "gulf_sa.spice"), tmp_path), runs
+    return column_slice.trim(HEADER, str(column_slice.ROOT / "cells" / "gulf_sa.spice"), tmp_path), runs, margins
 
 
 def shifted_table(one_reference, zero_reference, one_rbl, zero_rbl):
@@ -133,46 +151,61 @@ def shifted_table(one_reference, zero_reference, one_rbl, zero_rbl):
     return names, data
 
 
-def test_trim_refers_each_read_by_its_own_kick(tmp_path, monkeypatch):
-    # reference 20 mV over the mid code's 0.48 V on the '0' read, 45 mV over on the '1' read:
-    # the '0' level 0.385 V counts as 0.365 V and the '1' level 0.70 V as 0.655 V
-    trimmed, runs = fake_trim(tmp_path, monkeypatch, shifted_table(0.525, 0.50, 0.70, 0.385))
-    assert trimmed["kick_zero"] == pytest.approx(0.02, abs=1e-9)
+def test_trim_takes_the_one_level_by_its_kick_and_the_zero_edge_by_its_margin(tmp_path, monkeypatch):
+    # the reference 45 mV over the top code's 0.66 V on the '1' read, so the '1' level 0.70 V counts as
+    # 0.655 V; the '0' read holds to 0.39 V below the top code, so its edge is 0.27 V: codes 1 to 6 pass
+    trimmed, runs, margins = fake_trim(tmp_path, monkeypatch, shifted_table(0.705, 0.70, 0.70, 0.05))
     assert trimmed["kick_one"] == pytest.approx(0.045, abs=1e-9)
-    assert trimmed["v_zero"] == pytest.approx(0.385, abs=1e-9)
+    assert trimmed["zero_edge"] == pytest.approx(0.27, abs=1e-9)
+    assert trimmed["v_zero"] == pytest.approx(0.05, abs=1e-9)
     assert trimmed["v_one"] == pytest.approx(0.70, abs=1e-9)
     assert trimmed["vref_codes"] == SETTLED
-    assert trimmed["passing"] == [3, 4, 5, 6]
-    assert trimmed["code"] == 4
-    name, deck = runs[-1]
-    assert name == "trim_slice"
-    assert ".temp 27" in deck and ".param vdd=0.8" in deck
-    assert "vtrim0 trim0_src 0 dc 0.0" in deck and "vtrim2 trim2_src 0 dc 0.8" in deck
-    assert "v(xcol.xsa.op)" in deck and "v(xcol.xsa.on)" in deck
-
-
-def test_trim_with_the_kicks_swapped_gives_other_codes(tmp_path, monkeypatch):
-    # the same levels with the two reads' references exchanged: 0.365 V and 0.68 V
-    trimmed, _ = fake_trim(tmp_path, monkeypatch, shifted_table(0.50, 0.525, 0.70, 0.385))
-    assert trimmed["passing"] == [2, 3, 4, 5, 6, 7]
-    assert trimmed["code"] == 4
-
-
-def test_trim_with_the_zero_edge_low_takes_a_lower_code(tmp_path, monkeypatch):
-    # '0' at 0.27 V counts as 0.25 V, '1' at 0.70 V as 0.655 V: codes 1 to 6 pass
-    trimmed, _ = fake_trim(tmp_path, monkeypatch, shifted_table(0.525, 0.50, 0.70, 0.27))
     assert trimmed["passing"] == [1, 2, 3, 4, 5, 6]
     assert trimmed["code"] == 3
+    assert margins == [(column_slice.CODES - 1, 0, 0, pytest.approx(0.45))]
+    assert [name for name, _ in runs] == ["trim_slice", "trim_margin_0"]
+    deck = runs[0][1]
+    assert ".temp 27" in deck and ".param vdd=0.8" in deck
+    assert "vtrim0 trim0_src 0 dc 0.8" in deck and "vtrim2 trim2_src 0 dc 0.8" in deck
+    assert "v(xcol.xsa.op)" in deck and "v(xcol.xsa.on)" in deck and "v(xcol.xsa.dp)" in deck
+    assert f"voffset {column_slice.REFERENCE_INPUT} VREF dc 0" in deck
 
 
-def test_trim_with_no_code_between_the_levels_gives_no_code(tmp_path, monkeypatch):
-    trimmed, _ = fake_trim(tmp_path, monkeypatch, shifted_table(0.525, 0.50, 0.70, 0.69))
+def test_trim_with_half_the_zero_margin_takes_a_higher_code(tmp_path, monkeypatch):
+    # edge at 0.465 V: codes 4 to 6 pass
+    trimmed, _, _ = fake_trim(tmp_path, monkeypatch, shifted_table(0.705, 0.70, 0.70, 0.05), margin=0.195)
+    assert trimmed["passing"] == [4, 5, 6]
+    assert trimmed["code"] == 5
+
+
+def test_trim_with_the_kick_of_the_other_sign_passes_the_top_code(tmp_path, monkeypatch):
+    # the reference 45 mV under the top code: the '1' level counts as 0.745 V
+    trimmed, _, _ = fake_trim(tmp_path, monkeypatch, shifted_table(0.615, 0.70, 0.70, 0.05))
+    assert trimmed["kick_one"] == pytest.approx(-0.045, abs=1e-9)
+    assert trimmed["passing"] == [1, 2, 3, 4, 5, 6, 7]
+    assert trimmed["code"] == 4
+
+
+def test_trim_with_no_code_between_the_edges_gives_no_code(tmp_path, monkeypatch):
+    trimmed, _, _ = fake_trim(tmp_path, monkeypatch, shifted_table(0.705, 0.70, 0.70, 0.05), margin=0.001)
     assert trimmed["passing"] == []
     assert trimmed["code"] is None
 
 
+def test_trim_with_the_zero_read_wrong_at_the_top_code_gives_no_code(tmp_path, monkeypatch):
+    trimmed, runs, margins = fake_trim(tmp_path, monkeypatch, shifted_table(0.705, 0.70, 0.70, 0.05), zero_q=0.5)
+    assert trimmed["code"] is None
+    assert margins == [] and [name for name, _ in runs] == ["trim_slice"]
+
+
+def test_trim_with_a_garbled_margin_search_fails(tmp_path, monkeypatch):
+    log = zero_margin_log(0.39).replace("margin_step2 = ", "margin_step2 = x")
+    with pytest.raises(sim.SimulationError, match="trim_margin_0: unreadable step"):
+        fake_trim(tmp_path, monkeypatch, shifted_table(0.705, 0.70, 0.70, 0.05), log=log)
+
+
 def test_trim_without_the_outputs_saved_fails(tmp_path, monkeypatch):
-    names, data = shifted_table(0.525, 0.50, 0.70, 0.385)
+    names, data = shifted_table(0.705, 0.70, 0.70, 0.05)
     keep = [index for index, name in enumerate(names) if name != "v(xcol.xsa.on)"]
     with pytest.raises(sim.SimulationError, match="vectors not saved"):
         fake_trim(tmp_path, monkeypatch, ([names[index] for index in keep], data[:, keep]))

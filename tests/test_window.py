@@ -170,6 +170,7 @@ def test_read_right_within_a_tenth_of_the_rail(q, bit, right):
 
 def margin_log(steps):
     lines = [f"margin_step{step} = {offset:.6f} {q:.6e}" for step, (offset, q) in enumerate(steps)]
+    lines += [f"margin_step{step} = done" for step in range(len(steps), 2 + column_slice.MARGIN_STEPS)]
     return "Circuit: * gulf read margin\n" + "\n".join(lines) + "\ngulf_done\n"
 
 
@@ -220,7 +221,8 @@ def test_margin_with_a_step_missing_fails():
 
 @pytest.mark.parametrize("old, new", [("margin_step3 = 0.045000 1.000000e-02", "margin_step3 = 0.045000"),
                                       ("margin_step3 = 0.045000 1.000000e-02", "margin_step3 = 0.045000 nan"),
-                                      ("margin_step3 = 0.045000 1.000000e-02", "margin_step3 = x 0.01")])
+                                      ("margin_step3 = 0.045000 1.000000e-02", "margin_step3 = x 0.01"),
+                                      ("margin_step1 = 0.030000 8.000000e-01", "margin_step1 = done")])
 def test_margin_with_an_unreadable_step_fails(old, new):
     text = margin_log(ONE_STEPS)
     assert old in text

@@ -210,18 +210,45 @@ write margin therefore comes from the weak, long pull-up (8.6 uA), and a fault
 of minimum-width access devices moves WINM too little to be caught. The planted
 cell fault is a slipped decimal point in the pull-up width instead.
 
-## Open
+## Read window
 
-**The '0' side of the window spreads over a code step.** In the CI run of
-2026-12-25 every window sample read right, but the '0' margin ranged from
-28.8 to about 270 mV, and its mean less 3 sigma of 20 samples came to -3.5 mV
-at ff_hot, 0.8 V and 45.3 mV at best (tt, 1.0 V), against 50 mV. The code step
-is 66 mV at 0.8 V, and the midpoint of the passing codes can land anywhere
-from half a step to a step and a half above the die's '0' edge, so the margin
-spreads by a step. The sense offset adds to it (seed 10 is about -22 mV at
-tt). A finer step over a narrower span needs the span to keep its edge with
-the bitline 30% lighter or heavier, which set the present step; this is the
-first attempt at the row, and it stays in signoff/pending.
+**The '0' side of the window spread over a code step (attempt 1).** In the CI
+run of 2026-12-25 at commit c12337e every window sample read right, but the
+'0' margin ranged from 28.8 to about 270 mV, and its mean less 3 sigma of 20
+samples came to -3.5 mV at ff_hot, 0.8 V, against 50 mV. The span was
+0.25 to 0.83 of VDD in 66 mV steps, and SAE came 0.55 ns after the read
+wordline at tt, with the '0' bitline near 0.35 V.
+
+**Attempt 2: the trimmed code sat low, and one cell set it.** Read back from
+that run's 242 window samples, the '1' bitline at the trim's decision (0.86 V
+with its kick) lay above the top code on every die, so the passing codes
+always ended at code 7 and their midpoint followed the '0' edge by only half
+of its move. The reference sat about 140 mV nearer the '0' level than the
+'1' level at every corner. The '0' edge itself came from one cell of row 0,
+whose read current spread the '0' level by 50 to 60 mV (sigma), and the
+window reads a different cell. A search over spans on those samples (the
+same trim rule, the window's margins moved by each code's settled level)
+found no span that kept both sides above 50 mV with margin to spare, since
+the spread of the read cell alone used most of the window.
+
+**Attempt 3: a later SAE, and the '0' edge read through the amplifier.**
+With 66 read-port diffusions in the sense delay's replica (44 before), SAE
+comes about 1 ns after the read wordline at tt and the '0' bitline falls
+below the input pair's range (about 0.25 V at 85 C, 0.33 V at ss, 27 C).
+The '0' side is then decided by the reference input's own level, so it no
+longer spreads with the cell (sigma 3 to 5 mV at tt), but the trim can no
+longer compare levels on that side. The first try of this kept the level
+rule: at ss it took the lowest codes as passing, trimmed to code 3 and
+misread a '0' at 0 C (0.8 V, seed 7). Fix: the trim slice runs at the top
+code and decides its '0' read again at lower references until it reads
+wrong, as the production search does through the amplifier, and the '1'
+side keeps the level rule. The span is now 0.2 to 0.9 of VDD in 10% steps
+(10 units of 3 kOhm), found with the same search over the new samples. A
+`signoff sim` of the window bench at the five corners, 0.8 V, 10 samples
+each (2026-12-25, schematic), then gave mean less 3 sigma of at least 214 mV
+below the reference at 85 C and 134 mV at 0 C (ss_cold), and at least 205 mV
+above it; the trim took code 4 at tt, ff and fs and code 5 at ss and sf on
+every sample.
 
 **A slice ending before SAE fell.** At ss_cold, 0 C, 0.8 V, 8 of the 10 cold
 window runs of that CI run stopped with "SAE never fell", because the slice
