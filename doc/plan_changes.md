@@ -85,24 +85,29 @@ follows the pulse end changes.
 
 ## Trim span and sense time
 
-- SAE is timed so that at the trim condition (0.8 V, 27 C) the '0' level at
-  SAE lies inside the code span at tt and ss: SAE fires about 0.6 ns after the
-  read wordline at tt (against 2.5 ns before), so that the '0' bitline is near
-  0.4 V there. The slow edges of gulf_sedelay's stages are set by NMOS stacks
-  like the read stack, so that the '0' level at SAE follows the die's read
-  current over corners rather than the average of both device types.
-- The code span moves down to 0.25 to 0.83 of VDD in equal steps of 8.3% of
-  VDD (66 mV at 0.8 V). The code switches sit at the rails: each code turns on
-  one PMOS from VDD and one NMOS from VSS at the two ends of a string of equal
-  rppd units, and VREF is one fixed tap, so no switch works near mid-rail and
-  VREF's source impedance is a few kilohm at every code. Code 7 stays at least
-  140 mV below the '1' level at every corner, and the lowest codes fail the
-  '0' read at every corner at the trim condition, so the trimmed code sits
-  about halfway between the die's '0' edge and code 7. The coarser step (the
-  span must keep an edge with the bitline capacitance 30% either way) enters
-  the window budget as one full step of 66 mV.
-- The trim slice compares what the SA decides on: RBL against the reference
-  sample, kick included.
+- SAE fires about 1 ns after the read wordline at tt (66 read-port diffusions
+  on the replica bitline of gulf_sedelay). The '0' bitline then falls below the
+  input pair's range before the decision (about 0.25 V at 85 C and 0.33 V at
+  ss, 27 C, at 0.8 V), so on the '0' side the StrongARM decides on the level of
+  its reference input and not on the cell's read current. The '0' margin is the
+  reference's height over that edge, which varies by a few millivolts from die
+  to die where the '0' bitline level varied by 50 to 60 mV (sigma). The slow
+  edges of gulf_sedelay's stages are still set by NMOS stacks like the read
+  stack.
+- The code span is 0.2 to 0.9 of VDD in equal steps of 10% (80 mV at 0.8 V),
+  from ten rppd units of 3 kOhm. The code switches sit at the rails: each code
+  turns on one PMOS from VDD and one NMOS from VSS at the two ends of the
+  string, and VREF is one fixed tap. Code 7 stays below the '1' level and its
+  kick at every corner. At the trim condition the lowest one to three codes
+  fail the '0' read, because they lie under the amplifier's input range, so
+  the midpoint of the passing codes follows that edge with the die.
+- The trim slice runs at the top code. Its '1' read is compared as a level,
+  RBL against the reference at the decision with the kick on both inputs.
+  Its '0' read is decided again at lower references until it reads wrong,
+  as the production search does through the amplifier, and the lowest
+  reference that still reads right is the '0' edge. That edge includes this
+  column's sense offset, as the production search includes the offsets of
+  all 16 columns.
 
 ## CI time
 
