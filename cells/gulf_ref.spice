@@ -18,8 +18,9 @@ XMOFF VREF ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * The top code stays below the '1' bitline and its kick, and the codes
 * under the '0' bitline at the trim condition fail at tt and ss. The tap
 * impedance is 2.7 to 7.5 kOhm. Every code has one switch at each rail, so
-* switch resistance adds the same small error to every code and no switch
-* works near mid-rail.
+* no switch works near mid-rail. The switches add about 4% of the string in
+* series whatever the code, so the steps stay equal but come out 4% short:
+* 0.159 to 0.697 V in 76.8 mV steps at tt, 27 C, 0.8 V.
 
 * above the tap
 XRT1 VREF U7 VSS rppd w=1u l=11.3u b=0 ps=0.18u

@@ -314,3 +314,68 @@ the fixes taken into the design follow.
        it is high. The standby bench now holds WE high with D unlike the
        stored word while EN is low across CLK edges.
      - retention row
+
+Review of the sense time and span
+---------------------------------
+
+The later SAE, the 0.2 to 0.9 VDD span and the trim's '0' edge read through
+the amplifier (doc/plan_changes.md, section Trim span and sense time) were
+reviewed after they were built and run, by one reviewer who got only the
+specification, that section and the cells. The reviewer ran the slice deck
+with the production search (row 15, then row 0, at each code) at tt, ss, sf
+and ff, 0 to 85 C, 0.8 and 1.0 V, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - ss, 27 C, 0.8 V, code 2 (0.314 V): the '0' read resolves at 9.77 ns,
+       after the read wordline's fall at 9.63 ns, and Q is right at the end
+       of the cycle. The bench fails code 2 and trims to code 5, while a
+       search that samples Q at the next clock edge would pass it and trim
+       to code 4. The '0' edge is a timing edge near the input range.
+     - medium
+     - One strobe for the bench, the trim FSM and the production procedure:
+       a read counts only if it is decided by the wordline's fall. The
+       benches judge there now; the FSM and the procedure are not built.
+     - signoff/pending (trim_logic); the window rows at ss_cold were run
+       at the bench's code
+   * - R4-2
+     - ff, 85 C, 1.0 V: the '0' bitline at the decision is 0.29 to 0.34 V,
+       above the input-range edge (0.17 to 0.24 V at ff), so the '0' side
+       follows the cell's read current again there. A 3 sigma slow cell at
+       code 4 keeps about 100 mV.
+     - medium
+     - No circuit change: the window rows draw cell mismatch in every
+       sample, so they see this spread. The plan's claim of a few
+       millivolts die to die holds at tt, ss and sf only.
+     - window rows at ff_hot, 1.0 V, 20 samples (CI)
+   * - R4-3
+     - Any read that does not resolve: the output latch is not reset
+       between reads, so Q keeps the previous read. A search that reads
+       the zeros row twice in a row would count an unresolved read as a
+       pass.
+     - low
+     - The trim search reads row 15 before row 0 at every code, written
+       into the requirements of the FSM.
+     - signoff/pending (trim_logic)
+   * - R4-4
+     - tt, 27 C, 0.8 V: the codes measure 0.159 to 0.697 V, 4% short of
+       (2 + k)/10 of VDD at code 7 (23 mV), against the comment's same
+       error at every code. The trim gives code 4 or 5 at every corner.
+     - low
+     - Comment corrected; the read-error model is to take the measured
+       code table.
+     - gulf_ref comment; the model (not built)
+
+Cases that showed no fault: access at ss, 0 C, 0.8 V (6.91 ns for a '0' and
+6.22 ns for a '1' at code 4, in the slice); code 7 against the '1' bitline
+with hot leakage (0.886 V against 1.015 V at ff, 85 C, 1.0 V); the kick on
+VREF (7 to 9 mV at 0.8 V, 16 mV at 1.0 V); SAE about 0.9 ns after the read
+wordline at tt.

@@ -9,9 +9,10 @@ in production. Cell stability is judged by leakage-current N-curves.
 
 Every block is a hand-written SPICE subcircuit in cells/. The two regular
 levels, gulf_column and gulf_macro, are typed out by cells/make_levels.py,
-which is committed beside them. The column is also drawn (layout/column.py),
-and its extraction takes the place of the schematic column in the macro
-benches.
+which is committed beside them. The column is also drawn (layout/column.py) and
+signed off on its own, extracted (signoff/gulf_column.toml). The macro,
+standby and window benches still simulate the schematic column, loaded with
+the drawn column's extracted bitline capacitance.
 
 ## Block diagram
 

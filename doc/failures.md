@@ -146,6 +146,16 @@ disturbance does that, and a rerun of the same cycles with trtol 1 held the
 cell. The storage check of the macro bench caught it and voided the run.
 Fix: trtol 1 for every bench, in signoff/gulf.toml.
 
+**A macro run stopped again after the sense-time change.** In the CI run of
+commit 967cfc7 the fs_hot, 1.0 V macro run ended with 'timestep too small' at
+249.925 ns: the last step before the CLK rise of cycle 6 (a write) was 1.33 ns
+long and ended 5 ps before the edge's breakpoint, and the next step failed
+down to 2.5e-21 s, with the first node of the matrix (the control's clock
+buffer) named. The run at the earlier circuit had passed the same corner. The
+same deck at reltol 3e-4 runs through. No cause in the circuit was found
+within the session, so the three rows that this run feeds stand in
+signoff/pending with a 'tool:' reason, and the tighter run stands in for it.
+
 ## Control, decoder and sense delay
 
 **Clock buffer too small.** A 1.2/0.6 um buffer into about 45 fF of flop
@@ -200,6 +210,23 @@ VSS track between the RBL and VREF tracks, 1.5 fF.
 15.5 um, not 1.6 by 2.4, so RBL runs about 140 um and carries 21 fF of wire
 against 6 fF estimated. Fix: the levels and slices now carry the extracted
 bitline figures and 35 fF on each wordline and global line.
+
+**The extracted column in the macro benches (trial, not taken).** With the
+drawn column extracted in place of the schematic column (a `signoff sim` at
+tt of the macro, standby and window benches, circuits of commit ce56e7f, before
+the sense-time change), every run went through with 0 bit errors, but read
+access at 0.8 V rose from 3.80 to 5.37 ns and the two interlock gaps fell from
+1.21 and 1.04 ns to 0.69 and 0.67 ns. Two causes were found. The levels still
+add their wire estimates (35 fF on each wordline, PRE_B, WEN, SAE and VREF)
+on top of the wire that each extracted column now carries (3.3 fF a column on
+a write wordline, 4.6 fF on a read wordline, 8.7 fF on VREF), and the replica
+wordlines keep the estimate, so they no longer match the real ones. The
+extracted sense amplifier carries 6 to 17 fF of wire on its inner nodes and
+took 0.52 ns instead of 0.40 ns from SAE to the decision of a '1', and
+0.72 ns instead of 0.48 ns for a '0'. Each slice also ran about 65% longer.
+Not fixed yet: the wire estimates must give way to the extraction on every
+net it covers, and the replica loads must follow; the column stays on the
+pending list.
 
 ## Cell
 
