@@ -160,7 +160,7 @@ changed. The results name the runs listed in the README.
      - high
      - StrongARM kick cut at its cause; the window is the margin of the real
        read, an offset in series with the SA's reference searched per side.
-     - window bench at every corner; RBL moves -3 to +61 mV from SAE to the decision on a held '1' (tt, 85 C, 0.8 V); every window sample reads right; window_high met, mean - 3 sigma at least 186 mV (fs_hot, 0.8 V); window_low missed, -3.5 mV at ff_hot, 0.8 V (pending)
+     - window bench at every corner; RBL moves -3 to +61 mV from SAE to the decision on a held '1' (tt, 85 C, 0.8 V, before the sense-time change); every window sample reads right; window_high met, mean - 3 sigma at least 209 mV (sf_cold, 0.8 V); window_low met, at least 211 mV (ff_hot, 1.0 V) (CI, commit 390d2e5)
    * - RV2
      - Macro, ff_hot, 0.8 V: WEN fell -0.60 to +0.23 ns from the wordline's
        end in identical cycles; 6 of 10 macro runs and 54 of 200 window runs
@@ -170,14 +170,14 @@ changed. The results name the runs listed in the README.
        options set once in signoff/gulf.toml (gear, trtol 1, reltol 1e-3);
        no retry, a stopped run fails.
      - pytest case on tests/cases/benches/stalled_ctrl.sp (fails, never
-       retried); one write and one read against a 20 ps step run; the pytest case passes; one write and one read at ff_hot, 0.8 V agree with a 20 ps step run within 3 ps (interlock gaps) and 2 ps (access); ngspice ran through in every run of the CI (10 macro, 250 window, 6 standby); 8 window runs at ss_cold, 0 C, 0.8 V gave no value for a bench reason (RV3)
+       retried); one write and one read against a 20 ps step run; the pytest case passes; one write and one read at ff_hot, 0.8 V agree with a 20 ps step run within 3 ps (interlock gaps) and 2 ps (access); in the CI run of commit 390d2e5 every window and standby run went through, and 9 of the 10 macro runs; the fs_hot, 1.0 V macro run stopped with 'timestep too small' at 249.925 ns, at the CLK rise of cycle 6, after the sense-time change (it had passed at c12337e). The same deck at reltol 3e-4 ran through (0 bit errors, gaps 0.58 and 0.50 ns); the three rows it feeds are pending with a 'tool:' reason
    * - RV3
      - Offset deck with an ideal 0.15 ns SAE: 49 of 132 search steps judged
        Q between 10 and 90% of VDD.
      - high
      - The margin search of RV1 with the real SAE from gulf_sedelay loading
        16 SAs; a step whose output is not near a rail fails the run.
-     - window bench; every margin step is judged against a rail; as RV1. In the CI run 8 cold runs at ss_cold, 0.8 V failed because the slice ended before SAE fell; the bench now judges such a read where its wordline falls (pytest cases, and a sampled `signoff sim` there: window_high_cold 198 mV met, window_low_cold -53.7 mV missed)
+     - window bench; every margin step is judged against a rail, and the search halves until right and wrong lie within 2 mV; a read whose SAE is still high at the slice's end is judged at its wordline's fall. Every cold run gave a value in CI: window_high_cold met, 211 mV at sf_cold, 0.8 V; window_low_cold met, 134 mV at ss_cold, 0.8 V
    * - RV4
      - SAE driver sized for 50 fF against about 180 fF: 1.94 ns from 10 to
        90% at tt, 2.73 ns at ss.
@@ -195,18 +195,19 @@ changed. The results name the runs listed in the README.
      - Every trim slice at 0.8 V, 27 C: '1' at VDD + 15 mV, '0' at 0 V, every
        code passes and the trim gives code 3 on every die.
      - high
-     - SAE timed by a replica read stack so that the '0' level at SAE lies
-       inside the span at tt and ss; span moved down, code switches at the
-       rails.
+     - SAE timed by a replica read stack; code switches at the rails. Since
+       the sense-time change the '0' bitline ends below the amplifier's input
+       range, the lowest codes fail the '0' read at that edge, and the trim
+       slice reads its '0' edge through the amplifier; span 0.2 to 0.9 VDD.
      - passing and trimmed codes of each corner in the status table;
-       nominal trim slices of the CI macro runs at 0.8 V, 27 C: codes 0 to 2 fail and 3 to 7 pass at every corner, trim code 5; over the 250 window runs the code was 3 in 4, 4 in 56 and 5 in 190; untrimmed stretch rows met, least 75 mV below the reference
+       nominal trim slices of the CI macro runs at 0.8 V, 27 C: codes 0 and 1 fail at tt, ff_hot and fs_hot (trim code 4), codes 0 to 2 at ss_cold and sf_cold (trim code 5); every window sample took the same code as its corner's nominal; untrimmed stretch rows met, least 163 mV below the mid-code reference (CI, commit 390d2e5)
    * - RV7
      - The wake row reported 117 to 120 ns, the time to the first read's
        SAE; the PMOS sample switch parked the sample node near |Vtp|.
      - medium
      - No sample switch; VREF, the node the SA compares, is a low-impedance
        tap; t_wake taken on it.
-     - wake row at every corner; wake met at every corner, 24.0 to 28.7 ns (CI)
+     - wake row at every corner; wake met at every corner, 24.0 to 28.9 ns (CI)
    * - RV8
      - A write followed by a read of the same row was never run; the write
        predecode line raced the wordline enable by about two stages.
@@ -225,13 +226,13 @@ changed. The results name the runs listed in the README.
        by under 1.5 mV at ss_cold); the margin steps restart from the state
        just before SAE, with the control and decoder nets replayed from the
        full slice's read at zero offset; saved nodes only.
-     - CI wall and CPU time in the README; not met: 93 min wall and 704 CPU-minutes on 8 cores (README)
+     - CI wall and CPU time in the README; not met: 87 min wall and 641 CPU-minutes on 8 cores (CI, commit 390d2e5)
    * - RV10
      - `make test` on a fresh machine failed: pytest was not installed.
      - low
      - make sets up build/venv from requirements.txt; .ci/run calls
        `make test`.
-     - the final CI run in a fresh clone with an empty HOME; RBL moves -3 to +61 mV from SAE to the decision on a held '1' (tt, 85 C, 0.8 V); every window sample reads right; window_high met, mean - 3 sigma at least 186 mV (fs_hot, 0.8 V); window_low missed, -3.5 mV at ff_hot, 0.8 V (pending)0
+     - the CI run of commit 390d2e5 in a fresh clone with an empty HOME: make set up build/venv, pytest 290 passed, both configurations ran (gulf OPEN, gulf_column PASS)
 
 Review of the changed plan
 --------------------------

@@ -47,34 +47,32 @@ path, so the string switches off when EN falls even with CLK stopped.
 
 ## Results
 
-Figures from the fresh-clone run of `.ci/run` on 2026-12-25 at commit c12337e
-(`signoff run` of signoff/gulf.toml, on the schematic). The column is drawn and
-signed off on its own (signoff/gulf_column.toml, extracted), but the macro,
-standby and window benches still simulate the schematic column, with the drawn
-column's extracted bitline capacitance as its wire load; putting the
-extraction in its place is on the pending list. The two cold window rows gave
-no value at ss_cold, 0.8 V in that run, because the slice ended before SAE
-fell. The bench now judges such a read where its wordline falls; a
-`signoff sim` of the window bench at ss_cold, 0 C, after that change gave
-window_high_cold 198 mV (met) and window_low_cold -53.7 mV (missed) at 0.8 V,
-mean less 3 sigma of 10 samples. Rows not met, and
-parts not built yet, are listed with their best figures in signoff/pending.
+Figures from the fresh-clone run of `.ci/run` on 2026-12-25 at commit 390d2e5
+(`signoff run` of signoff/gulf.toml, on the schematic). Its verdict was
+SIGNOFF OPEN: everything that failed is on the pending list. The column is
+drawn and signed off on its own (signoff/gulf_column.toml, extracted, SIGNOFF
+PASS in the same run), but the macro, standby and window benches still
+simulate the schematic column, with the drawn column's extracted bitline
+capacitance as its wire load. Three rows were not measured because the
+fs_hot, 1.0 V macro run stopped in ngspice at 249.9 ns (see below). Rows not
+met, and parts not built yet, are listed with their reasons in
+signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Writes and reads the pattern, typical corner alone | at most 0 | 0 | bits | tt vdd=0.8 | 0 | 0 | met on the schematic |
-| Zero bit errors at each corner, 0.8 and 1.0 V, 40 ns cycle, after trim | at most 0 | 0 | bits | tt vdd=0.8 | 0 | 0 | met on the schematic |
-| Read access, clock edge to latched output, 0.8 V | at most 15 | 6.0962 | ns | ss_cold vdd=0.8 | 2.5167 | 6.0962 | met on the schematic |
-| Read window above the trimmed reference, less sense offset, 85 C | at least 50 | 186.04 | mV | fs_hot temp=85 vdd=0.8, 3sigma of 20 samples | 186.04 | 568.72 | met on the schematic |
-| Read window below the trimmed reference, less sense offset, 85 C | at least 50 | -3.4848 | mV | ff_hot temp=85 vdd=0.8, 3sigma of 20 samples | -3.4848 | 392.11 | missed on the schematic |
-| Stretch: untrimmed window above the mid-code reference, 85 C | at least 30 | 334.73 | mV | ff_hot temp=85 vdd=0.8 | 334.73 | 435.02 | met on the schematic (stretch) |
-| Stretch: untrimmed window below the mid-code reference, 85 C | at least 30 | 75.313 | mV | ff_hot temp=85 vdd=0.8 | 75.313 | 192.26 | met on the schematic (stretch) |
+| Zero bit errors at each corner, 0.8 and 1.0 V, 40 ns cycle, after trim | at most 0 |  | bits |  |  |  | not measured |
+| Read access, clock edge to latched output, 0.8 V | at most 15 | 6.5361 | ns | ss_cold vdd=0.8 | 2.7195 | 6.5361 | met on the schematic |
+| Read window above the trimmed reference, less sense offset, 85 C | at least 50 | 209.46 | mV | sf_cold temp=85 vdd=0.8, 3sigma of 20 samples | 209.46 | 457.6 | met on the schematic |
+| Read window below the trimmed reference, less sense offset, 85 C | at least 50 | 211.23 | mV | ff_hot temp=85 vdd=1.0, 3sigma of 20 samples | 211.23 | 426.97 | met on the schematic |
+| Stretch: untrimmed window above the mid-code reference, 85 C | at least 30 | 323.17 | mV | ff_hot temp=85 vdd=0.8 | 323.17 | 416.61 | met on the schematic (stretch) |
+| Stretch: untrimmed window below the mid-code reference, 85 C | at least 30 | 163.19 | mV | ss_cold temp=85 vdd=0.8 | 163.19 | 341.43 | met on the schematic (stretch) |
 | Read voltage noise margin, mean - 3 sigma of 40 seeds, 0.8 V | at least 100 | 315.07 | mV | fs_hot vdd=0.8, 3sigma of 40 samples | 315.07 | 444.9 | met on the schematic |
 | Write current noise margin, mean - 3 sigma of 40 seeds, 0.8 V (the cell flips) | at least 0 | 4.821 | uA | ss_cold vdd=0.8, 3sigma of 40 samples | 4.821 | 23.84 | met on the schematic |
 | Write current noise margin, typical mean of 40 seeds, 0.8 V | at least 0 | 12.594 | uA | tt vdd=0.8, mean of 40 samples | 12.594 | 12.594 | met on the schematic |
 | Stretch: read current noise margin, mean - 3 sigma of 40 seeds, 0.8 V | at least 0 | 6.7004 | uA | ss_cold vdd=0.8, 3sigma of 40 samples | 6.7004 | 31.705 | met on the schematic (stretch) |
 | Stretch: read current noise margin, typical mean of 40 seeds, 0.8 V | at least 0 | 18.055 | uA | tt vdd=0.8, mean of 40 samples | 18.055 | 18.055 | met on the schematic (stretch) |
-| Standby supply current, reference and sense amplifiers off | at most 100 | 35.854 | nA | tt temp=27 vdd=0.8 | 35.854 | 35.854 | met on the schematic |
+| Standby supply current, reference and sense amplifiers off | at most 100 | 35.833 | nA | tt temp=27 vdd=0.8 | 35.833 | 35.833 | met on the schematic |
 | Model against transistors: read window at typical, each side | at most 10 |  | mV |  |  |  | not measured |
 | Trim FSM: self-checking bench failures against the reference model | at most 0 |  | cases |  |  |  | not measured |
 | Trim FSM: unknown output bits after reset, in Icarus | at most 0 |  | bits |  |  |  | not measured |
@@ -82,17 +80,22 @@ parts not built yet, are listed with their best figures in signoff/pending.
 | Trim FSM: worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Trim FSM: worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Cells and reads wrong after standby and each wake, EN edges in both CLK phases | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| EN rise to VREF within 2 mV of its settled level, at most two cycles | at most 80 | 28.694 | ns | ss_cold | 23.983 | 28.694 | met on the schematic |
-| Read window above the trimmed reference, less sense offset, cold corners | at least 50 |  | mV |  |  |  | not measured |
-| Read window below the trimmed reference, less sense offset, cold corners | at least 50 |  | mV |  |  |  | not measured |
-| Wordline below 10% before PRE_B falls through 90%, every access | at least 0 | 0.4054 | ns | ff_hot vdd=1.0 | 0.4054 | 2.1285 | met on the schematic |
-| Write wordline below 10% before WEN falls through 90%, every write | at least 0 | 0.3451 | ns | ff_hot vdd=1.0 | 0.3451 | 1.8004 | met on the schematic |
+| EN rise to VREF within 2 mV of its settled level, at most two cycles | at most 80 | 28.897 | ns | ss_cold | 23.983 | 28.897 | met on the schematic |
+| Read window above the trimmed reference, less sense offset, cold corners | at least 50 | 211.47 | mV | sf_cold vdd=0.8, 3sigma of 10 samples | 211.47 | 360.92 | met on the schematic |
+| Read window below the trimmed reference, less sense offset, cold corners | at least 50 | 133.51 | mV | ss_cold vdd=0.8, 3sigma of 10 samples | 133.51 | 346.2 | met on the schematic |
+| Wordline below 10% before PRE_B falls through 90%, every access | at least 0 |  | ns |  |  |  | not measured |
+| Write wordline below 10% before WEN falls through 90%, every write | at least 0 |  | ns |  |  |  | not measured |
 
-The macro wrote and read the pattern with 0 bit errors at every corner at 0.8
-and 1.0 V. Read access was 6.10 ns at ss_cold, 0.8 V, and 3.80 ns at tt, 0.8 V.
-Every sample of the window bench read right, with at least 28.8 mV on the '0'
-side and 219 mV on the '1' side, but the '0' side spreads too far for its
-mean less 3 sigma to reach 50 mV.
+The macro wrote and read the pattern with 0 bit errors in the nine runs that
+went through, at every corner at 0.8 V and at tt, ss_cold, ff_hot and sf_cold
+at 1.0 V. Read access was 6.54 ns at ss_cold, 0.8 V, and 4.19 ns at tt,
+0.8 V. In those nine runs the wordline was low at least 0.41 ns before PRE_B
+fell and 0.35 ns before WEN fell (ff_hot, 1.0 V). The fs_hot, 1.0 V run
+stopped with 'timestep too small' at the CLK rise of cycle 6; the same deck
+at reltol 3e-4 ran through with 0 bit errors, every cell held, and gaps of
+0.58 and 0.50 ns (doc/review.md). Every window sample read right, and the
+trim took code 4 at tt, ff_hot and fs_hot and code 5 at ss_cold and sf_cold
+on every sample.
 
 ## Run times
 
@@ -100,17 +103,17 @@ Measured in the same CI run on this 8-core machine, with eight runs at a time.
 
 | Item | Runs | Each | CPU time |
 |---|---|---|---|
-| macro bench | 10 | 30 to 34 min | 308 min |
-| window bench | 250 | 84 s (median), 117 s at most | 354 min |
-| standby bench | 6 | 10 min | 58 min |
+| macro bench | 10 | 28 to 30 min (the stopped run 5 min) | 260 min |
+| window bench | 250 | 87 s (median), 106 s at most | 366 min |
+| standby bench | 6 | 8 to 9 min | 51 min |
 | N-curve deck | 400, with the planted fault | about 1 s | under 10 min |
-| whole `.ci/run` | | 93 min wall | 704 min user time |
+| whole `.ci/run` | | 87 min wall | 641 min user time |
 
 The whole run is over the 40 minutes and 250 CPU-minutes aimed at, so a
 2-core machine would not finish it within CI's 120 minutes. One macro run
-costs about 9,000 time points at trtol 1, and a window sample two full slice
-transients of about 1,200 devices each.
-
+costs about 12,000 time points at trtol 1, and a window
+sample two full slice transients of about 1,200 devices each and three
+margin searches.
 
 ## Using it
 

@@ -275,7 +275,10 @@ side keeps the level rule. The span is now 0.2 to 0.9 of VDD in 10% steps
 each (2026-12-25, schematic), then gave mean less 3 sigma of at least 214 mV
 below the reference at 85 C and 134 mV at 0 C (ss_cold), and at least 205 mV
 above it; the trim took code 4 at tt, ff and fs and code 5 at ss and sf on
-every sample.
+every sample. The CI run of commit 390d2e5 (20 samples at 85 C, 10 cold, both
+supplies) gave window_low 211 mV (ff_hot, 1.0 V), window_low_cold 134 mV
+(ss_cold, 0.8 V), window_high 209 mV and window_high_cold 211 mV (sf_cold,
+0.8 V), all met. Read access at ss_cold, 0.8 V rose from 6.10 to 6.54 ns.
 
 **A slice ending before SAE fell.** At ss_cold, 0 C, 0.8 V, 8 of the 10 cold
 window runs of that CI run stopped with "SAE never fell", because the slice

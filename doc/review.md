@@ -2,7 +2,7 @@
 
 Each finding of the design reviews (doc/design_review.rst) with the test or
 run that covers it and its result now. "CI" is the `signoff run` of
-signoff/gulf.toml in a fresh clone, the `.ci/run` of 2026-12-25 at commit c12337e, whose figures are in the
+signoff/gulf.toml in a fresh clone, the `.ci/run` of 2026-12-25 at commit 390d2e5, whose figures are in the
 results table of the README; every figure there is on the schematic, with the
 drawn column's extracted bitline capacitance standing in for its wiring.
 
@@ -11,27 +11,28 @@ drawn column's extracted bitline capacitance standing in for its wiring.
 | Finding | Covered by | Result now |
 |---|---|---|
 | DR1 write margins with the write port off | pytest curve shapes; row winm at every corner | rvnm met, 315 mV at fs_hot; winm met, 4.82 uA at ss_cold; winm_ratio 0.38 (CI) |
-| DR2 wordline end, precharge and WEN on one edge | rows interlock_precharge and interlock_write_enable | both met at every corner and supply, least 0.41 ns to PRE_B and 0.35 ns to WEN at ff_hot, 1.0 V (CI) |
-| DR3 read-current spread absorbed by the trim | window bench: trim on rows 0 and 15, margins on rows 7 and 8 | every sample reads right; window_high met, 186 mV at fs_hot, 0.8 V; window_low missed, -3.5 mV at ff_hot, 0.8 V, best 45.3 mV at tt, 1.0 V (CI, pending) |
+| DR2 wordline end, precharge and WEN on one edge | rows interlock_precharge and interlock_write_enable | least 0.41 ns to PRE_B and 0.35 ns to WEN at ff_hot, 1.0 V in the nine runs that went through; the fs_hot, 1.0 V run stopped in ngspice, and its stand-in gave 0.58 and 0.50 ns; both rows pending with a 'tool:' reason (CI) |
+| DR3 read-current spread absorbed by the trim | window bench: trim on rows 0 and 15, margins on rows 7 and 8 | every sample reads right; window_high met, 209 mV at sf_cold, 0.8 V; window_low met, 211 mV at ff_hot, 1.0 V (mean - 3 sigma of 20, CI) |
 | DR4 one sense time in the model | row model_window | not built yet (third stage); pending |
 | DR5 end crossings decided by sub-pA currents | N-curve sweep from -0.1 V to VDD + 0.1 V at both cold corners | rvnm met, 315 mV at fs_hot; winm met, 4.82 uA at ss_cold; winm_ratio 0.38 (CI) |
 | DR6 EN not captured | standby bench, row retention | retention met, 0 bits at every corner, with a row written and read back to back in both words and WE high with new data on every EN-low edge (CI) |
 | DR7 trim midpoint a step off, gaps accepted | trim rule in gulf/column_slice.py with its pytest cases | the cases pass; the FSM is not built yet (pending) |
-| DR8 VREF settling, TG mux | row wake | wake met at every corner, 24.0 to 28.7 ns (CI) |
+| DR8 VREF settling, TG mux | row wake | wake met at every corner, 24.0 to 28.9 ns (CI) |
 | DR9 failed runs printing figures | pytest cases feeding each bench a failed run | pass |
-| DR10 window never judged cold | rows window_high_cold and window_low_cold | window_high_cold met where measured, 198 mV at ss_cold, 0.8 V; window_low_cold missed, -53.7 mV at ss_cold and -7.4 mV at sf_cold, 0.8 V (pending); the ss_cold figures come from a `signoff sim` after the bench mend, since that corner gave no value in CI |
-| DR11 kickback left out | window bench: margin of the real read | every sample reads right; window_high met, 186 mV at fs_hot, 0.8 V; window_low missed, -3.5 mV at ff_hot, 0.8 V, best 45.3 mV at tt, 1.0 V (CI, pending) |
-| DR12 CI time | the CI log | 93 min wall, 704 CPU-minutes on 8 cores: over the 40 min and 250 CPU-minute aims (README) |
+| DR10 window never judged cold | rows window_high_cold and window_low_cold | window_high_cold met, 211 mV at sf_cold, 0.8 V; window_low_cold met, 134 mV at ss_cold, 0.8 V (mean - 3 sigma of 10, CI) |
+| DR11 kickback left out | window bench: margin of the real read | every sample reads right; window_high met, 209 mV at sf_cold, 0.8 V; window_low met, 211 mV at ff_hot, 1.0 V (mean - 3 sigma of 20, CI) |
+| DR12 CI time | the CI log | 87 min wall, 641 CPU-minutes on 8 cores: over the 40 min and 250 CPU-minute aims (README) |
 | R2-1 trim search waits with EN low | trim FSM bench | not built yet (pending) |
-| R2-2 window bench without the wordline path | the slices drive only CLK and the pins | every sample reads right; window_high met, 186 mV at fs_hot, 0.8 V; window_low missed, -3.5 mV at ff_hot, 0.8 V, best 45.3 mV at tt, 1.0 V (CI, pending) |
-| R2-3 reference on the clocked EN copy | standby bench stops CLK before EN falls | standby leakage 35.9 nA at tt, 0.8 V, 27 C (CI) |
+| R2-2 window bench without the wordline path | the slices drive only CLK and the pins | every sample reads right; window_high met, 209 mV at sf_cold, 0.8 V; window_low met, 211 mV at ff_hot, 1.0 V (mean - 3 sigma of 20, CI) |
+| R2-3 reference on the clocked EN copy | standby bench stops CLK before EN falls | standby leakage 35.8 nA at tt, 0.8 V, 27 C (CI) |
 | R2-4 WINM near the end point | pytest case; row winm | rvnm met, 315 mV at fs_hot; winm met, 4.82 uA at ss_cold; winm_ratio 0.38 (CI) |
 | RV1 to RV10 | see the table of that review in doc/design_review.rst | |
-| R3-1 '0' level drifting with sf and fs | replica read stack in gulf_sedelay; window rows at sf_cold | trimmed at 27 C and read at 0 or 85 C, the code's '0' level moved by -9 to +17 mV (block runs); every sample reads right; window_high met, 186 mV at fs_hot, 0.8 V; window_low missed, -3.5 mV at ff_hot, 0.8 V, best 45.3 mV at tt, 1.0 V (CI, pending) |
-| R3-2 PMOS pass near mid-rail | rail-switched string, fixed tap | VREF within 2 mV 22 to 26 ns after EN (standby bench, tt and ff_hot); wake met at every corner, 24.0 to 28.7 ns (CI) |
-| R3-3 sample switch near mid-rail | no sample switch; VREF compared directly | window_high_cold met where measured, 198 mV at ss_cold, 0.8 V; window_low_cold missed, -53.7 mV at ss_cold and -7.4 mV at sf_cold, 0.8 V (pending); the ss_cold figures come from a `signoff sim` after the bench mend, since that corner gave no value in CI |
-| R3-4 CI budget | the CI log | 93 min wall, 704 CPU-minutes on 8 cores: over the 40 min and 250 CPU-minute aims (README) |
-| R3-5 replica of the write wordline only | write and read replicas | both met at every corner and supply, least 0.41 ns to PRE_B and 0.35 ns to WEN at ff_hot, 1.0 V (CI) |
+| R4-1 to R4-4 | see the table of that review in doc/design_review.rst | |
+| R3-1 '0' level drifting with sf and fs | replica read stack in gulf_sedelay; window rows at sf_cold | the '0' side is now decided at the amplifier's input range, which the trim reads through the amplifier; every sample reads right; window_high met, 209 mV at sf_cold, 0.8 V; window_low met, 211 mV at ff_hot, 1.0 V (mean - 3 sigma of 20, CI) |
+| R3-2 PMOS pass near mid-rail | rail-switched string, fixed tap | VREF within 2 mV 22 to 26 ns after EN (standby bench, tt and ff_hot); wake met at every corner, 24.0 to 28.9 ns (CI) |
+| R3-3 sample switch near mid-rail | no sample switch; VREF compared directly | window_high_cold met, 211 mV at sf_cold, 0.8 V; window_low_cold met, 134 mV at ss_cold, 0.8 V (mean - 3 sigma of 10, CI) |
+| R3-4 CI budget | the CI log | 87 min wall, 641 CPU-minutes on 8 cores: over the 40 min and 250 CPU-minute aims (README) |
+| R3-5 replica of the write wordline only | write and read replicas | least 0.41 ns to PRE_B and 0.35 ns to WEN at ff_hot, 1.0 V in the nine runs that went through; the fs_hot, 1.0 V run stopped in ngspice, and its stand-in gave 0.58 and 0.50 ns; both rows pending with a 'tool:' reason (CI) |
 | R3-6 runt access clock | access clock from the EN flop's master; WE high with new data across EN-low edges | retention met, 0 bits at every corner, with a row written and read back to back in both words and WE high with new data on every EN-low edge (CI) |
 | R3-7 switch opening after the tail | no switch on an input | by construction |
 
@@ -40,9 +41,10 @@ drawn column's extracted bitline capacitance standing in for its wiring.
 | Run | What it shows |
 |---|---|
 | Time-step check, ff_hot, 0.8 V, final circuit: `python3 benches/step_check.py FOLDER 5` | CI settings (gear, trtol 1, reltol 1e-3, 2 ns step limit) against a 20 ps step limit, one write and one read: t_access 2.4975 against 2.4996 ns, wordline low to PRE_B 0.7087 against 0.7058 ns, to WEN 0.6049 against 0.6069 ns |
+| Stand-in for the stopped fs_hot, 1.0 V macro run: the CI's deck of that run (commit 967cfc7) with reltol 3e-4, run alone with ngspice | ran through: 0 bit errors, every cell held at both storage checks, t_access 2.09 ns, wordline low to PRE_B 0.577 ns and to WEN 0.500 ns, least of the run |
 | Default truncation tolerance, ff_hot, 0.8 V macro | an unselected cell changed state within one 0.5 ns step with its wordline at 9 mV; the storage check voided the run (doc/failures.md) |
 | gulf_ctrl with gulf_rowdec alone, 330 ns, default trtol | ran through at tt, ss, ff 0.8 V and ff 1.0 V; the first gulf_ctrl stopped at 56.6 ns at tt (tests/cases/benches/stalled_ctrl.sp) |
 | Crossings, `signoff sim benches/crossings.toml window` and `ncurve`, 0.8 V | ff MOS with wcs rppd and cmim, 85 C: trim code 5, high 283 mV, low 136 mV, RVNM 381 mV, WINM 20.1 uA; ss MOS with bcs passives (window at 85 C, N-curve at 0 C): trim code 5, high 288 mV, low 211 mV, RVNM 394 mV, WINM 8.4 uA. No block stopped working |
-| Trim slices, 0.8 V, 27 C, seed 0 | passing codes and trimmed code: tt 3 to 7, code 5; ss_cold 2 to 7, code 4; ff_hot 3 to 7, code 5; sf_cold 3 to 7, code 5; fs_hot 3 to 7, code 5 |
+| Trim slices of the CI macro runs, 0.8 V, 27 C, no mismatch | passing codes and trimmed code: tt, ff_hot and fs_hot 2 to 7, code 4; ss_cold and sf_cold 3 to 7, code 5; over the 250 window samples the code was 4 at tt, ff_hot and fs_hot and 5 at ss_cold and sf_cold in every sample |
 | Sense offset, tt, 85 C, seeds 1 to 10, block deck | 0.8 V: mean -4.4 mV, sigma 8.3 mV; 1.0 V: mean -4.6 mV, sigma 10.5 mV; each seed moves 5 mV or less between the supplies (seed 10: -21.6 and -26.5 mV) |
 | Column, `signoff run signoff/gulf_column.toml` | DRC clean, LVS match (173 devices), column_errors 0 at tt, ss_cold and ff_hot on the extracted column, layout fault caught; extracted bitline wiring RBL 21.2 fF, WBL 14.5 fF, WBLB 13.2 fF, VREF inside the column 8.7 fF |
