@@ -170,7 +170,7 @@ changed. The results name the runs listed in the README.
        options set once in signoff/gulf.toml (gear, trtol 1, reltol 1e-3);
        no retry, a stopped run fails.
      - pytest case on tests/cases/benches/stalled_ctrl.sp (fails, never
-       retried); one write and one read against a 20 ps step run; the pytest case passes; one write and one read at ff_hot, 0.8 V agree with a 20 ps step run within 3 ps (interlock gaps) and 2 ps (access); in the CI run of commit 390d2e5 every window and standby run went through, and 9 of the 10 macro runs; the fs_hot, 1.0 V macro run stopped with 'timestep too small' at 249.925 ns, at the CLK rise of cycle 6, after the sense-time change (it had passed at c12337e). The same deck at reltol 3e-4 ran through (0 bit errors, gaps 0.58 and 0.50 ns); the three rows it feeds are pending with a 'tool:' reason
+       retried); one write and one read against a 20 ps step run; the pytest case passes; one write and one read at ff_hot, 0.8 V agree with a 20 ps step run within 3 ps (interlock gaps) and 1 ps (access) on the final circuit; in the CI run of commit 390d2e5 every window and standby run went through, and 9 of the 10 macro runs; the fs_hot, 1.0 V macro run stopped with 'timestep too small' at 249.925 ns, at the CLK rise of cycle 6, after the sense-time change (it had passed at c12337e). The same deck at reltol 3e-4 ran through (0 bit errors, gaps 0.58 and 0.50 ns); the three rows it feeds are pending with a 'tool:' reason
    * - RV3
      - Offset deck with an ideal 0.15 ns SAE: 49 of 132 search steps judged
        Q between 10 and 90% of VDD.

@@ -40,11 +40,11 @@ drawn column's extracted bitline capacitance standing in for its wiring.
 
 | Run | What it shows |
 |---|---|
-| Time-step check, ff_hot, 0.8 V, final circuit: `python3 benches/step_check.py FOLDER 5` | CI settings (gear, trtol 1, reltol 1e-3, 2 ns step limit) against a 20 ps step limit, one write and one read: t_access 2.4975 against 2.4996 ns, wordline low to PRE_B 0.7087 against 0.7058 ns, to WEN 0.6049 against 0.6069 ns |
+| Time-step check, ff_hot, 0.8 V, final circuit (commit 390d2e5): `python3 benches/step_check.py FOLDER 4` | CI settings (gear, trtol 1, reltol 1e-3, 2 ns step limit) against a 20 ps step limit, one write and one read: t_access 2.6851 against 2.6850 ns, wordline low to PRE_B 0.7087 against 0.7058 ns, to WEN 0.6049 against 0.6069 ns |
 | Stand-in for the stopped fs_hot, 1.0 V macro run: the CI's deck of that run (commit 967cfc7) with reltol 3e-4, run alone with ngspice | ran through: 0 bit errors, every cell held at both storage checks, t_access 2.09 ns, wordline low to PRE_B 0.577 ns and to WEN 0.500 ns, least of the run |
 | Default truncation tolerance, ff_hot, 0.8 V macro | an unselected cell changed state within one 0.5 ns step with its wordline at 9 mV; the storage check voided the run (doc/failures.md) |
 | gulf_ctrl with gulf_rowdec alone, 330 ns, default trtol | ran through at tt, ss, ff 0.8 V and ff 1.0 V; the first gulf_ctrl stopped at 56.6 ns at tt (tests/cases/benches/stalled_ctrl.sp) |
-| Crossings, `signoff sim benches/crossings.toml window` and `ncurve`, 0.8 V | ff MOS with wcs rppd and cmim, 85 C: trim code 5, high 283 mV, low 136 mV, RVNM 381 mV, WINM 20.1 uA; ss MOS with bcs passives (window at 85 C, N-curve at 0 C): trim code 5, high 288 mV, low 211 mV, RVNM 394 mV, WINM 8.4 uA. No block stopped working |
+| Crossings, `signoff sim benches/crossings.toml window` and `ncurve`, 0.8 V | N-curve (cell unchanged since): RVNM 381 mV and WINM 20.1 uA with ff MOS and wcs passives at 85 C, RVNM 394 mV and WINM 8.4 uA with ss MOS and bcs passives at 0 C. Window after the sense-time change, nominal runs at 85 C (the sampled runs of that `signoff sim` ran past their time-out, since they ran at low priority beside CI): ff MOS with wcs rppd and cmim, code 4, high 337 mV, low 262 mV at 0.8 V and 415 and 300 mV at 1.0 V; ss MOS with bcs passives, code 5, high 259 mV, low 235 mV at 0.8 V and 304 and 372 mV at 1.0 V. No block stopped working |
 | Trim slices of the CI macro runs, 0.8 V, 27 C, no mismatch | passing codes and trimmed code: tt, ff_hot and fs_hot 2 to 7, code 4; ss_cold and sf_cold 3 to 7, code 5; over the 250 window samples the code was 4 at tt, ff_hot and fs_hot and 5 at ss_cold and sf_cold in every sample |
 | Sense offset, tt, 85 C, seeds 1 to 10, block deck | 0.8 V: mean -4.4 mV, sigma 8.3 mV; 1.0 V: mean -4.6 mV, sigma 10.5 mV; each seed moves 5 mV or less between the supplies (seed 10: -21.6 and -26.5 mV) |
 | Column, `signoff run signoff/gulf_column.toml` | DRC clean, LVS match (173 devices), column_errors 0 at tt, ss_cold and ff_hot on the extracted column, layout fault caught; extracted bitline wiring RBL 21.2 fF, WBL 14.5 fF, WBLB 13.2 fF, VREF inside the column 8.7 fF |
