@@ -33,8 +33,7 @@ def main():
     print(f"window: reading rows {ONE_ROW} and {ZERO_ROW} at {vdd} V, {env['SIGNOFF_TEMP']} C", flush=True)
     settled = column_slice.reference_levels(header, netlist, vdd, folder, "window_reference")
     state = column_slice.branch_nets(netlist)
-    saves = column_slice.MARGIN_SAVES + [f"v({net.lower()})" for net in column_slice.CONTROL_NETS] + \
-        [f"v({net})" for net in state if f"v({net})" not in column_slice.MARGIN_SAVES]
+    saves = column_slice.branch_saves(state)
     text = column_slice.deck(header, netlist, cycles, pattern, code, vdd, settled[code], saves,
                              ["wrdata window_slice.txt " + " ".join(saves)], column_slice.REFERENCE_INPUT)
     sim.run(text, folder, "window_slice")

@@ -15,8 +15,9 @@ XMOFF VREF ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * two 35 Ohm heads). Code k leaves 8 - k units above the tap and 2 + k below,
 * so 10 units (30 kOhm, under 40 uA at 1.0 V ff_hot) carry the current at
 * every code, and r(k) = (2 + k)/10, 0.2 to 0.9 of VDD in steps of 10%.
-* The top code stays below the '1' bitline and its kick, and the codes
-* under the '0' bitline at the trim condition fail at tt and ss. The tap
+* The top code stays below the '1' bitline and its kick, and at the trim
+* condition the codes under the amplifier's input range fail the '0' read
+* (codes 0 and 1 at tt, 0 to 2 at ss). The tap
 * impedance is 2.7 to 7.5 kOhm. Every code has one switch at each rail, so
 * no switch works near mid-rail. The switches add about 4% of the string in
 * series whatever the code, so the steps stay equal but come out 4% short:

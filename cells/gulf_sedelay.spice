@@ -6,13 +6,15 @@
 * A copy of the cell's read stack discharges a load of read-port drains, so
 * the slow edge follows the die's NMOS read current over corners and
 * temperature instead of the mean of both device types.
-* 1.5 um recharges RB within 0.3 ns once SAE_S falls, so SAE falls soon after
+* 1.5 um recharges RB to 90% 0.55 ns after SAE_S falls (tt, 27 C, 0.8 V),
+* into 180 fF, SAE falls 1.3 ns after SAE_S (block deck)
 XPRB RB SAE_S VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XNRG RB SAE_S RX VSS sg13_lv_nmos w=0.6u l=0.15u
 XNRD RX VDD VSS VSS sg13_lv_nmos w=0.6u l=0.15u
 * 66 read-port diffusions set the decision where a '0' bitline is near
-* 0.2 V at 0.8 V, 27 C, below the sense amplifier's input range at 85 C,
-* so the '0' side no longer spreads with the cell's read current; both on
+* 0.2 V at 0.8 V, 27 C, below the sense amplifier's input range at tt, ss
+* and sf, so the '0' side no longer spreads with the cell's read current
+* there (at ff it sits at the range's edge); both on
 * RB, so the load has no leakage path
 XNRL RB VSS RB VSS sg13_lv_nmos w=0.6u l=0.15u m=33
 

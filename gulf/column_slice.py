@@ -244,8 +244,7 @@ def trim(header, netlist, folder):
     cycles = read_cycles([15, 0])
     settled = reference_levels(header, netlist, TRIM_VDD, folder, "trim_reference")
     state = branch_nets(netlist)
-    names = TRIM_SAVES + MARGIN_SAVES + [f"v({net.lower()})" for net in CONTROL_NETS] + [f"v({net})" for net in state]
-    saves = [name for number, name in enumerate(names) if name.lower() not in [n.lower() for n in names[:number]]]
+    saves = unique(TRIM_SAVES + branch_saves(state))
     text = deck(header, netlist, cycles, pattern, TRIM_CODE, TRIM_VDD, settled[TRIM_CODE], saves,
                 ["wrdata trim_slice.txt " + " ".join(saves)], REFERENCE_INPUT)
     sim.run(text, folder, "trim_slice")
@@ -282,6 +281,21 @@ RAIL_FRACTION = 0.1
 MARGIN_BRACKET = 0.03
 MARGIN_STEPS = 9
 MARGIN_RESOLUTION = 0.002
+
+
+def unique(names):
+    """Vector names in order, each once whatever its case."""
+    seen, kept = set(), []
+    for name in names:
+        if name.lower() not in seen:
+            seen.add(name.lower())
+            kept.append(name)
+    return kept
+
+
+def branch_saves(state):
+    """What a slice saves so that its reads can be decided again: margin nodes, replayed nets and state."""
+    return unique(MARGIN_SAVES + [f"v({net.lower()})" for net in CONTROL_NETS] + [f"v({net})" for net in state])
 
 
 def statements(text):
