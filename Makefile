@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all levels layout macro test pytest signoff pending clean
+.PHONY: all levels layout macro test pytest signoff pending plots clean model-sweep
 
 all: macro
 
@@ -31,6 +31,19 @@ pytest: $(VENV)/done
 
 signoff: levels layout $(VENV)/done
 	set -e; for config in $(CONFIGS); do PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config; done
+
+# the model bench at every corner and supply, one folder a corner; failed runs are listed, not dropped
+SWEEP_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+SWEEP_LABEL ?= the model bench runs of make model-sweep
+model-sweep: levels $(VENV)/done
+	-for corner in $(SWEEP_CORNERS); do PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/gulf.toml model \
+		--corner $$corner --at vdd=0.8,1.0 --out build/signoff/model_sweep.$$corner; done
+	$(PYTHON) -m gulf.model_sweep build/signoff doc/model_sweep.csv doc/model_sweep.md "$(SWEEP_LABEL)"
+
+# datasheet plots of a sign-off run, RUN=folder LABEL="words naming the run"
+RUN ?= build/signoff/gulf
+plots: $(VENV)/done
+	$(PYTHON) -m gulf.plots $(RUN) doc/model_sweep.csv doc --label "$(LABEL)"
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -43,7 +43,8 @@ First review
      - One sense time in the model puts the '0' swing about 45% high.
      - medium
      - t_read and t_leak from the column transient.
-     - model_window (model not built yet)
+     - model_window: missed after four recorded attempts, 39.5 mV at 0.8 V
+       and 18.6 mV at 1.0 V at tt (model bench, 2026-12-26); pending
    * - DR5
      - N-curve end crossings decided by sub-pA currents at ss_cold.
      - medium
@@ -59,8 +60,10 @@ First review
      - medium
      - One full step budgeted; FAIL on a gap, on fewer than two passing codes
        or on a failing re-read.
-     - trim rule in gulf/column_slice.py with its tests; trim FSM bench (not
-       built yet)
+     - trim rule in gulf/column_slice.py with its tests; trim FSM bench:
+       20 cases with codes typed by hand pass, trim_bench_failures 0; the
+       planted midpoint_rounded_up fault gives 10 failures (trim bench,
+       2026-12-26)
    * - DR8
      - VREF settling never tested; a transmission-gate mux cannot pass taps
        near VDD.
@@ -84,14 +87,18 @@ First review
      - StrongARM kickback left out of window, budget and model.
      - high
      - Offset taken in situ on the real RBL with VREF loaded by 16 sense
-       amplifiers; each sense amplifier samples VREF on a local capacitor so
-       both inputs float behind equal devices.
-     - window bench
+       amplifiers; kick cancellers on both inputs and a 12 fF cmim on each
+       amplifier's VREF input (the local sample switch planned here was
+       dropped in the third review, R3-3).
+     - window bench, margin of the real read; the model bench measures the
+       kicks at the decision, -47 mV on RBL and -60 mV on VREF at tt,
+       0.8 V (2026-12-26)
    * - DR12
      - CI time underestimated by a factor of three or more.
      - medium
      - Shared runs, macro runs first, time points set by the events.
-     - CI log timings
+     - CI log timings: not met, 87 min and 641 CPU-minutes on 8 cores (CI,
+       commit 390d2e5); the analysis is in the design failures, CI time
 
 Second review
 -------------
@@ -113,7 +120,10 @@ Second review
      - The FSM holds EN high through the whole search and uses a discarded
        read as the settle cycle; the behavioural macro returns wrong data
        when t_wake or code settling is violated.
-     - trim FSM bench (not built yet; listed as pending)
+     - trim FSM bench: the behavioural macro returns wrong data on a read
+       without its settle cycle or with EN low, and counts EN-low captures
+       during the search; all 20 cases pass, 0 failures (trim bench,
+       2026-12-26)
    * - R2-2
      - The window bench drives RWL from a source, 1 ns earlier than the
        decoder at ss_cold, which overstates the '0' side by about 100 mV.
@@ -203,7 +213,7 @@ changed. The results name the runs listed in the README.
        nominal trim slices of the CI macro runs at 0.8 V, 27 C: codes 0 and 1 fail at tt, ff_hot and fs_hot (trim code 4), codes 0 to 2 at ss_cold and sf_cold (trim code 5); every window sample took the same code as its corner's nominal; untrimmed stretch rows met, least 163 mV below the mid-code reference (CI, commit 390d2e5)
    * - RV7
      - The wake row reported 117 to 120 ns, the time to the first read's
-       SAE; the PMOS sample switch parked the sample node near |Vtp|.
+       SAE; the PMOS sample switch parked the sample node near the PMOS threshold voltage, the lowest level a PMOS switch passes.
      - medium
      - No sample switch; VREF, the node the SA compares, is a low-impedance
        tap; t_wake taken on it.
@@ -344,9 +354,10 @@ and ff, 0 to 85 C, 0.8 and 1.0 V, without mismatch.
      - medium
      - One strobe for the bench, the trim FSM and the production procedure:
        a read counts only if it is decided by the wordline's fall. The
-       benches judge there now; the FSM and the procedure are not built.
-     - signoff/pending (trim_logic); the window rows at ss_cold were run
-       at the bench's code
+       benches judge there; the FSM, built since, samples Q at the next
+       CLK rise and so does not.
+     - open: signoff/pending (trim_strobe); the window rows at ss_cold were
+       run at the bench's code
    * - R4-2
      - ff, 85 C, 1.0 V: the '0' bitline at the decision is 0.29 to 0.34 V,
        above the input-range edge (0.17 to 0.24 V at ff), so the '0' side
@@ -365,15 +376,19 @@ and ff, 0 to 85 C, 0.8 and 1.0 V, without mismatch.
      - low
      - The trim search reads row 15 before row 0 at every code, written
        into the requirements of the FSM.
-     - signoff/pending (trim_logic)
+     - rtl/gulf_trim.sv reads row 15 before row 0; the trim bench's macro
+       returns wrong data for a read without its settle cycle, and a bench
+       case with only row 0 misreading trims as typed (trim bench,
+       2026-12-26)
    * - R4-4
      - tt, 27 C, 0.8 V: the codes measure 0.159 to 0.697 V, 4% short of
        (2 + k)/10 of VDD at code 7 (23 mV), against the comment's same
        error at every code. The trim gives code 4 or 5 at every corner.
      - low
-     - Comment corrected; the read-error model is to take the measured
-       code table.
-     - gulf_ref comment; the model (not built)
+     - Comment corrected; the read-error model takes the measured code
+       table.
+     - gulf_ref comment; the model bench prints r(code) from the
+       reference's operating points (0.199 to 0.871 of VDD at tt, 0.8 V)
 
 Cases that showed no fault: access at ss, 0 C, 0.8 V (6.91 ns for a '0' and
 6.22 ns for a '1' at code 4, in the slice); code 7 against the '1' bitline

@@ -440,6 +440,42 @@ def branch_points(table, cycles, vdd, state):
     return found
 
 
+def read_margins(header, netlist, vdd, folder, code, one_row, zero_row, prefix):
+    """Read a held '1' under the hottest leakage, then a '0', and search each read's offset margin.
+
+    Every row but the '1' row holds 0, so 15 read stacks leak onto RBL during the '1' read.
+    Returns the settled reference codes, the branch points of both reads, their margins and the
+    slice's waveform table.
+    """
+    pattern = {row: int(row == one_row) for row in range(ROWS)}
+    cycles = read_cycles([one_row, zero_row])
+    settled = reference_levels(header, netlist, vdd, folder, f"{prefix}_reference")
+    state = branch_nets(netlist)
+    saves = branch_saves(state)
+    text = deck(header, netlist, cycles, pattern, code, vdd, settled[code], saves,
+                [f"wrdata {prefix}_slice.txt " + " ".join(saves)], REFERENCE_INPUT)
+    sim.run(text, folder, f"{prefix}_slice")
+    table = sim.read_table(Path(folder) / f"{prefix}_slice.txt")
+    reads = branch_points(table, cycles, vdd, state)
+    for read in reads:
+        bit = pattern[read["row"]]
+        if not read_right(read["q"], bit, vdd):
+            raise sim.SimulationError(f"row {read['row']} read {read['q']:.3f} V at its decision, not its bit {bit}")
+
+    # search the series offset of each read until it reads wrong
+    margins = {}
+    for read in reads:
+        bit = pattern[read["row"]]
+        estimate = read["gap"] if bit else -read["gap"]
+        name = f"{prefix}_margin_{bit}"
+        print(f"{prefix}: margin of the '{bit}' read, row {read['row']}, about {estimate * 1e3:.1f} mV", flush=True)
+        log = sim.run(margin_deck(header, netlist, code, vdd, read, bit, estimate), folder, name)
+        margins[bit] = margin_from_log(log, bit, vdd, name)
+    return {"settled": settled, "one": next(read for read in reads if read["row"] == one_row),
+            "zero": next(read for read in reads if read["row"] == zero_row), "margins": margins,
+            "table": table, "cycles": cycles}
+
+
 def read_right(q, bit, vdd):
     """A read is right when the output sits within a tenth of VDD of the stored bit's rail."""
     return q > (1 - RAIL_FRACTION) * vdd if bit else q < RAIL_FRACTION * vdd

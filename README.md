@@ -117,10 +117,11 @@ margin searches.
 
 ## Using it
 
-You need ngspice, Magic, netgen and KLayout, the IHP SG13G2 kit under
-`$PDK_ROOT` (with `$PYTHON_EXE` naming a Python that has the klayout module,
-for the layout script), Python 3 with venv, and `signoff`, the project's
-sign-off command, on PATH. make sets up the Python packages of
+You need ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys and
+OpenROAD, the IHP SG13G2 kit under `$PDK_ROOT` (with `$PYTHON_EXE` naming a
+Python that has the klayout module, for the layout script), the OpenROAD
+flow scripts under `$FLOW_HOME`, Python 3 with venv, and `signoff`, the
+project's sign-off command, on PATH. make sets up the Python packages of
 requirements.txt in build/venv itself.
 
 | Command | What it does |
@@ -128,6 +129,8 @@ requirements.txt in build/venv itself.
 | `make` | runs the whole macro at typical, 0.8 V: it trims itself on a column slice, writes and reads the pattern, and prints the results table |
 | `make test` | runs pytest, draws the column, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make layout` | draws the column into build/layout/gulf_column.gds |
+| `make model-sweep` | runs the model bench at every corner and supply and writes doc/model_sweep.md and .csv, failed runs listed |
+| `make plots RUN=folder LABEL=text` | draws the datasheet's plots in doc/ from a `signoff run` folder and the model sweep |
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list
@@ -138,9 +141,12 @@ OPEN means that everything that failed is on the pending list
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file; the two levels with their script |
-| benches/ | the N-curve and column decks, the macro, standby and window benches, the time-step check, the plot of the SA inputs, a configuration of the crossing corners run outside CI |
+| benches/ | the N-curve and column decks, the macro, standby, window and model benches, the trim FSM's bench and flow runs, the time-step check, the plot of the SA inputs, a configuration of the crossing corners run outside CI |
 | layout/ | the column's layout script, the LU.b and wide-metal spacing scripts |
-| gulf/ | N-curve extraction, the column slice and trim rule, wave and ngspice helpers |
+| gulf/ | N-curve extraction, the column slice and trim rule, the read-error model and its sweep, the datasheet plots, wave and ngspice helpers |
+| rtl/ | the trim-search FSM |
+| tb/ | its testbench, behavioural macro and reset test, for Icarus |
+| flow/ | the FSM's configuration and script for the kit's OpenROAD flow |
 | signoff/ | the locked limits, the two configurations and the pending list |
 | tests/ | pytest cases; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
-| doc/ | design review, status of each finding, design failures, plan changes, plots |
+| doc/ | datasheet, production trim procedure, design review, status of each finding, design failures, plan changes, model sweep, plots |

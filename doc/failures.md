@@ -286,3 +286,77 @@ ends 14 ns after the last read's CLK rise and SAE's reset comes later there.
 Fix: the read is judged where its wordline falls when SAE is still high at the
 slice's end, with pytest cases for either order and for neither edge. A
 `signoff sim` at ss_cold, 0 C, then gave a value in every run.
+
+## Read-error model
+
+The model bench (benches/model.py) compares the model's W_high and W_low at
+the trimmed code with the margins of a transistor read of the same slice at
+tt. The model_window row asks for 10 mV on each side. It is missed after four
+attempts, all run with `signoff sim` on the schematic at tt on 2026-12-26.
+
+**Attempt 1: the equations as planned.** With V_RBL0 and V_RBL1 from the read
+current, leakage, t_read, t_leak and C_RBL, and the kicks taken at the
+decision, W_high came to 321 mV against 337 mV, but W_low to 263 mV against
+164 mV (0.8 V): 99.5 mV apart. The '0' bitline ends at 0.26 V, under the
+input pair's range, and there the amplifier stops resolving well above the
+bitline's level. A read that does not resolve leaves Q at the last word, so
+the transistor read fails there.
+
+**Attempt 2: the amplifier's own decision levels.** The bench now also runs
+one amplifier with its RBL input held at the model's '0' or '1' level and a
+reference that steps down by 4 mV each SAE cycle. The reference at which it
+stops deciding a '0', or starts deciding a '1', sets the model's e_zero and
+e_one, so the windows take the amplifier's offset and input-range floor into
+account. With SAE high for 2 ns the '0' decision level was 0.395 V, 33 mV
+above the level at which the transistor read stopped resolving, and the error
+was 32.4 mV at 0.8 V.
+
+**Attempt 3: SAE held for the time the read had.** With SAE high from its rise
+to the instant the slice's read is judged (the wordline's fall), the '0'
+decision level fell to 0.323 V and the error was 39.5 mV at 0.8 V (W_low
+203 mV against 164 mV, W_high 323 against 337 mV) and 18.6 mV at 1.0 V, where
+the '0' bitline lies inside the input range (W_low 297 against 279 mV, W_high
+395 against 407 mV). At both supplies the model's reference sits 15 to 26 mV
+too high against the transistor read: the kick on VREF, taken at the
+decision, is its largest value, while the amplifier integrates from SAE's
+rise.
+
+**Attempt 4: kicks taken midway through the decision.** Taken halfway between
+SAE's rise and the decision, the kicks were +4 mV on RBL and +14 mV on VREF
+(-47 and -60 mV at the decision), and the error grew to 35.8 mV at 0.8 V and
+65.3 mV at 1.0 V. The kicks change sign during the decision, so no single
+instant represents them, and this attempt was taken out again. The bench
+keeps attempt 3, and model_window stays pending with its figures.
+
+## CI time
+
+The CI run of commit 390d2e5 took 87 min on 8 cores and 641 CPU-minutes,
+against 40 min and 250 CPU-minutes. Measured here (2026-12-26) on short decks
+of the same benches:
+
+- In the macro bench 83% of the analysis time is spent loading the devices
+  (PSP103 through OSDI, 18 ms an iteration for the 3,671 sg13_lv devices at
+  tt, 1.0 V), 11% in factoring. The 2,048 cell devices are two thirds of
+  that load and are evaluated at every iteration whether they switch or not.
+- A read cycle takes about 300 accepted time points at trtol 1, spread over
+  events from CLK rise to 13 ns (flops, decoder, wordline, SAE, the
+  StrongARM, the replica wordlines, precharge) and the pulse timer's recovery
+  after CLK falls (about 60 points). 28% of the steps are rejected by the
+  truncation error check; a larger iteration limit (itl4 = 30) and newtrunc
+  changed nothing. A longer step limit (10 ns) saved 2% of the points.
+- trtol 3 took 28% fewer iterations and trtol 7 42% fewer. With trtol 7
+  the access time and interlock gaps came within 30 ps of a 20 ps-step run
+  at ff_hot, 0.8 V and fs_hot, 1.0 V (trtol 3 within 20 ps at ff_hot).
+  But trtol 7 stopped with 'timestep too small' at 2.05 ns (the power-up
+  ramp) at ss_cold, 0.8 V, and earlier it let an unselected cell flip within
+  one step (see Benches above), so trtol stays 1.
+- In a window sample two slice transients cost 27 to 31 s each and the three
+  margin searches 24 s. Control and decoder hold 819 of the slice's 1,125
+  devices. An operating point in place of the initial conditions (uic) saved
+  no time. Each sample must trim itself at 0.8 V, 27 C and then read at its
+  own condition, so two slice transients a sample remain.
+
+With 10 macro runs of at least 17 min at any safe setting and 254 window
+runs of at least about 60 s, the CI cannot come within 250 CPU-minutes
+without giving up a corner, a sample or the whole-circuit runs that the
+specification asks for. This part is not met.

@@ -13,21 +13,24 @@ drawn column's extracted bitline capacitance standing in for its wiring.
 | DR1 write margins with the write port off | pytest curve shapes; row winm at every corner | rvnm met, 315 mV at fs_hot; winm met, 4.82 uA at ss_cold; winm_ratio 0.38 (CI) |
 | DR2 wordline end, precharge and WEN on one edge | rows interlock_precharge and interlock_write_enable | least 0.41 ns to PRE_B and 0.35 ns to WEN at ff_hot, 1.0 V in the nine runs that went through; the fs_hot, 1.0 V run stopped in ngspice, and its stand-in gave 0.58 and 0.50 ns; both rows pending with a 'tool:' reason (CI) |
 | DR3 read-current spread absorbed by the trim | window bench: trim on rows 0 and 15, margins on rows 7 and 8 | every sample reads right; window_high met, 209 mV at sf_cold, 0.8 V; window_low met, 211 mV at ff_hot, 1.0 V (mean - 3 sigma of 20, CI) |
-| DR4 one sense time in the model | row model_window | not built yet (third stage); pending |
+| DR4 one sense time in the model | row model_window | missed after four attempts: 39.5 mV at 0.8 V and 18.6 mV at 1.0 V, tt (model bench, 2026-12-26); pending |
 | DR5 end crossings decided by sub-pA currents | N-curve sweep from -0.1 V to VDD + 0.1 V at both cold corners | rvnm met, 315 mV at fs_hot; winm met, 4.82 uA at ss_cold; winm_ratio 0.38 (CI) |
 | DR6 EN not captured | standby bench, row retention | retention met, 0 bits at every corner, with a row written and read back to back in both words and WE high with new data on every EN-low edge (CI) |
-| DR7 trim midpoint a step off, gaps accepted | trim rule in gulf/column_slice.py with its pytest cases | the cases pass; the FSM is not built yet (pending) |
+| DR7 trim midpoint a step off, gaps accepted | trim rule in gulf/column_slice.py with its pytest cases; trim FSM bench | the cases pass; the FSM bench's 20 hand-typed cases pass (trim_bench_failures 0), and the planted midpoint_rounded_up fault gives 10 failures (trim bench, 2026-12-26) |
 | DR8 VREF settling, TG mux | row wake | wake met at every corner, 24.0 to 28.9 ns (CI) |
 | DR9 failed runs printing figures | pytest cases feeding each bench a failed run | pass |
 | DR10 window never judged cold | rows window_high_cold and window_low_cold | window_high_cold met, 211 mV at sf_cold, 0.8 V; window_low_cold met, 134 mV at ss_cold, 0.8 V (mean - 3 sigma of 10, CI) |
 | DR11 kickback left out | window bench: margin of the real read | every sample reads right; window_high met, 209 mV at sf_cold, 0.8 V; window_low met, 211 mV at ff_hot, 1.0 V (mean - 3 sigma of 20, CI) |
 | DR12 CI time | the CI log | 87 min wall, 641 CPU-minutes on 8 cores: over the 40 min and 250 CPU-minute aims (README) |
-| R2-1 trim search waits with EN low | trim FSM bench | not built yet (pending) |
+| R2-1 trim search waits with EN low | trim FSM bench | the FSM holds EN high through the search; the behavioural macro flags reads without a settle cycle or with EN low; 0 failures (trim bench, 2026-12-26) |
 | R2-2 window bench without the wordline path | the slices drive only CLK and the pins | every sample reads right; window_high met, 209 mV at sf_cold, 0.8 V; window_low met, 211 mV at ff_hot, 1.0 V (mean - 3 sigma of 20, CI) |
 | R2-3 reference on the clocked EN copy | standby bench stops CLK before EN falls | standby leakage 35.8 nA at tt, 0.8 V, 27 C (CI) |
 | R2-4 WINM near the end point | pytest case; row winm | rvnm met, 315 mV at fs_hot; winm met, 4.82 uA at ss_cold; winm_ratio 0.38 (CI) |
 | RV1 to RV10 | see the table of that review in doc/design_review.rst | |
 | R4-1 to R4-4 | see the table of that review in doc/design_review.rst | |
+| Planted circuit fault on the model: narrow_input_pair (the input pair typed w=0.3u for 3u) | own row model_offset, fed by the model bench | offset sigma of 16 amplifiers 3.9 mV without the fault and 14.0 mV with it (limit 8 mV); the kicks at the decision moved from -47 and -60 mV to -211 and -171 mV, and the model's P_bit at the trimmed code from 1e-8 to 1e-6 (model bench at tt, 0.8 V on a patched copy, 2026-12-26) |
+| Planted logic fault: midpoint_rounded_up | trim_bench_failures | 10 of 20 cases fail on the patched copy (trim bench, 2026-12-26) |
+| Trim strobe of the FSM against the benches (R4-1) | signoff/pending, trim_strobe | open: the FSM samples Q at the next CLK rise, the benches at the wordline's fall |
 | R3-1 '0' level drifting with sf and fs | replica read stack in gulf_sedelay; window rows at sf_cold | the '0' side is now decided at the amplifier's input range, which the trim reads through the amplifier; every sample reads right; window_high met, 209 mV at sf_cold, 0.8 V; window_low met, 211 mV at ff_hot, 1.0 V (mean - 3 sigma of 20, CI) |
 | R3-2 PMOS pass near mid-rail | rail-switched string, fixed tap | VREF within 2 mV 22 to 26 ns after EN (standby bench, tt and ff_hot); wake met at every corner, 24.0 to 28.9 ns (CI) |
 | R3-3 sample switch near mid-rail | no sample switch; VREF compared directly | window_high_cold met, 211 mV at sf_cold, 0.8 V; window_low_cold met, 134 mV at ss_cold, 0.8 V (mean - 3 sigma of 10, CI) |
