@@ -94,7 +94,13 @@ def decision_deck(header, netlist, vdd, level, low, high, judged_ns):
     """
     count = int(round((high - low) / DECISION_STEP)) + 1
     period = 2 * (judged_ns + SAE_EDGE_NS) + DECISION_RESET_NS
-    clock = f"pulse(0 {vdd} {DECISION_RESET_NS:.3f}n {SAE_EDGE_NS}n {SAE_EDGE_NS}n {judged_ns:.3f}n {period:.3f}n)"
+    # SAE as a PWL, for the same reason as CLK (gulf/stimulus.py)
+    edges = [(0.0, 0.0)]
+    for index in range(count):
+        rise = index * period + DECISION_RESET_NS
+        edges += [(rise, 0.0), (rise + SAE_EDGE_NS, vdd), (rise + SAE_EDGE_NS + judged_ns, vdd),
+                  (rise + 2 * SAE_EDGE_NS + judged_ns, 0.0)]
+    clock = "pwl(" + " ".join(f"{time:.4f}n {volts:.4f}" for time, volts in edges) + ")"
     points = []
     for index in range(count):
         reference = high - index * DECISION_STEP

@@ -61,7 +61,7 @@ XP5 P4 P5 VDD VSS gulf_ctrl_slow
 XP6 P5 P6 VDD VSS gulf_ctrl_slow
 XP7 P6 P7 VDD VSS gulf_ctrl_slow
 XPC P7 TC VDD VSS gulf_ctrl_inv
-XPCB TC TCB VDD VSS gulf_ctrl_inv
+XTCB TC TCB VDD VSS gulf_ctrl_inv
 
 * WLEN = T4 & TC; drives one 4.5u gate in gulf_rowdec
 XPW1 WLN TC VDD VDD sg13_lv_pmos w=1.2u l=0.13u

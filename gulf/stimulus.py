@@ -44,6 +44,23 @@ def pwl(levels, vdd):
     return f"pwl({words})"
 
 
+def clock(count, vdd):
+    """CLK for count cycles and the next rise, as a PWL with a point at both ends of every edge.
+
+    ngspice's PULSE source rounds its period count at some edges (the rise of
+    cycle 6 at 249.925 ns) and then sets no breakpoint at the edge's end. Its
+    first step after the edge then spans the whole edge, Newton fails on it, and
+    the macro run stopped. A PWL gives every corner as a breakpoint.
+    """
+    points = [(0.0, 0.0)]
+    for index in range(count + 1):
+        rise = rise_ns(index)
+        fall = rise + PERIOD_NS / 2
+        points += [(rise - EDGE_NS / 2, 0.0), (rise + EDGE_NS / 2, vdd), (fall - EDGE_NS / 2, vdd),
+                   (fall + EDGE_NS / 2, 0.0)]
+    return "pwl(" + " ".join(f"{time:.3f}n {volts:.4f}" for time, volts in points) + ")"
+
+
 def pins(cycles):
     """The level of every input pin in every cycle."""
     levels = {"en": [int(c.enable) for c in cycles], "we": [int(c.write) for c in cycles]}
@@ -57,9 +74,7 @@ def pins(cycles):
 def sources(cycles, vdd, names=None):
     """Sources for CLK and the pins, each through a real source impedance."""
     levels = pins(cycles)
-    lines = [f"vclk clk_src 0 pulse(0 {vdd} {START_NS - EDGE_NS / 2:.3f}n {EDGE_NS}n {EDGE_NS}n "
-             f"{PERIOD_NS / 2 - EDGE_NS:.3f}n {PERIOD_NS}n)",
-             f"rclk clk_src CLK {CLOCK_OHMS}"]
+    lines = [f"vclk clk_src 0 {clock(len(cycles), vdd)}", f"rclk clk_src CLK {CLOCK_OHMS}"]
     for name in names or levels:
         lines.append(f"v{name} {name}_src 0 {pwl(levels[name], vdd)}")
         lines.append(f"r{name} {name}_src {name.upper()} {PIN_OHMS}")

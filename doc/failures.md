@@ -146,15 +146,29 @@ disturbance does that, and a rerun of the same cycles with trtol 1 held the
 cell. The storage check of the macro bench caught it and voided the run.
 Fix: trtol 1 for every bench, in signoff/gulf.toml.
 
-**A macro run stopped again after the sense-time change.** In the CI run of
-commit 967cfc7 the fs_hot, 1.0 V macro run ended with 'timestep too small' at
-249.925 ns: the last step before the CLK rise of cycle 6 (a write) was 1.33 ns
-long and ended 5 ps before the edge's breakpoint, and the next step failed
-down to 2.5e-21 s, with the first node of the matrix (the control's clock
-buffer) named. The run at the earlier circuit had passed the same corner. The
-same deck at reltol 3e-4 runs through. No cause in the circuit was found
-within the session, so the three rows that this run feeds stand in
-signoff/pending with a 'tool:' reason, and the tighter run stands in for it.
+**A macro run stopped again after the sense-time change.** In the CI runs of
+commits 967cfc7 and 390d2e5 the fs_hot, 1.0 V macro run ended with 'timestep
+too small' at 249.925 ns, the start of the CLK rise of cycle 6. The last step
+before it (1.33 ns) ended exactly on that breakpoint, and the next step failed
+down to 2.5e-21 s, with the first node of the matrix named. Each Newton
+iterate of the failing step was logged through a wrapper around the kit's
+OSDI models: the step ran 200 ps past the whole 150 ps clock edge in one
+backward-Euler step, the clock buffer's output went to -0.96 V in the third
+iteration, the error spread through control, decoder and write bitlines, and
+after 80 iterations the cells of row 7 reached kilovolts and NaN. Every
+smaller retry started from that NaN. The cause is in the clock source:
+ngspice's PULSE source computes the period count of that edge as
+5.999999999999999, rounds it down and sets no breakpoint at the edge's end,
+so nothing made the solver step onto the edge. In every other cycle, and at
+every other corner, the step after the edge was 15 ps or less. Runs that
+added one breakpoint at the edge's end, or wrote CLK as a PWL with the same
+corners, ran through at the same settings; the whole macro bench with the
+PWL clock gave 0 bit errors, every cell held, access 2.091 ns and gaps of
+0.575 and 0.499 ns, against 2.088, 0.577 and 0.500 ns for the stand-in run
+at reltol 3e-4. Fix: CLK is a PWL with a point at both ends of every edge
+(gulf/stimulus.py), as the other pins already were, and the model bench's
+SAE staircase likewise. The three rows that this run feeds no longer stand
+in the pending list.
 
 ## Control, decoder and sense delay
 
