@@ -257,6 +257,7 @@ def main():
     offsets = copy_offsets(sim.values(text), steps, vdd)
     sigma_os = float(np.std(offsets, ddof=1))
     bandwidth = 1 / (2 * timing["integration"])
+    print(f"model: sense noise is an estimate from .noise with the tail on, up to {bandwidth / 1e9:.2f} GHz", flush=True)
     text = sim.run(noise_deck(header, netlist, vdd, settled[code], bandwidth), folder, "model_noise")
     noise = sim.values(text)
     if "input_noise" not in noise or not np.isfinite(noise["input_noise"]):

@@ -97,8 +97,8 @@ First review
      - CI time underestimated by a factor of three or more.
      - medium
      - Shared runs, macro runs first, time points set by the events.
-     - CI log timings: not met, 87 min and 641 CPU-minutes on 8 cores (CI,
-       commit 390d2e5); the analysis is in the design failures, CI time
+     - CI log timings: not met, 91 min and 699 CPU-minutes on 8 cores (CI,
+       commit a9638e8); the analysis is in the design failures, CI time
 
 Second review
 -------------
@@ -180,7 +180,7 @@ changed. The results name the runs listed in the README.
        options set once in signoff/gulf.toml (gear, trtol 1, reltol 1e-3);
        no retry, a stopped run fails.
      - pytest case on tests/cases/benches/stalled_ctrl.sp (fails, never
-       retried); one write and one read against a 20 ps step run; the pytest case passes; one write and one read at ff_hot, 0.8 V agree with a 20 ps step run within 3 ps (interlock gaps) and 1 ps (access) on the final circuit; in the CI run of commit 390d2e5 every window and standby run went through, and 9 of the 10 macro runs; the fs_hot, 1.0 V macro run stopped with 'timestep too small' at 249.925 ns, at the CLK rise of cycle 6, after the sense-time change (it had passed at c12337e). The same deck at reltol 3e-4 ran through (0 bit errors, gaps 0.58 and 0.50 ns); the three rows it feeds are pending with a 'tool:' reason
+       retried); one write and one read against a 20 ps step run; the pytest case passes; one write and one read at ff_hot, 0.8 V agree with a 20 ps step run within 3 ps (interlock gaps) and 1 ps (access) on the final circuit; in the CI run of commit 390d2e5 the fs_hot, 1.0 V macro run stopped with 'timestep too small' at 249.925 ns, at the CLK rise of cycle 6: ngspice's PULSE source set no breakpoint at that edge's end, and the first step spanned the whole edge (design failures, Benches). With CLK as a PWL, every macro, window and standby run of the CI run of commit a9638e8 went through, func_corners met with 0 bit errors in all ten runs, interlocks at least 0.41 and 0.35 ns (ff_hot, 1.0 V)
    * - RV3
      - Offset deck with an ideal 0.15 ns SAE: 49 of 132 search steps judged
        Q between 10 and 90% of VDD.
@@ -236,7 +236,7 @@ changed. The results name the runs listed in the README.
        by under 1.5 mV at ss_cold); the margin steps restart from the state
        just before SAE, with the control and decoder nets replayed from the
        full slice's read at zero offset; saved nodes only.
-     - CI wall and CPU time in the README; not met: 87 min wall and 641 CPU-minutes on 8 cores (CI, commit 390d2e5)
+     - CI wall and CPU time in the README; not met: 91 min wall and 699 CPU-minutes on 8 cores (CI, commit a9638e8); the analysis is in the design failures, CI time
    * - RV10
      - `make test` on a fresh machine failed: pytest was not installed.
      - low

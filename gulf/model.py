@@ -28,7 +28,8 @@ class Parameters:
     far above the '0' level the amplifier places its decision (the offset at
     that input level, and below the input pair's range the floor of that
     range), e_one how far below the '1' level. ratios holds r(code), the
-    reference's settled level over VDD for codes 0 to 7.
+    reference's settled level over VDD for codes 0 to 7. sigma_n is an
+    estimate from .noise, since ngspice's devices are silent in a transient.
     """
 
     vdd: float

@@ -47,21 +47,19 @@ path, so the string switches off when EN falls even with CLK stopped.
 
 ## Results
 
-Figures from the fresh-clone run of `.ci/run` on 2026-12-25 at commit 390d2e5
+Figures from the fresh-clone run of `.ci/run` on 2026-12-26 at commit a9638e8
 (`signoff run` of signoff/gulf.toml, on the schematic). Its verdict was
-SIGNOFF OPEN: everything that failed is on the pending list. The column is
-drawn and signed off on its own (signoff/gulf_column.toml, extracted, SIGNOFF
-PASS in the same run), but the macro, standby and window benches still
-simulate the schematic column, with the drawn column's extracted bitline
-capacitance as its wire load. Three rows were not measured because the
-fs_hot, 1.0 V macro run stopped in ngspice at 249.9 ns (see below). Rows not
-met, and parts not built yet, are listed with their reasons in
-signoff/pending.
+SIGNOFF OPEN: the one row that failed, model_window, is on the pending list.
+The column is drawn and signed off on its own (signoff/gulf_column.toml,
+extracted, SIGNOFF PASS in the same run), but the macro, standby and window
+benches still simulate the schematic column, with the drawn column's
+extracted bitline capacitance as its wire load. Rows not met, and parts not
+built yet, are listed with their reasons in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Writes and reads the pattern, typical corner alone | at most 0 | 0 | bits | tt vdd=0.8 | 0 | 0 | met on the schematic |
-| Zero bit errors at each corner, 0.8 and 1.0 V, 40 ns cycle, after trim | at most 0 |  | bits |  |  |  | not measured |
+| Zero bit errors at each corner, 0.8 and 1.0 V, 40 ns cycle, after trim | at most 0 | 0 | bits | tt vdd=0.8 | 0 | 0 | met on the schematic |
 | Read access, clock edge to latched output, 0.8 V | at most 15 | 6.5361 | ns | ss_cold vdd=0.8 | 2.7195 | 6.5361 | met on the schematic |
 | Read window above the trimmed reference, less sense offset, 85 C | at least 50 | 209.46 | mV | sf_cold temp=85 vdd=0.8, 3sigma of 20 samples | 209.46 | 457.6 | met on the schematic |
 | Read window below the trimmed reference, less sense offset, 85 C | at least 50 | 211.23 | mV | ff_hot temp=85 vdd=1.0, 3sigma of 20 samples | 211.23 | 426.97 | met on the schematic |
@@ -73,29 +71,30 @@ signoff/pending.
 | Stretch: read current noise margin, mean - 3 sigma of 40 seeds, 0.8 V | at least 0 | 6.7004 | uA | ss_cold vdd=0.8, 3sigma of 40 samples | 6.7004 | 31.705 | met on the schematic (stretch) |
 | Stretch: read current noise margin, typical mean of 40 seeds, 0.8 V | at least 0 | 18.055 | uA | tt vdd=0.8, mean of 40 samples | 18.055 | 18.055 | met on the schematic (stretch) |
 | Standby supply current, reference and sense amplifiers off | at most 100 | 35.833 | nA | tt temp=27 vdd=0.8 | 35.833 | 35.833 | met on the schematic |
-| Model against transistors: read window at typical, each side | at most 10 |  | mV |  |  |  | not measured |
-| Trim FSM: self-checking bench failures against the reference model | at most 0 |  | cases |  |  |  | not measured |
-| Trim FSM: unknown output bits after reset, in Icarus | at most 0 |  | bits |  |  |  | not measured |
-| Trim FSM through the kit's OpenROAD flow: routing violations | at most 0 |  | violations |  |  |  | not measured |
-| Trim FSM: worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Trim FSM: worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Model against transistors: read window at typical, each side | at most 10 | 39.477 | mV | tt vdd=0.8 | 18.64 | 39.477 | missed on the schematic |
+| Trim FSM: self-checking bench failures against the reference model | at most 0 | 0 | cases | tt | 0 | 0 | met |
+| Trim FSM: unknown output bits after reset, in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
+| Trim FSM through the kit's OpenROAD flow: routing violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Trim FSM: worst setup slack, slow and fast corners, 5% derate | at least 0 | 5.299 | ns | tt | 5.299 | 5.299 | met |
+| Trim FSM: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.187 | ns | tt | 0.187 | 0.187 | met |
 | Cells and reads wrong after standby and each wake, EN edges in both CLK phases | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | EN rise to VREF within 2 mV of its settled level, at most two cycles | at most 80 | 28.897 | ns | ss_cold | 23.983 | 28.897 | met on the schematic |
 | Read window above the trimmed reference, less sense offset, cold corners | at least 50 | 211.47 | mV | sf_cold vdd=0.8, 3sigma of 10 samples | 211.47 | 360.92 | met on the schematic |
 | Read window below the trimmed reference, less sense offset, cold corners | at least 50 | 133.51 | mV | ss_cold vdd=0.8, 3sigma of 10 samples | 133.51 | 346.2 | met on the schematic |
-| Wordline below 10% before PRE_B falls through 90%, every access | at least 0 |  | ns |  |  |  | not measured |
-| Write wordline below 10% before WEN falls through 90%, every write | at least 0 |  | ns |  |  |  | not measured |
+| Wordline below 10% before PRE_B falls through 90%, every access | at least 0 | 0.4054 | ns | ff_hot vdd=1.0 | 0.4054 | 2.1211 | met on the schematic |
+| Write wordline below 10% before WEN falls through 90%, every write | at least 0 | 0.3451 | ns | ff_hot vdd=1.0 | 0.3451 | 1.8011 | met on the schematic |
+| Offset sigma of one sense amplifier over 16 copies, as the model takes it | at most 8 | 3.924 | mV | tt vdd=0.8 | 3.924 | 3.924 | met on the schematic |
 
-The macro wrote and read the pattern with 0 bit errors in the nine runs that
-went through, at every corner at 0.8 V and at tt, ss_cold, ff_hot and sf_cold
-at 1.0 V. Read access was 6.54 ns at ss_cold, 0.8 V, and 4.19 ns at tt,
-0.8 V. In those nine runs the wordline was low at least 0.41 ns before PRE_B
-fell and 0.35 ns before WEN fell (ff_hot, 1.0 V). The fs_hot, 1.0 V run
-stopped with 'timestep too small' at the CLK rise of cycle 6; the same deck
-at reltol 3e-4 ran through with 0 bit errors, every cell held, and gaps of
-0.58 and 0.50 ns (doc/review.md). Every window sample read right, and the
-trim took code 4 at tt, ff_hot and fs_hot and code 5 at ss_cold and sf_cold
-on every sample.
+The macro wrote and read the pattern with 0 bit errors in all ten runs, every
+corner at 0.8 and 1.0 V. Read access was 6.54 ns at ss_cold, 0.8 V, and
+4.19 ns at tt, 0.8 V. The wordline was low at least 0.41 ns before PRE_B fell
+and 0.35 ns before WEN fell (ff_hot, 1.0 V). Every window sample read right,
+and the trim took code 4 at tt, ff_hot and fs_hot and code 5 at ss_cold and
+sf_cold on every sample. The read-error model misses its agreement row by
+39.5 mV at 0.8 V and 18.6 mV at 1.0 V after four recorded attempts
+(doc/failures.md). The three planted faults (wide cell pull-ups, a narrow
+sense input pair, a rounded-up trim midpoint) each failed their row, and the
+column's layout fault failed its check.
 
 ## Run times
 
@@ -103,17 +102,19 @@ Measured in the same CI run on this 8-core machine, with eight runs at a time.
 
 | Item | Runs | Each | CPU time |
 |---|---|---|---|
-| macro bench | 10 | 28 to 30 min (the stopped run 5 min) | 260 min |
-| window bench | 250 | 87 s (median), 106 s at most | 366 min |
+| macro bench | 10 | 28 min (median), 30 min at most | 277 min |
+| window bench | 250 | 86 s (median), 108 s at most | 358 min |
 | standby bench | 6 | 8 to 9 min | 51 min |
-| N-curve deck | 400, with the planted fault | about 1 s | under 10 min |
-| whole `.ci/run` | | 87 min wall | 641 min user time |
+| model bench | 2, and 1 for its fault | 3 min | 9 min |
+| N-curve deck | 200, and more for its fault | about 1 s | under 10 min |
+| trim FSM bench and flow | 1 each | under 1 s and 69 s | 1 min |
+| whole `.ci/run` | | 91 min wall | 699 min user time |
 
 The whole run is over the 40 minutes and 250 CPU-minutes aimed at, so a
-2-core machine would not finish it within CI's 120 minutes. One macro run
-costs about 12,000 time points at trtol 1, and a window
-sample two full slice transients of about 1,200 devices each and three
-margin searches.
+2-core machine would not finish it within CI's 120 minutes. A macro run costs
+about 12,000 time points at trtol 1, 83% of it loading the 3,671 transistors,
+and a window sample two full slice transients of about 1,100 devices each and
+three margin searches (doc/failures.md, CI time).
 
 ## Using it
 

@@ -54,38 +54,40 @@ turns on again when EN rises, t_wake before the first read.
 
 Every figure below is on the schematic circuit (each block's hand-written
 netlist, with junction areas and estimated wire loads), unless the run says
-extracted. "CI 390d2e5" is the `signoff run` of signoff/gulf.toml in the
-fresh-clone `.ci/run` of 2026-12-25 at commit 390d2e5; its circuits are
-unchanged since. Rows with samples give mean less 3 sigma of the samples
+extracted. "CI a9638e8" is the `signoff run` of signoff/gulf.toml (and of
+signoff/gulf_column.toml for the column) in the fresh-clone `.ci/run` of
+2026-12-26 at commit a9638e8. Rows with samples give mean less 3 sigma of the samples
 with fixed seeds.
 
 | Row | Limit | Figure | Margin | Where | Run |
 |---|---|---|---|---|---|
-| Pattern written and read, typical | 0 bits | 0 | | tt, 0.8 V | CI 390d2e5 |
-| Pattern written and read, every corner | 0 bits | 0 in 9 runs | | every corner at 0.8 V; tt, ss_cold, ff_hot, sf_cold at 1.0 V | CI 390d2e5; the fs_hot, 1.0 V run stopped in ngspice and is open |
-| Read access, 0.8 V | at most 15 ns | 6.54 ns | 8.46 ns | ss_cold | CI 390d2e5 |
-| Read window above the reference, 85 C | at least 50 mV | 209 mV | 159 mV | sf_cold, 0.8 V, 20 samples | CI 390d2e5 |
-| Read window below the reference, 85 C | at least 50 mV | 211 mV | 161 mV | ff_hot, 1.0 V, 20 samples | CI 390d2e5 |
-| Read window above the reference, 0 C | at least 50 mV | 211 mV | 161 mV | sf_cold, 0.8 V, 10 samples | CI 390d2e5 |
-| Read window below the reference, 0 C | at least 50 mV | 134 mV | 84 mV | ss_cold, 0.8 V, 10 samples | CI 390d2e5 |
-| Untrimmed window above the mid code (stretch) | at least 30 mV | 323 mV | 293 mV | ff_hot, 0.8 V | CI 390d2e5 |
-| Untrimmed window below the mid code (stretch) | at least 30 mV | 163 mV | 133 mV | ss_cold, 0.8 V | CI 390d2e5 |
-| Read voltage noise margin (RVNM) | at least 100 mV | 315 mV | 215 mV | fs_hot, 0.8 V, 40 samples | CI 390d2e5 |
-| Write current noise margin (WINM) | at least 0 uA | 4.82 uA | 4.82 uA | ss_cold, 0.8 V, 40 samples | CI 390d2e5 |
-| WINM, typical mean | at least 0 uA | 12.6 uA | 12.6 uA | tt, 0.8 V | CI 390d2e5 |
-| Standby current | at most 100 nA | 35.8 nA | 64.2 nA | tt, 0.8 V, 27 C | CI 390d2e5 |
-| Retention through standby and wake | 0 bits | 0 | | every corner | CI 390d2e5 |
-| Wake, EN rise to VREF within 2 mV | at most 80 ns | 28.9 ns | 51.1 ns | ss_cold | CI 390d2e5 |
-| Wordline low before PRE_B falls | at least 0 ns | 0.41 ns | 0.41 ns | ff_hot, 1.0 V, 9 runs | CI 390d2e5; fs_hot, 1.0 V open (stand-in 0.58 ns) |
-| Write wordline low before WEN falls | at least 0 ns | 0.35 ns | 0.35 ns | ff_hot, 1.0 V, 9 runs | CI 390d2e5; fs_hot, 1.0 V open (stand-in 0.50 ns) |
-| Model against transistors, each side | at most 10 mV | 39.5 mV | missed | tt, 0.8 V (18.6 mV at 1.0 V) | model bench, `signoff sim`, 2026-12-26 |
-| Sense offset sigma, 16 amplifiers | at most 8 mV | 3.92 mV | 4.08 mV | tt, 0.8 V | model bench, `signoff sim`, 2026-12-26 |
-| Trim FSM bench failures | 0 cases | 0 of 20 | | | trim bench, `signoff sim`, 2026-12-26 |
-| Trim FSM unknown outputs after reset | 0 bits | 0 | | | trim bench, `signoff sim`, 2026-12-26 |
-| Trim FSM routing violations | 0 | 0 | | | trim flow, `signoff sim`, 2026-12-26 |
-| Trim FSM setup slack, 5% derate | at least 0 ns | 5.30 ns | 5.30 ns | slow Liberty, 10 ns clock | trim flow, `signoff sim`, 2026-12-26 |
-| Trim FSM hold slack, 5% derate | at least 0 ns | 0.187 ns | 0.187 ns | fast Liberty | trim flow, `signoff sim`, 2026-12-26 |
-| Column alone, both values in two rows | 0 bits | 0 | | tt, ss_cold, ff_hot, extracted | CI 390d2e5, signoff/gulf_column.toml |
+| Pattern written and read, typical | 0 bits | 0 | | tt, 0.8 V | CI a9638e8 |
+| Pattern written and read, every corner | 0 bits | 0 in 10 runs | | every corner at 0.8 and 1.0 V | CI a9638e8 |
+| Read access, 0.8 V | at most 15 ns | 6.54 ns | 8.46 ns | ss_cold | CI a9638e8 |
+| Read window above the reference, 85 C | at least 50 mV | 209 mV | 159 mV | sf_cold, 0.8 V, 20 samples | CI a9638e8 |
+| Read window below the reference, 85 C | at least 50 mV | 211 mV | 161 mV | ff_hot, 1.0 V, 20 samples | CI a9638e8 |
+| Read window above the reference, 0 C | at least 50 mV | 211 mV | 161 mV | sf_cold, 0.8 V, 10 samples | CI a9638e8 |
+| Read window below the reference, 0 C | at least 50 mV | 134 mV | 84 mV | ss_cold, 0.8 V, 10 samples | CI a9638e8 |
+| Untrimmed window above the mid code (stretch) | at least 30 mV | 323 mV | 293 mV | ff_hot, 0.8 V | CI a9638e8 |
+| Untrimmed window below the mid code (stretch) | at least 30 mV | 163 mV | 133 mV | ss_cold, 0.8 V | CI a9638e8 |
+| Read voltage noise margin (RVNM) | at least 100 mV | 315 mV | 215 mV | fs_hot, 0.8 V, 40 samples | CI a9638e8 |
+| Write current noise margin (WINM) | at least 0 uA | 4.82 uA | 4.82 uA | ss_cold, 0.8 V, 40 samples | CI a9638e8 |
+| WINM, typical mean | at least 0 uA | 12.6 uA | 12.6 uA | tt, 0.8 V | CI a9638e8 |
+| Read current noise margin, RINM (stretch) | at least 0 uA | 6.70 uA | 6.70 uA | ss_cold, 0.8 V, 40 samples | CI a9638e8 |
+| RINM, typical mean (stretch) | at least 0 uA | 18.1 uA | 18.1 uA | tt, 0.8 V | CI a9638e8 |
+| Standby current | at most 100 nA | 35.8 nA | 64.2 nA | tt, 0.8 V, 27 C | CI a9638e8 |
+| Retention through standby and wake | 0 bits | 0 | | every corner | CI a9638e8 |
+| Wake, EN rise to VREF within 2 mV | at most 80 ns | 28.9 ns | 51.1 ns | ss_cold | CI a9638e8 |
+| Wordline low before PRE_B falls | at least 0 ns | 0.405 ns | 0.405 ns | ff_hot, 1.0 V, least of 10 runs | CI a9638e8 |
+| Write wordline low before WEN falls | at least 0 ns | 0.345 ns | 0.345 ns | ff_hot, 1.0 V, least of 10 runs | CI a9638e8 |
+| Model against transistors, each side | at most 10 mV | 39.5 mV | missed | tt, 0.8 V (18.6 mV at 1.0 V) | CI a9638e8 |
+| Sense offset sigma, 16 amplifiers | at most 8 mV | 3.92 mV | 4.08 mV | tt, 0.8 V | CI a9638e8 |
+| Trim FSM bench failures | 0 cases | 0 of 20 | | | CI a9638e8 |
+| Trim FSM unknown outputs after reset | 0 bits | 0 | | | CI a9638e8 |
+| Trim FSM routing violations | 0 | 0 | | | CI a9638e8 |
+| Trim FSM setup slack, 5% derate | at least 0 ns | 5.30 ns | 5.30 ns | slow Liberty, 10 ns clock | CI a9638e8 |
+| Trim FSM hold slack, 5% derate | at least 0 ns | 0.187 ns | 0.187 ns | fast Liberty | CI a9638e8 |
+| Column alone, both values in two rows | 0 bits | 0 | | tt, ss_cold, ff_hot, extracted | CI a9638e8, signoff/gulf_column.toml |
 
 The read-error model misses its agreement row (doc/failures.md, Read-error
 model), so its bit-failure figures below are estimates whose windows can be
@@ -97,18 +99,18 @@ are therefore pessimistic.
 
 ## Plots
 
-The N-curves of one cell at tt, 0.8 V, 27 C (sample 1 of the CI 390d2e5 run).
+The N-curves of one cell at tt, 0.8 V, 27 C (sample 1 of the CI a9638e8 run).
 The read curve's middle crossing lies far from both stable points, and the
 write curve crosses zero once, so the write wins.
 
 ![N-curves](ncurves.png)
 
 The read window on each side of the trimmed reference at every corner, both
-supplies, 85 C and 0 C (CI 390d2e5).
+supplies, 85 C and 0 C (CI a9638e8).
 
 ![Read window](window.png)
 
-Read access over the corners at 0.8 and 1.0 V (CI 390d2e5).
+Read access over the corners at 0.8 and 1.0 V (CI a9638e8).
 
 ![Access time](access.png)
 
@@ -125,8 +127,6 @@ The drawn column: 16 cells, precharge, write driver and sense amplifier.
 
 The macro, standby and window figures are on the schematic column with the
 drawn column's extracted bitline capacitance, not on the extracted column
-itself; the drawn column is signed off alone. The fs_hot, 1.0 V macro run
-stops in ngspice, and a run of the same deck with a tighter tolerance stands
-in for it (0 bit errors, gaps of 0.58 and 0.50 ns). Sense noise in the model
+itself; the drawn column is signed off alone. Sense noise in the model
 is an estimate from `.noise` with the amplifier's tail on, integrated up to
 half the inverse of its decision time.

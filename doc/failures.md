@@ -345,7 +345,9 @@ keeps attempt 3, and model_window stays pending with its figures.
 ## CI time
 
 The CI run of commit 390d2e5 took 87 min on 8 cores and 641 CPU-minutes,
-against 40 min and 250 CPU-minutes. Measured here (2026-12-26) on short decks
+and that of commit a9638e8, with the model bench and the trim FSM's bench
+and flow added, 91 min and 699 CPU-minutes, against 40 min and 250
+CPU-minutes. Measured here (2026-12-26) on short decks
 of the same benches:
 
 - In the macro bench 83% of the analysis time is spent loading the devices

@@ -2,7 +2,7 @@
 
 Each finding of the design reviews (doc/design_review.rst) with the test or
 run that covers it and its result now. "CI" is the `signoff run` of
-signoff/gulf.toml in a fresh clone, the `.ci/run` of 2026-12-25 at commit 390d2e5, whose figures are in the
+signoff/gulf.toml in a fresh clone, the `.ci/run` of 2026-12-26 at commit a9638e8, whose figures are in the
 results table of the README; every figure there is on the schematic, with the
 drawn column's extracted bitline capacitance standing in for its wiring.
 
@@ -11,7 +11,7 @@ drawn column's extracted bitline capacitance standing in for its wiring.
 | Finding | Covered by | Result now |
 |---|---|---|
 | DR1 write margins with the write port off | pytest curve shapes; row winm at every corner | rvnm met, 315 mV at fs_hot; winm met, 4.82 uA at ss_cold; winm_ratio 0.38 (CI) |
-| DR2 wordline end, precharge and WEN on one edge | rows interlock_precharge and interlock_write_enable | least 0.41 ns to PRE_B and 0.35 ns to WEN at ff_hot, 1.0 V in the nine runs that went through; the fs_hot, 1.0 V run stopped in ngspice, and its stand-in gave 0.58 and 0.50 ns; both rows pending with a 'tool:' reason (CI) |
+| DR2 wordline end, precharge and WEN on one edge | rows interlock_precharge and interlock_write_enable | both rows met in all ten macro runs, least 0.41 ns to PRE_B and 0.35 ns to WEN at ff_hot, 1.0 V; the fs_hot, 1.0 V run, which had stopped in ngspice until CLK became a PWL, gave 0.57 and 0.50 ns (CI) |
 | DR3 read-current spread absorbed by the trim | window bench: trim on rows 0 and 15, margins on rows 7 and 8 | every sample reads right; window_high met, 209 mV at sf_cold, 0.8 V; window_low met, 211 mV at ff_hot, 1.0 V (mean - 3 sigma of 20, CI) |
 | DR4 one sense time in the model | row model_window | missed after four attempts: 39.5 mV at 0.8 V and 18.6 mV at 1.0 V, tt (model bench, 2026-12-26); pending |
 | DR5 end crossings decided by sub-pA currents | N-curve sweep from -0.1 V to VDD + 0.1 V at both cold corners | rvnm met, 315 mV at fs_hot; winm met, 4.82 uA at ss_cold; winm_ratio 0.38 (CI) |
@@ -21,7 +21,7 @@ drawn column's extracted bitline capacitance standing in for its wiring.
 | DR9 failed runs printing figures | pytest cases feeding each bench a failed run | pass |
 | DR10 window never judged cold | rows window_high_cold and window_low_cold | window_high_cold met, 211 mV at sf_cold, 0.8 V; window_low_cold met, 134 mV at ss_cold, 0.8 V (mean - 3 sigma of 10, CI) |
 | DR11 kickback left out | window bench: margin of the real read | every sample reads right; window_high met, 209 mV at sf_cold, 0.8 V; window_low met, 211 mV at ff_hot, 1.0 V (mean - 3 sigma of 20, CI) |
-| DR12 CI time | the CI log | 87 min wall, 641 CPU-minutes on 8 cores: over the 40 min and 250 CPU-minute aims (README) |
+| DR12 CI time | the CI log | 91 min wall, 699 CPU-minutes on 8 cores: over the 40 min and 250 CPU-minute aims, not met (README; doc/failures.md, CI time) |
 | R2-1 trim search waits with EN low | trim FSM bench | the FSM holds EN high through the search; the behavioural macro flags reads without a settle cycle or with EN low; 0 failures (trim bench, 2026-12-26) |
 | R2-2 window bench without the wordline path | the slices drive only CLK and the pins | every sample reads right; window_high met, 209 mV at sf_cold, 0.8 V; window_low met, 211 mV at ff_hot, 1.0 V (mean - 3 sigma of 20, CI) |
 | R2-3 reference on the clocked EN copy | standby bench stops CLK before EN falls | standby leakage 35.8 nA at tt, 0.8 V, 27 C (CI) |
@@ -34,8 +34,8 @@ drawn column's extracted bitline capacitance standing in for its wiring.
 | R3-1 '0' level drifting with sf and fs | replica read stack in gulf_sedelay; window rows at sf_cold | the '0' side is now decided at the amplifier's input range, which the trim reads through the amplifier; every sample reads right; window_high met, 209 mV at sf_cold, 0.8 V; window_low met, 211 mV at ff_hot, 1.0 V (mean - 3 sigma of 20, CI) |
 | R3-2 PMOS pass near mid-rail | rail-switched string, fixed tap | VREF within 2 mV 22 to 26 ns after EN (standby bench, tt and ff_hot); wake met at every corner, 24.0 to 28.9 ns (CI) |
 | R3-3 sample switch near mid-rail | no sample switch; VREF compared directly | window_high_cold met, 211 mV at sf_cold, 0.8 V; window_low_cold met, 134 mV at ss_cold, 0.8 V (mean - 3 sigma of 10, CI) |
-| R3-4 CI budget | the CI log | 87 min wall, 641 CPU-minutes on 8 cores: over the 40 min and 250 CPU-minute aims (README) |
-| R3-5 replica of the write wordline only | write and read replicas | least 0.41 ns to PRE_B and 0.35 ns to WEN at ff_hot, 1.0 V in the nine runs that went through; the fs_hot, 1.0 V run stopped in ngspice, and its stand-in gave 0.58 and 0.50 ns; both rows pending with a 'tool:' reason (CI) |
+| R3-4 CI budget | the CI log | 91 min wall, 699 CPU-minutes on 8 cores: over the 40 min and 250 CPU-minute aims, not met (README; doc/failures.md, CI time) |
+| R3-5 replica of the write wordline only | write and read replicas | both rows met in all ten macro runs, least 0.41 ns to PRE_B and 0.35 ns to WEN at ff_hot, 1.0 V; the fs_hot, 1.0 V run, which had stopped in ngspice until CLK became a PWL, gave 0.57 and 0.50 ns (CI) |
 | R3-6 runt access clock | access clock from the EN flop's master; WE high with new data across EN-low edges | retention met, 0 bits at every corner, with a row written and read back to back in both words and WE high with new data on every EN-low edge (CI) |
 | R3-7 switch opening after the tail | no switch on an input | by construction |
 
@@ -45,6 +45,7 @@ drawn column's extracted bitline capacitance standing in for its wiring.
 |---|---|
 | Time-step check, ff_hot, 0.8 V, final circuit (commit 390d2e5): `python3 benches/step_check.py FOLDER 4` | CI settings (gear, trtol 1, reltol 1e-3, 2 ns step limit) against a 20 ps step limit, one write and one read: t_access 2.6851 against 2.6850 ns, wordline low to PRE_B 0.7087 against 0.7058 ns, to WEN 0.6049 against 0.6069 ns |
 | Stand-in for the stopped fs_hot, 1.0 V macro run: the CI's deck of that run (commit 967cfc7) with reltol 3e-4, run alone with ngspice | ran through: 0 bit errors, every cell held at both storage checks, t_access 2.09 ns, wordline low to PRE_B 0.577 ns and to WEN 0.500 ns, least of the run |
+| The stopped fs_hot, 1.0 V macro deck (commit 390d2e5) with each Newton iterate logged through a wrapper around the kit's OSDI models; then with one added breakpoint at the end of the cycle-6 CLK rise, and with CLK as a PWL (2026-12-26) | the PULSE source set no breakpoint at the end of that rise, the first step spanned the whole edge and diverged to NaN in 88 iterations; with the breakpoint, and with the PWL clock, the same settings ran through; the whole bench with the PWL clock gave 0 bit errors, t_access 2.091 ns and gaps of 0.575 and 0.499 ns, as the CI run of a9638e8 did |
 | Default truncation tolerance, ff_hot, 0.8 V macro | an unselected cell changed state within one 0.5 ns step with its wordline at 9 mV; the storage check voided the run (doc/failures.md) |
 | gulf_ctrl with gulf_rowdec alone, 330 ns, default trtol | ran through at tt, ss, ff 0.8 V and ff 1.0 V; the first gulf_ctrl stopped at 56.6 ns at tt (tests/cases/benches/stalled_ctrl.sp) |
 | Crossings, `signoff sim benches/crossings.toml window` and `ncurve`, 0.8 V | N-curve (cell unchanged since): RVNM 381 mV and WINM 20.1 uA with ff MOS and wcs passives at 85 C, RVNM 394 mV and WINM 8.4 uA with ss MOS and bcs passives at 0 C. Window after the sense-time change, nominal runs at 85 C (the sampled runs of that `signoff sim` ran past their time-out, since they ran at low priority beside CI): ff MOS with wcs rppd and cmim, code 4, high 337 mV, low 262 mV at 0.8 V and 415 and 300 mV at 1.0 V; ss MOS with bcs passives, code 5, high 259 mV, low 235 mV at 0.8 V and 304 and 372 mV at 1.0 V. No block stopped working |
