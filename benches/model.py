@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Gulf read-error model bench"""
+import dataclasses
 import re
 import sys
 from pathlib import Path
@@ -28,7 +29,6 @@ DECISION_BELOW = 0.08
 DECISION_ABOVE = 0.25
 SAE_OHMS = 200
 Q_LOAD_FF = 20
-BOLTZMANN = 1.380649e-23
 
 
 def mismatch_header(header):
@@ -168,16 +168,15 @@ def settle_read(sweep, vdd, c_rbl, t_read):
         raise sim.SimulationError("read port sweep: no current saved")
     volts = data[:, 0]
     current = column["iread"]
-    level, elapsed = vdd, 0.0
+    level = vdd
     steps = 400
     step = t_read / steps
     for _ in range(steps):
         level -= np.interp(level, volts, current) * step / c_rbl
-        elapsed += step
     return level, c_rbl * (vdd - level) / t_read
 
 
-def transient_figures(found, vdd, leak_per_volt):
+def transient_figures(found, vdd, leak_rate):
     """t_read, t_leak and the kicks, from the slice read of a '1' and then a '0'."""
     names, data = found["table"]
     column = dict(zip(names, data.T))
@@ -200,7 +199,7 @@ def transient_figures(found, vdd, leak_per_volt):
             if release is None:
                 raise sim.SimulationError(f"cycle {index}: precharge never released")
             figures["t_leak"] = decided - release
-            leak = leak_per_volt * (decided - rise)
+            leak = leak_rate * (decided - rise)
             figures["k_kick"] = waves.level_at(time, column["v(xcol.rbl)"], rise) - \
                 waves.level_at(time, column["v(xcol.rbl)"], decided) - leak
             figures["k_ref"] = found["settled"][found["code"]] - waves.level_at(time, column["v(vref)"], decided)
@@ -240,7 +239,7 @@ def main():
     if not blocks["c_rbl"] > 0:
         raise sim.SimulationError(f"model_read_port: RBL capacitance {blocks['c_rbl']} is not positive")
     timing = transient_figures(found, vdd, model.LEAKING_CELLS * blocks["i_leak"] / blocks["c_rbl"])
-    v_end, i_read = settle_read(sim.read_table(folder / "model_read_port.txt"), vdd, blocks["c_rbl"],
+    _, i_read = settle_read(sim.read_table(folder / "model_read_port.txt"), vdd, blocks["c_rbl"],
                                 timing["t_read"])
 
     # spreads: read current and sense offset over copies, noise from .noise
@@ -263,27 +262,24 @@ def main():
     if "input_noise" not in noise or not np.isfinite(noise["input_noise"]):
         raise sim.SimulationError("model_noise: no input-referred noise")
 
-    # where the amplifier decides each read's level: its own offset and input range
-    levels = {}
-    for bit, level in ((0, v_end - timing["k_kick"]), (1, rbl_one(blocks, timing, vdd))):
-        low, high = (level - DECISION_ABOVE, level + DECISION_BELOW) if bit else \
-            (level - DECISION_BELOW, level + DECISION_ABOVE)
-        deck = decision_deck(header, netlist, vdd, level, low, high, timing[f"judged_{bit}"] * 1e9)
-        text = sim.run(deck, folder, f"model_decision_{bit}")
-        levels[bit] = level - decision_level(sim.read_table(folder / "model_decision.txt"), vdd, bit)
-        print(f"model: the '{bit}' level {level:.4f} V is decided as {level - levels[bit]:.4f} V", flush=True)
-
     parameters = model.Parameters(
         vdd=vdd, c_rbl=blocks["c_rbl"], i_read=i_read, i_leak=blocks["i_leak"], t_read=timing["t_read"],
         t_leak=timing["t_leak"], k_kick=timing["k_kick"], k_ref=timing["k_ref"], sigma_os=sigma_os,
-        sigma_n=noise["input_noise"], sigma_i=sigma_i, e_zero=-levels[0], e_one=levels[1],
+        sigma_n=noise["input_noise"], sigma_i=sigma_i, e_zero=0.0, e_one=0.0,
         ratios=tuple(level / vdd for level in settled))
-    report(parameters, code, found["margins"])
 
-
-def rbl_one(blocks, timing, vdd):
-    """The '1' level at the decision, with the hottest leakage."""
-    return vdd - model.LEAKING_CELLS * blocks["i_leak"] * timing["t_leak"] / blocks["c_rbl"] - timing["k_kick"]
+    # where the amplifier decides each read's level: its own offset and input range
+    v_rbl0, v_rbl1, _ = model.levels(parameters, code)
+    shifts = {}
+    for bit, level in ((0, v_rbl0), (1, v_rbl1)):
+        low, high = (level - DECISION_ABOVE, level + DECISION_BELOW) if bit else \
+            (level - DECISION_BELOW, level + DECISION_ABOVE)
+        deck = decision_deck(header, netlist, vdd, level, low, high, timing[f"judged_{bit}"] * 1e9)
+        sim.run(deck, folder, f"model_decision_{bit}")
+        decided = decision_level(sim.read_table(folder / "model_decision.txt"), vdd, bit)
+        shifts[bit] = decided - level
+        print(f"model: the '{bit}' level {level:.4f} V is decided as {decided:.4f} V", flush=True)
+    report(dataclasses.replace(parameters, e_zero=shifts[0], e_one=-shifts[1]), code, found["margins"])
 
 
 def copy_offsets(values, steps, vdd):
