@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gulf import column_slice, model, sim, waves  # noqa: E402
+from gulf import column_slice, model, sim, stimulus, waves  # noqa: E402
 
 ONE_ROW = 8
 ZERO_ROW = 7
@@ -94,13 +94,8 @@ def decision_deck(header, netlist, vdd, level, low, high, judged_ns):
     """
     count = int(round((high - low) / DECISION_STEP)) + 1
     period = 2 * (judged_ns + SAE_EDGE_NS) + DECISION_RESET_NS
-    # SAE as a PWL, for the same reason as CLK (gulf/stimulus.py)
-    edges = [(0.0, 0.0)]
-    for index in range(count):
-        rise = index * period + DECISION_RESET_NS
-        edges += [(rise, 0.0), (rise + SAE_EDGE_NS, vdd), (rise + SAE_EDGE_NS + judged_ns, vdd),
-                  (rise + 2 * SAE_EDGE_NS + judged_ns, 0.0)]
-    clock = "pwl(" + " ".join(f"{time:.4f}n {volts:.4f}" for time, volts in edges) + ")"
+    clock = stimulus.pulses([index * period + DECISION_RESET_NS for index in range(count)], judged_ns,
+                            SAE_EDGE_NS, vdd)
     points = []
     for index in range(count):
         reference = high - index * DECISION_STEP

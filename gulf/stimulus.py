@@ -44,21 +44,25 @@ def pwl(levels, vdd):
     return f"pwl({words})"
 
 
-def clock(count, vdd):
-    """CLK for count cycles and the next rise, as a PWL with a point at both ends of every edge.
+def pulses(starts, high_ns, edge_ns, vdd):
+    """A PWL of pulses from 0 to vdd, with a point at both ends of every edge.
 
-    ngspice's PULSE source rounds its period count at some edges (the rise of
-    cycle 6 at 249.925 ns) and then sets no breakpoint at the edge's end. Its
+    ngspice's PULSE source rounds its period count at some edges (the CLK rise
+    of cycle 6 at 249.925 ns) and then sets no breakpoint at the edge's end. Its
     first step after the edge then spans the whole edge, Newton fails on it, and
     the macro run stopped. A PWL gives every corner as a breakpoint.
     """
     points = [(0.0, 0.0)]
-    for index in range(count + 1):
-        rise = rise_ns(index)
-        fall = rise + PERIOD_NS / 2
-        points += [(rise - EDGE_NS / 2, 0.0), (rise + EDGE_NS / 2, vdd), (fall - EDGE_NS / 2, vdd),
-                   (fall + EDGE_NS / 2, 0.0)]
-    return "pwl(" + " ".join(f"{time:.3f}n {volts:.4f}" for time, volts in points) + ")"
+    for start in starts:
+        points += [(start, 0.0), (start + edge_ns, vdd), (start + edge_ns + high_ns, vdd),
+                   (start + 2 * edge_ns + high_ns, 0.0)]
+    return "pwl(" + " ".join(f"{time:.4f}n {volts:.4f}" for time, volts in points) + ")"
+
+
+def clock(count, vdd):
+    """CLK for count cycles and the next rise."""
+    starts = [rise_ns(index) - EDGE_NS / 2 for index in range(count + 1)]
+    return pulses(starts, PERIOD_NS / 2 - EDGE_NS, EDGE_NS, vdd)
 
 
 def pins(cycles):

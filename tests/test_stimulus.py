@@ -36,3 +36,9 @@ def test_clock_levels_follow_the_supply():
     points = clock_points(stimulus.clock(1, 1.0))
     assert max(volts for _, volts in points) == pytest.approx(1.0)
     assert min(volts for _, volts in points) == pytest.approx(0.0)
+
+
+def test_pulses_known_answer():
+    points = clock_points(stimulus.pulses([1.0, 5.0], 2.0, 0.1, 0.8))
+    assert points == [(0.0, 0.0), (1.0, 0.0), (1.1, 0.8), (3.1, 0.8), (3.2, 0.0),
+                      (5.0, 0.0), (5.1, 0.8), (7.1, 0.8), (7.2, 0.0)]
