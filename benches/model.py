@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Gulf read-error model bench"""
-import dataclasses
 import re
 import sys
 from pathlib import Path
@@ -9,25 +8,26 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gulf import column_slice, model, sim, stimulus, waves  # noqa: E402
+from gulf import column_slice, model, sim, waves  # noqa: E402
 
 ONE_ROW = 8
 ZERO_ROW = 7
 COPIES = 16
 OFFSET_SPAN = 0.04
 OFFSET_STEP = 0.002
-SWEEP_STEP = 0.005
 AC_HZ = 1e6
 BIAS_OHMS = 1e6
 SAE_EDGE_NS = 0.1
 # near its offset the amplifier resolves slowly, so each step runs long
 OFFSET_SETTLE_NS = 5
-DECISION_STEP = 0.004
-DECISION_RESET_NS = 1
-DECISION_BAND_STEPS = 3
-DECISION_BELOW = 0.08
-DECISION_ABOVE = 0.25
 SAE_OHMS = 200
+REPLAY_OHMS = column_slice.REPLAY_OHMS
+# the column's edges replayed from this long before the earlier of precharge release and wordline rise
+REPLAY_LEAD_NS = 0.3
+DECISION_SAVES = ["v(sae)", "v(xcol.rbl)", "v(xcol.xsa.ini)", "v(xcol.xsa.op)", "v(xcol.xsa.on)"]
+# the bitline on each copy's input: as the reference input, a resistor onto a capacitor, so both carry
+# the amplifier's kick alike
+INPUT_OHMS = 100e3
 Q_LOAD_FF = 20
 
 
@@ -41,7 +41,7 @@ def mismatch_header(header):
 
 
 def read_port_deck(header, netlist, vdd, vref):
-    """One cell's read port swept and held, and the column's RBL capacitance."""
+    """One cell's leakage with its read wordline low, and the column's RBL capacitance."""
     wordlines = " ".join(["0"] * (2 * column_slice.ROWS))
     lines = ["* gulf model: read port and RBL", header.rstrip(), f".include {netlist}",
              f".include {column_slice.ROOT / 'cells' / 'gulf_column.spice'}", "vdd VDD 0 dc {vdd}",
@@ -51,9 +51,7 @@ def read_port_deck(header, netlist, vdd, vref):
              # the column between reads: wordlines low, precharge and SAE off
              f"xcol {wordlines} VDD 0 0 0 VREFC QC VDD 0 gulf_column", f"vref VREFC 0 dc {vref:.5f}",
              f"rbias VDD xcol.rbl {BIAS_OHMS:.0f}", "iac 0 xcol.rbl dc 0 ac 1",
-             ".control", "set wr_singlescale", "set wr_vecnames", f"dc vrbl 0 {vdd} {SWEEP_STEP}", "let iread = -i(vrbl)",
-             "wrdata model_read_port.txt iread",
-             "alter vrwl dc = 0", "op", "let ileak = -i(vrbl)", "echo i_leak = $&ileak",
+             ".control", "alter vrwl dc = 0", "op", "let ileak = -i(vrbl)", "echo i_leak = $&ileak",
              f"ac lin 1 {AC_HZ:.0f} {AC_HZ:.0f}", "let admittance = 1 / v(xcol.rbl)",
              f"let crbl = imag(admittance) / (2 * pi * {AC_HZ:.0f})", "echo c_rbl = $&crbl",
              "echo gulf_done", ".endc", ".end"]
@@ -71,13 +69,18 @@ def read_current_deck(header, netlist, vdd):
     return "\n".join(lines + ["echo gulf_done", ".endc", ".end"]) + "\n"
 
 
-def offset_deck(header, netlist, vdd, vref, stop_ns):
-    """Copies of the sense amplifier, each its own draw, deciding a stepped input difference."""
+def offset_deck(header, netlist, vdd, vref, stop_ns, c_rbl):
+    """Copies of the sense amplifier, each its own draw, deciding a stepped input difference.
+
+    Each copy's RBL input sits on the column's capacitance behind a resistor, as its reference input INI
+    does, so both take the amplifier's kick as on a read. Each step's operating point settles both inputs.
+    """
     lines = ["* gulf model: sense offset", mismatch_header(header).rstrip(), f".include {netlist}",
              "vdd VDD 0 dc {vdd}", f"vbase BASE 0 dc {vref:.5f}", "vdiff INP BASE dc 0",
              f"vsae sae_src 0 pwl(0 0 0.5n 0 {0.5 + SAE_EDGE_NS:.3f}n {vdd})", f"rsae sae_src SAE {SAE_OHMS}"]
     for copy in range(COPIES):
-        lines += [f"xsa{copy} INP BASE SAE Q{copy} VDD 0 gulf_sa", f"cq{copy} Q{copy} 0 {Q_LOAD_FF}f"]
+        lines += [f"xsa{copy} INP{copy} BASE SAE Q{copy} VDD 0 gulf_sa", f"cq{copy} Q{copy} 0 {Q_LOAD_FF}f",
+                  f"rinp{copy} INP INP{copy} {INPUT_OHMS:.0f}", f"cinp{copy} INP{copy} 0 {c_rbl:.4e}"]
     steps = np.arange(-OFFSET_SPAN, OFFSET_SPAN + OFFSET_STEP / 2, OFFSET_STEP)
     control = [".control"]
     for index, step in enumerate(steps):
@@ -87,62 +90,83 @@ def offset_deck(header, netlist, vdd, vref, stop_ns):
     return "\n".join(lines + control + ["echo gulf_done", ".endc", ".end"]) + "\n", steps
 
 
-def decision_deck(header, netlist, vdd, level, low, high, judged_ns):
-    """One amplifier deciding its RBL input, held at a level, against a reference that steps down each SAE cycle.
-
-    SAE stays high as long as the read in the slice had from SAE's rise to the instant it was judged.
-    """
-    count = int(round((high - low) / DECISION_STEP)) + 1
-    period = 2 * (judged_ns + SAE_EDGE_NS) + DECISION_RESET_NS
-    clock = stimulus.pulses([index * period + DECISION_RESET_NS for index in range(count)], judged_ns,
-                            SAE_EDGE_NS, vdd)
-    points = []
-    for index in range(count):
-        reference = high - index * DECISION_STEP
-        points += [f"{index * period + 0.05:.3f}n {reference:.5f}", f"{(index + 1) * period:.3f}n {reference:.5f}"]
-    lines = ["* gulf model: decision levels", header.rstrip(), f".include {netlist}", "vdd VDD 0 dc {vdd}",
-             f"vinp INP 0 dc {level:.5f}", f"vinn INN 0 pwl(0 {high:.5f} {' '.join(points)})",
-             f"vsae sae_src 0 {clock}", f"rsae sae_src SAE {SAE_OHMS}", "xsa INP INN SAE Q VDD 0 gulf_sa",
-             f"cq Q 0 {Q_LOAD_FF}f", ".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran 0.01n {count * period:.3f}n 0 0.05n", "wrdata model_decision.txt v(sae) v(inn) v(xsa.op) v(xsa.on)",
-             "echo gulf_done", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def decision_level(table, vdd, bit):
-    """The reference at which the amplifier stops, or starts, deciding its held input as the bit.
-
-    The StrongARM outputs are read just before each SAE fall: a '1' has OP low and ON high, a '0' the
-    reverse, and an amplifier that has not resolved decides neither. The reference steps down, so a
-    '0' is decided down to this level and a '1' from it on.
-    """
-    column = sim.columns(table, ["time", "v(sae)", "v(inn)", "v(xsa.op)", "v(xsa.on)"])
+def replayed(table, nets, start, stop):
+    """PWL knots of each net from the slice between start and stop, times from start."""
+    column = sim.columns(table, ["time"] + [f"v({net.lower()})" for net in nets])
     time = column["time"]
-    low, high = column_slice.RAIL_FRACTION * vdd, (1 - column_slice.RAIL_FRACTION) * vdd
-    falling, staying = ("v(xsa.op)", "v(xsa.on)") if bit else ("v(xsa.on)", "v(xsa.op)")
-    decisions = []
-    start = time[0]
-    while True:
-        fall = waves.crossing(time, column["v(sae)"], vdd / 2, False, start, time[-1])
-        if fall is None:
-            break
-        instant = fall - 0.05e-9
-        right = waves.level_at(time, column[falling], instant) < low and \
-            waves.level_at(time, column[staying], instant) > high
-        decisions.append((waves.level_at(time, column["v(inn)"], instant), right))
-        start = fall + 0.1e-9
-    if len(decisions) < 3:
-        raise sim.SimulationError("model_decision: fewer than three SAE cycles")
-    flips = [index for index in range(1, len(decisions)) if decisions[index][1] != decisions[index - 1][1]]
-    if not flips or decisions[0][1] != (bit == 0) or decisions[-1][1] != (bit == 1):
-        raise sim.SimulationError(f"model_decision: the '{bit}' decision does not change "
-                                  f"between {decisions[0][0]:.3f} and {decisions[-1][0]:.3f} V")
+    inside = (time > start) & (time < stop)
+    knots = {}
+    for net in nets:
+        wave = column[f"v({net.lower()})"]
+        times = np.concatenate(([start], time[inside], [stop]))
+        values = np.interp(times, time, wave)
+        knots[net] = column_slice.thinned(times - start, values)
+    return knots
 
-    # close to its threshold the amplifier can alternate for a few steps; the level is the band's middle
-    if flips[-1] - flips[0] > DECISION_BAND_STEPS:
-        raise sim.SimulationError(f"model_decision: the '{bit}' decision alternates over "
-                                  f"{flips[-1] - flips[0] + 1} steps")
-    return (decisions[flips[0] - 1][0] + decisions[flips[-1]][0]) / 2
+
+def decision_deck(header, netlist, vdd, pattern, row, knots, reference, stop, bit, estimate):
+    """One column and its amplifier reading one row, its edges replayed from the slice; the series offset
+    on the reference input searched until the read goes wrong.
+
+    The first transient, at no offset, writes the waves the decision time is taken from.
+    """
+    rwl = " ".join(f"RWL{index}" if index == row else "0" for index in range(column_slice.ROWS))
+    wwl = " ".join(["0"] * column_slice.ROWS)
+    lines = ["* gulf model: one column deciding", header.rstrip(), f".include {netlist}",
+             f".include {column_slice.ROOT / 'cells' / 'gulf_column.spice'}", "vdd VDD 0 dc {vdd}",
+             f"xcol {wwl} {rwl} PRE_B WEN D_L0 SAE VREFC Q VDD 0 gulf_column", f"cq Q 0 {Q_LOAD_FF}f",
+             f"vbase BASE 0 dc {reference:.5f}", "voffset VREFC BASE dc 0"]
+    for net, (times, values) in knots.items():
+        points = " ".join(f"{t * 1e9:.5f}n {v:.5f}" for t, v in zip(times, values))
+        lines += [f"vreplay_{net} {net}_replay 0 pwl({points})", f"rreplay_{net} {net}_replay {net} {REPLAY_OHMS}"]
+    lines += [f".ic v({column_slice.cell_node(index, 'q')})={pattern[index] * vdd} "
+              f"v({column_slice.cell_node(index, 'qb')})={(1 - pattern[index]) * vdd}"
+              for index in range(column_slice.ROWS)]
+    lines.append(f".ic v(xcol.rbl)={vdd} v(xcol.wbl)={vdd} v(xcol.wblb)={vdd}")
+    search = column_slice.margin_search(stop, vdd, bit, estimate)
+    control = [".control", f"save {' '.join(DECISION_SAVES)}", "set wr_singlescale", "set wr_vecnames",
+               f"tran 0.01n {(stop + 0.05e-9) * 1e9:.4f}n 0 0.05n",
+               f"wrdata model_decision_{bit}.txt {' '.join(DECISION_SAVES)}"]
+    return "\n".join(lines + control + search[1:]) + "\n"
+
+
+def decision_waves(table, vdd):
+    """Sense time, decision instant and the input waves of a column's read at no offset."""
+    column = sim.columns(table, ["time"] + DECISION_SAVES)
+    time = column["time"]
+    sense = waves.crossing(time, column["v(sae)"], vdd / 2, True, time[0])
+    if sense is None:
+        raise sim.SimulationError("model_decision: SAE never rose")
+    lower = np.minimum(column["v(xcol.xsa.op)"], column["v(xcol.xsa.on)"])
+    decided = waves.crossing(time, lower, (1 - column_slice.RAIL_FRACTION) * vdd, False, sense)
+    if decided is None:
+        raise sim.SimulationError("model_decision: the amplifier never moved")
+    return {"time": time, "sense": sense, "decided": decided, "rbl": column["v(xcol.rbl)"],
+            "ini": column["v(xcol.xsa.ini)"]}
+
+
+def differential_kick(found, leak_rate):
+    """k_kick: RBL's drop less INI's from sense time to the decision, the leakage's share taken out."""
+    time, sense, decided = found["time"], found["sense"], found["decided"]
+    drop_rbl = waves.level_at(time, found["rbl"], sense) - waves.level_at(time, found["rbl"], decided)
+    drop_ini = waves.level_at(time, found["ini"], sense) - waves.level_at(time, found["ini"], decided)
+    return drop_rbl - drop_ini - leak_rate * (decided - sense)
+
+
+def decision_time(found, edge):
+    """t_decide: from sense time until RBL, less the kick INI takes meanwhile, has fallen to the '0' edge.
+
+    The edge is the lowest reference at sense time that still reads '0'.
+    """
+    time, sense = found["time"], found["sense"]
+    held = found["rbl"] - (found["ini"] - waves.level_at(time, found["ini"], sense))
+    if not waves.level_at(time, held, sense) > edge:
+        raise sim.SimulationError(f"model_decision: RBL at sense time already lies under the '0' edge "
+                                  f"{edge:.4f} V")
+    reached = waves.crossing(time, held, edge, False, sense)
+    if reached is None:
+        raise sim.SimulationError(f"model_decision: RBL never falls to the '0' edge {edge:.4f} V")
+    return reached - sense
 
 
 def noise_deck(header, netlist, vdd, vref, bandwidth):
@@ -155,53 +179,47 @@ def noise_deck(header, netlist, vdd, vref, bandwidth):
     return "\n".join(lines) + "\n"
 
 
-def settle_read(sweep, vdd, c_rbl, t_read):
-    """RBL after t_read of discharge by the swept read current; returns the level and the mean current."""
-    names, data = sweep
-    column = dict(zip(names, data.T))
-    if "iread" not in column:
-        raise sim.SimulationError("read port sweep: no current saved")
-    volts = data[:, 0]
-    current = column["iread"]
-    level = vdd
-    steps = 400
-    step = t_read / steps
-    for _ in range(steps):
-        level -= np.interp(level, volts, current) * step / c_rbl
-    return level, c_rbl * (vdd - level) / t_read
+def slice_timing(found, vdd):
+    """t_read and t_leak to sense time, each read's window to replay and VREF at sense time, from the slice.
 
-
-def transient_figures(found, vdd, leak_rate):
-    """t_read, t_leak and the kicks, from the slice read of a '1' and then a '0'."""
-    names, data = found["table"]
-    column = dict(zip(names, data.T))
+    The margin decks settle INI at VREF plus the offset, so VREF at sense time is each read's reference.
+    """
+    column = sim.columns(found["table"], ["time", "v(sae)", "v(pre_b)", "v(vref)",
+                                          f"v(rwl{ONE_ROW})", f"v(rwl{ZERO_ROW})"])
     time = column["time"]
-    lower = np.minimum(column["v(xcol.xsa.op)"], column["v(xcol.xsa.on)"])
     figures = {}
     for index, cycle, start, end in column_slice.read_windows(found["cycles"]):
-        rise = waves.crossing(time, column["v(sae)"], 0.02 * vdd, True, start, end)
-        decided = waves.crossing(time, lower, (1 - column_slice.RAIL_FRACTION) * vdd, False, rise, end) \
-            if rise else None
-        if decided is None:
-            raise sim.SimulationError(f"cycle {index}: no decision on the read of row {cycle.row}")
-        if cycle.row == ZERO_ROW:
-            wordline = waves.crossing(time, column[f"v(rwl{ZERO_ROW})"], vdd / 2, True, start, end)
-            if wordline is None:
-                raise sim.SimulationError(f"cycle {index}: RWL{ZERO_ROW} never rose")
-            figures["t_read"] = decided - wordline
+        read = found["one"] if cycle.row == ONE_ROW else found["zero"]
+        sense = read["sense_s"]
+        wordline = waves.crossing(time, column[f"v(rwl{cycle.row})"], vdd / 2, True, start, end)
+        release = waves.crossing(time, column["v(pre_b)"], vdd / 2, True, start, end)
+        if wordline is None or release is None:
+            raise sim.SimulationError(f"cycle {index}: RWL{cycle.row} never rose or precharge never released")
+        bit = int(cycle.row == ONE_ROW)
+        figures[f"window_{bit}"] = (max(start, min(wordline, release) - REPLAY_LEAD_NS * 1e-9),
+                                    read["decision_s"] + 0.1e-9)
+        figures[f"vref_{bit}"] = waves.level_at(time, column["v(vref)"], sense)
+        if bit:
+            figures["t_leak"] = sense - release
         else:
-            release = waves.crossing(time, column["v(pre_b)"], vdd / 2, True, start, end)
-            if release is None:
-                raise sim.SimulationError(f"cycle {index}: precharge never released")
-            figures["t_leak"] = decided - release
-            leak = leak_rate * (decided - rise)
-            figures["k_kick"] = waves.level_at(time, column["v(xcol.rbl)"], rise) - \
-                waves.level_at(time, column["v(xcol.rbl)"], decided) - leak
-            figures["k_ref"] = found["settled"][found["code"]] - waves.level_at(time, column["v(vref)"], decided)
-            figures["integration"] = decided - rise
-        figures[f"judged_{int(cycle.row == ONE_ROW)}"] = next(
-            read["decision_s"] for read in (found["one"], found["zero"]) if read["row"] == cycle.row) - rise
+            figures["t_read"] = sense - wordline
     return figures
+
+
+def decide_column(header, netlist, vdd, folder, found, timing, bit):
+    """One column deciding the slice's read of a bit: waves at no offset, and the margin of its reference."""
+    row = ONE_ROW if bit else ZERO_ROW
+    read = found["one"] if bit else found["zero"]
+    pattern = {index: int(index == ONE_ROW) for index in range(column_slice.ROWS)}
+    start, stop = timing[f"window_{bit}"]
+    knots = replayed(found["table"], [f"RWL{row}", "PRE_B", "WEN", "D_L0", "SAE"], start, stop)
+    estimate = read["gap"] if bit else -read["gap"]
+    name = f"model_decision_{bit}"
+    deck = decision_deck(header, netlist, vdd, pattern, row, knots, timing[f"vref_{bit}"],
+                         read["decision_s"] - start, bit, estimate)
+    log = sim.run(deck, folder, name)
+    margin = column_slice.margin_from_log(log, bit, vdd, name)
+    return decision_waves(sim.read_table(Path(folder) / f"{name}.txt"), vdd), margin
 
 
 def main():
@@ -221,8 +239,8 @@ def main():
     print(f"trim_code = {code}")
     print(f"model: transistor reads of rows {ONE_ROW} and {ZERO_ROW} at {vdd} V, {temp} C", flush=True)
     found = column_slice.read_margins(header, netlist, vdd, folder, code, ONE_ROW, ZERO_ROW, "model")
-    found["code"] = code
     settled = found["settled"]
+    timing = slice_timing(found, vdd)
 
     # read port, leakage and RBL capacitance
     print("model: read port sweep, leakage and RBL capacitance", flush=True)
@@ -233,9 +251,30 @@ def main():
             raise sim.SimulationError(f"model_read_port: {name} not measured")
     if not blocks["c_rbl"] > 0:
         raise sim.SimulationError(f"model_read_port: RBL capacitance {blocks['c_rbl']} is not positive")
-    timing = transient_figures(found, vdd, model.LEAKING_CELLS * blocks["i_leak"] / blocks["c_rbl"])
-    _, i_read = settle_read(sim.read_table(folder / "model_read_port.txt"), vdd, blocks["c_rbl"],
-                                timing["t_read"])
+    c_rbl = blocks["c_rbl"]
+
+    # one column deciding each read: levels at sense time, the '1' read's kick and offset, the '0' read's
+    # decision time
+    print("model: one column deciding the '1' and the '0' read", flush=True)
+    one, margin_one = decide_column(header, netlist, vdd, folder, found, timing, 1)
+    zero, margin_zero = decide_column(header, netlist, vdd, folder, found, timing, 0)
+    v_rbl0 = waves.level_at(zero["time"], zero["rbl"], zero["sense"])
+    i_read = c_rbl * (vdd - v_rbl0) / timing["t_read"]
+    k_kick = differential_kick(one, model.LEAKING_CELLS * blocks["i_leak"] / c_rbl)
+    edge_zero = timing["vref_0"] - margin_zero
+    t_decide = decision_time(zero, edge_zero)
+    e_zero = edge_zero - v_rbl0
+    k_ref = settled[code] - timing["vref_0"]
+    # the '1' read's reference differs from the '0' read's in the slice; its edge is referred to the model's
+    sag_one = timing["vref_0"] - timing["vref_1"]
+    v_rbl1 = vdd - model.LEAKING_CELLS * blocks["i_leak"] * timing["t_leak"] / c_rbl
+    edge_one = timing["vref_1"] + margin_one + sag_one
+    e_one = v_rbl1 - k_kick - edge_one
+    print(f"column_margin_high_mv = {margin_one * 1e3:.3f}")
+    print(f"column_margin_low_mv = {margin_zero * 1e3:.3f}")
+    print(f"rbl_one_sense_v = {waves.level_at(one['time'], one['rbl'], one['sense']):.5f}")
+    print(f"reference_sag_one_mv = {sag_one * 1e3:.3f}")
+    print(f"i_decide_ua = {-c_rbl * e_zero / t_decide * 1e6:.4f}")
 
     # spreads: read current and sense offset over copies, noise from .noise
     print(f"model: read current and sense offset over {COPIES} copies", flush=True)
@@ -246,11 +285,11 @@ def main():
         raise sim.SimulationError("model_read_spread: a copy's read current was not measured")
     sigma_i = float(np.std(currents, ddof=1))
     stop_ns = 0.5 + SAE_EDGE_NS + OFFSET_SETTLE_NS
-    deck, steps = offset_deck(header, netlist, vdd, settled[code], stop_ns)
+    deck, steps = offset_deck(header, netlist, vdd, settled[code], stop_ns, c_rbl)
     text = sim.run(deck, folder, "model_offset")
     offsets = copy_offsets(sim.values(text), steps, vdd)
     sigma_os = float(np.std(offsets, ddof=1))
-    bandwidth = 1 / (2 * timing["integration"])
+    bandwidth = 1 / (2 * (one["decided"] - one["sense"]))
     print(f"model: sense noise is an estimate from .noise with the tail on, up to {bandwidth / 1e9:.2f} GHz", flush=True)
     text = sim.run(noise_deck(header, netlist, vdd, settled[code], bandwidth), folder, "model_noise")
     noise = sim.values(text)
@@ -258,23 +297,11 @@ def main():
         raise sim.SimulationError("model_noise: no input-referred noise")
 
     parameters = model.Parameters(
-        vdd=vdd, c_rbl=blocks["c_rbl"], i_read=i_read, i_leak=blocks["i_leak"], t_read=timing["t_read"],
-        t_leak=timing["t_leak"], k_kick=timing["k_kick"], k_ref=timing["k_ref"], sigma_os=sigma_os,
-        sigma_n=noise["input_noise"], sigma_i=sigma_i, e_zero=0.0, e_one=0.0,
-        ratios=tuple(level / vdd for level in settled))
-
-    # where the amplifier decides each read's level: its own offset and input range
-    v_rbl0, v_rbl1, _ = model.levels(parameters, code)
-    shifts = {}
-    for bit, level in ((0, v_rbl0), (1, v_rbl1)):
-        low, high = (level - DECISION_ABOVE, level + DECISION_BELOW) if bit else \
-            (level - DECISION_BELOW, level + DECISION_ABOVE)
-        deck = decision_deck(header, netlist, vdd, level, low, high, timing[f"judged_{bit}"] * 1e9)
-        sim.run(deck, folder, f"model_decision_{bit}")
-        decided = decision_level(sim.read_table(folder / "model_decision.txt"), vdd, bit)
-        shifts[bit] = decided - level
-        print(f"model: the '{bit}' level {level:.4f} V is decided as {decided:.4f} V", flush=True)
-    report(dataclasses.replace(parameters, e_zero=shifts[0], e_one=-shifts[1]), code, found["margins"])
+        vdd=vdd, c_rbl=c_rbl, i_read=i_read, i_leak=blocks["i_leak"], t_read=timing["t_read"],
+        t_leak=timing["t_leak"], k_kick=k_kick, k_ref=k_ref, sigma_os=sigma_os,
+        sigma_n=noise["input_noise"], sigma_i=sigma_i, e_zero=e_zero,
+        e_one=e_one, ratios=tuple(level / vdd for level in settled), t_decide=t_decide)
+    report(parameters, code, found["margins"])
 
 
 def copy_offsets(values, steps, vdd):
@@ -314,6 +341,7 @@ def report(parameters, code, margins):
         print(f"ratio_code{code_index} = {ratio:.6f}")
     print(f"e_zero_mv = {p.e_zero * 1e3:.3f}")
     print(f"e_one_mv = {p.e_one * 1e3:.3f}")
+    print(f"t_decide_ns = {p.t_decide * 1e9:.4f}")
     v_rbl0, v_rbl1, v_ref = model.levels(p, code)
     w_high, w_low = model.windows(p, code)
     print(f"v_rbl0_v = {v_rbl0:.5f}")
@@ -324,6 +352,7 @@ def report(parameters, code, margins):
     print(f"transistor_high_mv = {margins[1] * 1e3:.3f}")
     print(f"transistor_low_mv = {margins[0] * 1e3:.3f}")
     print(f"sigma_mv = {model.sigma(p) * 1e3:.3f}")
+    print(f"sigma_one_mv = {model.sigma(p, 1) * 1e3:.3f}")
     print(f"log10_p_bit = {np.log10(max(model.bit_failure(p, code), 1e-300)):.3f}")
     print(f"log10_p_word = {np.log10(max(model.word_failure(p, code), 1e-300)):.3f}")
     print(f"window_error_mv = {model.agreement(p, code, margins[1], margins[0]) * 1e3:.3f}")

@@ -28,7 +28,8 @@ def main():
     print(f"trim_code = {code}")
 
     # read the held '1' under the hottest leakage, then a '0', and search their margins
-    print(f"window: reading rows {ONE_ROW} and {ZERO_ROW} at {vdd} V, {env['SIGNOFF_TEMP']} C", flush=True)
+    print(f"window: reading rows {ONE_ROW} and {ZERO_ROW} at {vdd} V, {env['SIGNOFF_TEMP']} C; the other "
+          f"{column_slice.LOAD_COLUMNS} columns read all {column_slice.LOAD_PATTERN}", flush=True)
     found = column_slice.read_margins(header, netlist, vdd, folder, code, ONE_ROW, ZERO_ROW, "window")
     margins, settled = found["margins"], found["settled"]
 
@@ -37,6 +38,8 @@ def main():
     print(f"rbl_one_v = {found['one']['rbl']:.5f}")
     print(f"rbl_zero_v = {found['zero']['rbl']:.5f}")
     print(f"vref_v = {found['one']['vref']:.5f}")
+    print(f"gap_high_mv = {found['one']['gap_sense'] * 1e3:.3f}")
+    print(f"gap_low_mv = {-found['zero']['gap_sense'] * 1e3:.3f}")
     print(f"high_mv = {margins[1] * 1e3:.3f}")
     print(f"low_mv = {margins[0] * 1e3:.3f}")
     print(f"untrimmed_high_mv = {(margins[1] - mid_shift) * 1e3:.3f}")

@@ -11,38 +11,47 @@ XMHEAD H ENB VDD VDD sg13_lv_pmos w=8u l=0.13u
 * VREF to VSS while off
 XMOFF VREF ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* String of equal rppd units, 3.0 kOhm each (1 x 11.3 um, 260 Ohm/sq and
-* two 35 Ohm heads). Code k leaves 8 - k units above the tap and 2 + k below,
-* so 10 units (30 kOhm, under 40 uA at 1.0 V ff_hot) carry the current at
-* every code, and r(k) = (2 + k)/10, 0.2 to 0.9 of VDD in steps of 10%.
-* The top code stays below the '1' bitline and its kick, and at the trim
-* condition the codes under the amplifier's input range fail the '0' read
-* (codes 0 and 1 at tt, 0 to 2 at ss). The tap
-* impedance is 2.7 to 7.5 kOhm. Every code has one switch at each rail, so
-* no switch works near mid-rail. The switches add about 4% of the string in
-* series whatever the code, so the steps stay equal but come out 4% short:
-* 0.159 to 0.697 V in 76.8 mV steps at tt, 27 C, 0.8 V.
+* String of equal rppd units, 1.5 kOhm each (1 x 5.5 um, 260 Ohm/sq and two
+* 35 Ohm heads). Code k leaves 8 - k units above the tap and 12 + k below, so
+* 20 units (30 kOhm, under 40 uA at 1.0 V ff_hot) carry the current at every
+* code, and r(k) = (12 + k)/20, 0.60 to 0.95 of VDD in steps of 5%. At the
+* trim condition the '0' bitline at SAE lies below the span and the '1'
+* bitline above its top, so every code the amplifier can decide passes and
+* the midpoint sits near 0.75 of VDD. The tap impedance is 2.9 to 7.2 kOhm.
+* Every code has one switch at each rail, so no switch works near mid-rail.
+* The head and code switches add about 4% of the string in series whatever
+* the code, so the steps stay equal but come out 4% short.
 
 * above the tap
-XRT1 VREF U7 VSS rppd w=1u l=11.3u b=0 ps=0.18u
-XRU6 U7 U6 VSS rppd w=1u l=11.3u b=0 ps=0.18u
-XRU5 U6 U5 VSS rppd w=1u l=11.3u b=0 ps=0.18u
-XRU4 U5 U4 VSS rppd w=1u l=11.3u b=0 ps=0.18u
-XRU3 U4 U3 VSS rppd w=1u l=11.3u b=0 ps=0.18u
-XRU2 U3 U2 VSS rppd w=1u l=11.3u b=0 ps=0.18u
-XRU1 U2 U1 VSS rppd w=1u l=11.3u b=0 ps=0.18u
-XRU0 U1 U0 VSS rppd w=1u l=11.3u b=0 ps=0.18u
+XRT1 VREF U7 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRU6 U7 U6 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRU5 U6 U5 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRU4 U5 U4 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRU3 U4 U3 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRU2 U3 U2 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRU1 U2 U1 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRU0 U1 U0 VSS rppd w=1u l=5.5u b=0 ps=0.18u
 
 * below the tap
-XRB1 VREF BA VSS rppd w=1u l=11.3u b=0 ps=0.18u
-XRB2 BA L0 VSS rppd w=1u l=11.3u b=0 ps=0.18u
-XRL1 L0 L1 VSS rppd w=1u l=11.3u b=0 ps=0.18u
-XRL2 L1 L2 VSS rppd w=1u l=11.3u b=0 ps=0.18u
-XRL3 L2 L3 VSS rppd w=1u l=11.3u b=0 ps=0.18u
-XRL4 L3 L4 VSS rppd w=1u l=11.3u b=0 ps=0.18u
-XRL5 L4 L5 VSS rppd w=1u l=11.3u b=0 ps=0.18u
-XRL6 L5 L6 VSS rppd w=1u l=11.3u b=0 ps=0.18u
-XRL7 L6 L7 VSS rppd w=1u l=11.3u b=0 ps=0.18u
+XRB1 VREF B1 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRB2 B1 B2 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRB3 B2 B3 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRB4 B3 B4 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRB5 B4 B5 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRB6 B5 B6 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRB7 B6 B7 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRB8 B7 B8 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRB9 B8 B9 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRB10 B9 B10 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRB11 B10 B11 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRB12 B11 L0 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRL1 L0 L1 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRL2 L1 L2 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRL3 L2 L3 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRL4 L3 L4 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRL5 L4 L5 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRL6 L5 L6 VSS rppd w=1u l=5.5u b=0 ps=0.18u
+XRL7 L6 L7 VSS rppd w=1u l=5.5u b=0 ps=0.18u
 
 * trim bit complements
 XMI0P TB0 TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u

@@ -99,14 +99,16 @@ XRW15 WLR PR3 PH3 RWL15 VDD VSS gulf_rowdec_driver
 * replica wordlines, row drivers always selected, one loaded like a write
 * wordline (32 access gates, half with a side low) and one like a read
 * wordline (16 read gates, channel on, the largest load), each with 35 fF of
-* wire; gulf_ctrl ends WEN and the access once both have fallen
+* wire less what the replica's own loads add (gulf_sedelay's replica stack and
+* read gate, about 4 fF, on RREP); gulf_ctrl ends WEN and the access once both
+* have fallen
 XREPW WLW VDD VDD WREP VDD VSS gulf_rowdec_driver
 XRWL VSS WREP VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=16
 XRWH VDD WREP VDD VSS sg13_lv_nmos w=0.3u l=0.13u m=16
 CWREPW WREP VSS 35f
 XREPR WLR VDD VDD RREP VDD VSS gulf_rowdec_driver
 XRRD VSS RREP VSS VSS sg13_lv_nmos w=0.6u l=0.15u m=16
-CWREPR RREP VSS 35f
+CWREPR RREP VSS 31f
 .ends gulf_rowdec
 
 * complement: four to eight predecode gates (~6 fF)

@@ -2,14 +2,22 @@
 .subckt gulf_sa INP INN SAE Q VDD VSS
 * Junction areas are the sg13_lv subcircuit's own estimate (as = 0).
 
-* INN is VREF itself. The reference is a low-impedance tap, so there is no
-* sample switch to settle at low codes or to open before the tail.
+* reference input
+* INN reaches the pair through 100 kOhm of rhigh onto a cmim equal to the
+* RBL's capacitance (21 fF of drawn wire and 9.5 fF of cells). The time
+* constant, 2 to 5 ns over the corners, is several decision times, so the
+* other 15 amplifiers' kicks on the shared VREF barely reach INI while this
+* one decides, and at most an eighth of the cycle, so INI has settled again
+* by the next read. Both inputs carry the
+* same devices and capacitance, so this amplifier's own kick is equal on both.
+XRI INN INI VSS rhigh w=0.5u l=31u
+XCN INI VSS cap_cmim w=4.4u l=4.4u
 
 * input pair
 * 3 x 0.5 um (1.5 um2) each, 4.5 mV of pair sigma; the gate charge it draws
 * is taken back by the cancellers, so the area is set by offset alone
 XMINP DP INP TAIL VSS sg13_lv_nmos w=3u l=0.5u
-XMINN DN INN TAIL VSS sg13_lv_nmos w=3u l=0.5u
+XMINN DN INI TAIL VSS sg13_lv_nmos w=3u l=0.5u
 
 * kick cancellers
 * The tail fills each input channel from its gate, about 200 mV on a bare
@@ -17,15 +25,7 @@ XMINN DN INN TAIL VSS sg13_lv_nmos w=3u l=0.5u
 * channel back into the same gate as KC rises with the tail, over the same
 * range of input level and corner. Identical on both inputs.
 XMKP KC INP KC VSS sg13_lv_nmos w=3u l=0.5u
-XMKN KC INN KC VSS sg13_lv_nmos w=3u l=0.5u
-
-* INN load: 12 fF, so that VREF, with its hold cap and wire shared out over
-* 16 amplifiers, carries the RBL's capacitance for each one and the two inputs
-* take the same kick. It was sized for an RBL of 16 fF (cells 9.5 fF and an
-* estimated 6 fF of wire); the drawn column has 21 fF of RBL wire, so VREF is
-* now the lighter side by about 13 fF a column, and the trim, taken on the
-* real decisions, absorbs the mean of the kick difference this leaves.
-XCN INN VSS cap_cmim w=2.8u l=2.8u
+XMKN KC INI KC VSS sg13_lv_nmos w=3u l=0.5u
 
 * local SAE buffer
 * The resets sit on SAE and the tail on SAED, two stages later, so the
@@ -76,11 +76,16 @@ XMOPP OPB OP VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMOPN OPB OP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMONP ONB ON VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMONN ONB ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* set and reset drivers
-XMSETP QI OP VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMSETN QBI OPB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMRSTP QBI ON VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMRSTN QI ONB VSS VSS sg13_lv_nmos w=1u l=0.13u
+* set and reset drivers, each behind a device that conducts only while SAE
+* is high, so the latch takes one decision a read and holds it once SAE falls
+XMSETP QI OP SP VDD sg13_lv_pmos w=1u l=0.13u
+XMSETG SP SAEB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMSETN QBI OPB SN VSS sg13_lv_nmos w=1u l=0.13u
+XMSETH SN SAE VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMRSTP QBI ON RP VDD sg13_lv_pmos w=1u l=0.13u
+XMRSTG RP SAEB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMRSTN QI ONB RN VSS sg13_lv_nmos w=1u l=0.13u
+XMRSTH RN SAE VSS VSS sg13_lv_nmos w=2u l=0.13u
 * keeper holds Q while SAE is low, weak so the drivers flip it
 XMK1P QBI QI VDD VDD sg13_lv_pmos w=0.15u l=0.3u
 XMK1N QBI QI VSS VSS sg13_lv_nmos w=0.15u l=0.3u

@@ -49,7 +49,7 @@ def macro():
         "* control and decode",
         f"XCTRL CLK EN WE {bus('A', 4)} {bus('D', BITS)} WREP RREP EN_L WE_L {bus('A_L', 4)} {bus('D_L', BITS)} PRE_B WLEN WEN SAE_S REF_EN VDD VSS gulf_ctrl",
         f"XDEC {bus('A_L', 4)} WE_L WLEN {bus('WWL', ROWS)} {bus('RWL', ROWS)} WREP RREP VDD VSS gulf_rowdec",
-        "XSED SAE_S SAE VDD VSS gulf_sedelay",
+        "XSED SAE_S RREP SAE VDD VSS gulf_sedelay",
         "XREF REF_EN TRIM0 TRIM1 TRIM2 VREF VDD VSS gulf_ref",
         "* columns",
     ]

@@ -14,11 +14,17 @@ TRIM_VDD = 0.8
 TRIM_TEMP = 27
 ROOT = Path(__file__).resolve().parent.parent
 
-# Gate loads of the 15 columns that the slice leaves out, from kit devices at tt:
-# access gate 0.47 fF, read gate 1.0 fF, precharge 4.3 fF, write driver 3.0 fF a column.
-OTHER_COLUMNS = {"wwl": 14, "rwl": 15, "pre_b": 65, "wen": 45}
+# Gate loads of the 15 columns that the slice leaves out, from kit devices at tt: access gate 0.47 fF,
+# write precharge 3.0 fF and write driver 3.0 fF a column. Their read gates and read precharge are
+# on the stand-in bitline below.
+OTHER_COLUMNS = {"wwl": 14, "pre_b": 45, "wen": 45}
 WIRE_FF = 35
 LOAD_COLUMNS = 15
+RBL_WIRE_FF = 21
+# What the other 15 columns read: 'zeros' (their read stacks on) or 'ones' (off). The zeros pattern
+# moves their amplifiers' inputs and kicks furthest from the tested column's, and was the worse of
+# the two at tt, so every slice uses it.
+LOAD_PATTERN = "zeros"
 
 
 def bus(name, count):
@@ -29,22 +35,42 @@ def cell_node(row, side="q"):
     return f"xcol.xc{row}.{side}"
 
 
-def core(reference="VREF"):
+def core(reference="VREF", shift=False):
     """Reference, column and the 16 sense amplifiers on VREF, first in every slice deck.
 
     ngspice draws mismatch instance by instance in netlist order, so decks that
     begin with these same lines hold the same sample of these blocks. The
     column's SA takes its reference from the net named, which the window decks
-    tie to VREF through a series offset source.
+    tie to VREF through a series offset source. With shift, the string's tap
+    reaches VREF through a source that moves the reference of all 16 SAs.
     """
     lines = [
-        "xref REF_EN TRIM0 TRIM1 TRIM2 VREF VDD 0 gulf_ref",
+        f"xref REF_EN TRIM0 TRIM1 TRIM2 {'VTAP' if shift else 'VREF'} VDD 0 gulf_ref",
         f"xcol {bus('WWL', ROWS)} {bus('RWL', ROWS)} PRE_B WEN D_L0 SAE {reference} Q VDD 0 gulf_column",
         "cq Q 0 20f",
     ]
-    # VREF and SAE see the other 15 sense amplifiers; their bitlines sit at VDD, as after a read of ones
-    lines += ["xsaload VDD VREF SAE QX VDD 0 gulf_sa_load", f"cqx QX 0 {LOAD_COLUMNS * 20}f"]
+    # the other 15 SAs load VREF and SAE from the stand-in of their bitlines
+    lines += ["xsaload RBLX VREF SAE QX VDD 0 gulf_sa_load", f"cqx QX 0 {LOAD_COLUMNS * 20}f"]
     lines += [f"cvref VREF 0 {WIRE_FF}f", f"csae SAE 0 {WIRE_FF}f"]
+    lines += load_bitline(LOAD_PATTERN)
+    if shift:
+        lines.append("vshift VREF VTAP dc 0")
+    return lines
+
+
+def load_bitline(pattern):
+    """The other 15 columns' read bitlines as one: kit devices with m = 15, reading all '0' or all '1'.
+
+    Each row has its access device; one storage device stands for the cells of the row
+    being read, since only one read wordline is high at a time.
+    """
+    if pattern not in ("zeros", "ones"):
+        raise sim.SimulationError(f"load pattern {pattern!r}: not zeros or ones")
+    bit = "VDD" if pattern == "zeros" else "0"
+    lines = [f"xlpre RBLX PRE_B VDD VDD sg13_lv_pmos w=1u l=0.13u m={LOAD_COLUMNS}",
+             f"xlstore RXX {bit} 0 0 sg13_lv_nmos w=0.6u l=0.15u m={LOAD_COLUMNS}",
+             f"crblx RBLX 0 {LOAD_COLUMNS * RBL_WIRE_FF}f"]
+    lines += [f"xlread{row} RBLX RWL{row} RXX 0 sg13_lv_nmos w=0.6u l=0.15u m={LOAD_COLUMNS}" for row in range(ROWS)]
     return lines
 
 
@@ -68,29 +94,31 @@ def load_amplifiers(netlist):
     return lines + [".ends gulf_sa_load"]
 
 
-def pattern_ics(pattern, vdd, vref):
+def pattern_ics(pattern, vdd, vref, shift=False):
     """Cell states by initial condition, bitlines precharged, VREF and the SAs' samples of it settled."""
     ics = [f".ic v({cell_node(row, 'q')})={pattern[row] * vdd} v({cell_node(row, 'qb')})={(1 - pattern[row]) * vdd}"
            for row in range(ROWS)]
-    ics.append(f".ic v(xcol.rbl)={vdd} v(xcol.wbl)={vdd} v(xcol.wblb)={vdd}")
+    ics.append(f".ic v(xcol.rbl)={vdd} v(xcol.wbl)={vdd} v(xcol.wblb)={vdd} v(RBLX)={vdd}")
     # the cmim plates sit behind the kit model's series resistor, so they get their own condition
-    nodes = ["VREF", "xref.xcref.1", "xcol.xsa.xcn.1", "xsaload.xcn.1"]
+    nodes = ["VREF", "xref.xcref.1", "xcol.xsa.ini", "xcol.xsa.xcn.1", "xsaload.ini", "xsaload.xcn.1"]
+    if shift:
+        nodes.append("VTAP")
     ics += [f".ic v({node})={vref:.5f}" for node in nodes]
     return ics
 
 
-SENSE_DELAY = "xsed SAE_S SAE VDD 0 gulf_sedelay"
+SENSE_DELAY = "xsed SAE_S RREP SAE VDD 0 gulf_sedelay"
 
 
-def circuit(pattern, vdd, vref, reference="VREF"):
+def circuit(pattern, vdd, vref, reference="VREF", shift=False):
     """The whole slice: the core and sense delay, then control and decoder with the other columns' loads."""
     # the sense delay follows the core, so the margin decks, which drop control and decoder, keep its sample
-    lines = core(reference) + [SENSE_DELAY] + [
+    lines = core(reference, shift) + [SENSE_DELAY] + [
         f"xctrl CLK EN WE {bus('A', 4)} {bus('D', 16)} WREP RREP EN_L WE_L {bus('A_L', 4)} {bus('D_L', 16)} "
         "PRE_B WLEN WEN SAE_S REF_EN VDD 0 gulf_ctrl",
         f"xdec {bus('A_L', 4)} WE_L WLEN {bus('WWL', ROWS)} {bus('RWL', ROWS)} WREP RREP VDD 0 gulf_rowdec",
     ]
-    return lines + control_loads() + pattern_ics(pattern, vdd, vref)
+    return lines + control_loads() + pattern_ics(pattern, vdd, vref, shift)
 
 
 def control_loads():
@@ -98,7 +126,7 @@ def control_loads():
     lines = []
     for row in range(ROWS):
         lines.append(f"cwwl{row} WWL{row} 0 {OTHER_COLUMNS['wwl'] + WIRE_FF}f")
-        lines.append(f"crwl{row} RWL{row} 0 {OTHER_COLUMNS['rwl'] + WIRE_FF}f")
+        lines.append(f"crwl{row} RWL{row} 0 {WIRE_FF}f")
     lines += [f"cpre PRE_B 0 {OTHER_COLUMNS['pre_b'] + WIRE_FF}f",
               f"cwen WEN 0 {OTHER_COLUMNS['wen'] + WIRE_FF}f"]
     return lines
@@ -117,28 +145,39 @@ def trim_sources(code, vdd):
 SETTLE_NS = 14.0
 
 
-def deck(header, netlist, cycles, pattern, code, vdd, vref, saves, measures, reference="VREF"):
-    """A slice deck: header, cells, stimulus and a transient that ends once the last read has latched."""
+def deck(header, netlist, cycles, pattern, code, vdd, vref, saves, measures, reference="VREF", shift=False):
+    """A slice deck: header, cells, stimulus and a transient that ends once the last read has latched.
+
+    The transient starts from an operating point that holds the initial conditions, so every
+    device's charge, and the reference behind the SAs' isolating resistors, starts settled.
+    """
     stop = stimulus.rise_ns(len(cycles) - 1) + SETTLE_NS
     lines = ["* gulf column slice", header.rstrip(), f".include {netlist}",
              f".include {ROOT / 'cells' / 'gulf_column.spice'}", *load_amplifiers(netlist), "vdd VDD 0 dc {vdd}"]
-    lines += circuit(pattern, vdd, vref, reference)
+    lines += circuit(pattern, vdd, vref, reference, shift)
+    lines += latch_ics(pattern, cycles, vdd)
     if reference != "VREF":
         lines.append(f"voffset {reference} VREF dc 0")
     lines += stimulus.sources(cycles, vdd)
     lines += trim_sources(code, vdd)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
-              f"tran 0.05n {stop:.3f}n 0 {stimulus.STEP_LIMIT_NS}n uic", *measures, "echo gulf_done", ".endc", ".end"]
+              f"tran 0.05n {stop:.3f}n 0 {stimulus.STEP_LIMIT_NS}n", *measures, "echo gulf_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def latch_ics(pattern, cycles, vdd):
+    """The SA's output latch set against the first read's bit, so that a read that does not decide fails."""
+    first = next((cycle for cycle in cycles if cycle.enable and not cycle.write), None)
+    if first is None:
+        return []
+    bit = pattern[first.row]
+    return [f".ic v(xcol.xsa.qi)={(1 - bit) * vdd} v(xcol.xsa.qbi)={bit * vdd}"]
 
 
 def read_cycles(rows):
     """One read a row, EN high throughout."""
     return [Cycle(enable=True, row=row) for row in rows]
 
-
-SLICE_SAVES = ["v(CLK)", "v(SAE)", "v(VREF)", "v(xcol.rbl)", "v(Q)"] + \
-    [f"v({cell_node(row, side)})" for row in range(ROWS) for side in ("q", "qb")]
 
 
 def read_windows(cycles):
@@ -192,90 +231,56 @@ def choose_code(passing):
     return (passing[0] + passing[-1]) // 2
 
 
-# The SA's StrongARM outputs and the node its reference-side input device sees
-SA_OUTPUTS = ("v(xcol.xsa.op)", "v(xcol.xsa.on)")
-SA_REFERENCE = "v(vref)"
-DECISION_DROP = 0.1
-TRIM_SAVES = SLICE_SAVES + [name for name in SA_OUTPUTS + (SA_REFERENCE,)
-                            if name.lower() not in [saved.lower() for saved in SLICE_SAVES]]
-
-
-def levels_at_decision(table, cycles, vdd, pattern):
-    """RBL and the SA's reference input as each read decides, after checking every storage node there.
-
-    The decision is taken where the first StrongARM output has fallen a tenth of VDD below the supply:
-    the tail's kick is on both inputs by then, and the latch starts to regenerate.
-    """
-    outputs = [name.lower() for name in SA_OUTPUTS]
-    reference = SA_REFERENCE.lower()
-    column = sim.columns(table, ["time", "v(sae)", "v(xcol.rbl)", reference, *outputs] +
-                         [f"v({cell_node(row, 'q')})" for row in range(ROWS)])
-    time = column["time"]
-    lower = np.minimum(column[outputs[0]], column[outputs[1]])
-    found = []
-    for index, cycle, start, end in read_windows(cycles):
-        sense = sense_instant(time, column["v(sae)"], vdd, index, cycle, start, end)
-        decided = waves.crossing(time, lower, (1 - DECISION_DROP) * vdd, False, sense, end)
-        if decided is None:
-            raise sim.SimulationError(f"cycle {index}: the sense amplifier never decided "
-                                      f"on the read of row {cycle.row}")
-        for row in range(ROWS):
-            held = waves.level_at(time, column[f"v({cell_node(row, 'q')})"], decided)
-            if not abs(held - pattern[row] * vdd) <= 0.2 * vdd:
-                raise sim.SimulationError(f"cycle {index}: cell of row {row} holds {held:.3f} V, "
-                                          f"not its bit {pattern[row]}, as the read decides")
-        found.append({"row": cycle.row, "decided_s": decided,
-                      "rbl": waves.level_at(time, column["v(xcol.rbl)"], decided),
-                      "reference": waves.level_at(time, column[reference], decided)})
-    return found
-
-
 def trim(header, netlist, folder):
     """Trim on the slice at 0.8 V and 27 C: rows 0 to 14 hold 0, row 15 holds 1, as production does.
 
-    The transient reads both rows at the top code. The '1' level is referred to the settled reference
-    by the move of the reference at its decision, so the kick on both inputs counts. The '0' read is
-    decided again at lower references until it reads wrong: at the trim condition the '0' bitline ends
-    below the input pair's range, where the decision follows the reference input's own level and not
-    the bitline's, so its edge is the lowest reference that still reads it right.
+    The transient reads both rows at the top code. The '1' edge is the '1' read's level as the
+    amplifier sees it at SAE's 50% point, referred to the settled reference. The '0' edge is the
+    lowest reference at which the '0' read still reads right, found by shifting the reference of all
+    16 amplifiers together from the top code, so each level is judged as a code at that level would be.
     """
     header = sim.header_at(header, vdd=TRIM_VDD, temp=TRIM_TEMP)
     pattern = {row: int(row == 15) for row in range(ROWS)}
     cycles = read_cycles([15, 0])
     settled = reference_levels(header, netlist, TRIM_VDD, folder, "trim_reference")
-    state = branch_nets(netlist)
-    saves = unique(TRIM_SAVES + branch_saves(state))
+    state = branch_nets(netlist, shift=True)
+    saves = branch_saves(state)
     text = deck(header, netlist, cycles, pattern, TRIM_CODE, TRIM_VDD, settled[TRIM_CODE], saves,
-                ["wrdata trim_slice.txt " + " ".join(saves)], REFERENCE_INPUT)
+                ["wrdata trim_slice.txt " + " ".join(saves)], shift=True)
     sim.run(text, folder, "trim_slice")
-    table = sim.read_table(Path(folder) / "trim_slice.txt")
-    reads = levels_at_decision(table, cycles, TRIM_VDD, pattern)
+    reads = branch_points(sim.read_table(Path(folder) / "trim_slice.txt"), cycles, TRIM_VDD, state)
     one = next(read for read in reads if read["row"] == 15)
     zero = next(read for read in reads if read["row"] == 0)
-    kick_one = one["reference"] - settled[TRIM_CODE]
+    one_edge = settled[TRIM_CODE] + one["gap_sense"]
+    result = {"code": None, "passing": [], "v_zero": zero["rbl"], "v_one": one["rbl"], "zero_edge": None,
+              "one_edge": one_edge, "vref_codes": settled}
+    if not (read_right(one["q"], 1, TRIM_VDD) and read_right(zero["q"], 0, TRIM_VDD)):
+        return result
 
-    # the '0' edge: read row 0 again with the reference lowered step by step
-    branch = next(read for read in branch_points(table, cycles, TRIM_VDD, state) if read["row"] == 0)
-    if not read_right(branch["q"], 0, TRIM_VDD):
-        return {"code": None, "passing": [], "v_zero": zero["rbl"], "v_one": one["rbl"], "zero_edge": None,
-                "kick_one": kick_one, "vref_codes": settled}
-    log = sim.run(margin_deck(header, netlist, TRIM_CODE, TRIM_VDD, branch, 0, -branch["gap"]), folder,
-                  "trim_margin_0")
+    # the '0' edge: read row 0 again with the reference of every SA lowered step by step
+    log = sim.run(margin_deck(header, netlist, TRIM_CODE, TRIM_VDD, zero, 0, -zero["gap"], source="vshift"),
+                  folder, "trim_margin_0")
     zero_edge = settled[TRIM_CODE] - margin_from_log(log, 0, TRIM_VDD, "trim_margin_0")
-    passing = passing_codes(zero_edge, one["rbl"] - kick_one, settled)
-    return {"code": choose_code(passing), "passing": passing, "v_zero": zero["rbl"], "v_one": one["rbl"],
-            "zero_edge": zero_edge, "kick_one": kick_one, "vref_codes": settled}
+    passing = passing_codes(zero_edge, one_edge, settled)
+    return dict(result, code=choose_code(passing), passing=passing, zero_edge=zero_edge)
 
 
 # --- Read margin ---------------------------------------------------------------
 
 REFERENCE_INPUT = "VSENSE"
-MARGIN_SAVES = ["v(sae)", "v(vref)", f"v({REFERENCE_INPUT.lower()})", "v(xcol.rbl)", "v(q)",
-                "v(xcol.xsa.op)", "v(xcol.xsa.on)"]
+# the node the SA's reference-side input device sees, behind its isolating resistor
+SA_REFERENCE = "xcol.xsa.ini"
+MARGIN_SAVES = ["v(sae)", "v(vref)", f"v({SA_REFERENCE})", "v(xcol.rbl)", "v(q)", "v(xcol.xsa.op)",
+                "v(xcol.xsa.on)"]
 # nets that control and decoder drive; the margin decks replay them from the slice
-CONTROL_NETS = ["SAE_S", "PRE_B", "WEN", "REF_EN", "D_L0"] + \
+CONTROL_NETS = ["SAE_S", "RREP", "PRE_B", "WEN", "REF_EN", "D_L0"] + \
     [f"{name}{row}" for name in ("WWL", "RWL") for row in range(ROWS)]
+# Nets behind each margin source: the margin decks leave them free at the operating point, so they
+# settle through the SAs' isolating resistors to the level the source sets.
+BEHIND = {"voffset": ["vsense", SA_REFERENCE], "vshift": ["vref", SA_REFERENCE, "xsaload.ini"]}
 BRANCH_LEAD_NS = 0.2
+# Q is judged this long after SAE has fallen through a tenth of VDD, past the output buffer's delay
+JUDGE_LAG_NS = 0.1
 REPLAY_OHMS = 10
 RAIL_FRACTION = 0.1
 MARGIN_BRACKET = 0.03
@@ -369,12 +374,13 @@ def state_nets(lines, cells):
     return [net for net in found if net not in ("0", "vdd")]
 
 
-def branch_nets(netlist):
+def branch_nets(netlist, shift=False):
     """The nets that hold a margin deck's state: those of the core and the sense delay, less replayed ones."""
     cells = subcircuits(Path(netlist).read_text() + (ROOT / "cells" / "gulf_column.spice").read_text() +
                         "\n".join(load_amplifiers(netlist)))
     skip = {net.lower() for net in CONTROL_NETS} | {REFERENCE_INPUT.lower()}
-    return [net for net in state_nets(core(REFERENCE_INPUT) + [SENSE_DELAY], cells) if net not in skip]
+    reference = "VREF" if shift else REFERENCE_INPUT
+    return [net for net in state_nets(core(reference, shift) + [SENSE_DELAY], cells) if net not in skip]
 
 
 def thinned(time, wave, tolerance=2e-4):
@@ -395,30 +401,30 @@ def branch_points(table, cycles, vdd, state):
     """For each read of the slice: the real decision, and the state and control waves to decide it again.
 
     The branch is taken just before SAE starts to rise, while every SA is held in
-    reset. The read is judged where its wordline falls or SAE starts to fall,
-    whichever comes first; the output must be near a rail there. The estimate is
+    reset. The output latch takes the decision only while SAE is high, so the read
+    is judged just after SAE has fallen through a tenth of VDD, and the output
+    must be near a rail there. The levels and the sense gap (RBL less the SA's
+    reference input) are taken at SAE's 50% point; the margin search starts from
     the input difference where the first StrongARM output has fallen a tenth of VDD.
     """
     controls = [f"v({net.lower()})" for net in CONTROL_NETS]
-    column = sim.columns(table, ["time", "v(sae)", "v(q)", "v(xcol.rbl)", "v(vref)",
-                                 f"v({REFERENCE_INPUT.lower()})", "v(xcol.xsa.op)", "v(xcol.xsa.on)"] +
+    column = sim.columns(table, ["time", "v(sae)", "v(q)", "v(xcol.rbl)", "v(vref)", f"v({SA_REFERENCE})",
+                                 "v(xcol.xsa.op)", "v(xcol.xsa.on)"] +
                          controls + [f"v({net})" for net in state])
     lower = np.minimum(column["v(xcol.xsa.op)"], column["v(xcol.xsa.on)"])
     time = column["time"]
+    gap = column["v(xcol.rbl)"] - column[f"v({SA_REFERENCE})"]
     found = []
     for index, cycle, start, end in read_windows(cycles):
         sense = sense_instant(time, column["v(sae)"], vdd, index, cycle, start, end)
         rise = waves.crossing(time, column["v(sae)"], 0.02 * vdd, True, start, end)
-        if rise is None:
+        half = waves.crossing(time, column["v(sae)"], vdd / 2, True, start, end)
+        if rise is None or half is None:
             raise sim.SimulationError(f"cycle {index}: SAE never rose on the read of row {cycle.row}")
-        # a slow corner's SAE can still be high where the slice ends; the wordline's fall then decides
-        reset = waves.crossing(time, column["v(sae)"], (1 - RAIL_FRACTION) * vdd, False, sense, end)
-        closed = waves.crossing(time, column[f"v(rwl{cycle.row})"], (1 - RAIL_FRACTION) * vdd, False, sense, end)
-        ends = [instant for instant in (reset, closed) if instant is not None]
-        if not ends:
-            raise sim.SimulationError(f"cycle {index}: neither SAE nor the wordline of row {cycle.row} fell "
-                                      "after the read")
-        decision = min(ends)
+        closed = waves.crossing(time, column["v(sae)"], RAIL_FRACTION * vdd, False, half, end)
+        if closed is None:
+            raise sim.SimulationError(f"cycle {index}: SAE never fell after the read of row {cycle.row}")
+        decision = closed + JUDGE_LAG_NS * 1e-9
         decided = waves.crossing(time, lower, (1 - RAIL_FRACTION) * vdd, False, sense, decision)
         if decided is None:
             raise sim.SimulationError(f"cycle {index}: the sense amplifier never moved on the read of row {cycle.row}")
@@ -429,12 +435,12 @@ def branch_points(table, cycles, vdd, state):
             times = np.concatenate(([branch], time[inside], [decision + 0.1e-9]))
             values = np.interp(times, time, column[name])
             replay[net] = thinned(times - branch, values)
-        found.append({"row": cycle.row, "branch_s": branch, "sense_s": sense, "decision_s": decision,
+        found.append({"row": cycle.row, "branch_s": branch, "sense_s": half, "decision_s": decision,
                       "q": waves.level_at(time, column["v(q)"], decision),
-                      "rbl": waves.level_at(time, column["v(xcol.rbl)"], sense),
-                      "vref": waves.level_at(time, column["v(vref)"], sense),
-                      "gap": waves.level_at(time, column["v(xcol.rbl)"] - column[f"v({REFERENCE_INPUT.lower()})"],
-                                            decided),
+                      "rbl": waves.level_at(time, column["v(xcol.rbl)"], half),
+                      "vref": waves.level_at(time, column["v(vref)"], half),
+                      "gap_sense": waves.level_at(time, gap, half),
+                      "gap": waves.level_at(time, gap, decided),
                       "state": {net: waves.level_at(time, column[f"v({net})"], branch) for net in state},
                       "replay": replay})
     return found
@@ -481,17 +487,26 @@ def read_right(q, bit, vdd):
     return q > (1 - RAIL_FRACTION) * vdd if bit else q < RAIL_FRACTION * vdd
 
 
-def margin_deck(header, netlist, code, vdd, read, bit, estimate):
-    """One read decided again from its branch state, the series offset searched until it reads wrong.
+def margin_deck(header, netlist, code, vdd, read, bit, estimate, source="voffset"):
+    """One read decided again from its branch state, a source searched until it reads wrong.
 
     Control and decoder are left out: their nets replay the slice through a
-    small resistance, so the steps cost a fraction of the slice. The offset
-    raises the SA's reference input for a '1' and lowers it for a '0'.
+    small resistance, so the steps cost a fraction of the slice. voffset, in
+    series with the tested SA's reference input, is that SA's offset; vshift,
+    between the string's tap and VREF, moves the reference of all 16 SAs. Either
+    raises the reference for a '1' and lowers it for a '0'. The nets behind the
+    source have no initial condition, so each step's operating point settles
+    them, through the SAs' isolating resistors, at the level the source sets.
     """
+    if source not in BEHIND:
+        raise sim.SimulationError(f"margin source {source!r}: not one of {', '.join(BEHIND)}")
+    shift = source == "vshift"
     stop = read["decision_s"] - read["branch_s"]
     lines = ["* gulf read margin", header.rstrip(), f".include {netlist}",
              f".include {ROOT / 'cells' / 'gulf_column.spice'}", *load_amplifiers(netlist), "vdd VDD 0 dc {vdd}"]
-    lines += core(REFERENCE_INPUT) + [SENSE_DELAY, f"voffset {REFERENCE_INPUT} VREF dc 0"]
+    lines += core("VREF" if shift else REFERENCE_INPUT, shift) + [SENSE_DELAY]
+    if not shift:
+        lines.append(f"voffset {REFERENCE_INPUT} VREF dc 0")
     lines += control_loads() + trim_sources(code, vdd)
 
     # replay what control and decoder drove
@@ -500,12 +515,12 @@ def margin_deck(header, netlist, code, vdd, read, bit, estimate):
         knots = " ".join(f"{t * 1e9:.5f}n {v:.5f}" for t, v in zip(times, values))
         lines += [f"vreplay_{net} {net}_replay 0 pwl({knots})", f"rreplay_{net} {net}_replay {net} {REPLAY_OHMS}"]
 
-    # hold every net at its branch level for the operating point
-    lines += [f".ic v({net})={level:.6f}" for net, level in read["state"].items()]
-    return "\n".join(lines + margin_search(stop, vdd, bit, estimate)) + "\n"
+    # hold every net but those behind the source at its branch level for the operating point
+    lines += [f".ic v({net})={level:.6f}" for net, level in read["state"].items() if net not in BEHIND[source]]
+    return "\n".join(lines + margin_search(stop, vdd, bit, estimate, source)) + "\n"
 
 
-def margin_search(stop, vdd, bit, estimate):
+def margin_search(stop, vdd, bit, estimate, source="voffset"):
     """The control block that searches the offset source, each step a transient judged at its end."""
     sign = 1 if bit else -1
 
@@ -518,7 +533,7 @@ def margin_search(stop, vdd, bit, estimate):
     control = [".control", "save v(q)", "set low = 0", f"set high = {vdd:.5f}", "set wrong = 0"]
     for step, fixed in enumerate([upper, lower] + [None] * MARGIN_STEPS):
         measure = [f"let applied = {sign} * $middlev", "set appliedv = $&applied",
-                   "alter voffset dc = $appliedv", f"tran 0.05n {(stop + 0.05e-9) * 1e9:.4f}n 0 0.5n",
+                   f"alter {source} dc = $appliedv", f"tran 0.05n {(stop + 0.05e-9) * 1e9:.4f}n 0 0.5n",
                    f"meas tran q_end find v(q) at={judge}", f"echo margin_step{step} = $middlev $&q_end",
                    f"if {right}", "if $middlev > $low", "set low = $middlev", "end",
                    "else", "set wrong = 1", "if $middlev < $high", "set high = $middlev", "end", "end"]

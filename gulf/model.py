@@ -20,15 +20,19 @@ def phi(x):
 class Parameters:
     """Block figures at one corner and supply, in SI units.
 
-    i_read is the cell's read current averaged over the bitline's swing, i_leak
-    the current one unselected cell leaks onto a high RBL. t_read runs from the
-    read wordline's rise, and t_leak from the release of precharge, to the
-    sense amplifier's decision. k_kick and k_ref are the drops of RBL and VREF
-    from their levels before SAE to their levels at the decision. e_zero is how
-    far above the '0' level the amplifier places its decision (the offset at
-    that input level, and below the input pair's range the floor of that
-    range), e_one how far below the '1' level. ratios holds r(code), the
-    reference's settled level over VDD for codes 0 to 7. sigma_n is an
+    Levels are taken at sense time, SAE's 50% point. i_read is the cell's read
+    current averaged over the bitline's swing up to sense time, i_leak the
+    current one unselected cell leaks onto a high RBL. t_read runs from the
+    read wordline's 50% point, and t_leak from the release of precharge, to
+    SAE's 50% point. k_ref is how far the amplifier's reference input INI sits
+    below the settled reference at sense time. k_kick is the amplifier's own
+    kick on a '1' read, RBL's drop less INI's, from sense time to the decision.
+    e_one is how far below the kicked '1' level the amplifier places its
+    decision (its offset there). e_zero is how far above the '0' level at
+    sense time it places the '0' decision: the '0' bitline keeps falling while
+    the amplifier decides, so e_zero is the fall over the decision time t_decide
+    (negative), and the '0' read's own kick is inside it. ratios holds r(code),
+    the reference's settled level over VDD for codes 0 to 7. sigma_n is an
     estimate from .noise, since ngspice's devices are silent in a transient.
     """
 
@@ -46,54 +50,77 @@ class Parameters:
     e_zero: float
     e_one: float
     ratios: tuple
+    t_decide: float = 0.0
 
     def __post_init__(self):
         for field in fields(self):
             if field.name == "ratios":
                 continue
             value = getattr(self, field.name)
-            if not isinstance(value, (int, float)) or not math.isfinite(value):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ModelError(f"{field.name} is not a finite number: {value!r}")
         for name in ("vdd", "c_rbl", "i_read", "t_read", "t_leak"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive, not {getattr(self, name)}")
-        for name in ("i_leak", "sigma_os", "sigma_n", "sigma_i"):
+        for name in ("i_leak", "sigma_os", "sigma_n", "sigma_i", "t_decide"):
             if getattr(self, name) < 0:
                 raise ModelError(f"{name} must not be negative, not {getattr(self, name)}")
-        if len(self.ratios) != CODES or not all(isinstance(r, (int, float)) and 0 < r < 1 for r in self.ratios):
+        if not isinstance(self.ratios, (tuple, list)) or len(self.ratios) != CODES or \
+                not all(isinstance(r, (int, float)) and 0 < r < 1 for r in self.ratios):
             raise ModelError(f"ratios must be {CODES} numbers between 0 and 1: {self.ratios!r}")
         if list(self.ratios) != sorted(self.ratios):
             raise ModelError(f"ratios must rise with the code: {self.ratios!r}")
 
 
 def levels(p, code):
-    """RBL after a '0' and after a '1' read, and the reference, each at the decision."""
+    """V_rbl0, V_rbl1 and V_ref at sense time."""
     if code not in range(CODES):
         raise ModelError(f"no code {code}")
-    v_rbl0 = p.vdd - p.i_read * p.t_read / p.c_rbl - p.k_kick
-    v_rbl1 = p.vdd - LEAKING_CELLS * p.i_leak * p.t_leak / p.c_rbl - p.k_kick
+    v_rbl0 = p.vdd - p.i_read * p.t_read / p.c_rbl
+    v_rbl1 = p.vdd - LEAKING_CELLS * p.i_leak * p.t_leak / p.c_rbl
     v_ref = p.vdd * p.ratios[code] - p.k_ref
     return v_rbl0, v_rbl1, v_ref
 
 
+def decision_levels(p, code):
+    """Where the amplifier decides a '0' and a '1', as reference levels at sense time."""
+    v_rbl0, v_rbl1, _ = levels(p, code)
+    return v_rbl0 + p.e_zero, v_rbl1 - p.k_kick - p.e_one
+
+
+def zero_shift(c_rbl, i_decide, t_decide):
+    """e_zero: the '0' bitline's fall over the decision time."""
+    if not c_rbl > 0 or not i_decide >= 0 or not t_decide >= 0:
+        raise ModelError(f"fall over the decision time needs c_rbl > 0, i_decide >= 0 and t_decide >= 0, "
+                         f"not {c_rbl!r}, {i_decide!r}, {t_decide!r}")
+    return -i_decide * t_decide / c_rbl
+
+
 def windows(p, code):
     """W_high and W_low: the '1' decision above the reference and the reference above the '0' decision."""
-    v_rbl0, v_rbl1, v_ref = levels(p, code)
-    return v_rbl1 - p.e_one - v_ref, v_ref - (v_rbl0 + p.e_zero)
+    v_zero, v_one = decision_levels(p, code)
+    _, _, v_ref = levels(p, code)
+    return v_one - v_ref, v_ref - v_zero
 
 
-def sigma(p):
-    """Spread of the decision: sense offset, sense noise and the read current's spread on the '0' level."""
-    return math.sqrt(p.sigma_os ** 2 + p.sigma_n ** 2 + (p.t_read * p.sigma_i / p.c_rbl) ** 2)
+def sigma(p, bit=0):
+    """Spread of one side's decision: sense offset and noise, and on the '0' side the read current's spread."""
+    spread = p.sigma_os ** 2 + p.sigma_n ** 2
+    if bit == 0:
+        # the '0' level at the decision moves with the current over the whole fall
+        spread += ((p.t_read + p.t_decide) * p.sigma_i / p.c_rbl) ** 2
+    elif bit != 1:
+        raise ModelError(f"no bit {bit!r}")
+    return math.sqrt(spread)
 
 
 def bit_failure(p, code):
     """P_bit: half the chance that a '1' reads under the reference, half that a '0' reads over it."""
     w_high, w_low = windows(p, code)
-    spread = sigma(p)
-    if spread <= 0:
+    spread_one, spread_zero = sigma(p, 1), sigma(p, 0)
+    if spread_one <= 0 or spread_zero <= 0:
         raise ModelError("the decision has no spread")
-    return (phi(-w_high / spread) + phi(-w_low / spread)) / 2
+    return (phi(-w_high / spread_one) + phi(-w_low / spread_zero)) / 2
 
 
 def word_failure(p, code):
@@ -106,6 +133,6 @@ def agreement(p, code, high, low):
     """Largest difference between the model's windows and a transistor run's, in volts."""
     w_high, w_low = windows(p, code)
     for name, value in (("high", high), ("low", low)):
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ModelError(f"transistor {name} window is not a finite number: {value!r}")
     return max(abs(w_high - high), abs(w_low - low))

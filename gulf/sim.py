@@ -6,9 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
+# an operating point that failed and fell back to a transient one leaves latches and ICs unsettled
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"interrupted due to error|no such command|unable to open|undefined parameter|"
-                   r"too (few|many) parameters for subcircuit|could not find a valid modelname|ic on non-existent node|no such vector", re.I | re.M)
+                   r"too (few|many) parameters for subcircuit|could not find a valid modelname|ic on non-existent node|no such vector|"
+                   r"transient op started", re.I | re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
 
 

@@ -46,13 +46,16 @@ TAP_HEIGHT = 0.64              # two contacts
 SUPPLY_WIDTH = 0.60            # VDD and VSS lanes on Metal3
 COLUMN_LEFT = 2.4              # supply lanes and port ends left of the devices
 VSS_LANE, VDD_LANE = 0.6, 1.6
-CAP_SIDE = 2.8                 # INN's cmim, w = l
+CAP_SIDE = 4.4                 # INI's cmim, w = l
 CAP_PLATE = 0.6                # the PCell's Metal5 bottom plate past its MIM
 TOPVIA1_SIZE = 0.42            # TV1.a
 TOPVIA1_PAD = 0.62             # Metal5 landing of a TopVia1
 TOPMETAL1_WIDTH = 1.64         # TM1.a
 TOPMETAL1_OVER_VIA = 0.42      # TopMetal1 past a TopVia1
-PLATE_TO_PAD = 0.30            # bottom plate to the VREF landing, over Mn.b
+PLATE_TO_PAD = 0.30            # bottom plate to the INI landing, over Mn.b
+RESISTOR_WIDTH = 0.5           # XRI, rhigh w
+RESISTOR_LENGTH = 31.0         # XRI, rhigh l, straight (b = 0)
+RESISTOR_X = 1.1               # body centre in the left margin, under the supply lanes
 
 PORTS = {"PRE_B", "WEN", "D", "SAE", "VREF", "Q"} | {f"{line}{row}" for line in ("WWL", "RWL") for row in range(16)}
 BITLINES = ("WBL", "WBLB", "RBL")
@@ -363,29 +366,29 @@ def write_driver(floor):
 
 
 def sense_amplifier(floor):
-    """gulf_sa, drawn from cells/gulf_sa.spice; INP is the column's RBL, INN its VREF."""
+    """gulf_sa, drawn from cells/gulf_sa.spice; INP is the column's RBL, INN its VREF, INI behind XRI."""
     bottom = floor.y
     half = lambda gate, nets: Mos("nmos", 1.5, 0.5, gate, nets)
 
     # input pair as A B B A halves between dummies, S/D mirrored in each pair of
     # halves: the centroids coincide, so linear gradients and the S/D direction
     # cancel, and both inputs see the same neighbours. The dummies' VSS gate
-    # track is put between the RBL and VREF tracks to shield one input from
+    # track is put between the RBL and INI tracks to shield one input from
     # the other: adjacent, they coupled 4 fF, with VSS between 1.5 fF.
     floor.row([Tap("ptap"), half("VSS", ["VSS", "VSS"]),
-               half("RBL", ["TAIL", "DP"]), half("VREF", ["DN", "TAIL"]),
-               half("VREF", ["TAIL", "DN"]), half("RBL", ["DP", "TAIL"]),
+               half("RBL", ["TAIL", "DP"]), half("INI", ["DN", "TAIL"]),
+               half("INI", ["TAIL", "DN"]), half("RBL", ["DP", "TAIL"]),
                half("VSS", ["VSS", "VSS"])],
-              ["VSS", "TAIL", "DP", "DN"], ["RBL", "VSS", "VREF"])
+              ["VSS", "TAIL", "DP", "DN"], ["RBL", "VSS", "INI"])
 
     # kick cancellers right above the pair, in its order and between dummies:
     # each input gets its charge back from a copy at the pair's own centroid,
     # so a gradient moves both cancellers alike and leaves no kick difference
     floor.row([Tap("ptap"), half("VSS", ["VSS", "VSS"]),
-               half("RBL", ["KC", "KC"]), half("VREF", ["KC", "KC"]),
-               half("VREF", ["KC", "KC"]), half("RBL", ["KC", "KC"]),
+               half("RBL", ["KC", "KC"]), half("INI", ["KC", "KC"]),
+               half("INI", ["KC", "KC"]), half("RBL", ["KC", "KC"]),
                half("VSS", ["VSS", "VSS"])],
-              ["VSS", "KC"], ["RBL", "VSS", "VREF"])
+              ["VSS", "KC"], ["RBL", "VSS", "INI"])
     inputs_top = floor.y
 
     # tail and the latch's NMOS
@@ -426,29 +429,62 @@ def sense_amplifier(floor):
                Mos("pmos", 0.5, 0.13, "ON", ["VDD", "ONB"])],
               ["VSS", "VDD", "OPB", "ONB"], ["OP", "ON"])
 
-    # set and reset drivers, keepers and the Q buffer: NMOS, then PMOS
+    # gated set and reset drivers, keepers and the Q buffer: NMOS, then PMOS
     floor.row([Tap("ptap"),
-               Mos("nmos", 1.0, 0.13, "OPB", ["QBI", "VSS"]),
-               Mos("nmos", 1.0, 0.13, "ONB", ["VSS", "QI"]),
+               Mos("nmos", 1.0, 0.13, "OPB", ["QBI", "SN"]),
+               Mos("nmos", 2.0, 0.13, "SAE", ["SN", "VSS"]),
+               Mos("nmos", 2.0, 0.13, "SAE", ["VSS", "RN"]),
+               Mos("nmos", 1.0, 0.13, "ONB", ["RN", "QI"]),
                Mos("nmos", 0.15, 0.3, "QI", ["QBI", "VSS"]),
                Mos("nmos", 0.15, 0.3, "QBI", ["VSS", "QI"]),
                Mos("nmos", 1.5, 0.13, "QBI", ["Q", "VSS"])],
-              ["VSS", "QBI", "QI", "Q"], ["OPB", "ONB", "QI", "QBI"])
+              ["VSS", "QBI", "QI", "Q", "SN", "RN"], ["OPB", "ONB", "QI", "QBI", "SAE"])
     floor.row([Tap("ntap"),
-               Mos("pmos", 1.0, 0.13, "OP", ["QI", "VDD"]),
-               Mos("pmos", 1.0, 0.13, "ON", ["VDD", "QBI"]),
+               Mos("pmos", 1.0, 0.13, "OP", ["QI", "SP"]),
+               Mos("pmos", 2.0, 0.13, "SAEB", ["SP", "VDD"]),
+               Mos("pmos", 2.0, 0.13, "SAEB", ["VDD", "RP"]),
+               Mos("pmos", 1.0, 0.13, "ON", ["RP", "QBI"]),
                Mos("pmos", 0.15, 0.3, "QI", ["QBI", "VDD"]),
                Mos("pmos", 0.15, 0.3, "QBI", ["VDD", "QI"]),
                Mos("pmos", 3.0, 0.13, "QBI", ["Q", "VDD", "Q"], ng=2)],
-              ["VDD", "QBI", "QI", "Q"], ["OP", "ON", "QI", "QBI"])
-    reference = round(floor.lanes["RBL"] - LANE_PITCH, 3)
-    lanes = floor.finish(floor.free_lanes(16, reserved=[reference]), fixed={"VREF": reference})
+              ["VDD", "QBI", "QI", "Q", "SP", "RP"], ["OP", "ON", "QI", "QBI", "SAEB"])
 
-    # INN's cmim over the input rows, and the VREF lane between it and the RBL
-    # lane: the two inputs' loads and wires run side by side into the pair, so
-    # the SA's own switching couples into both alike and its difference cancels.
-    # The bottom plate (Metal5) is strapped to the VSS lane on Metal5.
-    lane, middle = lanes["VREF"], snap((bottom + inputs_top) / 2)
+    # XRI up the left margin
+    # Its INI head sits on the first input row's INI track, so INI stays
+    # within the input rows; VREF, driven from the reference, takes the long
+    # way to its pin at the top head. Poly under the supply lanes breaks no rule.
+    resistor = floor.pcell("rhigh", w=f"{RESISTOR_WIDTH}u", l=f"{RESISTOR_LENGTH}u")
+    heads = sorted(shape.dbbox().center().y for shape in resistor.each_shape(floor.layout.layer(*METAL[1])) if shape.is_box())
+    entry = floor.block_nets["INI"][0]
+    origin = entry.y - heads[0]
+    floor.top.insert(db.DCellInstArray(resistor.cell_index(), db.DTrans(db.DVector(RESISTOR_X - RESISTOR_WIDTH / 2, origin))))
+    floor.via1(RESISTOR_X, entry.y)
+    entry.xs.append(RESISTOR_X)
+
+    # gather the block's tracks on Metal3 lanes
+    reference = round(floor.lanes["RBL"] - LANE_PITCH, 3)
+    lanes = floor.finish(floor.free_lanes(16, reserved=[reference]), fixed={"INI": reference})
+
+    # VREF pin at the top head
+    top = origin + heads[-1]
+    reach = RESISTOR_X + VIA_SIZE / 2 + VIA_ENDCAP
+    for tracks in floor.block_tracks.values():
+        for track in tracks:
+            left = max(min(track.xs) - VIA_SIZE / 2 - VIA_ENDCAP, 0.0)
+            assert abs(track.y - top) >= TRACK_PITCH or left >= reach + TRACK_PITCH - METAL_WIDTH, \
+                f"VREF pin at {top:.2f} um meets the track at {track.y:.2f} um"
+    floor.via1(RESISTOR_X, top)
+    floor.box(METAL[2], 0.0, top - METAL_WIDTH / 2, reach, top + METAL_WIDTH / 2)
+    floor.label(2, "VREF", 0.1, top)
+    floor.centred((METAL[2][0], PIN), 0.1, top, 0.2, METAL_WIDTH)
+
+    # INI's cmim over the input rows, beside the RBL lane
+    # The cmim is INI's copy of the RBL's capacitance, and the INI lane runs
+    # between it and the RBL lane: the two inputs' loads and wires lie side by
+    # side into the pair, so the SA's own switching couples into RBL and INI
+    # alike and the difference cancels. The bottom plate (Metal5) is strapped
+    # to the VSS lane on Metal5.
+    lane, middle = lanes["INI"], snap((bottom + inputs_top) / 2)
     x = snap(lane - TOPVIA1_PAD / 2 - PLATE_TO_PAD - CAP_PLATE - CAP_SIDE)
     cap = floor.pcell("cmim", w=f"{CAP_SIDE}u", l=f"{CAP_SIDE}u")
     floor.top.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(db.DVector(x, middle - CAP_SIDE / 2))))
@@ -457,13 +493,13 @@ def sense_amplifier(floor):
     floor.via_up(VSS_LANE, middle, 5)
     floor.box(METAL[5], VSS_LANE - SUPPLY_WIDTH / 2, middle - SUPPLY_WIDTH / 2, x - CAP_PLATE + 0.2, middle + SUPPLY_WIDTH / 2)
 
-    # take the top plate out to the VREF lane
+    # take the top plate out to the INI lane
     floor.via_up(lane, middle, 5)
     floor.centred(METAL[5], lane, middle, TOPVIA1_PAD, TOPVIA1_PAD)
     floor.centred(TOPVIA1, lane, middle, TOPVIA1_SIZE, TOPVIA1_SIZE)
     floor.box(TOPMETAL1, x + CAP_SIDE / 2, middle - TOPMETAL1_WIDTH / 2,
               lane + TOPVIA1_SIZE / 2 + TOPMETAL1_OVER_VIA, middle + TOPMETAL1_WIDTH / 2)
-    ys = [track.y for track in floor.block_tracks["VREF"]]
+    ys = [track.y for track in floor.block_tracks["INI"]]
     floor.box(METAL[3], lane - METAL_WIDTH / 2, min(ys + [middle]) - 0.2, lane + METAL_WIDTH / 2, max(ys + [middle]) + 0.2)
 
 

@@ -575,8 +575,8 @@ def test_standby_run_without_waves_exits_non_zero(signoff, capsys):
 # === benches/window.py ==========================================================
 
 SETTLED_CODES = [0.40, 0.42, 0.44, 0.46, 0.48, 0.50, 0.52, 0.54]
-ONE = {"row": 8, "rbl": 0.75, "vref": 0.45, "q": 0.8, "gap": 0.2}
-ZERO = {"row": 7, "rbl": 0.10, "vref": 0.44, "q": 0.0, "gap": -0.05}
+ONE = {"row": 8, "rbl": 0.75, "vref": 0.45, "q": 0.8, "gap": 0.2, "gap_sense": 0.29}
+ZERO = {"row": 7, "rbl": 0.10, "vref": 0.44, "q": 0.0, "gap": -0.05, "gap_sense": -0.12}
 
 
 def margin_steps(margin, right_q, wrong_q):
@@ -594,7 +594,7 @@ def patch_window(monkeypatch, calls, reads=(ONE, ZERO), code=2):
         calls["branches"] = (cycles, state)
         return [dict(read) for read in reads]
 
-    def margin_deck(header, netlist, code_, vdd, read, bit, estimate):
+    def margin_deck(header, netlist, code_, vdd, read, bit, estimate, source="voffset"):
         calls.setdefault("margins", []).append((code_, read["row"], bit, estimate))
         return f"* margin of a {bit}\n"
 
@@ -621,6 +621,9 @@ def test_window_figures(signoff, monkeypatch, capsys, reads):
     assert found["untrimmed_high_mv"] == pytest.approx(139.75, abs=1e-6)
     assert found["untrimmed_low_mv"] == pytest.approx(84.75, abs=1e-6)
     assert found["rbl_one_v"] == 0.75 and found["rbl_zero_v"] == 0.1 and found["vref_v"] == 0.45
+    # the gaps at SAE's 50% point, each taken from its own read and signed for its side
+    assert found["gap_high_mv"] == pytest.approx(290, abs=1e-6)
+    assert found["gap_low_mv"] == pytest.approx(120, abs=1e-6)
     cycles, state = calls["branches"]
     assert [cycle.row for cycle in cycles] == [8, 7]
     assert "xcol.xsa.tail" in state and "xsaload.tail" in state and "vref" in state

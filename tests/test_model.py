@@ -12,10 +12,11 @@ from gulf import model, sim
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NS = 1e-9
 
-# 20 uA for 1 ns on 50 fF takes 0.4 V off RBL; code 4 of r(k) = (2 + k)/10 is 0.48 V at 0.8 V
+# 20 uA for 1 ns on 50 fF takes 0.4 V off RBL by sense time, and 0.25 ns more of it 0.1 V by the '0'
+# decision; code 4 of r(k) = (2 + k)/10 is 0.48 V at 0.8 V
 KNOWN = dict(vdd=0.8, c_rbl=50e-15, i_read=20e-6, i_leak=1e-9, t_read=1e-9, t_leak=2e-9, k_kick=0.01,
-             k_ref=0.02, sigma_os=0.004, sigma_n=0.003, sigma_i=1e-6, e_zero=0.03, e_one=0.005,
-             ratios=tuple((2 + code) / 10 for code in range(8)))
+             k_ref=0.02, sigma_os=0.004, sigma_n=0.003, sigma_i=1e-6, e_zero=-0.1, e_one=0.005,
+             ratios=tuple((2 + code) / 10 for code in range(8)), t_decide=0.25e-9)
 
 
 def parameters(**changes):
@@ -31,55 +32,115 @@ def load_bench():
 
 # --- equations ------------------------------------------------------------------
 
-def test_levels_known_answer():
+def test_levels_at_sense_time_known_answer():
     v_rbl0, v_rbl1, v_ref = model.levels(parameters(), 4)
-    assert v_rbl0 == pytest.approx(0.39, abs=1e-9)
-    assert v_rbl1 == pytest.approx(0.7894, abs=1e-9)
+    # no kick on any level at sense time
+    assert v_rbl0 == pytest.approx(0.4, abs=1e-9)
+    assert v_rbl1 == pytest.approx(0.7994, abs=1e-9)
     assert v_ref == pytest.approx(0.46, abs=1e-9)
+
+
+def test_decision_levels_kick_only_on_the_one_read():
+    v_zero, v_one = model.decision_levels(parameters(), 4)
+    assert v_zero == pytest.approx(0.3, abs=1e-9)
+    assert v_one == pytest.approx(0.7844, abs=1e-9)
+    # a larger '1' kick moves the '1' decision only
+    v_zero_kicked, v_one_kicked = model.decision_levels(parameters(k_kick=0.05), 4)
+    assert v_zero_kicked == pytest.approx(0.3, abs=1e-9)
+    assert v_one_kicked == pytest.approx(0.7444, abs=1e-9)
 
 
 def test_windows_known_answer_and_sides():
     w_high, w_low = model.windows(parameters(), 4)
     assert w_high == pytest.approx(0.3244, abs=1e-9)
-    assert w_low == pytest.approx(0.04, abs=1e-9)
+    assert w_low == pytest.approx(0.16, abs=1e-9)
 
 
-def test_sigma_known_answer():
-    # 1 ns of a 1 uA spread on 50 fF is 20 mV, beside 4 and 3 mV
-    assert model.sigma(parameters()) == pytest.approx(0.0206155, rel=1e-5)
+def test_zero_shift_is_the_fall_over_the_decision_time():
+    # 20 uA for 0.25 ns on 50 fF
+    assert model.zero_shift(50e-15, 20e-6, 0.25e-9) == pytest.approx(-0.1, abs=1e-12)
+    assert model.zero_shift(50e-15, 20e-6, 0.0) == 0.0
+
+
+@pytest.mark.parametrize("c_rbl, i_decide, t_decide", [(0.0, 20e-6, 1e-9), (50e-15, -1e-6, 1e-9),
+                                                       (50e-15, 20e-6, -1e-9), (50e-15, float("nan"), 1e-9)])
+def test_zero_shift_garbled_fails(c_rbl, i_decide, t_decide):
+    with pytest.raises(model.ModelError):
+        model.zero_shift(c_rbl, i_decide, t_decide)
+
+
+def test_longer_decision_widens_the_low_window():
+    shift = model.zero_shift(50e-15, 20e-6, 0.5e-9)
+    assert model.windows(parameters(e_zero=shift), 4)[1] == pytest.approx(0.26, abs=1e-9)
+
+
+def test_sigma_known_answer_each_side():
+    # '1': offset and noise only, 4 and 3 mV
+    assert model.sigma(parameters(), 1) == pytest.approx(0.005, rel=1e-9)
+    # '0': 1.25 ns of a 1 uA spread on 50 fF is 25 mV beside them
+    assert model.sigma(parameters(), 0) == pytest.approx(math.sqrt(0.005 ** 2 + 0.025 ** 2), rel=1e-9)
+    assert model.sigma(parameters()) == model.sigma(parameters(), 0)
+
+
+def test_sigma_of_no_such_bit_fails():
+    with pytest.raises(model.ModelError):
+        model.sigma(parameters(), 2)
 
 
 def test_failure_known_answer():
-    assert model.bit_failure(parameters(), 4) == pytest.approx(0.0130863, rel=1e-4)
-    assert model.word_failure(parameters(), 4) == pytest.approx(0.1900334, rel=1e-4)
+    # W_low 160 mV over 25.5 mV; W_high 324 mV over 5 mV adds nothing
+    assert model.bit_failure(parameters(), 4) == pytest.approx(8.700705e-11, rel=1e-4)
+    assert model.word_failure(parameters(), 4) == pytest.approx(1.392113e-09, rel=1e-4)
+
+
+def test_wide_windows_give_no_failures():
+    # windows like the transistors' at tt, 0.8 V, with a 30 mV '0' spread
+    p = parameters(e_zero=-0.06, k_kick=0.0, e_one=0.0, k_ref=0.0, ratios=tuple((12 + k) / 20 * 0.96 for k in range(8)))
+    w_high, w_low = model.windows(p, 3)
+    assert w_high > 0.2 and w_low > 0.2
+    assert model.bit_failure(p, 3) < 1e-15
 
 
 def test_failure_follows_the_narrow_side_either_way():
-    narrow_low = model.bit_failure(parameters(), 4)
-    # the same narrow window on the '1' side: the '0' side is now wide
-    narrow_high = model.bit_failure(parameters(e_one=0.2894, e_zero=-0.2544), 4)
-    assert model.windows(parameters(e_one=0.2894, e_zero=-0.2544), 4) == pytest.approx((0.04, 0.3244), abs=1e-9)
-    assert narrow_high == pytest.approx(narrow_low, rel=1e-6)
+    # no read-current spread, so both sides share one sigma and a narrow side counts the same either way
+    narrow_low = parameters(sigma_i=0.0, e_zero=-0.02)
+    narrow_high = parameters(sigma_i=0.0, e_zero=-0.1, e_one=0.2894)
+    assert model.windows(narrow_low, 4) == pytest.approx((0.3244, 0.08), abs=1e-9)
+    assert model.windows(narrow_high, 4) == pytest.approx((0.04, 0.16), abs=1e-9)
+    assert model.bit_failure(narrow_low, 4) == pytest.approx(model.phi(-0.08 / 0.005) / 2, rel=1e-6)
+    assert model.bit_failure(narrow_high, 4) == pytest.approx(model.phi(-0.04 / 0.005) / 2, rel=1e-6)
+
+
+def test_read_current_spread_counts_on_the_zero_side_only():
+    # the same 40 mV window on either side: the '0' side also carries 25 mV of read-current spread
+    narrow_low = parameters(e_zero=0.02)
+    narrow_high = parameters(e_one=0.2894, e_zero=-0.3)
+    assert model.windows(narrow_low, 4)[1] == pytest.approx(0.04, abs=1e-9)
+    assert model.windows(narrow_high, 4)[0] == pytest.approx(0.04, abs=1e-9)
+    zero_side = model.phi(-0.04 / math.sqrt(0.005 ** 2 + 0.025 ** 2)) / 2
+    assert model.bit_failure(narrow_low, 4) == pytest.approx(zero_side, rel=1e-6)
+    assert model.bit_failure(narrow_high, 4) == pytest.approx(model.phi(-0.04 / 0.005) / 2, rel=1e-4)
 
 
 def test_higher_code_moves_the_windows_apart():
     w_high, w_low = model.windows(parameters(), 5)
     assert w_high == pytest.approx(0.2444, abs=1e-9)
-    assert w_low == pytest.approx(0.12, abs=1e-9)
+    assert w_low == pytest.approx(0.24, abs=1e-9)
 
 
 def test_leakage_scales_with_fifteen_cells():
     _, v_rbl1, _ = model.levels(parameters(i_leak=1e-6), 4)
-    assert v_rbl1 == pytest.approx(0.8 - 0.6 - 0.01, abs=1e-9)
+    assert v_rbl1 == pytest.approx(0.8 - 0.6, abs=1e-9)
 
 
-@pytest.mark.parametrize("high, low, expected", [(0.3344, 0.045, 0.010), (0.3294, 0.060, 0.020)])
+@pytest.mark.parametrize("high, low, expected", [(0.3344, 0.165, 0.010), (0.3294, 0.180, 0.020)])
 def test_agreement_takes_the_larger_side_in_both_orders(high, low, expected):
     assert model.agreement(parameters(), 4, high, low) == pytest.approx(expected, abs=1e-9)
 
 
 @pytest.mark.parametrize("name, value", [("c_rbl", float("nan")), ("i_read", "20u"), ("t_read", 0.0),
-                                         ("c_rbl", -1e-15), ("sigma_os", -0.001), ("vdd", None)])
+                                         ("c_rbl", -1e-15), ("sigma_os", -0.001), ("vdd", None),
+                                         ("t_decide", -1e-9), ("e_zero", True)])
 def test_garbled_parameter_fails(name, value):
     with pytest.raises(model.ModelError):
         parameters(**{name: value})
@@ -93,7 +154,7 @@ def test_missing_parameter_fails():
 
 
 @pytest.mark.parametrize("ratios", [(0.2, 0.3), tuple((9 - code) / 10 for code in range(8)),
-                                    (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.2)])
+                                    (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.2), "0.2 0.3"])
 def test_reference_codes_must_be_eight_rising_fractions(ratios):
     with pytest.raises(model.ModelError):
         parameters(ratios=ratios)
@@ -111,87 +172,107 @@ def test_garbled_transistor_window_fails():
 
 # --- bench measurements ---------------------------------------------------------------
 
-def staircase(flip_at, bit, low=0.3, high=0.5, step=0.01, period=4 * NS, vdd=0.8, unresolved=False):
-    """SAE cycles with the reference stepping down; the amplifier decides the bit only on one side of flip_at.
-
-    On the other side it decides the other bit, or, unresolved, neither (both outputs stay high).
-    """
-    sae, inn, op, on = [], [], [], []
-    count = int(round((high - low) / step)) + 1
-    for index in range(count):
-        start = index * period
-        reference = high - index * step
-        right = reference > flip_at if bit == 0 else reference < flip_at
-        # OP low is a '1', ON low a '0'; wrong here means the other output fell
-        falls_op = right if bit else not right
-        if unresolved and not right:
-            op += [(start + 1.5 * NS, vdd), (start + 3.5 * NS, vdd)]
-            on += [(start + 1.5 * NS, vdd), (start + 3.5 * NS, vdd)]
-            sae += [(start + 1 * NS, 0), (start + 1.1 * NS, vdd), (start + 3 * NS, vdd), (start + 3.1 * NS, 0)]
-            inn += [(start + 0.05 * NS, reference), (start + period - 0.01 * NS, reference)]
-            continue
-        sae += [(start + 1 * NS, 0), (start + 1.1 * NS, vdd), (start + 3 * NS, vdd), (start + 3.1 * NS, 0)]
-        inn += [(start + 0.05 * NS, reference), (start + period - 0.01 * NS, reference)]
-        op += [(start + 1.5 * NS, vdd), (start + 2 * NS, 0 if falls_op else vdd), (start + 3.2 * NS, 0 if falls_op else vdd),
-               (start + 3.5 * NS, vdd)]
-        on += [(start + 1.5 * NS, vdd), (start + 2 * NS, vdd if falls_op else 0), (start + 3.2 * NS, vdd if falls_op else 0),
-               (start + 3.5 * NS, vdd)]
-    return table({"v(sae)": sae, "v(inn)": inn, "v(xsa.op)": op, "v(xsa.on)": on}, count * period)
+def column_read(slope=0.5e9, kick=0.0, ini=0.5, level=0.45, vdd=0.8, decided_ns=1.3):
+    """A column's read at no offset: SAE through VDD/2 at 1 ns, RBL at the level there falling at the slope
+    (V/s), INI held, and both inputs kicked down alike from 1.1 ns; the first output falls at decided_ns."""
+    ramp = [(t * NS, level - slope * (t - 1.0) * NS) for t in (0.0, 1.0, 3.0)]
+    # ramp before 1 ns is held at the level, so start it there
+    ramp[0] = (0.0, level)
+    return table({"v(sae)": [(0.9 * NS, 0.0), (1.1 * NS, vdd)],
+                  "v(xcol.rbl)": ramp if kick == 0 else
+                  [(0.0, level), (1.0 * NS, level), (1.1 * NS, level - slope * 0.1 * NS),
+                   (1.2 * NS, level - slope * 0.2 * NS - kick), (3.0 * NS, level - slope * 2.0 * NS - kick)],
+                  "v(xcol.xsa.ini)": [(1.1 * NS, ini), (1.2 * NS, ini - kick)],
+                  "v(xcol.xsa.op)": [(1.0 * NS, vdd), (decided_ns * NS - 0.1 * NS, vdd), (decided_ns * NS + 0.1 * NS, 0.0)],
+                  "v(xcol.xsa.on)": [(1.0 * NS, vdd)]}, 3 * NS)
 
 
-@pytest.mark.parametrize("bit, flip_at, expected", [(0, 0.412, 0.415), (1, 0.412, 0.415), (0, 0.367, 0.365), (1, 0.367, 0.365)])
-def test_decision_level_known_answer(bit, flip_at, expected):
+def test_decision_waves_known_instants():
     bench = load_bench()
-    assert bench.decision_level(staircase(flip_at, bit), 0.8, bit) == pytest.approx(expected, abs=1e-6)
+    found = bench.decision_waves(column_read(), 0.8)
+    assert found["sense"] == pytest.approx(1.0 * NS, abs=1e-13)
+    # 0.9 of VDD is reached a tenth of the way down the 0.2 ns fall
+    assert found["decided"] == pytest.approx(1.22 * NS, abs=1e-13)
 
 
-def alternating(bit, first, last):
-    """A '1' staircase (or the inverse for a '0') whose decision alternates between two references."""
-    names, data = staircase(0.412, bit)
-    references = 0.5 - 0.01 * np.arange(21)
-    swapped = [index for index, level in enumerate(references) if first >= level >= last][1::2]
-    op, on = names.index("v(xsa.op)"), names.index("v(xsa.on)")
-    for index in swapped:
-        inside = (data[:, 0] >= index * 4 * NS) & (data[:, 0] < (index + 1) * 4 * NS)
-        data[inside, op], data[inside, on] = data[inside, on].copy(), data[inside, op].copy()
-    return names, data
-
-
-@pytest.mark.parametrize("bit", [0, 1])
-def test_decision_level_takes_the_middle_of_an_alternating_band(bit):
+def test_decision_waves_missing_input_fails():
     bench = load_bench()
-    # 0.42 and 0.40 V decide the other way: the band runs from 0.43 to 0.39 V
-    assert bench.decision_level(alternating(bit, 0.431, 0.399), 0.8, bit) == pytest.approx(0.41, abs=1e-6)
-
-
-def test_decision_level_alternating_too_long_fails():
-    bench = load_bench()
+    names, data = column_read()
+    keep = [index for index, name in enumerate(names) if name != "v(xcol.xsa.ini)"]
     with pytest.raises(sim.SimulationError):
-        bench.decision_level(alternating(1, 0.481, 0.339), 0.8, 1)
+        bench.decision_waves(([names[index] for index in keep], data[:, keep]), 0.8)
 
 
-def test_decision_level_without_a_change_fails():
+def test_decision_waves_without_sense_fails():
     bench = load_bench()
+    names, data = column_read()
+    data[:, names.index("v(sae)")] = 0.0
     with pytest.raises(sim.SimulationError):
-        bench.decision_level(staircase(0.1, 0), 0.8, 0)
+        bench.decision_waves((names, data), 0.8)
 
 
-def test_decision_level_below_the_input_range():
+@pytest.mark.parametrize("edge, expected_ns", [(0.25, 0.4), (0.35, 0.2)])
+def test_decision_time_on_a_known_curve(edge, expected_ns):
     bench = load_bench()
-    assert bench.decision_level(staircase(0.412, 0, unresolved=True), 0.8, 0) == pytest.approx(0.415, abs=1e-6)
+    # 0.45 V at sense time, falling 0.5 V/ns: 0.25 V is reached 0.4 ns later, 0.35 V 0.2 ns later
+    found = bench.decision_waves(column_read(), 0.8)
+    assert bench.decision_time(found, edge) == pytest.approx(expected_ns * NS, abs=1e-13)
 
 
-def test_decision_level_of_the_wrong_bit_fails():
+def test_decision_time_takes_out_the_kick_both_inputs_share():
     bench = load_bench()
+    # 40 mV kicked off both RBL and INI after sense time: the edge is still met at 0.4 ns
+    found = bench.decision_waves(column_read(kick=0.04), 0.8)
+    assert bench.decision_time(found, 0.25) == pytest.approx(0.4 * NS, abs=1e-13)
+
+
+def test_decision_time_of_a_kick_on_rbl_alone():
+    bench = load_bench()
+    # the same kick on RBL only brings the edge 40 mV, 0.08 ns, sooner
+    names, data = column_read(kick=0.04)
+    data[:, names.index("v(xcol.xsa.ini)")] = 0.5
+    found = bench.decision_waves((names, data), 0.8)
+    assert bench.decision_time(found, 0.25) == pytest.approx(0.32 * NS, abs=1e-13)
+
+
+@pytest.mark.parametrize("edge", [0.47, -0.6])
+def test_decision_time_edge_out_of_reach_fails(edge):
+    bench = load_bench()
+    # above RBL at sense time (a swapped edge), or below where RBL ever falls
+    found = bench.decision_waves(column_read(), 0.8)
     with pytest.raises(sim.SimulationError):
-        bench.decision_level(staircase(0.412, 0, unresolved=True), 0.8, 1)
+        bench.decision_time(found, edge)
 
 
-def test_decision_level_missing_output_fails():
+@pytest.mark.parametrize("rbl_drop, ini_drop, expected", [(0.04, 0.03, 0.008), (0.03, 0.04, -0.012)])
+def test_differential_kick_both_orders(rbl_drop, ini_drop, expected):
     bench = load_bench()
-    names, data = staircase(0.412, 0)
-    with pytest.raises(sim.SimulationError):
-        bench.decision_level((names[:-1], data[:, :-1]), 0.8, 0)
+    time = np.array([0.0, 1.0, 1.2, 2.0]) * NS
+    found = {"time": time, "sense": 1.0 * NS, "decided": 1.2 * NS,
+             "rbl": np.array([0.8, 0.8, 0.8 - rbl_drop, 0.8 - rbl_drop]),
+             "ini": np.array([0.5, 0.5, 0.5 - ini_drop, 0.5 - ini_drop])}
+    # 10 mV/ns of leakage over 0.2 ns is 2 mV of RBL's drop
+    assert bench.differential_kick(found, 0.01e9) == pytest.approx(expected, abs=1e-12)
+
+
+def test_replayed_knots_start_at_the_window():
+    bench = load_bench()
+    wave = table({"v(sae)": [(1.0 * NS, 0.0), (1.1 * NS, 0.8), (3.0 * NS, 0.8), (3.1 * NS, 0.0)]}, 5 * NS)
+    knots = bench.replayed(wave, ["SAE"], 0.5 * NS, 4.0 * NS)
+    times, values = knots["SAE"]
+    assert times[0] == pytest.approx(0.0) and times[-1] == pytest.approx(3.5 * NS)
+    assert np.interp(0.55 * NS, times, values) == pytest.approx(0.4, abs=1e-3)
+    assert np.interp(2.55 * NS, times, values) == pytest.approx(0.4, abs=1e-3)
+
+
+def test_offset_deck_puts_each_input_on_the_column_capacitance():
+    bench = load_bench()
+    deck, steps = bench.offset_deck(".lib /kit/cornerMOSlv.lib mos_tt", "cells.spice", 0.8, 0.58, 5.6, 30e-15)
+    for copy in range(bench.COPIES):
+        assert f"xsa{copy} INP{copy} BASE SAE Q{copy} VDD 0 gulf_sa" in deck
+        assert f"rinp{copy} INP INP{copy} 100000" in deck
+        assert f"cinp{copy} INP{copy} 0 3.0000e-14" in deck
+    assert steps[0] == pytest.approx(-0.04) and steps[-1] == pytest.approx(0.04)
 
 
 def offsets_values(flips, steps, vdd=0.8):
@@ -222,31 +303,6 @@ def test_copy_offsets_outside_the_span_fails():
     steps = np.arange(-0.04, 0.0401, 0.002)
     with pytest.raises(sim.SimulationError):
         bench.copy_offsets(offsets_values([0.05] + [0.0] * (bench.COPIES - 1), steps), steps, 0.8)
-
-
-def test_settle_read_constant_current():
-    bench = load_bench()
-    volts = np.arange(0, 0.8001, 0.005)
-    sweep = (["v-sweep", "iread"], np.column_stack([volts, np.full_like(volts, 20e-6)]))
-    level, current = bench.settle_read(sweep, 0.8, 50e-15, 1e-9)
-    assert level == pytest.approx(0.4, abs=1e-6)
-    assert current == pytest.approx(20e-6, rel=1e-6)
-
-
-def test_settle_read_current_that_falls_with_the_bitline():
-    bench = load_bench()
-    # I = 50 uA/V x V: V(t) = 0.8 exp(-t / 1 ns) on 50 fF
-    volts = np.arange(0, 0.8001, 0.001)
-    sweep = (["v-sweep", "iread"], np.column_stack([volts, 50e-6 * volts]))
-    level, current = bench.settle_read(sweep, 0.8, 50e-15, 1e-9)
-    assert level == pytest.approx(0.8 * math.exp(-1), rel=5e-3)
-    assert current == pytest.approx(50e-15 * (0.8 - 0.8 * math.exp(-1)) / 1e-9, rel=5e-3)
-
-
-def test_settle_read_without_current_fails():
-    bench = load_bench()
-    with pytest.raises(sim.SimulationError):
-        bench.settle_read((["v-sweep", "other"], np.zeros((5, 2))), 0.8, 50e-15, 1e-9)
 
 
 def test_parameters_are_frozen():

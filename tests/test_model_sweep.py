@@ -26,7 +26,8 @@ def test_parameters_read_back_in_si_units():
     assert p.c_rbl == pytest.approx(50e-15)
     assert p.i_leak == pytest.approx(1e-9)
     assert p.k_ref == pytest.approx(0.02)
-    assert model.windows(p, 4) == pytest.approx((0.3244, 0.04), abs=1e-9)
+    # the '1' kick of 10 mV counts on the '1' side only: W_low = 0.6 * 0.8 - 0.02 - (0.4 + 0.03) = 0.03 V
+    assert model.windows(p, 4) == pytest.approx((0.3244, 0.03), abs=1e-9)
 
 
 def test_missing_parameter_fails():

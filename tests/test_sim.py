@@ -59,11 +59,16 @@ def test_figure_names_with_error_in_them_pass():
     "Could not find a valid modelname for sg13_lv_nmos",
     "Warning: ic on non-existent node xcol.rbl",
     "Error: no such vector v(xcol.rbl)",
+    "Note: Transient op started",
 ])
 def test_error_line_voids_a_finished_run(line):
     with pytest.raises(sim.SimulationError) as error:
         sim.check_log(f"Circuit: * gulf macro\n{line}\nvref_code0 = 0.56\ngulf_done\n", "macro")
     assert "macro" in str(error.value) and "ngspice failed" in str(error.value)
+
+
+def test_operating_point_by_gmin_stepping_passes():
+    sim.check_log("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\ngulf_done\n", "slice")
 
 
 def test_failed_run_case_fails():
