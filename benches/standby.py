@@ -12,6 +12,8 @@ BITS = 16
 MIXED_ROW = 9
 MIXED_WORD = 0x5555
 WAKE_TOLERANCE_V = 0.002
+# the reference input of column 0's SA, behind its isolating resistor
+WAKE_NODE = "v(xdut.xcol0.xsa.ini)"
 ROOT = Path(__file__).resolve().parent.parent
 
 # Pin events in ns from the start: one read, then CLK stops low and EN falls with CLK stopped
@@ -130,7 +132,7 @@ def deck(header, netlist, vdd, code):
     lines += [line for line in ics if line]
     lines += [f".ic v(xdut.xcol{bit}.rbl)={vdd} v(xdut.xcol{bit}.wbl)={vdd} v(xdut.xcol{bit}.wblb)={vdd}"
               for bit in range(BITS)]
-    saves = ["v(CLK)", "v(EN)", "v(xdut.sae)", "v(xdut.vref)", "i(vdd)"] + [f"v(Q{bit})" for bit in range(BITS)]
+    saves = ["v(CLK)", "v(EN)", "v(xdut.sae)", WAKE_NODE, "i(vdd)"] + [f"v(Q{bit})" for bit in range(BITS)]
     checks = []
     for name, at in (("after_standby", CLOCK_RESTART - 2.0), ("end", stop - 2.0)):
         for row in range(ROWS):
@@ -160,7 +162,7 @@ def retention(found, vdd, writes):
 
 def read_errors(table, plan, vdd):
     """Wrong bits of the reads after each wake and of the read during which EN fell."""
-    wave = sim.columns(table, ["time", "v(xdut.sae)", "v(xdut.vref)"] + [f"v(q{bit})" for bit in range(BITS)])
+    wave = sim.columns(table, ["time", "v(xdut.sae)", WAKE_NODE] + [f"v(q{bit})" for bit in range(BITS)])
     time = wave["time"]
     wrong = 0
     for index, (edge, enable, write, row, data) in enumerate(plan):
@@ -175,12 +177,13 @@ def read_errors(table, plan, vdd):
 
 
 def wake_time(wave, vdd):
-    """From each EN rise to VREF within tolerance of its settled level, the level just before the wake read.
+    """From each EN rise to the SA's reference input within tolerance of its settled level.
 
-    The level is taken before the wake read's CLK rise, because the sense amplifiers kick VREF as SAE
+    The node is the one the first column's input device sees, behind its isolating resistor, and its
+    level is taken just before the wake read's CLK rise, because the sense amplifiers kick it as SAE
     rises; the read must happen, or the run fails.
     """
-    time, vref = wave["time"], wave["v(xdut.vref)"]
+    time, vref = wave["time"], wave[WAKE_NODE]
     reads = [edge for edge, enable, write, *_ in edges() if enable and not write]
     worst = 0.0
     for rise in en_rise_times():

@@ -13,8 +13,12 @@ PATTERNS = ("zeros", "ones")
 
 
 def verdicts(table, cycles, vdd):
-    """Each read's verdict as the benches judge it (after SAE falls) and as the FSM samples it (next CLK rise)."""
-    column = sim.columns(table, ["time", "v(clk)", "v(q)"])
+    """Each read's verdict as the benches judge it (after SAE falls) and as the FSM samples it (next CLK rise).
+
+    With it, the move of the SA's reference input from SAE's 50% point to the decision.
+    """
+    column = sim.columns(table, ["time", "v(clk)", "v(q)", f"v({column_slice.SA_REFERENCE})"])
+    reference = column[f"v({column_slice.SA_REFERENCE})"]
     found = []
     for read in column_slice.branch_points(table, cycles, vdd, []):
         index = next(number for number, cycle in enumerate(cycles) if cycle.enable and cycle.row == read["row"])
@@ -24,8 +28,10 @@ def verdicts(table, cycles, vdd):
             raise sim.SimulationError(f"no CLK rise after the read of row {read['row']}")
         bit = int(read["row"] == 15)
         sampled = waves.level_at(column["time"], column["v(q)"], edge)
+        move = waves.level_at(column["time"], reference, read["decided_s"]) - \
+            waves.level_at(column["time"], reference, read["sense_s"])
         found.append({"row": read["row"], "bench": column_slice.read_right(read["q"], bit, vdd),
-                      "fsm": sampled > vdd / 2 if bit else sampled < vdd / 2})
+                      "fsm": sampled > vdd / 2 if bit else sampled < vdd / 2, "move": move})
     return found
 
 
@@ -43,6 +49,7 @@ def main():
     settled = column_slice.reference_levels(header, netlist, vdd, folder, "strobe_reference")
     saves = column_slice.branch_saves([]) + ["v(clk)"]
     disagreements = 0
+    moves = {load: [] for load in PATTERNS}
     for load in PATTERNS:
         column_slice.LOAD_PATTERN = load
         for code in CODES:
@@ -53,9 +60,13 @@ def main():
             sim.run(text, folder, name)
             for read in verdicts(sim.read_table(folder / f"{name}.txt"), cycles, vdd):
                 disagreements += read["bench"] != read["fsm"]
+                moves[load].append(read["move"])
                 print(f"strobe: {load} code {code} row {read['row']}: bench "
-                      f"{'right' if read['bench'] else 'wrong'}, FSM {'right' if read['fsm'] else 'wrong'}")
+                      f"{'right' if read['bench'] else 'wrong'}, FSM {'right' if read['fsm'] else 'wrong'}, "
+                      f"reference input moved {read['move'] * 1e3:.2f} mV by the decision")
     print(f"disagreements = {disagreements}")
+    for load in PATTERNS:
+        print(f"reference_move_{load}_mv = {max(moves[load], key=abs) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

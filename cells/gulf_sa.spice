@@ -3,14 +3,15 @@
 * Junction areas are the sg13_lv subcircuit's own estimate (as = 0).
 
 * reference input
-* INN reaches the pair through 100 kOhm of rhigh onto a cmim equal to the
-* RBL's capacitance (21 fF of drawn wire and 9.5 fF of cells). The time
-* constant, 2 to 5 ns over the corners, is several decision times, so the
-* other 15 amplifiers' kicks on the shared VREF barely reach INI while this
-* one decides, and at most an eighth of the cycle, so INI has settled again
-* by the next read. Both inputs carry the
-* same devices and capacitance, so this amplifier's own kick is equal on both.
-XRI INN INI VSS rhigh w=0.5u l=31u
+* INN reaches the pair through 50 kOhm of rhigh onto a cmim equal to the
+* RBL's capacitance (21 fF of drawn wire and 9.5 fF of cells). With the
+* pair's and canceller's gates INI holds about 60 fF, so the time constant,
+* 2 to 4.5 ns over the corners, is several decision times: the other 15
+* amplifiers' kicks on the shared VREF barely reach INI while this one
+* decides. 100 kOhm took the wake at ss_cold to 76 ns of its 80 ns limit.
+* Both inputs carry the same devices and capacitance, so this amplifier's own
+* kick is equal on both.
+XRI INN INI VSS rhigh w=0.5u l=15.5u
 XCN INI VSS cap_cmim w=4.4u l=4.4u
 
 * input pair

@@ -7,9 +7,9 @@
 * a load of read-port drains, so SAE follows the decoder and the die's NMOS
 * read current over corners, supply and temperature. Four stacks, each its
 * own instance, halve the replica's own mismatch against one cell's.
-* The load sets SAE's rise where a '0' bitline has fallen to about 0.5 of
-* VDD at tt, so the '0' gap at sense time holds 50 mV for a 3 sigma cell at
-* sf; both terminals on RB, so it has no leakage path
+* The load sets SAE's rise where a '0' bitline has fallen to about 0.45 of
+* VDD at tt, 85 C, so the '0' gap at sense time holds 50 mV for a slow cell
+* at sf; both terminals on RB, so it has no leakage path
 XPRB RB RREP VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XNRG0 RB RREP RX0 VSS sg13_lv_nmos w=0.6u l=0.15u
 XNRD0 RX0 VDD VSS VSS sg13_lv_nmos w=0.6u l=0.15u

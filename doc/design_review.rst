@@ -395,3 +395,147 @@ Cases that showed no fault: access at ss, 0 C, 0.8 V (6.91 ns for a '0' and
 with hot leakage (0.886 V against 1.015 V at ff, 85 C, 1.0 V); the kick on
 VREF (7 to 9 mV at 0.8 V, 16 mV at 1.0 V); SAE about 0.9 ns after the read
 wordline at tt.
+
+Review of the landed stage 2 and 3 circuit
+------------------------------------------
+
+The cells, the slice and window benches, the model, the trim FSM and the
+pending list of commit 02a34cf were read, with waveforms from window runs and
+slice decks cut from them at seed 1. The fixes are described in
+doc/plan_sense_time.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - RV11
+     - Trim slice, ss, 27 C, 0.8 V, code 2: the '0' read still undecided
+       when its wordline fell, PRE_B falling with SAE high, and Q settling
+       1.2 ns after SAE fell. The benches trimmed ss dies to code 5, the
+       FSM to code 4.
+     - high
+     - The output latch's set and reset devices conduct only while SAE is
+       high; SAE falls with the replica read wordline, before PRE_B. The
+       benches judge Q 0.1 ns after SAE has fallen through 10%.
+     - STROBE_RESULT
+   * - RV12
+     - In the CI's window runs the '0' bitline lay up to 136 mV above VREF
+       at SAE's 10% point (ff_hot, 1.0 V); the replica bitline started
+       0.25 to 0.82 ns before the read wordline.
+     - high
+     - The replica bitline starts from the replica read wordline, with four
+       read stacks and 112 read-port diffusions of load; the span moved to 0.60 to
+       0.95 of VDD. The window bench prints the gap at SAE's 50% point on
+       each side, and four rows hold both at 50 mV in every sample.
+     - GAP_RESULT
+   * - RV13
+     - VREF rose 87 mV within 0.3 ns of SAE's rise as the 16 amplifiers
+       fired on it; the benches tied the other 15 amplifiers' inputs to VDD.
+     - high
+     - Each amplifier's reference input reaches its pair through 50 kOhm
+       of rhigh onto a 29 fF cmim (INI), equal to the RBL's capacitance. The
+       other 15 amplifiers sit on a stand-in bitline read all '0' (the worse
+       pattern at tt), named in each bench's output.
+     - VREF_RESULT
+   * - RV14
+     - The trim's margin search lowered only the tested amplifier's
+       reference, so the load amplifiers sat at the code-7 level (0.697 V)
+       while the edge was found near 0.3 V.
+     - medium
+     - The '0' edge is searched with a source between the string's tap and
+       VREF, so all 16 amplifiers see each level as a code at that level
+       would give it.
+     - pytest cases on the trim (the shift source, its nets left free at
+       the operating point); EDGE_RESULT
+   * - RV15
+     - model_window missed by 39.5 mV at tt, 0.8 V: the model added the '1'
+       kick to the '0' level, took VREF's kick at one instant and its offset
+       spread from amplifiers on ideal sources.
+     - medium
+     - Levels at SAE's 50% point, the differential kick on the '1' side
+       only, and the '0' side from a decision time measured on one column;
+       the offset copies' inputs loaded like RBL and INI.
+     - MODEL_RESULT
+   * - RV16
+     - The production procedure claimed the window rows with the stored code
+       on ss dies and gave codes that the runs did not find.
+     - low
+     - doc/production.md and the datasheet rewritten from the final run.
+     - the documents read against the CI run named in the README
+   * - RV17
+     - The extracted column in no whole-circuit run; CI at 91 to 99 of its
+       120 minutes.
+     - high
+     - Planned for the next stage: slices that carry only what they read,
+       one ngspice process a window sample, the extracted column in every
+       whole-circuit bench.
+     - open: signoff/pending (column_in_macro); CI_RESULT
+
+Review of the plan for one decision at sense time
+-------------------------------------------------
+
+The changed plan (doc/plan_sense_time.md, as first written) was reviewed by
+one reviewer who got only the specification and that plan, with small
+ngspice runs of kit devices alone. The plan gave no amplifier or switch
+sizes, so the reviewer assumed a transmission-gate mux and a small
+StrongARM of its own. Its findings, and what was done with them, follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R5-1
+     - A mux switch at a mid-rail tap feeding 16 x 30 fF behind 100 kOhm:
+       130 ns to settle within 2 mV at tt, code 3, and 444 ns at ss_cold.
+     - high
+     - None needed in the circuit: the tap is fixed and wired straight to
+       VREF, and each code closes one switch at each rail, as built since
+       the second circuit. The plan now says so. The wake is now taken on
+       the SA's INI node.
+     - WAKE_RESULT
+   * - R5-2
+     - With the '1' level above the top code the midpoint depends only on
+       the lowest passing code: code 3 at 0.538 V, and a '0' gap of 23 mV
+       for a 3 sigma slow cell at 0.8 V.
+     - high
+     - The span moved up a step (code 3 is 0.576 V at 0.8 V) and SAE comes
+       later, so the '0' level at sense is near 0.35 V at tt, 85 C.
+     - GAP_RESULT
+   * - R5-3
+     - ss, 0 C, 0.8 V: references at 0.42 to 0.50 V decide in 3 to 8 ns or
+       not at all, so a code that passes at 27 C can fail cold.
+     - medium
+     - The span starts at 0.461 V and the trimmed code is 3 (0.576 V).
+     - COLD_RESULT
+   * - R5-4
+     - A bench that reads row 0 again and again passes an undecided read,
+       which the FSM, reading row 15 first, fails.
+     - medium
+     - Every slice reads its '1' row before its '0' row, and the output
+       latch starts against the first read's bit, so an undecided read fails
+       in the bench as in the FSM.
+     - pytest case on the latch's starting state; STROBE_RESULT
+   * - R5-5
+     - 0.5 x 34 um of rhigh is 110 kOhm in the kit's model, and the time
+       constant 2.0 to 4.9 ns over the corners, not 3 ns.
+     - low
+     - The resistor is now 15.5 um, about 50 kOhm (100 kOhm took the wake
+       to 76 ns at ss_cold); the comment gives 2 to 4.5 ns with INI's gates.
+     - gulf_sa comment
+   * - R5-6
+     - The 4% shortfall cannot come from switches that carry no current.
+     - low
+     - The head switch and one code switch at each rail carry the string's
+       current (about 1.2 kOhm of 30 kOhm); the benches take the reference
+       from an operating point at each read's own corner and supply.
+     - SHORT_RESULT

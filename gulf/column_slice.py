@@ -435,7 +435,8 @@ def branch_points(table, cycles, vdd, state):
             times = np.concatenate(([branch], time[inside], [decision + 0.1e-9]))
             values = np.interp(times, time, column[name])
             replay[net] = thinned(times - branch, values)
-        found.append({"row": cycle.row, "branch_s": branch, "sense_s": half, "decision_s": decision,
+        found.append({"row": cycle.row, "branch_s": branch, "sense_s": half, "decided_s": decided,
+                      "decision_s": decision,
                       "q": waves.level_at(time, column["v(q)"], decision),
                       "rbl": waves.level_at(time, column["v(xcol.rbl)"], half),
                       "vref": waves.level_at(time, column["v(vref)"], half),

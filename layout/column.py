@@ -54,7 +54,7 @@ TOPMETAL1_WIDTH = 1.64         # TM1.a
 TOPMETAL1_OVER_VIA = 0.42      # TopMetal1 past a TopVia1
 PLATE_TO_PAD = 0.30            # bottom plate to the INI landing, over Mn.b
 RESISTOR_WIDTH = 0.5           # XRI, rhigh w
-RESISTOR_LENGTH = 31.0         # XRI, rhigh l, straight (b = 0)
+RESISTOR_LENGTH = 15.5         # XRI, rhigh l, straight (b = 0)
 RESISTOR_X = 1.1               # body centre in the left margin, under the supply lanes
 
 PORTS = {"PRE_B", "WEN", "D", "SAE", "VREF", "Q"} | {f"{line}{row}" for line in ("WWL", "RWL") for row in range(16)}

@@ -469,7 +469,7 @@ def standby_table(wrong=None, no_sae=(), sae_falls=(), vref=None):
                 level[bit] = (target >> bit) & 1
                 q[bit].append((s + 2 * NS, level[bit]))
     vref = vref or [(0.0, SETTLED)]
-    waves = {"v(clk)": [(0.0, 0.0)], "v(xdut.sae)": edges(sae), "v(xdut.vref)": vref, "i(vdd)": [(0.0, -3e-9)]}
+    waves = {"v(clk)": [(0.0, 0.0)], "v(xdut.sae)": edges(sae), standby.WAKE_NODE: vref, "i(vdd)": [(0.0, -3e-9)]}
     waves.update({f"v(q{bit})": edges(q[bit]) for bit in range(16)})
     return table(waves, stop)
 
@@ -479,7 +479,7 @@ def standby_table(wrong=None, no_sae=(), sae_falls=(), vref=None):
 def test_standby_reads_known_answer():
     wrong, wave = standby.read_errors(standby_table(), standby.edges(), VDD)
     assert wrong == 0
-    assert "v(xdut.vref)" in wave
+    assert standby.WAKE_NODE in wave
 
 
 def test_standby_wrong_bits_counted_after_the_restart_only():

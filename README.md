@@ -41,7 +41,13 @@ the drawn column's extracted bitline capacitance.
 A CLK rise with EN high starts one access. The wordline pulse is timed by
 seven long-channel stages; two replica wordlines (one loaded like a write
 wordline, one like a read wordline) tell gulf_ctrl when every real wordline
-has fallen, and only then does WEN end and precharge return. REF_EN is high
+has fallen, and only then does WEN end and precharge return. On a read the
+replica read wordline (RREP) also starts gulf_sedelay's replica bitline, so
+SAE rises a fixed fraction of the '0' bitline's swing after the real
+wordline, and SAE falls with RREP, before precharge returns. Each sense
+amplifier compares RBL with its own copy of VREF behind 50 kOhm, so the
+other amplifiers' kicks on VREF do not reach it while it decides, and its
+output latch takes the decision only while SAE is high. REF_EN is high
 while the EN pin is high or an access is still running, with no clock in its
 path, so the string switches off when EN falls even with CLK stopped.
 
@@ -142,7 +148,7 @@ OPEN means that everything that failed is on the pending list
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file; the two levels with their script |
-| benches/ | the N-curve and column decks, the macro, standby, window and model benches, the trim FSM's bench and flow runs, the time-step check, the plot of the SA inputs, a configuration of the crossing corners run outside CI |
+| benches/ | the N-curve and column decks, the macro, standby, window and model benches, the trim FSM's bench and flow runs, the time-step check, the plot of the SA inputs, configurations of the crossing corners and of the trim strobe check, run outside CI |
 | layout/ | the column's layout script, the LU.b and wide-metal spacing scripts |
 | gulf/ | N-curve extraction, the column slice and trim rule, the read-error model and its sweep, the datasheet plots, wave and ngspice helpers |
 | rtl/ | the trim-search FSM |

@@ -301,6 +301,68 @@ Fix: the read is judged where its wordline falls when SAE is still high at the
 slice's end, with pytest cases for either order and for neither edge. A
 `signoff sim` at ss_cold, 0 C, then gave a value in every run.
 
+## Sense time
+
+**No switch could sample a mid-rail level.** The first idea for holding each
+amplifier's reference still was a sample switch on each input, opened as SAE
+rises. A transmission gate of 1 um NMOS and 1 um PMOS passing 0.4 V at 0.8 V
+measured 200 kOhm at tt, 27 C and 3.5 MOhm at ss, 0 C (DC operating points),
+so neither RBL nor VREF could be tracked through it. Fix: VREF reaches each
+amplifier's pair through a rhigh resistor onto a cmim equal to the RBL's
+capacitance, and RBL stays on its input.
+
+**The retimed SAE came 1.3 ns after the read wordline.** With the replica
+bitline started from the replica read wordline, the first load (38 read-port
+diffusions) put SAE's 50% point 1.3 ns after the wordline at tt, 27 C, with the
+'0' bitline at 0.25 V. About 0.6 ns of the replica's delay does not scale with
+its load (the skewed first inverter's trip and the taper). Fix: the load cut
+to 8 diffusions (tt, 85 C, 0.8 V: the '0' gap at sense 83 mV), then 16
+(sf_cold, 85 C, 0.8 V: 76 mV without mismatch, 98 to 155 mV over two samples).
+
+**The '0' level at sense spread with the replica's own mismatch.** Over two
+samples the '0' level at SAE moved 40 to 70 mV (sigma) at tt, sf_cold and
+ss_cold, about half of it from the single replica stack. Fix: four read stacks,
+each its own instance, and 112 read-port diffusions of load. Window runs at 0.8 V, two
+samples each (2026-12-26, schematic) then gave a '0' gap of 144 to 197 mV at
+sf_cold, 192 to 246 mV at tt and 206 to 276 mV at ss_cold, 85 C, and 150 to
+306 mV at 0 C.
+
+**SAE fell 1.25 ns after the replica wordline.** The first read gate was
+minimum size and pulled SAEN up through 2.5 um into 42 um of driver gate,
+so SAE fell only 0.5 ns before PRE_B at tt. Fix: the read gate at 1 to 3 um
+and 10 um of pull-up; SAE now falls 0.5 ns after the replica wordline in a
+block deck (tt, 85 C, 0.8 V).
+
+**The trim's reference shift pointed the wrong way.** In the first tt run the
+'0' read stayed right with the shared reference shifted 845 mV, because the
+shift source was written tap to VREF and raised the reference. Fix: the source
+runs from VREF to the tap; a pytest case checks its nodes.
+
+**The first read of every slice saw a reference 24 to 47 mV low.** Started
+from initial conditions alone, every device's gate charge began empty, and
+the INI nodes sagged 130 mV at the start and recovered through the isolating resistor
+only by the first read's end. Fix: the slices start from an operating point
+that holds the initial conditions, with the output latch set against the
+first read's bit; an operating point that falls back to a transient one
+voids the run.
+
+**The wake took 76 ns behind 100 kOhm.** With each amplifier's reference
+input behind 100 kOhm, INI (the cmim and two 1.5 um2 gates, about 60 fF)
+settled within 2 mV 60 ns after EN rose at tt and 76 ns at ss_cold, against
+the 80 ns limit and 29 ns before (standby bench, 2026-12-26, schematic). The
+16 resistors in parallel are about as large as the tap's own impedance, so
+the string charges about 1 pF through twice its impedance. Fix: 50 kOhm
+(rhigh 15.5 um), which halves that time constant and keeps it several
+decision times long.
+
+**The trim passes every code (open).** The '0' bitline keeps falling at 0.5
+to 1 V/ns while the amplifier decides, so the '0' edge that a read finds lies
+150 to 250 mV below the '0' level at sense time, under the span's lowest code
+at every corner. The trim therefore stores code 3 on every die and does not
+move with it; the window and gap rows hold with that code. A read wordline
+that ends as SAE rises would hold the '0' level at sense time, so that the
+edge follows the die. It is listed in signoff/pending (trim_sense_edge).
+
 ## Read-error model
 
 The model bench (benches/model.py) compares the model's W_high and W_low at

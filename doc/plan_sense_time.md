@@ -126,10 +126,13 @@ built circuit changed four things.
   midpoint is code 3 (0.576 V at 0.8 V) and the '0' gap at sense time holds
   for a slow cell.
 - The replica bitline has four read stacks, each its own instance, and a
-  load of 56 drain pairs. One stack spread the '0' level at SAE by 40 to
+  load of 112 read-port diffusions. One stack spread the '0' level at SAE by 40 to
   70 mV (sigma of two samples), half of it from the replica's own mismatch.
-- The rhigh is 31 um long, about 100 kOhm in the kit's model, and the time
-  constant at INI is 2 to 5 ns over the corners.
+- The rhigh is 15.5 um long, about 50 kOhm in the kit's model. At 100 kOhm
+  the wake took 76 ns at ss_cold, because INI carries about 60 fF with the
+  pair's and canceller's gates, and the 16 resistors in parallel are as large
+  as the tap's impedance. The time constant at INI is 2 to 4.5 ns over the
+  corners.
 - The slice benches start from an operating point that holds the cells'
   initial conditions, in place of initial conditions alone. Without it every
   device's gate charge started empty, the INI nodes sagged by 130 mV at the

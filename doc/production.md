@@ -15,9 +15,12 @@ from then on. The code is held at every supply and temperature after the trim.
 | CLK | 40 ns period, 50% duty |
 | Macro pins during the search | EN, WE, A[3:0], D[15:0] and TRIM[2:0] from the FSM; Q[15:0] to the FSM |
 
-The trim condition is the low supply at room temperature because the '0'
-bitline level at SAE then lies inside the code span at tt and ss, so the
-lowest codes fail the '0' read and the chosen code follows the die.
+The trim condition is the low supply at room temperature. SAE rises when a
+typical '0' bitline has fallen to about 0.45 of VDD, and the code span runs
+from 0.60 to 0.95 of VDD, so the '1' level lies above the top code. The '0'
+bitline keeps falling while the amplifier decides, so every code reads the
+'0' row right at every corner, and the search stores code 3 on every die
+(see the guarantee below).
 
 ## Sequence
 
@@ -49,8 +52,11 @@ The whole search takes 54 cycles from the `start` edge to `done`, 2.16 us at
 | No code passes, only one passes, the passing codes have a gap, or the re-read fails | `done` = 1, `fail` = 1, TRIM = 0 | Reject the die |
 | `done` not high 60 cycles after `start` | | Reject the die (tester time-out) |
 
-At fast corners every code can pass, in which case the FSM picks code 3, the
-lower of the two middle codes.
+In the benches' runs of the final circuit every code passed at every corner,
+so the FSM picks code 3, the lower of the two middle codes, on every die. A
+die that fails a code does so because its amplifier does not decide in time
+or its cell does not read, and the search then rejects it or centres the
+codes it has.
 
 ## What is stored
 
@@ -60,9 +66,14 @@ calibration in the field.
 
 ## What the datasheet guarantees after the trim
 
-With the stored code the read window rows hold on each side of the
-reference, at 0.8 and 1.0 V and from 0 to 85 C, as given in the datasheet's
-results table. The transistor benches trim themselves the same way on a
-column slice before they measure, so each figure there is for a trimmed die.
-The model in `gulf/model.py` gives the bit-failure probability at each code
-and supply (`make model-sweep`).
+The benches trim a column slice the same way before they measure, reading
+row 15 before row 0, and judge each read just after SAE has fallen, which is
+what the FSM samples at the next CLK rise. With the stored code the read
+window rows and the gap rows of the datasheet's results table hold on each
+side of the reference, at 0.8 and 1.0 V, at 85 C over the five corners and at
+0 C at the two cold corners, for every mismatch sample that CI runs. These are
+the figures of the run named in the README. The trim does not move with the
+die, because every code passes, so the guarantee rests on code 3 (0.576 V at
+0.8 V, tt) sitting inside the window at every corner, not on the search. The
+model in `gulf/model.py` gives the bit-failure probability at each code and
+supply (`make model-sweep`).
