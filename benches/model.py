@@ -8,13 +8,16 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gulf import column_slice, model, sim, waves  # noqa: E402
+from gulf import column_slice, model, sim, stimulus, waves  # noqa: E402
 
 ONE_ROW = 8
 ZERO_ROW = 7
 COPIES = 16
 OFFSET_SPAN = 0.04
 OFFSET_STEP = 0.002
+# beyond the span, coarser steps out to the reach, so that a faulty amplifier's offset is still measured
+OFFSET_REACH = 0.12
+OFFSET_COARSE_STEP = 0.008
 AC_HZ = 1e6
 BIAS_OHMS = 1e6
 SAE_EDGE_NS = 0.1
@@ -24,7 +27,7 @@ SAE_OHMS = 200
 REPLAY_OHMS = column_slice.REPLAY_OHMS
 # the column's edges replayed from this long before the earlier of precharge release and wordline rise
 REPLAY_LEAD_NS = 0.3
-DECISION_SAVES = ["v(sae)", "v(xcol.rbl)", "v(xcol.xsa.ini)", "v(xcol.xsa.op)", "v(xcol.xsa.on)"]
+DECISION_SAVES = ["v(sae)", "v(xcol.rbl)", "v(xcol.xsa.ini)", "v(xcol.xsa.op)", "v(xcol.xsa.on)", "v(vref)"]
 # the bitline on each copy's input: as the reference input, a resistor onto a capacitor, so both carry
 # the amplifier's kick alike
 INPUT_OHMS = 100e3
@@ -81,7 +84,9 @@ def offset_deck(header, netlist, vdd, vref, stop_ns, c_rbl):
     for copy in range(COPIES):
         lines += [f"xsa{copy} INP{copy} BASE SAE Q{copy} VDD 0 gulf_sa", f"cq{copy} Q{copy} 0 {Q_LOAD_FF}f",
                   f"rinp{copy} INP INP{copy} {INPUT_OHMS:.0f}", f"cinp{copy} INP{copy} 0 {c_rbl:.4e}"]
-    steps = np.arange(-OFFSET_SPAN, OFFSET_SPAN + OFFSET_STEP / 2, OFFSET_STEP)
+    fine = np.arange(-OFFSET_SPAN, OFFSET_SPAN + OFFSET_STEP / 2, OFFSET_STEP)
+    coarse = np.arange(OFFSET_SPAN + OFFSET_COARSE_STEP, OFFSET_REACH + OFFSET_COARSE_STEP / 2, OFFSET_COARSE_STEP)
+    steps = np.concatenate((-coarse[::-1], fine, coarse))
     control = [".control"]
     for index, step in enumerate(steps):
         control += [f"alter vdiff dc = {step:.5f}", f"tran 0.01n {stop_ns:.3f}n 0 0.05n",
@@ -104,18 +109,46 @@ def replayed(table, nets, start, stop):
     return knots
 
 
-def decision_deck(header, netlist, vdd, pattern, row, knots, reference, stop, bit, estimate):
-    """One column and its amplifier reading one row, its edges replayed from the slice; the series offset
-    on the reference input searched until the read goes wrong.
+def reference_port_deck(header, netlist, vdd, code):
+    """The reference alone at a code: its Thevenin resistance and hold capacitance at VREF, from its operating point."""
+    lines = ["* gulf model: reference port", header.rstrip(), f".include {netlist}", "vdd VDD 0 dc {vdd}",
+             "xref REF_EN TRIM0 TRIM1 TRIM2 VREF VDD 0 gulf_ref", f"ven ren_src 0 dc {vdd}",
+             f"ren ren_src REF_EN {stimulus.PIN_OHMS}", *column_slice.trim_sources(code, vdd),
+             "iac 0 VREF dc 0 ac 1", ".control", "op", f"ac lin 1 {AC_HZ:.0f} {AC_HZ:.0f}",
+             "let admittance = 1 / v(vref)", "let rthev = 1 / real(admittance)",
+             f"let chold = imag(admittance) / (2 * pi * {AC_HZ:.0f})", "echo r_thev = $&rthev",
+             "echo c_hold = $&chold", "echo gulf_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
-    The first transient, at no offset, writes the waves the decision time is taken from.
+
+def reference_environment(netlist, vdd, row, level, port):
+    """VREF as the read sees it: the string's Thevenin source at the trimmed code, its hold capacitance and
+    the wire, and the other 15 amplifiers on VREF reading their stand-in bitline, so that they kick together.
+    """
+    idle = {f"rwl{index}": "0" for index in range(column_slice.ROWS) if index != row}
+    others = [" ".join(idle.get(word.lower(), word) for word in line.split())
+              for line in column_slice.load_bitline(column_slice.LOAD_PATTERN)]
+    return [*column_slice.load_amplifiers(netlist), f"vthev TAP 0 dc {level:.5f}",
+            f"rthev TAP VREF {port['r_thev']:.2f}", f"chold VREF 0 {port['c_hold']:.4e}",
+            f"cvref VREF 0 {column_slice.WIRE_FF}f", "xsaload RBLX VREF SAE QX VDD 0 gulf_sa_load",
+            f"cqx QX 0 {column_slice.LOAD_COLUMNS * Q_LOAD_FF}f", *others, f".ic v(RBLX)={vdd}"]
+
+
+def decision_deck(header, netlist, vdd, pattern, row, knots, environment, stop, bit, estimate):
+    """One column and its amplifier reading one row, its edges replayed from the slice, on the reference
+    environment given; the series offset between VREF and the reference input searched until the read
+    goes wrong.
+
+    The first transient, at no offset, writes the waves the decision time is taken from. The output
+    latch starts against the bit, so a read that does not decide fails.
     """
     rwl = " ".join(f"RWL{index}" if index == row else "0" for index in range(column_slice.ROWS))
     wwl = " ".join(["0"] * column_slice.ROWS)
     lines = ["* gulf model: one column deciding", header.rstrip(), f".include {netlist}",
              f".include {column_slice.ROOT / 'cells' / 'gulf_column.spice'}", "vdd VDD 0 dc {vdd}",
              f"xcol {wwl} {rwl} PRE_B WEN D_L0 SAE VREFC Q VDD 0 gulf_column", f"cq Q 0 {Q_LOAD_FF}f",
-             f"vbase BASE 0 dc {reference:.5f}", "voffset VREFC BASE dc 0"]
+             *environment, "voffset VREFC VREF dc 0",
+             f".ic v(xcol.xsa.qi)={(1 - bit) * vdd} v(xcol.xsa.qbi)={bit * vdd}"]
     for net, (times, values) in knots.items():
         points = " ".join(f"{t * 1e9:.5f}n {v:.5f}" for t, v in zip(times, values))
         lines += [f"vreplay_{net} {net}_replay 0 pwl({points})", f"rreplay_{net} {net}_replay {net} {REPLAY_OHMS}"]
@@ -131,7 +164,7 @@ def decision_deck(header, netlist, vdd, pattern, row, knots, reference, stop, bi
 
 
 def decision_waves(table, vdd):
-    """Sense time, decision instant and the input waves of a column's read at no offset."""
+    """Sense time, decision instant and the input and reference waves of a column's read at no offset."""
     column = sim.columns(table, ["time"] + DECISION_SAVES)
     time = column["time"]
     sense = waves.crossing(time, column["v(sae)"], vdd / 2, True, time[0])
@@ -142,7 +175,7 @@ def decision_waves(table, vdd):
     if decided is None:
         raise sim.SimulationError("model_decision: the amplifier never moved")
     return {"time": time, "sense": sense, "decided": decided, "rbl": column["v(xcol.rbl)"],
-            "ini": column["v(xcol.xsa.ini)"]}
+            "ini": column["v(xcol.xsa.ini)"], "vref": column["v(vref)"]}
 
 
 def differential_kick(found, leak_rate):
@@ -169,6 +202,15 @@ def decision_time(found, edge):
     return reached - sense
 
 
+def zero_decision_time(found, edge):
+    """t_decide of the '0' read; none where the '0' edge lies at or above RBL at sense time, since then the
+    amplifier's own kick, not the bitline's fall over a decision time, sets the '0' side.
+    """
+    if not edge < waves.level_at(found["time"], found["rbl"], found["sense"]):
+        return 0.0
+    return decision_time(found, edge)
+
+
 def noise_deck(header, netlist, vdd, vref, bandwidth):
     """Noise of the amplifier with its tail on and both inputs at the reference, referred to INP."""
     lines = ["* gulf model: sense noise", header.rstrip(), f".include {netlist}", "vdd VDD 0 dc {vdd}",
@@ -180,10 +222,7 @@ def noise_deck(header, netlist, vdd, vref, bandwidth):
 
 
 def slice_timing(found, vdd):
-    """t_read and t_leak to sense time, each read's window to replay and VREF at sense time, from the slice.
-
-    The margin decks settle INI at VREF plus the offset, so VREF at sense time is each read's reference.
-    """
+    """t_read and t_leak to sense time, each read's window to replay and VREF at sense time, from the slice."""
     column = sim.columns(found["table"], ["time", "v(sae)", "v(pre_b)", "v(vref)",
                                           f"v(rwl{ONE_ROW})", f"v(rwl{ZERO_ROW})"])
     time = column["time"]
@@ -206,8 +245,9 @@ def slice_timing(found, vdd):
     return figures
 
 
-def decide_column(header, netlist, vdd, folder, found, timing, bit):
-    """One column deciding the slice's read of a bit: waves at no offset, and the margin of its reference."""
+def decide_column(header, netlist, vdd, folder, found, timing, bit, level, port):
+    """One column deciding the slice's read of a bit on VREF's environment: waves at no offset, and the
+    margin of its reference."""
     row = ONE_ROW if bit else ZERO_ROW
     read = found["one"] if bit else found["zero"]
     pattern = {index: int(index == ONE_ROW) for index in range(column_slice.ROWS)}
@@ -215,8 +255,9 @@ def decide_column(header, netlist, vdd, folder, found, timing, bit):
     knots = replayed(found["table"], [f"RWL{row}", "PRE_B", "WEN", "D_L0", "SAE"], start, stop)
     estimate = read["gap"] if bit else -read["gap"]
     name = f"model_decision_{bit}"
-    deck = decision_deck(header, netlist, vdd, pattern, row, knots, timing[f"vref_{bit}"],
-                         read["decision_s"] - start, bit, estimate)
+    environment = reference_environment(netlist, vdd, row, level, port)
+    deck = decision_deck(header, netlist, vdd, pattern, row, knots, environment, read["decision_s"] - start, bit,
+                         estimate)
     log = sim.run(deck, folder, name)
     margin = column_slice.margin_from_log(log, bit, vdd, name)
     return decision_waves(sim.read_table(Path(folder) / f"{name}.txt"), vdd), margin
@@ -253,28 +294,42 @@ def main():
         raise sim.SimulationError(f"model_read_port: RBL capacitance {blocks['c_rbl']} is not positive")
     c_rbl = blocks["c_rbl"]
 
-    # one column deciding each read: levels at sense time, the '1' read's kick and offset, the '0' read's
-    # decision time
+    # VREF's environment: the string at the trimmed code seen from its tap
+    text = sim.run(reference_port_deck(header, netlist, vdd, code), folder, "model_reference_port")
+    port = sim.values(text)
+    for name in ("r_thev", "c_hold"):
+        if name not in port or not np.isfinite(port[name]) or not port[name] > 0:
+            raise sim.SimulationError(f"model_reference_port: {name} is not a positive number: {port.get(name)!r}")
+    print(f"r_thev_kohm = {port['r_thev'] / 1e3:.4f}")
+    print(f"c_hold_ff = {port['c_hold'] * 1e15:.3f}")
+
+    # one column deciding each read on that environment: levels at sense time, the '1' read's kick and
+    # offset, the '0' read's decision time
     print("model: one column deciding the '1' and the '0' read", flush=True)
-    one, margin_one = decide_column(header, netlist, vdd, folder, found, timing, 1)
-    zero, margin_zero = decide_column(header, netlist, vdd, folder, found, timing, 0)
+    one, margin_one = decide_column(header, netlist, vdd, folder, found, timing, 1, settled[code], port)
+    zero, margin_zero = decide_column(header, netlist, vdd, folder, found, timing, 0, settled[code], port)
     v_rbl0 = waves.level_at(zero["time"], zero["rbl"], zero["sense"])
     i_read = c_rbl * (vdd - v_rbl0) / timing["t_read"]
     k_kick = differential_kick(one, model.LEAKING_CELLS * blocks["i_leak"] / c_rbl)
-    edge_zero = timing["vref_0"] - margin_zero
-    t_decide = decision_time(zero, edge_zero)
+    # VREF at sense time: the 16 amplifiers' inputs follow their falling bitlines and pull it down
+    vref_zero = waves.level_at(zero["time"], zero["vref"], zero["sense"])
+    vref_one = waves.level_at(one["time"], one["vref"], one["sense"])
+    edge_zero = vref_zero - margin_zero
+    t_decide = zero_decision_time(zero, edge_zero)
     e_zero = edge_zero - v_rbl0
-    k_ref = settled[code] - timing["vref_0"]
-    # the '1' read's reference differs from the '0' read's in the slice; its edge is referred to the model's
-    sag_one = timing["vref_0"] - timing["vref_1"]
+    k_ref = settled[code] - vref_zero
+    # the '1' read's reference differs from the '0' read's; its edge is referred to the model's
+    sag_one = vref_zero - vref_one
     v_rbl1 = vdd - model.LEAKING_CELLS * blocks["i_leak"] * timing["t_leak"] / c_rbl
-    edge_one = timing["vref_1"] + margin_one + sag_one
+    edge_one = vref_one + margin_one + sag_one
     e_one = v_rbl1 - k_kick - edge_one
     print(f"column_margin_high_mv = {margin_one * 1e3:.3f}")
     print(f"column_margin_low_mv = {margin_zero * 1e3:.3f}")
     print(f"rbl_one_sense_v = {waves.level_at(one['time'], one['rbl'], one['sense']):.5f}")
     print(f"reference_sag_one_mv = {sag_one * 1e3:.3f}")
-    print(f"i_decide_ua = {-c_rbl * e_zero / t_decide * 1e6:.4f}")
+    print(f"slice_k_ref_mv = {(settled[code] - timing['vref_0']) * 1e3:.3f}")
+    if t_decide > 0:
+        print(f"i_decide_ua = {-c_rbl * e_zero / t_decide * 1e6:.4f}")
 
     # spreads: read current and sense offset over copies, noise from .noise
     print(f"model: read current and sense offset over {COPIES} copies", flush=True)
@@ -319,7 +374,7 @@ def copy_offsets(values, steps, vdd):
         flips = [index for index in range(1, len(steps)) if decided[index] != decided[index - 1]]
         if len(flips) != 1 or decided[0] or not decided[-1]:
             raise sim.SimulationError(f"model_offset: copy {copy} does not flip once from 0 to 1 "
-                                      f"within {OFFSET_SPAN * 1e3:.0f} mV")
+                                      f"within {OFFSET_REACH * 1e3:.0f} mV")
         offsets.append((steps[flips[0] - 1] + steps[flips[0]]) / 2)
     return offsets
 

@@ -356,8 +356,10 @@ and ff, 0 to 85 C, 0.8 and 1.0 V, without mismatch.
        a read counts only if it is decided by the wordline's fall. The
        benches judge there; the FSM, built since, samples Q at the next
        CLK rise and so does not.
-     - open: signoff/pending (trim_strobe); the window rows at ss_cold were
-       run at the bench's code
+     - closed with RV11: the output latch now takes the decision only while
+       SAE is high, and the trim strobe check found the bench's and the FSM's
+       verdicts equal in all 80 reads (ss, 27 C, 0.8 V, codes 2 and 3, ten
+       seeds, both load patterns, commit 4f191b4)
    * - R4-2
      - ff, 85 C, 1.0 V: the '0' bitline at the decision is 0.29 to 0.34 V,
        above the input-range edge (0.17 to 0.24 V at ff), so the '0' side
@@ -422,7 +424,7 @@ doc/plan_sense_time.md.
      - The output latch's set and reset devices conduct only while SAE is
        high; SAE falls with the replica read wordline, before PRE_B. The
        benches judge Q 0.1 ns after SAE has fallen through 10%.
-     - STROBE_RESULT
+     - trim strobe check (benches/strobe.toml: the trim slice run on to the next CLK rise at ss, 27 C, 0.8 V, codes 2 and 3, ten seeds, the other columns reading all '0' and then all '1'): every one of the 80 reads was right, and the bench's and the FSM's verdicts agreed in all 80, disagreements 0 (signoff sim, 2026-12-26, commit 4f191b4)
    * - RV12
      - In the CI's window runs the '0' bitline lay up to 136 mV above VREF
        at SAE's 10% point (ff_hot, 1.0 V); the replica bitline started
@@ -441,7 +443,14 @@ doc/plan_sense_time.md.
        of rhigh onto a 29 fF cmim (INI), equal to the RBL's capacitance. The
        other 15 amplifiers sit on a stand-in bitline read all '0' (the worse
        pattern at tt), named in each bench's output.
-     - VREF_RESULT
+     - trim strobe check of RV11: the tested amplifier's INI moved 40.7 to
+       48.0 mV from SAE's 50% point to its decision with the other columns
+       reading all '0', and 40.9 to 48.0 mV reading all '1' (ss, 27 C, 0.8 V,
+       ten seeds, commit 4f191b4): its own kick, which the equal
+       capacitance on RBL matches, and 0.3 mV from the pattern. Window bench
+       at tt, 85 C, 0.8 V with 100 kOhm: '0' gap 224.7 mV with the others
+       reading '0' and 230.1 mV reading '1', '1' margin 232.9 and 228.7 mV
+       (signoff sim, 2026-12-26)
    * - RV14
      - The trim's margin search lowered only the tested amplifier's
        reference, so the load amplifiers sat at the code-7 level (0.697 V)
@@ -451,7 +460,10 @@ doc/plan_sense_time.md.
        VREF, so all 16 amplifiers see each level as a code at that level
        would give it.
      - pytest cases on the trim (the shift source, its nets left free at
-       the operating point); EDGE_RESULT
+       the operating point); every code passed the trim at every corner
+       in the design runs, and direct reads at codes 2 and 3 (ss, 27 C,
+       0.8 V, ten seeds) all read right, as the trim's edge below code 0
+       says; tt was not run directly
    * - RV15
      - model_window missed by 39.5 mV at tt, 0.8 V: the model added the '1'
        kick to the '0' level, took VREF's kick at one instant and its offset
@@ -460,7 +472,11 @@ doc/plan_sense_time.md.
      - Levels at SAE's 50% point, the differential kick on the '1' side
        only, and the '0' side from a decision time measured on one column;
        the offset copies' inputs loaded like RBL and INI.
-     - MODEL_RESULT
+     - model_window met in the third attempt of a new series: 3.75 mV at
+       0.8 V and 2.07 mV at 1.0 V at tt; model_offset 7.4 mV (limit 8)
+       with the copies' inputs loaded like RBL and INI (model bench,
+       2026-12-26); pytest case on a synthetic decision-time curve with a
+       known edge. MODEL_SWEEP
    * - RV16
      - The production procedure claimed the window rows with the stored code
        on ss dies and gave codes that the runs did not find.
@@ -502,7 +518,7 @@ StrongARM of its own. Its findings, and what was done with them, follow.
        VREF, and each code closes one switch at each rail, as built since
        the second circuit. The plan now says so. The wake is now taken on
        the SA's INI node.
-     - WAKE_RESULT
+     - standby bench: the wake, now taken on column 0's INI, 44.6 to 44.8 ns at sf_cold and 54.3 to 55.6 ns at ss_cold, 0.8 V (signoff sim, 2026-12-26, commit 4f191b4; 60 and 76 ns at tt and ss_cold with 100 kOhm); WAKE_CI
    * - R5-2
      - With the '1' level above the top code the midpoint depends only on
        the lowest passing code: code 3 at 0.538 V, and a '0' gap of 23 mV
@@ -524,7 +540,7 @@ StrongARM of its own. Its findings, and what was done with them, follow.
      - Every slice reads its '1' row before its '0' row, and the output
        latch starts against the first read's bit, so an undecided read fails
        in the bench as in the FSM.
-     - pytest case on the latch's starting state; STROBE_RESULT
+     - pytest case on the latch's starting state; the trim strobe check of RV11 (0 disagreements in 80 reads)
    * - R5-5
      - 0.5 x 34 um of rhigh is 110 kOhm in the kit's model, and the time
        constant 2.0 to 4.9 ns over the corners, not 3 ns.
@@ -538,4 +554,8 @@ StrongARM of its own. Its findings, and what was done with them, follow.
      - The head switch and one code switch at each rail carry the string's
        current (about 1.2 kOhm of 30 kOhm); the benches take the reference
        from an operating point at each read's own corner and supply.
-     - SHORT_RESULT
+     - r(code) from the reference's operating points, 0.583 to 0.919 of VDD
+       at 0.8 V and 0.589 to 0.930 at 1.0 V (tt, 27 C, model bench,
+       2026-12-26, commit 4f191b4): 2.8 to 3.3% short at 0.8 V and 1.9 to
+       2.1% at 1.0 V. The window and gap rows take the reference at each
+       read's own supply and corner, so this shift is inside them.

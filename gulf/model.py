@@ -24,8 +24,8 @@ class Parameters:
     current averaged over the bitline's swing up to sense time, i_leak the
     current one unselected cell leaks onto a high RBL. t_read runs from the
     read wordline's 50% point, and t_leak from the release of precharge, to
-    SAE's 50% point. k_ref is how far the amplifier's reference input INI sits
-    below the settled reference at sense time. k_kick is the amplifier's own
+    SAE's 50% point. k_ref is how far VREF sits below its settled level at sense
+    time, where the amplifiers' inputs have followed their falling bitlines. k_kick is the amplifier's own
     kick on a '1' read, RBL's drop less INI's, from sense time to the decision.
     e_one is how far below the kicked '1' level the amplifier places its
     decision (its offset there). e_zero is how far above the '0' level at

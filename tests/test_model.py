@@ -184,7 +184,7 @@ def column_read(slope=0.5e9, kick=0.0, ini=0.5, level=0.45, vdd=0.8, decided_ns=
                    (1.2 * NS, level - slope * 0.2 * NS - kick), (3.0 * NS, level - slope * 2.0 * NS - kick)],
                   "v(xcol.xsa.ini)": [(1.1 * NS, ini), (1.2 * NS, ini - kick)],
                   "v(xcol.xsa.op)": [(1.0 * NS, vdd), (decided_ns * NS - 0.1 * NS, vdd), (decided_ns * NS + 0.1 * NS, 0.0)],
-                  "v(xcol.xsa.on)": [(1.0 * NS, vdd)]}, 3 * NS)
+                  "v(xcol.xsa.on)": [(1.0 * NS, vdd)], "v(vref)": [(0.0, ini)]}, 3 * NS)
 
 
 def test_decision_waves_known_instants():
@@ -244,6 +244,14 @@ def test_decision_time_edge_out_of_reach_fails(edge):
         bench.decision_time(found, edge)
 
 
+@pytest.mark.parametrize("edge, expected_ns", [(0.25, 0.4), (0.45, 0.0), (0.47, 0.0)])
+def test_zero_decision_time_none_where_the_edge_lies_above_the_bitline(edge, expected_ns):
+    bench = load_bench()
+    # RBL is 0.45 V at sense time: an edge at or above it is not reached by the fall
+    found = bench.decision_waves(column_read(), 0.8)
+    assert bench.zero_decision_time(found, edge) == pytest.approx(expected_ns * NS, abs=1e-13)
+
+
 @pytest.mark.parametrize("rbl_drop, ini_drop, expected", [(0.04, 0.03, 0.008), (0.03, 0.04, -0.012)])
 def test_differential_kick_both_orders(rbl_drop, ini_drop, expected):
     bench = load_bench()
@@ -265,6 +273,22 @@ def test_replayed_knots_start_at_the_window():
     assert np.interp(2.55 * NS, times, values) == pytest.approx(0.4, abs=1e-3)
 
 
+def test_reference_environment_is_the_string_and_the_other_amplifiers(tmp_path):
+    bench = load_bench()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt gulf_sa INP INN SAE Q VDD VSS\nXRI INN INI VSS rhigh w=0.5u l=15.5u\n.ends gulf_sa\n")
+    port = {"r_thev": 5942.6, "c_hold": 67.55e-15}
+    lines = bench.reference_environment(str(netlist), 0.8, 7, 0.58, port)
+    assert "vthev TAP 0 dc 0.58000" in lines and "rthev TAP VREF 5942.60" in lines
+    assert "chold VREF 0 6.7550e-14" in lines
+    assert "xsaload RBLX VREF SAE QX VDD 0 gulf_sa_load" in lines
+    assert any(line.startswith(".subckt gulf_sa_load") for line in lines)
+    # only the row read drives the other columns' read stacks
+    reads = [line.split() for line in lines if line.startswith("xlread")]
+    assert len(reads) == 16
+    assert [words[2] for words in reads if words[2] != "0"] == ["RWL7"]
+
+
 def test_offset_deck_puts_each_input_on_the_column_capacitance():
     bench = load_bench()
     deck, steps = bench.offset_deck(".lib /kit/cornerMOSlv.lib mos_tt", "cells.spice", 0.8, 0.58, 5.6, 30e-15)
@@ -272,7 +296,9 @@ def test_offset_deck_puts_each_input_on_the_column_capacitance():
         assert f"xsa{copy} INP{copy} BASE SAE Q{copy} VDD 0 gulf_sa" in deck
         assert f"rinp{copy} INP INP{copy} 100000" in deck
         assert f"cinp{copy} INP{copy} 0 3.0000e-14" in deck
-    assert steps[0] == pytest.approx(-0.04) and steps[-1] == pytest.approx(0.04)
+    # 2 mV steps within 40 mV, 8 mV steps out to 120 mV
+    assert steps[0] == pytest.approx(-0.12) and steps[-1] == pytest.approx(0.12)
+    assert np.diff(steps) == pytest.approx([0.008] * 10 + [0.002] * 40 + [0.008] * 10)
 
 
 def offsets_values(flips, steps, vdd=0.8):

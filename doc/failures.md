@@ -404,6 +404,42 @@ SAE's rise and the decision, the kicks were +4 mV on RBL and +14 mV on VREF
 instant represents them, and this attempt was taken out again. The bench
 keeps attempt 3, and model_window stays pending with its figures.
 
+**A new series on the sense-time circuit.** With SAE timed from the replica
+read wordline, each amplifier's reference behind its own resistor and equal
+capacitance on both inputs, the windows are levels at sense time, except the
+'0' side, which the falling bitline's fall over the decision time sets. The
+series started again with that circuit.
+
+- Attempt 1 missed by 37.6 mV at 0.8 V and 48.4 mV at 1.0 V (tt, model
+  bench, 2026-12-26). Levels at SAE's 50% point, the differential kick on
+  the '1' side only, and the '0' side from one column's decision time. The
+  '0' level at sense, integrated from the read port's DC current, came out
+  53 mV low because the wordline's slow edge starts the discharge late, and
+  the slice's first read still saw a reference 24 to 47 mV low.
+- Attempt 2 met the row on the circuit with 100 kOhm at each reference input
+  (3.2 and 9.3 mV) with the '0' level taken from the column run. With the
+  resistor at 50 kOhm it missed by 0.4 mV at 1.0 V (4.9 and 10.4 mV), because
+  the column run's ideal reference source sat at VREF's level at sense time,
+  so VREF's dip during the read, made by all 16 inputs following their
+  bitlines, was counted twice.
+- Attempt 3 met it, 3.75 mV at 0.8 V and 2.07 mV at 1.0 V (tt, model bench,
+  2026-12-26). The column runs now read on the reference environment the read
+  has: the string's Thevenin source at the settled level of the trimmed code
+  (6.2 kOhm and 69 fF from an ac at the reference's own operating point),
+  VREF's wire, and the other 15 amplifiers on VREF. About 2 mV is left on
+  the '0' side at 1.0 V. The slice's margin decks settle INI at VREF plus
+  the offset 0.2 ns before SAE rises, which erases the part of INI's dip
+  that came before, so the transistor '0' margin is slightly optimistic
+  against a fixed offset.
+
+**The narrow-pair fault stopped the model bench.** With the input pair typed
+0.3 um wide, 6 of 16 offset copies lay beyond the offset deck's 40 mV and
+the '0' edge lay above the bitline at sense, so the bench stopped and
+model_offset was not measured, not failed. Fix: the offset deck steps 8 mV
+from 40 out to 120 mV, and no decision time sets the '0' side where its edge
+lies above the bitline at sense. Under the fault model_offset now fails at
+17.7 mV (tt, 0.8 V, patched copy, 2026-12-26).
+
 ## CI time
 
 The CI run of commit 390d2e5 took 87 min on 8 cores and 641 CPU-minutes,

@@ -28,9 +28,11 @@ drawn column's extracted bitline capacitance standing in for its wiring.
 | R2-4 WINM near the end point | pytest case; row winm | rvnm met, 315 mV at fs_hot; winm met, 4.82 uA at ss_cold; winm_ratio 0.38 (CI) |
 | RV1 to RV10 | see the table of that review in doc/design_review.rst | |
 | R4-1 to R4-4 | see the table of that review in doc/design_review.rst | |
-| Planted circuit fault on the model: narrow_input_pair (the input pair typed w=0.3u for 3u) | own row model_offset, fed by the model bench | offset sigma of 16 amplifiers 3.9 mV without the fault and 14.0 mV with it (limit 8 mV); the kicks at the decision moved from -47 and -60 mV to -211 and -171 mV, and the model's P_bit at the trimmed code from 1e-8 to 1e-6 (model bench at tt, 0.8 V on a patched copy, 2026-12-26) |
+| RV11 to RV17 | see the table of that review in doc/design_review.rst | |
+| R5-1 to R5-6 | see the table of that review in doc/design_review.rst | |
+| Planted circuit fault on the model: narrow_input_pair (the input pair typed w=0.3u for 3u) | own row model_offset, fed by the model bench | offset sigma of 16 amplifiers 7.4 mV without the fault and 17.7 mV with it (limit 8 mV), model bench at tt, 0.8 V on a patched copy, 2026-12-26; before the offset deck reached 120 mV the fault stopped the bench instead |
 | Planted logic fault: midpoint_rounded_up | trim_bench_failures | 10 of 20 cases fail on the patched copy (trim bench, 2026-12-26) |
-| Trim strobe of the FSM against the benches (R4-1) | signoff/pending, trim_strobe | open: the FSM samples Q at the next CLK rise, the benches at the wordline's fall |
+| Trim strobe of the FSM against the benches (R4-1, RV11) | trim strobe check, benches/strobe.toml | 0 disagreements in 80 reads at ss, 27 C, 0.8 V, codes 2 and 3, ten seeds, both load patterns (signoff sim, 2026-12-26, commit 4f191b4); trim_strobe has left signoff/pending |
 | R3-1 '0' level drifting with sf and fs | replica read stack in gulf_sedelay; window rows at sf_cold | the '0' side is now decided at the amplifier's input range, which the trim reads through the amplifier; every sample reads right; window_high met, 209 mV at sf_cold, 0.8 V; window_low met, 211 mV at ff_hot, 1.0 V (mean - 3 sigma of 20, CI) |
 | R3-2 PMOS pass near mid-rail | rail-switched string, fixed tap | VREF within 2 mV 22 to 26 ns after EN (standby bench, tt and ff_hot); wake met at every corner, 24.0 to 28.9 ns (CI) |
 | R3-3 sample switch near mid-rail | no sample switch; VREF compared directly | window_high_cold met, 211 mV at sf_cold, 0.8 V; window_low_cold met, 134 mV at ss_cold, 0.8 V (mean - 3 sigma of 10, CI) |
