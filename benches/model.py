@@ -253,7 +253,7 @@ def decide_column(header, netlist, vdd, folder, found, timing, bit, level, port)
     pattern = {index: int(index == ONE_ROW) for index in range(column_slice.ROWS)}
     start, stop = timing[f"window_{bit}"]
     knots = replayed(found["table"], [f"RWL{row}", "PRE_B", "WEN", "D_L0", "SAE"], start, stop)
-    estimate = read["gap"] if bit else -read["gap"]
+    estimate = read["gap_sense"] if bit else -read["gap_sense"]
     name = f"model_decision_{bit}"
     environment = reference_environment(netlist, vdd, row, level, port)
     deck = decision_deck(header, netlist, vdd, pattern, row, knots, environment, read["decision_s"] - start, bit,

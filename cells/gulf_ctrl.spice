@@ -1,9 +1,10 @@
 * gulf_ctrl: input flops, wordline pulse and interlocks
 * Junction areas are the sg13_lv subcircuit's own estimate (as = 0).
-.subckt gulf_ctrl CLK EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WREP RREP EN_L WE_L A_L0 A_L1 A_L2 A_L3 D_L0 D_L1 D_L2 D_L3 D_L4 D_L5 D_L6 D_L7 D_L8 D_L9 D_L10 D_L11 D_L12 D_L13 D_L14 D_L15 PRE_B WLEN WEN SAE_S REF_EN VDD VSS
+.subckt gulf_ctrl CLK EN WE A0 A1 A2 A3 WREP RREP EN_L WE_L A_L0 A_L1 A_L2 A_L3 PRE_B WLEN WEN SAE_S REF_EN CKB CKI VDD VSS
 
-* clock buffers: 21 flops x 0.9u a phase (~28 fF) plus 15 fF of wire;
-* large, since clock-to-Q starts the wordline path
+* clock buffers: 21 flops x 0.9u a phase (~28 fF), the 16 data flops
+* beside the columns among them, plus 15 fF of wire; large, since clock-to-Q
+* starts the wordline path
 XPCB CKB CLK VDD VDD sg13_lv_pmos w=8u l=0.13u
 XNCB CKB CLK VSS VSS sg13_lv_nmos w=4u l=0.13u
 XPCI CKI CKB VDD VDD sg13_lv_pmos w=8u l=0.13u
@@ -12,28 +13,12 @@ CWCKB CKB VSS 15f
 CWCKI CKI VSS 15f
 
 * input flops, captured at CLK rise
-XFEN EN CKB CKI EN_L ENM VDD VSS gulf_ctrl_dff
-XFWE WE CKB CKI WE_L WEM VDD VSS gulf_ctrl_dff
-XFA0 A0 CKB CKI A_L0 AM0 VDD VSS gulf_ctrl_dff
-XFA1 A1 CKB CKI A_L1 AM1 VDD VSS gulf_ctrl_dff
-XFA2 A2 CKB CKI A_L2 AM2 VDD VSS gulf_ctrl_dff
-XFA3 A3 CKB CKI A_L3 AM3 VDD VSS gulf_ctrl_dff
-XFD0 D0 CKB CKI D_L0 DM0 VDD VSS gulf_ctrl_dff
-XFD1 D1 CKB CKI D_L1 DM1 VDD VSS gulf_ctrl_dff
-XFD2 D2 CKB CKI D_L2 DM2 VDD VSS gulf_ctrl_dff
-XFD3 D3 CKB CKI D_L3 DM3 VDD VSS gulf_ctrl_dff
-XFD4 D4 CKB CKI D_L4 DM4 VDD VSS gulf_ctrl_dff
-XFD5 D5 CKB CKI D_L5 DM5 VDD VSS gulf_ctrl_dff
-XFD6 D6 CKB CKI D_L6 DM6 VDD VSS gulf_ctrl_dff
-XFD7 D7 CKB CKI D_L7 DM7 VDD VSS gulf_ctrl_dff
-XFD8 D8 CKB CKI D_L8 DM8 VDD VSS gulf_ctrl_dff
-XFD9 D9 CKB CKI D_L9 DM9 VDD VSS gulf_ctrl_dff
-XFD10 D10 CKB CKI D_L10 DM10 VDD VSS gulf_ctrl_dff
-XFD11 D11 CKB CKI D_L11 DM11 VDD VSS gulf_ctrl_dff
-XFD12 D12 CKB CKI D_L12 DM12 VDD VSS gulf_ctrl_dff
-XFD13 D13 CKB CKI D_L13 DM13 VDD VSS gulf_ctrl_dff
-XFD14 D14 CKB CKI D_L14 DM14 VDD VSS gulf_ctrl_dff
-XFD15 D15 CKB CKI D_L15 DM15 VDD VSS gulf_ctrl_dff
+XFEN EN CKB CKI EN_L ENM VDD VSS gulf_dff
+XFWE WE CKB CKI WE_L WEM VDD VSS gulf_dff
+XFA0 A0 CKB CKI A_L0 AM0 VDD VSS gulf_dff
+XFA1 A1 CKB CKI A_L1 AM1 VDD VSS gulf_dff
+XFA2 A2 CKB CKI A_L2 AM2 VDD VSS gulf_dff
+XFA3 A3 CKB CKI A_L3 AM3 VDD VSS gulf_dff
 
 * access clock GCK = CLK & EN, EN taken from the EN flop's master, which is
 * closed while CLK is high: no race with EN_L, no runt when EN falls at a CLK rise
@@ -131,32 +116,6 @@ XPRE REF_EN ENB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNR REF_EN BUSYN NR1 VSS sg13_lv_nmos w=0.3u l=0.13u
 XNRE NR1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends gulf_ctrl
-
-* static master-slave flop, transmission gates, clocked keepers; MN is the
-* master's inverted output, held while CLK is high
-.subckt gulf_ctrl_dff D CKB CKI Q MN VDD VSS
-* master, open while CLK is low; the input pin drives it
-XTN1 D CKB M1 VSS sg13_lv_nmos w=0.15u l=0.13u
-XTP1 D CKI M1 VDD sg13_lv_pmos w=0.15u l=0.13u
-XPM MN M1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNM MN M1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* master keeper, on while CLK is high
-XPK1 KP1 MN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XPK2 M1 CKB KP1 VDD sg13_lv_pmos w=0.3u l=0.13u
-XNK2 M1 CKI KN1 VSS sg13_lv_nmos w=0.15u l=0.13u
-XNK1 KN1 MN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* slave, open while CLK is high; twice minimum for clock-to-Q
-XTN2 MN CKI S1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XTP2 MN CKB S1 VDD sg13_lv_pmos w=0.3u l=0.13u
-* output: ~12 fF of decoder gates or a write driver; larger slows S1
-XPS Q S1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
-XNS Q S1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-* slave keeper, on while CLK is low
-XPK3 KP2 Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XPK4 S1 CKI KP2 VDD sg13_lv_pmos w=0.3u l=0.13u
-XNK4 S1 CKB KN2 VSS sg13_lv_nmos w=0.15u l=0.13u
-XNK3 KN2 Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-.ends gulf_ctrl_dff
 
 * minimum inverter, logic only
 .subckt gulf_ctrl_inv A Y VDD VSS

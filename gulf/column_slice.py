@@ -15,9 +15,9 @@ TRIM_TEMP = 27
 ROOT = Path(__file__).resolve().parent.parent
 
 # Gate loads of the 15 columns that the slice leaves out, from kit devices at tt: access gate 0.47 fF,
-# write precharge 3.0 fF and write driver 3.0 fF a column. Their read gates and read precharge are
-# on the stand-in bitline below.
-OTHER_COLUMNS = {"wwl": 14, "pre_b": 45, "wen": 45}
+# write precharge 3.0 fF, write driver 3.0 fF and data flop 1.3 fF on each clock phase a column.
+# Their read gates and read precharge are on the stand-in bitline below.
+OTHER_COLUMNS = {"wwl": 14, "pre_b": 45, "wen": 45, "clock": 20}
 WIRE_FF = 35
 LOAD_COLUMNS = 15
 RBL_WIRE_FF = 21
@@ -114,8 +114,10 @@ def circuit(pattern, vdd, vref, reference="VREF", shift=False):
     """The whole slice: the core and sense delay, then control and decoder with the other columns' loads."""
     # the sense delay follows the core, so the margin decks, which drop control and decoder, keep its sample
     lines = core(reference, shift) + [SENSE_DELAY] + [
-        f"xctrl CLK EN WE {bus('A', 4)} {bus('D', 16)} WREP RREP EN_L WE_L {bus('A_L', 4)} {bus('D_L', 16)} "
-        "PRE_B WLEN WEN SAE_S REF_EN VDD 0 gulf_ctrl",
+        f"xctrl CLK EN WE {bus('A', 4)} WREP RREP EN_L WE_L {bus('A_L', 4)} PRE_B WLEN WEN SAE_S REF_EN CKB CKI VDD 0 "
+        "gulf_ctrl",
+        "xdff0 D0 CKB CKI D_L0 DM0 VDD 0 gulf_dff",
+        f"cckb CKB 0 {OTHER_COLUMNS['clock']}f", f"ccki CKI 0 {OTHER_COLUMNS['clock']}f",
         f"xdec {bus('A_L', 4)} WE_L WLEN {bus('WWL', ROWS)} {bus('RWL', ROWS)} WREP RREP VDD 0 gulf_rowdec",
     ]
     return lines + control_loads() + pattern_ics(pattern, vdd, vref, shift)
@@ -143,6 +145,8 @@ def trim_sources(code, vdd):
 
 
 SETTLE_NS = 14.0
+# the pins a slice drives: one data flop, that of its column
+SLICE_PINS = ["en", "we", "a0", "a1", "a2", "a3", "d0"]
 
 
 def deck(header, netlist, cycles, pattern, code, vdd, vref, saves, measures, reference="VREF", shift=False):
@@ -158,7 +162,7 @@ def deck(header, netlist, cycles, pattern, code, vdd, vref, saves, measures, ref
     lines += latch_ics(pattern, cycles, vdd)
     if reference != "VREF":
         lines.append(f"voffset {reference} VREF dc 0")
-    lines += stimulus.sources(cycles, vdd)
+    lines += stimulus.sources(cycles, vdd, SLICE_PINS)
     lines += trim_sources(code, vdd)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
               f"tran 0.05n {stop:.3f}n 0 {stimulus.STEP_LIMIT_NS}n", *measures, "echo gulf_done", ".endc", ".end"]
@@ -219,11 +223,6 @@ def reference_levels(header, netlist, vdd, folder, name):
     return [found[f"vref_code{code}"] for code in range(CODES)]
 
 
-def passing_codes(v_zero, v_one, vref_codes):
-    """Offset-free rule: a code passes when its VREF lies between the '0' and '1' bitline levels."""
-    return [code for code, vref in enumerate(vref_codes) if v_zero < vref < v_one]
-
-
 def choose_code(passing):
     """Midpoint of the passing codes; None when fewer than two pass or they have a gap."""
     if len(passing) < 2 or passing != list(range(passing[0], passing[-1] + 1)):
@@ -235,9 +234,10 @@ def trim(header, netlist, folder):
     """Trim on the slice at 0.8 V and 27 C: rows 0 to 14 hold 0, row 15 holds 1, as production does.
 
     The transient reads both rows at the top code. The '1' edge is the '1' read's level as the
-    amplifier sees it at SAE's 50% point, referred to the settled reference. The '0' edge is the
-    lowest reference at which the '0' read still reads right, found by shifting the reference of all
-    16 amplifiers together from the top code, so each level is judged as a code at that level would be.
+    amplifier sees it at SAE's 50% point, referred to the settled reference. On the '0' side each
+    code is judged at that code: the '0' read is decided again with the reference of all 16
+    amplifiers shifted to the code's settled level, and the codes are halved down to the lowest one
+    that still reads right.
     """
     header = sim.header_at(header, vdd=TRIM_VDD, temp=TRIM_TEMP)
     pattern = {row: int(row == 15) for row in range(ROWS)}
@@ -252,17 +252,69 @@ def trim(header, netlist, folder):
     one = next(read for read in reads if read["row"] == 15)
     zero = next(read for read in reads if read["row"] == 0)
     one_edge = settled[TRIM_CODE] + one["gap_sense"]
-    result = {"code": None, "passing": [], "v_zero": zero["rbl"], "v_one": one["rbl"], "zero_edge": None,
+    result = {"code": None, "passing": [], "v_zero": zero["rbl"], "v_one": one["rbl"], "zero_code": None,
               "one_edge": one_edge, "vref_codes": settled}
     if not (read_right(one["q"], 1, TRIM_VDD) and read_right(zero["q"], 0, TRIM_VDD)):
         return result
 
-    # the '0' edge: read row 0 again with the reference of every SA lowered step by step
-    log = sim.run(margin_deck(header, netlist, TRIM_CODE, TRIM_VDD, zero, 0, -zero["gap"], source="vshift"),
-                  folder, "trim_margin_0")
-    zero_edge = settled[TRIM_CODE] - margin_from_log(log, 0, TRIM_VDD, "trim_margin_0")
-    passing = passing_codes(zero_edge, one_edge, settled)
-    return dict(result, code=choose_code(passing), passing=passing, zero_edge=zero_edge)
+    # the '0' side: the lowest code whose level still reads row 0 right
+    shifts = [level - settled[TRIM_CODE] for level in settled]
+    search = code_search(zero["decision_s"] - zero["branch_s"], TRIM_VDD, shifts, TRIM_CODE)
+    log = sim.run(branch_deck(header, netlist, TRIM_CODE, TRIM_VDD, zero, "vshift") + "\n".join(search) + "\n",
+                  folder, "trim_codes_0")
+    zero_code = lowest_right_code(log, TRIM_VDD, TRIM_CODE, "trim_codes_0")
+    passing = [code for code in range(zero_code, CODES) if settled[code] < one_edge]
+    return dict(result, code=choose_code(passing), passing=passing, zero_code=zero_code)
+
+
+def code_search(stop, vdd, shifts, top):
+    """Control block that halves the codes below top for the lowest one at which a '0' still reads right.
+
+    top reads right already. Each step shifts the reference by that code's shift and is judged at its
+    end; the steps form a tree written out in full, three deep for eight codes.
+    """
+    judge = f"{stop * 1e9:.4f}n"
+
+    right = f"q_end < {RAIL_FRACTION * vdd:.4f}"
+    wrong = f"q_end >= {RAIL_FRACTION * vdd:.4f}"
+
+    # ngspice loses its way in an if whose branch is empty, so a leaf's empty branch is left out
+    def node(low, high):
+        if high - low <= 1:
+            return []
+        middle = (low + high) // 2
+        below, above = node(low, middle), node(middle, high)
+        step = [f"alter vshift dc = {shifts[middle]:.6f}", f"tran 0.05n {(stop + 0.05e-9) * 1e9:.4f}n 0 0.5n",
+                f"meas tran q_end find v(q) at={judge}", f"echo code_step = {middle} $&q_end"]
+        if below and above:
+            return step + [f"if {right}", *below, "else", *above, "end"]
+        if below or above:
+            return step + [f"if {right if below else wrong}", *(below or above), "end"]
+        return step
+
+    return [".control", "save v(q)", *node(-1, top), "echo gulf_done", ".endc", ".end"]
+
+
+def lowest_right_code(text, vdd, top, name):
+    """The lowest code that reads the '0' right, from a code search; every right code must lie above every wrong one."""
+    right, wrong = [top], []
+    for line in text.split("\n"):
+        if not line.startswith("code_step = "):
+            continue
+        words = line.split()
+        try:
+            code, q = int(words[2]), float(words[3])
+        except (IndexError, ValueError):
+            raise sim.SimulationError(f"{name}: unreadable step: {line}") from None
+        if not np.isfinite(q) or code not in range(top):
+            raise sim.SimulationError(f"{name}: unreadable step: {line}")
+        (right if read_right(q, 0, vdd) else wrong).append(code)
+    if wrong and max(wrong) >= min(right):
+        raise sim.SimulationError(f"{name}: code {max(wrong)} reads wrong but code {min(right)} reads right")
+    lowest = min(right)
+    if lowest > 0 and lowest - 1 not in wrong:
+        raise sim.SimulationError(f"{name}: the search stopped at code {lowest} without judging code {lowest - 1}")
+    return lowest
 
 
 # --- Read margin ---------------------------------------------------------------
@@ -285,7 +337,7 @@ REPLAY_OHMS = 10
 RAIL_FRACTION = 0.1
 MARGIN_BRACKET = 0.03
 MARGIN_STEPS = 9
-MARGIN_RESOLUTION = 0.002
+MARGIN_RESOLUTION = 0.004
 
 
 def unique(names):
@@ -473,7 +525,7 @@ def read_margins(header, netlist, vdd, folder, code, one_row, zero_row, prefix):
     margins = {}
     for read in reads:
         bit = pattern[read["row"]]
-        estimate = read["gap"] if bit else -read["gap"]
+        estimate = read["gap_sense"] if bit else -read["gap_sense"]
         name = f"{prefix}_margin_{bit}"
         print(f"{prefix}: margin of the '{bit}' read, row {read['row']}, about {estimate * 1e3:.1f} mV", flush=True)
         log = sim.run(margin_deck(header, netlist, code, vdd, read, bit, estimate), folder, name)
@@ -489,7 +541,14 @@ def read_right(q, bit, vdd):
 
 
 def margin_deck(header, netlist, code, vdd, read, bit, estimate, source="voffset"):
-    """One read decided again from its branch state, a source searched until it reads wrong.
+    """One read decided again from its branch state, a source searched until it reads wrong."""
+    stop = read["decision_s"] - read["branch_s"]
+    return branch_deck(header, netlist, code, vdd, read, source) + \
+        "\n".join(margin_search(stop, vdd, bit, estimate, source)) + "\n"
+
+
+def branch_deck(header, netlist, code, vdd, read, source):
+    """The circuit of a read decided again from its branch state, up to its control block.
 
     Control and decoder are left out: their nets replay the slice through a
     small resistance, so the steps cost a fraction of the slice. voffset, in
@@ -502,7 +561,6 @@ def margin_deck(header, netlist, code, vdd, read, bit, estimate, source="voffset
     if source not in BEHIND:
         raise sim.SimulationError(f"margin source {source!r}: not one of {', '.join(BEHIND)}")
     shift = source == "vshift"
-    stop = read["decision_s"] - read["branch_s"]
     lines = ["* gulf read margin", header.rstrip(), f".include {netlist}",
              f".include {ROOT / 'cells' / 'gulf_column.spice'}", *load_amplifiers(netlist), "vdd VDD 0 dc {vdd}"]
     lines += core("VREF" if shift else REFERENCE_INPUT, shift) + [SENSE_DELAY]
@@ -518,7 +576,7 @@ def margin_deck(header, netlist, code, vdd, read, bit, estimate, source="voffset
 
     # hold every net but those behind the source at its branch level for the operating point
     lines += [f".ic v({net})={level:.6f}" for net, level in read["state"].items() if net not in BEHIND[source]]
-    return "\n".join(lines + margin_search(stop, vdd, bit, estimate, source)) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 def margin_search(stop, vdd, bit, estimate, source="voffset"):

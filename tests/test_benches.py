@@ -627,8 +627,8 @@ def test_window_figures(signoff, monkeypatch, capsys, reads):
     cycles, state = calls["branches"]
     assert [cycle.row for cycle in cycles] == [8, 7]
     assert "xcol.xsa.tail" in state and "xsaload.tail" in state and "vref" in state
-    # each search starts from the gap where the SA moved, its sign taken for the bit read
-    assert sorted(calls["margins"]) == [(2, 7, 0, pytest.approx(0.05)), (2, 8, 1, pytest.approx(0.2))]
+    # each search starts from the gap at SAE's 50% point, its sign taken for the bit read
+    assert sorted(calls["margins"]) == [(2, 7, 0, pytest.approx(0.12)), (2, 8, 1, pytest.approx(0.29))]
 
 
 def test_window_misread_at_zero_offset_exits_non_zero(signoff, monkeypatch, capsys):

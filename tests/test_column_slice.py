@@ -15,17 +15,6 @@ HEADER = "* tt vdd=0.8\n.temp 85\n.param vdd=1.0\n"
 
 # --- trim rule --------------------------------------------------------------------
 
-def test_passing_codes_strictly_between_levels():
-    vref = [0.40, 0.42, 0.44, 0.46, 0.48, 0.50, 0.52, 0.54]
-    assert column_slice.passing_codes(0.42, 0.50, vref) == [2, 3, 4]
-    assert column_slice.passing_codes(0.419, 0.501, vref) == [1, 2, 3, 4, 5]
-    assert column_slice.passing_codes(0.0, 0.8, vref) == list(range(8))
-
-
-def test_passing_codes_with_levels_swapped_is_empty():
-    assert column_slice.passing_codes(0.50, 0.42, [0.40, 0.42, 0.44, 0.46, 0.48, 0.50, 0.52, 0.54]) == []
-
-
 @pytest.mark.parametrize("passing, code", [
     ([2, 3, 4, 5], 3), ([1, 2, 3], 2), ([0, 1], 0), ([6, 7], 6), (list(range(8)), 3), ([3, 4, 5, 6, 7], 5)])
 def test_code_is_the_floor_of_the_midpoint(passing, code):

@@ -47,47 +47,55 @@ def trim_table(one_q=VDD, zero_q=0.0, one_lower=0.0, omit=()):
 
 # --- trim --------------------------------------------------------------------------------
 
-def zero_margin_log(margin):
-    """A search of the '0' read that reads right up to the margin and wrong above it."""
-    steps = [(margin + 0.03, VDD), (margin - 0.03, 0.0), (margin + 0.001, VDD), (margin - 0.001, 0.0)]
-    lines = [f"margin_step{step} = {offset:.6f} {q:.6e}" for step, (offset, q) in enumerate(steps)]
-    lines += [f"margin_step{step} = done" for step in range(len(steps), 2 + column_slice.MARGIN_STEPS)]
+def code_log(lowest, garble=None):
+    """The code search's log when every code from lowest up reads the '0' right: it halves from code 3."""
+    lines, low, high = [], -1, column_slice.TRIM_CODE
+    while high - low > 1:
+        middle = (low + high) // 2
+        right = middle >= lowest
+        lines.append(f"code_step = {middle} {0.0 if right else VDD:.6e}")
+        low, high = (low, middle) if right else (middle, high)
+    if garble is not None:
+        lines[garble] = lines[garble].replace("code_step = ", "code_step = x")
     return "\n".join(lines) + "\ngulf_done\n"
 
 
-def fake_trim(tmp_path, monkeypatch, reads_table, margin=0.39, log=None):
-    """trim on a faked slice table and margin log; the branch points are the real ones."""
-    runs, margins, shifts = [], [], []
+def fake_trim(tmp_path, monkeypatch, reads_table, lowest=1, log=None):
+    """trim on a faked slice table and code search log; the branch points are the real ones."""
+    runs, branches, shifts = [], [], []
     monkeypatch.setattr(column_slice, "reference_levels", lambda header, netlist, vdd, folder, name: SETTLED)
     monkeypatch.setattr(column_slice, "branch_nets", lambda netlist, shift=False: shifts.append(shift) or STATE)
-    monkeypatch.setattr(column_slice, "margin_deck",
-                        lambda header, netlist, code, vdd, read, bit, estimate, source="voffset":
-                        margins.append((code, read["row"], bit, estimate, source)) or "* margin deck\n")
+    monkeypatch.setattr(column_slice, "branch_deck",
+                        lambda header, netlist, code, vdd, read, source:
+                        branches.append((code, read["row"], source)) or "* branch deck\n")
 
     def run(text, folder, name):
         runs.append((name, text))
-        return (log or zero_margin_log(margin)) if name == "trim_margin_0" else "gulf_done\n"
+        return (log or code_log(lowest)) if name == "trim_codes_0" else "gulf_done\n"
 
     monkeypatch.setattr(sim, "run", run)
     monkeypatch.setattr(sim, "read_table", lambda path: reads_table)
     trimmed = column_slice.trim(HEADER, str(column_slice.ROOT / "cells" / "gulf_sa.spice"), tmp_path)
     assert shifts == [True]
-    return trimmed, runs, margins
+    return trimmed, runs, branches
 
 
 def test_trim_known_edges_and_code(tmp_path, monkeypatch):
-    # '1' edge: 0.66 + 0.10 = 0.76 V; '0' edge: the top code less its 0.39 V margin, 0.27 V: codes 1 to 7 pass
-    trimmed, runs, margins = fake_trim(tmp_path, monkeypatch, trim_table())
+    # '1' edge: 0.66 + 0.10 = 0.76 V, above every code; codes 1 up read the '0' right: codes 1 to 7 pass
+    trimmed, runs, branches = fake_trim(tmp_path, monkeypatch, trim_table())
     assert trimmed["one_edge"] == pytest.approx(0.76, abs=1e-9)
-    assert trimmed["zero_edge"] == pytest.approx(0.27, abs=1e-9)
+    assert trimmed["zero_code"] == 1
     assert trimmed["v_one"] == pytest.approx(0.78, abs=1e-9)
     assert trimmed["v_zero"] == pytest.approx(0.50, abs=1e-9)
     assert trimmed["vref_codes"] == SETTLED
     assert trimmed["passing"] == [1, 2, 3, 4, 5, 6, 7]
     assert trimmed["code"] == 4
-    # the '0' read searched from 320 mV, on the shift of every reference
-    assert margins == [(column_slice.TRIM_CODE, 0, 0, pytest.approx(0.32, abs=1e-9), "vshift")]
-    assert [name for name, _ in runs] == ["trim_slice", "trim_margin_0"]
+    # the '0' read decided again on the shift of every reference, codes 3, 1 and 0
+    assert branches == [(column_slice.TRIM_CODE, 0, "vshift")]
+    assert [name for name, _ in runs] == ["trim_slice", "trim_codes_0"]
+    search = runs[1][1]
+    assert [line for line in search.split("\n") if line.startswith("alter")][:3] == \
+        ["alter vshift dc = -0.240000", "alter vshift dc = -0.360000", "alter vshift dc = -0.420000"]
 
 
 def test_trim_deck_shifts_every_reference(tmp_path, monkeypatch):
@@ -101,12 +109,18 @@ def test_trim_deck_shifts_every_reference(tmp_path, monkeypatch):
     assert "v(xcol.xsa.ini)" in deck and "v(xcol.xsa.dp)" in deck and "v(rrep)" in deck
 
 
-def test_trim_with_half_the_zero_margin_takes_a_higher_code(tmp_path, monkeypatch):
-    # edge at 0.66 - 0.195 = 0.465 V: codes 4 to 7 pass
-    trimmed, _, _ = fake_trim(tmp_path, monkeypatch, trim_table(), margin=0.195)
-    assert trimmed["zero_edge"] == pytest.approx(0.465, abs=1e-9)
+def test_trim_with_the_lower_codes_wrong_takes_a_higher_code(tmp_path, monkeypatch):
+    # codes 0 to 3 read the '0' wrong: codes 4 to 7 pass
+    trimmed, _, _ = fake_trim(tmp_path, monkeypatch, trim_table(), lowest=4)
+    assert trimmed["zero_code"] == 4
     assert trimmed["passing"] == [4, 5, 6, 7]
     assert trimmed["code"] == 5
+
+
+def test_trim_with_every_code_right_takes_the_lower_middle(tmp_path, monkeypatch):
+    trimmed, _, _ = fake_trim(tmp_path, monkeypatch, trim_table(), lowest=0)
+    assert trimmed["passing"] == list(range(8))
+    assert trimmed["code"] == 3
 
 
 def test_trim_with_the_one_level_under_the_top_code_drops_it(tmp_path, monkeypatch):
@@ -118,28 +132,60 @@ def test_trim_with_the_one_level_under_the_top_code_drops_it(tmp_path, monkeypat
     assert trimmed["code"] == 3
 
 
-def test_trim_with_no_code_between_the_edges_gives_no_code(tmp_path, monkeypatch):
-    # edge at 0.659 V: only the top code passes
-    trimmed, _, _ = fake_trim(tmp_path, monkeypatch, trim_table(), margin=0.001)
+def test_trim_with_only_the_top_code_right_gives_no_code(tmp_path, monkeypatch):
+    trimmed, _, _ = fake_trim(tmp_path, monkeypatch, trim_table(), lowest=7)
     assert trimmed["passing"] == [7]
     assert trimmed["code"] is None
 
 
 @pytest.mark.parametrize("change", [{"one_q": 0.5 * VDD}, {"one_q": 0.0}, {"zero_q": 0.5 * VDD}, {"zero_q": VDD}])
 def test_trim_with_a_read_wrong_at_the_top_code_gives_no_code(tmp_path, monkeypatch, change):
-    trimmed, runs, margins = fake_trim(tmp_path, monkeypatch, trim_table(**change))
-    assert trimmed["code"] is None and trimmed["passing"] == [] and trimmed["zero_edge"] is None
+    trimmed, runs, branches = fake_trim(tmp_path, monkeypatch, trim_table(**change))
+    assert trimmed["code"] is None and trimmed["passing"] == [] and trimmed["zero_code"] is None
     assert trimmed["one_edge"] == pytest.approx(0.76, abs=1e-9)
-    assert margins == [] and [name for name, _ in runs] == ["trim_slice"]
+    assert branches == [] and [name for name, _ in runs] == ["trim_slice"]
 
 
-def test_trim_with_a_garbled_margin_search_fails(tmp_path, monkeypatch):
-    log = zero_margin_log(0.39).replace("margin_step2 = ", "margin_step2 = x")
-    with pytest.raises(sim.SimulationError, match="trim_margin_0: unreadable step"):
-        fake_trim(tmp_path, monkeypatch, trim_table(), log=log)
+def test_trim_with_a_garbled_code_search_fails(tmp_path, monkeypatch):
+    with pytest.raises(sim.SimulationError, match="trim_codes_0: unreadable step"):
+        fake_trim(tmp_path, monkeypatch, trim_table(), log=code_log(1, garble=1))
 
 
 @pytest.mark.parametrize("name", ["v(xcol.xsa.ini)", "v(xcol.xsa.on)", "v(rrep)"])
 def test_trim_without_a_vector_saved_fails(tmp_path, monkeypatch, name):
     with pytest.raises(sim.SimulationError, match="vectors not saved"):
         fake_trim(tmp_path, monkeypatch, trim_table(omit=(name,)))
+
+
+# --- code search ---------------------------------------------------------------------------
+
+def test_code_search_is_a_tree_three_deep():
+    shifts = [0.01 * code for code in range(8)]
+    block = column_slice.code_search(6e-9, VDD, shifts, 7)
+    assert block[0] == ".control" and block[-3:] == ["echo gulf_done", ".endc", ".end"]
+    # seven judged codes (3; 1, 5; 0, 2, 4, 6), each shifted to its own level, judged at 6 ns
+    alters = [line for line in block if line.startswith("alter")]
+    assert alters == [f"alter vshift dc = {0.01 * code:.6f}" for code in (3, 1, 0, 2, 5, 4, 6)]
+    assert block.count("meas tran q_end find v(q) at=6.0000n") == 7
+
+
+@pytest.mark.parametrize("lines, lowest", [(["code_step = 3 0.0", "code_step = 1 0.8", "code_step = 2 0.0"], 2),
+                                           (["code_step = 3 0.8", "code_step = 5 0.8", "code_step = 6 0.0"], 6),
+                                           (["code_step = 3 0.0", "code_step = 1 0.0", "code_step = 0 0.0"], 0)])
+def test_lowest_right_code_known_answers(lines, lowest):
+    assert column_slice.lowest_right_code("\n".join(lines), VDD, 7, "codes") == lowest
+
+
+@pytest.mark.parametrize("lines", [["code_step = 2 0.8", "code_step = 1 0.0"], ["code_step = 1 0.0", "code_step = 2 0.8"]])
+def test_a_wrong_code_above_a_right_one_fails(lines):
+    with pytest.raises(sim.SimulationError, match="code 2 reads wrong but code 1 reads right"):
+        column_slice.lowest_right_code("\n".join(lines), VDD, 7, "codes")
+
+
+@pytest.mark.parametrize("text, match", [("code_step = 3 0.0\n", "without judging code 2"),
+                                         ("code_step = 3 nan\n", "unreadable"),
+                                         ("code_step = 9 0.0\n", "unreadable"),
+                                         ("code_step = 3\n", "unreadable")])
+def test_a_short_or_garbled_code_search_fails(text, match):
+    with pytest.raises(sim.SimulationError, match=match):
+        column_slice.lowest_right_code(text, VDD, 7, "codes")

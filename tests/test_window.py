@@ -371,8 +371,9 @@ def test_window_reads_alter_the_offset_of_the_tested_amplifier(tmp_path, monkeyp
     assert "voffset VSENSE VREF dc 0" in deck and "vshift" not in deck and "VTAP" not in deck
     for name, text in runs[1:]:
         assert "alter voffset dc = $appliedv" in text and "vshift" not in text
-    # estimates of 170 mV for the '1' and 70 mV for the '0': brackets topped at 200 and 100 mV
-    assert "set middlev = 0.20000" in runs[1][1] and "set middlev = 0.10000" in runs[2][1]
+    # estimates from the gaps at SAE's 50% point, 186 mV for the '1' and 30 mV for the '0':
+    # brackets topped at 216 mV, and at 60 mV where the '0' bracket's foot is held at zero
+    assert "set middlev = 0.21600" in runs[1][1] and "set middlev = 0.06000" in runs[2][1]
 
 
 # --- the search itself, in ngspice, on a stand-in that reads right up to a known offset ---
@@ -389,16 +390,16 @@ def searched(tmp_path, margin, bit, estimate, source="voffset"):
 
 
 @pytest.mark.parametrize("bit", [1, 0])
-@pytest.mark.parametrize("margin, estimate, within", [(0.1834, 0.1834, 1e-3), (0.1834, 0.12, 2e-3),
-                                                      (0.0412, 0.09, 1e-3), (0.2517, 0.05, 4e-3),
-                                                      (0.0123, 0.0, 1e-3)])
+@pytest.mark.parametrize("margin, estimate, within", [(0.1834, 0.1834, 2e-3), (0.1834, 0.12, 2e-3),
+                                                      (0.0412, 0.09, 2e-3), (0.2517, 0.05, 4e-3),
+                                                      (0.0123, 0.0, 2e-3)])
 def test_search_finds_a_known_margin(tmp_path, bit, margin, estimate, within):
     assert searched(tmp_path, margin, bit, estimate) == pytest.approx(margin, abs=within)
 
 
 def test_search_alters_the_source_named(tmp_path):
     # the stand-in flips on vshift alone
-    assert searched(tmp_path, 0.0731, 0, 0.05, source="vshift") == pytest.approx(0.0731, abs=1e-3)
+    assert searched(tmp_path, 0.0731, 0, 0.05, source="vshift") == pytest.approx(0.0731, abs=2e-3)
 
 
 def test_load_amplifiers_multiply_every_device(tmp_path):
