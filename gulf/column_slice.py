@@ -159,7 +159,7 @@ def deck(header, netlist, cycles, pattern, code, vdd, vref, saves, measures, ref
     lines = ["* gulf column slice", header.rstrip(), f".include {netlist}",
              f".include {ROOT / 'cells' / 'gulf_column.spice'}", *load_amplifiers(netlist), "vdd VDD 0 dc {vdd}"]
     lines += circuit(pattern, vdd, vref, reference, shift)
-    lines += latch_ics(pattern, cycles, vdd)
+    lines += latch_ics(pattern, cycles, vdd) + flop_ics(cycles, vdd)
     if reference != "VREF":
         lines.append(f"voffset {reference} VREF dc 0")
     lines += stimulus.sources(cycles, vdd, SLICE_PINS)
@@ -167,6 +167,27 @@ def deck(header, netlist, cycles, pattern, code, vdd, vref, saves, measures, ref
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
               f"tran 0.05n {stop:.3f}n 0 {stimulus.STEP_LIMIT_NS}n", *measures, "echo gulf_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# the slice's flops: gulf_ctrl's, named after their pins, and its column's data flop
+FLOPS = {"en": ("xctrl.xfen", "xctrl.enm", "EN_L"), "we": ("xctrl.xfwe", "xctrl.wem", "WE_L"),
+         **{f"a{bit}": (f"xctrl.xfa{bit}", f"xctrl.am{bit}", f"A_L{bit}") for bit in range(4)},
+         "d0": ("xdff0", "DM0", "D_L0")}
+
+
+def flop_ics(cycles, vdd):
+    """Every flop of the slice holding its pin's first level, as if it had captured it already.
+
+    At 27 C the operating point's gmin stepping failed on the free flops, and source stepping took
+    three times as long.
+    """
+    first = {pin: levels[0] for pin, levels in stimulus.pins(cycles).items()}
+    lines = []
+    for pin, (instance, master, output) in FLOPS.items():
+        level = first[pin] * vdd
+        lines.append(f".ic v({instance}.m1)={level} v({master})={vdd - level} v({instance}.s1)={vdd - level} "
+                     f"v({output})={level}")
+    return lines
 
 
 def latch_ics(pattern, cycles, vdd):

@@ -116,3 +116,14 @@ def test_latch_starts_against_the_first_read(first, qi, qbi):
 def test_latch_without_a_read_has_no_condition():
     pattern = {row: 0 for row in range(column_slice.ROWS)}
     assert column_slice.latch_ics(pattern, [Cycle(enable=False)], 0.8) == []
+
+
+def test_flops_start_on_the_first_cycle_levels():
+    # the first cycle reads row 5 (A = 0101) with EN high, WE low and D0 low
+    lines = column_slice.flop_ics(column_slice.read_cycles([5, 10]), 0.8)
+    assert len(lines) == 7
+    assert ".ic v(xctrl.xfen.m1)=0.8 v(xctrl.enm)=0.0 v(xctrl.xfen.s1)=0.0 v(EN_L)=0.8" in lines
+    assert ".ic v(xctrl.xfwe.m1)=0.0 v(xctrl.wem)=0.8 v(xctrl.xfwe.s1)=0.8 v(WE_L)=0.0" in lines
+    assert ".ic v(xctrl.xfa0.m1)=0.8 v(xctrl.am0)=0.0 v(xctrl.xfa0.s1)=0.0 v(A_L0)=0.8" in lines
+    assert ".ic v(xctrl.xfa1.m1)=0.0 v(xctrl.am1)=0.8 v(xctrl.xfa1.s1)=0.8 v(A_L1)=0.0" in lines
+    assert ".ic v(xdff0.m1)=0.0 v(DM0)=0.8 v(xdff0.s1)=0.8 v(D_L0)=0.0" in lines
