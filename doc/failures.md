@@ -474,3 +474,49 @@ With 10 macro runs of at least 17 min at any safe setting and 254 window
 runs of at least about 60 s, the CI cannot come within 250 CPU-minutes
 without giving up a corner, a sample or the whole-circuit runs that the
 specification asks for. This part is not met.
+
+**The sense-time circuit made the window samples dearer.** In the CI run of
+commit 4f191b4 a window sample took 158 s (median of the first 52) against
+86 s before, and the macro runs 30 to 36 min. Measured on one sample's decks
+back to back, under the same load (85 C, 0.8 V, CPU seconds; stage 3 and the
+final decks at tt, those of commit 4f191b4 at ss_cold):
+
+| Deck | Stage 3 | Commit 4f191b4 | Final |
+|---|---|---|---|
+| trim slice | 34 | 39 | 29 |
+| trim's '0' search | 10 (10 steps) | 23 (11 steps) | 10 (3 codes) |
+| window slice | 31 | 37 | 31 |
+| '0' margin | 8 (7 steps) | 21 (10 steps) | 17 (8 steps) |
+| '1' margin | 8 (7 steps) | 17 (7 steps) | 13 (6 steps) |
+
+Each margin step now runs to SAE's fall, past the wordline's end, and twice
+as long a step in CPU. Four levers went in, each checked on the tt window run
+(2026-12-26), whose figures moved by at most 1.1 mV:
+
+- The trim judges the codes themselves, halving from code 3, so its search
+  takes three transients instead of eleven.
+- Every margin search starts from the gap at sense time, which lies within
+  60 mV of the margin, and stops at 4 mV instead of 2 mV.
+- The 16 data flops moved out of gulf_ctrl to sit beside the columns, so a
+  slice carries one data flop and the other 15 only as clock load.
+- The slice's flops start on their first cycle's levels. At 27 C the
+  operating point's gmin stepping had failed on them every time and source
+  stepping cost about 12 s a trim.
+
+A window sample then costs about 101 CPU-seconds, 12% over stage 3, and the
+macro runs about 10% more for their added devices. The whole CI is estimated
+at 800 to 830 CPU-minutes, about 105 min on 8 cores, against 91 to 99 min
+before. The final commit was not run through a whole .ci/run here, so this
+figure is an estimate from the parts measured. The added time is not met.
+
+**A clock load left the margin decks floating.** The first slice without
+the data flops carried the other flops' clock load in control_loads(), which
+the margin decks share, and there CKB and CKI had no driver. The operating
+point failed and fell back to a transient one, and the run failed on that
+line of the log. Fix: the clock load sits only in the slice, beside gulf_ctrl.
+
+**An empty branch lost the code search's control flow.** The first code
+search wrote an if with an empty branch at each leaf, and ngspice stopped
+after two steps without reaching the end of its control block, which the run
+reported. Fix: leaves carry no if, and an if with one empty branch is turned
+around.
