@@ -434,7 +434,13 @@ doc/plan_sense_time.md.
        read stacks and 112 read-port diffusions of load; the span moved to 0.60 to
        0.95 of VDD. The window bench prints the gap at SAE's 50% point on
        each side, and four rows hold both at 50 mV in every sample.
-     - GAP_RESULT
+     - window bench in the CI run of commit 4f191b4: the '0' gap at SAE's 50%
+       point at least 113.2 mV in every sample (sf_cold, 0.8 V, 85 C) and
+       150.5 mV at 0 C, the '1' gap at least 222.9 mV (ff_hot, 0.8 V); the
+       window rows' mean - 3 sigma at least 156.9 mV above and 283.7 mV below
+       the reference at 85 C. Sample 7 at sf_cold gave no value there (its
+       trim slice's operating point failed), mended since; the gap rows rest
+       on 19 of 20 samples at sf_cold
    * - RV13
      - VREF rose 87 mV within 0.3 ns of SAE's rise as the 16 amplifiers
        fired on it; the benches tied the other 15 amplifiers' inputs to VDD.
@@ -473,10 +479,13 @@ doc/plan_sense_time.md.
        only, and the '0' side from a decision time measured on one column;
        the offset copies' inputs loaded like RBL and INI.
      - model_window met in the third attempt of a new series: 3.75 mV at
-       0.8 V and 2.07 mV at 1.0 V at tt; model_offset 7.4 mV (limit 8)
-       with the copies' inputs loaded like RBL and INI (model bench,
-       2026-12-26); pytest case on a synthetic decision-time curve with a
-       known edge. MODEL_SWEEP
+       both 0.8 and 1.0 V at tt; model_offset 7.4 mV (limit 8) with the
+       copies' inputs loaded like RBL and INI (model bench, commit 76ad995);
+       pytest case on a synthetic decision-time curve with a known edge. The
+       model's log10 P_bit at tt is -16.2 at 0.8 V and -45.4 at 1.0 V. The
+       model sweep over the five corners was not redone on this circuit, so
+       its agreement with the window rows at ss_cold is not shown, and the
+       datasheet's bit-failure plot still shows the previous model.
    * - RV16
      - The production procedure claimed the window rows with the stored code
        on ss dies and gave codes that the runs did not find.
@@ -490,7 +499,9 @@ doc/plan_sense_time.md.
      - Planned for the next stage: slices that carry only what they read,
        one ngspice process a window sample, the extracted column in every
        whole-circuit bench.
-     - open: signoff/pending (column_in_macro); CI_RESULT
+     - open: signoff/pending (column_in_macro); the CI run of commit 4f191b4 took 156 min on a
+       shared machine, and the final commit is estimated at about 105 min
+       (doc/failures.md, CI time)
 
 Review of the plan for one decision at sense time
 -------------------------------------------------
@@ -518,7 +529,8 @@ StrongARM of its own. Its findings, and what was done with them, follow.
        VREF, and each code closes one switch at each rail, as built since
        the second circuit. The plan now says so. The wake is now taken on
        the SA's INI node.
-     - standby bench: the wake, now taken on column 0's INI, 44.6 to 44.8 ns at sf_cold and 54.3 to 55.6 ns at ss_cold, 0.8 V (signoff sim, 2026-12-26, commit 4f191b4; 60 and 76 ns at tt and ss_cold with 100 kOhm); WAKE_CI
+     - standby bench: the wake, now taken on column 0's INI, 44.6 to 44.8 ns at sf_cold and 54.3 to 55.6 ns at ss_cold, 0.8 V (signoff sim, 2026-12-26, commit 4f191b4; 60 and 76 ns at tt and ss_cold with 100 kOhm); wake met at every corner in the CI run
+       of commit 4f191b4, 35.1 to 55.6 ns (ss_cold)
    * - R5-2
      - With the '1' level above the top code the midpoint depends only on
        the lowest passing code: code 3 at 0.538 V, and a '0' gap of 23 mV
@@ -526,13 +538,21 @@ StrongARM of its own. Its findings, and what was done with them, follow.
      - high
      - The span moved up a step (code 3 is 0.576 V at 0.8 V) and SAE comes
        later, so the '0' level at sense is near 0.35 V at tt, 85 C.
-     - GAP_RESULT
+     - window bench in the CI run of commit 4f191b4: the '0' gap at SAE's 50%
+       point at least 113.2 mV in every sample (sf_cold, 0.8 V, 85 C) and
+       150.5 mV at 0 C, the '1' gap at least 222.9 mV (ff_hot, 0.8 V); the
+       window rows' mean - 3 sigma at least 156.9 mV above and 283.7 mV below
+       the reference at 85 C. Sample 7 at sf_cold gave no value there (its
+       trim slice's operating point failed), mended since; the gap rows rest
+       on 19 of 20 samples at sf_cold
    * - R5-3
      - ss, 0 C, 0.8 V: references at 0.42 to 0.50 V decide in 3 to 8 ns or
        not at all, so a code that passes at 27 C can fail cold.
      - medium
      - The span starts at 0.461 V and the trimmed code is 3 (0.576 V).
-     - COLD_RESULT
+     - cold window rows in the CI run of commit 4f191b4: mean - 3 sigma
+       203.4 mV below the reference at ss_cold, 0.8 V, 0 C and 182.7 mV
+       above it at sf_cold; the trim took code 3 on every sample
    * - R5-4
      - A bench that reads row 0 again and again passes an undecided read,
        which the FSM, reading row 15 first, fails.

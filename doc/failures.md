@@ -430,7 +430,8 @@ series started again with that circuit.
   the '0' side at 1.0 V. The slice's margin decks settle INI at VREF plus
   the offset 0.2 ns before SAE rises, which erases the part of INI's dip
   that came before, so the transistor '0' margin is slightly optimistic
-  against a fixed offset.
+  against a fixed offset. With the margin searches at 4 mV resolution
+  (commit 76ad995) the error is 3.75 mV at both supplies.
 
 **The narrow-pair fault stopped the model bench.** With the input pair typed
 0.3 um wide, 6 of 16 offset copies lay beyond the offset deck's 40 mV and

@@ -1,10 +1,12 @@
 # Status of the review findings
 
 Each finding of the design reviews (doc/design_review.rst) with the test or
-run that covers it and its result now. "CI" is the `signoff run` of
-signoff/gulf.toml in a fresh clone, the `.ci/run` of 2026-12-26 at commit a9638e8, whose figures are in the
-results table of the README; every figure there is on the schematic, with the
-drawn column's extracted bitline capacitance standing in for its wiring.
+run that covers it and its result. "CI" in the rows below is the `signoff
+run` of signoff/gulf.toml in the fresh-clone `.ci/run` of 2026-12-26 at commit
+a9638e8, on the circuit before the sense-time change; the results of that
+change (RV11 to RV17, R5-1 to R5-6) are in doc/design_review.rst with the runs
+that made them, and the README's results table gives the CI run of commit
+4f191b4.
 
 ## Findings
 
