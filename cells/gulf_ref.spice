@@ -17,10 +17,11 @@ XMOFF VREF ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * code, and r(k) = (12 + k)/20, 0.60 to 0.95 of VDD in steps of 5%. At the
 * trim condition the '0' bitline at SAE lies below the span and the '1'
 * bitline above its top, so every code the amplifier can decide passes and
-* the midpoint sits near 0.75 of VDD. The tap impedance is 2.9 to 7.2 kOhm.
-* Every code has one switch at each rail, so no switch works near mid-rail.
-* The head and code switches add about 4% of the string in series whatever
-* the code, so the steps stay equal but come out 4% short.
+* the midpoint sits near 0.75 of VDD. The tap impedance is 1.4 to 7.2 kOhm
+* without the switches. Every code has one switch at each rail, so no switch
+* works near mid-rail. The head and code switches add a few percent of the
+* string in series whatever the code, so the steps stay equal but come out
+* short: 3% at 0.8 V and 2% at 1.0 V (tt, 27 C).
 
 * above the tap
 XRT1 VREF U7 VSS rppd w=1u l=5.5u b=0 ps=0.18u
