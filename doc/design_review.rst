@@ -193,7 +193,7 @@ changed. The results name the runs listed in the README.
        90% at tt, 2.73 ns at ss.
      - medium
      - Driver sized for 16 SAs and the wire, the load stated beside it.
-     - gulf_sedelay into 16 gulf_sa at ss_cold; 0.19 ns from 10 to 90% at ss_cold, 0.8 V, in the slice; 0.21 ns into a plain 180 fF (block runs)
+     - gulf_sedelay into 16 gulf_sa at ss_cold; 0.19 ns from 10 to 90% at ss_cold, 0.8 V, in the slice; 0.21 ns into a plain 180 fF (block runs); 0.26 to 0.27 ns at ss_cold, 0 C, 0.8 V in the window slice once the output latch's gating devices added 4 um of SAE gate a SA (signoff sim, 2026-12-26)
    * - RV5
      - 22 seeds, tt, 85 C, 0.8 V: offset mean +9.6 mV, sigma 9.9 mV; the
        same seeds moved 10 to 13 mV at 1.0 V.
