@@ -20,8 +20,14 @@ layout: $(VENV)/done
 	$(PYTHON) layout/column.py build/layout/gulf_column.gds
 	python3 cells/make_levels.py --lvs build/layout/gulf_column.spice
 
-macro: levels $(VENV)/done
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/gulf.toml macro --corner tt --at vdd=0.8
+# the benches' own lines (each cycle of a macro run, each step of a window sample) are printed as
+# they come by gulf/follow.py, beside signoff, which prints a group once all its runs are done
+FOLLOW = $(PYTHON) -m gulf.follow
+
+macro: levels layout $(VENV)/done
+	@$(FOLLOW) build/signoff/gulf.sim.macro & follower=$$!; \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/gulf.toml macro --corner tt --at vdd=0.8; status=$$?; \
+	kill $$follower; exit $$status
 	cat build/signoff/gulf.sim.macro/spec/table.md
 
 test: pytest signoff pending
@@ -30,12 +36,15 @@ pytest: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
 signoff: levels layout $(VENV)/done
-	set -e; for config in $(CONFIGS); do PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config; done
+	set -e; for config in $(CONFIGS); do \
+		$(FOLLOW) build/signoff/$$(basename $$config .toml) & follower=$$!; \
+		status=0; PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=$$?; \
+		kill $$follower; test $$status -eq 0; done
 
 # the model bench at every corner and supply, one folder a corner; failed runs are listed, not dropped
 SWEEP_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 SWEEP_LABEL ?= the model bench runs of make model-sweep
-model-sweep: levels $(VENV)/done
+model-sweep: levels layout $(VENV)/done
 	-for corner in $(SWEEP_CORNERS); do PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/gulf.toml model \
 		--corner $$corner --at vdd=0.8,1.0 --out build/signoff/model_sweep.$$corner; done
 	$(PYTHON) -m gulf.model_sweep build/signoff doc/model_sweep.csv doc/model_sweep.md "$(SWEEP_LABEL)"

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gulf import column_slice, model, sim, stimulus, waves  # noqa: E402
+from gulf import column_slice, model, sim, stimulus, waves, wires  # noqa: E402
 
 ONE_ROW = 8
 ZERO_ROW = 7
@@ -27,7 +27,14 @@ SAE_OHMS = 200
 REPLAY_OHMS = column_slice.REPLAY_OHMS
 # the column's edges replayed from this long before the earlier of precharge release and wordline rise
 REPLAY_LEAD_NS = 0.3
-DECISION_SAVES = ["v(sae)", "v(xcol.rbl)", "v(xcol.xsa.ini)", "v(xcol.xsa.op)", "v(xcol.xsa.on)", "v(vref)"]
+
+
+def decision_saves(extracted):
+    """SAE, RBL, the SA's reference input and outputs, VREF: what a column's decision is read from."""
+    return ["v(sae)", "v(xcol.rbl)"] + [f"v({column_slice.node(inner, extracted)})" for inner in
+                                        ("xsa.ini", "xsa.op", "xsa.on")] + ["v(vref)"]
+
+
 # the bitline on each copy's input: as the reference input, a resistor onto a capacitor, so both carry
 # the amplifier's kick alike
 INPUT_OHMS = 100e3
@@ -47,7 +54,7 @@ def read_port_deck(header, netlist, vdd, vref):
     """One cell's leakage with its read wordline low, and the column's RBL capacitance."""
     wordlines = " ".join(["0"] * (2 * column_slice.ROWS))
     lines = ["* gulf model: read port and RBL", header.rstrip(), f".include {netlist}",
-             f".include {column_slice.ROOT / 'cells' / 'gulf_column.spice'}", "vdd VDD 0 dc {vdd}",
+             *sim.level_includes(netlist, "gulf_column"), "vdd VDD 0 dc {vdd}",
              # a cell holding 0: its read stack is on
              "xbc 0 RWLC VDD VDD RBLC VDD 0 gulf_bitcell", f"vrwl RWLC 0 dc {vdd}", f"vrbl RBLC 0 dc {vdd}",
              f".nodeset v(xbc.q)=0 v(xbc.qb)={vdd}",
@@ -130,7 +137,7 @@ def reference_environment(netlist, vdd, row, level, port):
               for line in column_slice.load_bitline(column_slice.LOAD_PATTERN)]
     return [*column_slice.load_amplifiers(netlist), f"vthev TAP 0 dc {level:.5f}",
             f"rthev TAP VREF {port['r_thev']:.2f}", f"chold VREF 0 {port['c_hold']:.4e}",
-            f"cvref VREF 0 {column_slice.WIRE_FF}f", "xsaload RBLX VREF SAE QX VDD 0 gulf_sa_load",
+            f"cvref VREF 0 {wires.across_ff('VREF', column_slice.LOAD_COLUMNS)}f", "xsaload RBLX VREF SAE QX VDD 0 gulf_sa_load",
             f"cqx QX 0 {column_slice.LOAD_COLUMNS * Q_LOAD_FF}f", *others, f".ic v(RBLX)={vdd}"]
 
 
@@ -144,38 +151,42 @@ def decision_deck(header, netlist, vdd, pattern, row, knots, environment, stop, 
     """
     rwl = " ".join(f"RWL{index}" if index == row else "0" for index in range(column_slice.ROWS))
     wwl = " ".join(["0"] * column_slice.ROWS)
+    extracted = sim.column_extracted(netlist)
+    saves = decision_saves(extracted)
     lines = ["* gulf model: one column deciding", header.rstrip(), f".include {netlist}",
-             f".include {column_slice.ROOT / 'cells' / 'gulf_column.spice'}", "vdd VDD 0 dc {vdd}",
+             *sim.level_includes(netlist, "gulf_column"), "vdd VDD 0 dc {vdd}",
              f"xcol {wwl} {rwl} PRE_B WEN D_L0 SAE VREFC Q VDD 0 gulf_column", f"cq Q 0 {Q_LOAD_FF}f",
              *environment, "voffset VREFC VREF dc 0",
-             f".ic v(xcol.xsa.qi)={(1 - bit) * vdd} v(xcol.xsa.qbi)={bit * vdd}"]
+             f".ic v({column_slice.node('xsa.qi', extracted)})={(1 - bit) * vdd} "
+             f"v({column_slice.node('xsa.qbi', extracted)})={bit * vdd}"]
     for net, (times, values) in knots.items():
         points = " ".join(f"{t * 1e9:.5f}n {v:.5f}" for t, v in zip(times, values))
         lines += [f"vreplay_{net} {net}_replay 0 pwl({points})", f"rreplay_{net} {net}_replay {net} {REPLAY_OHMS}"]
-    lines += [f".ic v({column_slice.cell_node(index, 'q')})={pattern[index] * vdd} "
-              f"v({column_slice.cell_node(index, 'qb')})={(1 - pattern[index]) * vdd}"
+    lines += [f".ic v({column_slice.cell_node(index, 'q', extracted)})={pattern[index] * vdd} "
+              f"v({column_slice.cell_node(index, 'qb', extracted)})={(1 - pattern[index]) * vdd}"
               for index in range(column_slice.ROWS)]
     lines.append(f".ic v(xcol.rbl)={vdd} v(xcol.wbl)={vdd} v(xcol.wblb)={vdd}")
     search = column_slice.margin_search(stop, vdd, bit, estimate)
-    control = [".control", f"save {' '.join(DECISION_SAVES)}", "set wr_singlescale", "set wr_vecnames",
+    control = [".control", f"save {' '.join(saves)}", "set wr_singlescale", "set wr_vecnames",
                f"tran 0.01n {(stop + 0.05e-9) * 1e9:.4f}n 0 0.05n",
-               f"wrdata model_decision_{bit}.txt {' '.join(DECISION_SAVES)}"]
+               f"wrdata model_decision_{bit}.txt {' '.join(saves)}"]
     return "\n".join(lines + control + search[1:]) + "\n"
 
 
-def decision_waves(table, vdd):
+def decision_waves(table, vdd, extracted=False):
     """Sense time, decision instant and the input and reference waves of a column's read at no offset."""
-    column = sim.columns(table, ["time"] + DECISION_SAVES)
+    saves = decision_saves(extracted)
+    column = sim.columns(table, ["time"] + saves)
+    sae, rbl, ini, op, on, vref = (column[name] for name in saves)
     time = column["time"]
     sense = waves.crossing(time, column["v(sae)"], vdd / 2, True, time[0])
     if sense is None:
         raise sim.SimulationError("model_decision: SAE never rose")
-    lower = np.minimum(column["v(xcol.xsa.op)"], column["v(xcol.xsa.on)"])
+    lower = np.minimum(op, on)
     decided = waves.crossing(time, lower, (1 - column_slice.RAIL_FRACTION) * vdd, False, sense)
     if decided is None:
         raise sim.SimulationError("model_decision: the amplifier never moved")
-    return {"time": time, "sense": sense, "decided": decided, "rbl": column["v(xcol.rbl)"],
-            "ini": column["v(xcol.xsa.ini)"], "vref": column["v(vref)"]}
+    return {"time": time, "sense": sense, "decided": decided, "rbl": rbl, "ini": ini, "vref": vref}
 
 
 def differential_kick(found, leak_rate):
@@ -260,7 +271,7 @@ def decide_column(header, netlist, vdd, folder, found, timing, bit, level, port)
                          estimate)
     log = sim.run(deck, folder, name)
     margin = column_slice.margin_from_log(log, bit, vdd, name)
-    return decision_waves(sim.read_table(Path(folder) / f"{name}.txt"), vdd), margin
+    return decision_waves(sim.read_table(Path(folder) / f"{name}.txt"), vdd, sim.column_extracted(netlist)), margin
 
 
 def main():

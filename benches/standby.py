@@ -12,7 +12,7 @@ BITS = 16
 MIXED_ROW = 9
 MIXED_WORD = 0x5555
 WAKE_TOLERANCE_V = 0.002
-# the reference input of column 0's SA, behind its isolating resistor
+# the reference input of column 0's SA, behind its isolating resistor (schematic column's name)
 WAKE_NODE = "v(xdut.xcol0.xsa.ini)"
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -97,6 +97,10 @@ def node(bit, inner, extracted):
     return sim.column_node(f"xdut.xcol{bit}", inner, extracted)
 
 
+def wake_node(extracted):
+    return f"v({node(0, 'xsa.ini', extracted)})"
+
+
 def deck(header, netlist, vdd, code):
     plan = edges()
     extracted = sim.column_extracted(netlist)
@@ -132,7 +136,7 @@ def deck(header, netlist, vdd, code):
     lines += [line for line in ics if line]
     lines += [f".ic v(xdut.xcol{bit}.rbl)={vdd} v(xdut.xcol{bit}.wbl)={vdd} v(xdut.xcol{bit}.wblb)={vdd}"
               for bit in range(BITS)]
-    saves = ["v(CLK)", "v(EN)", "v(xdut.sae)", WAKE_NODE, "i(vdd)"] + [f"v(Q{bit})" for bit in range(BITS)]
+    saves = ["v(CLK)", "v(EN)", "v(xdut.sae)", wake_node(extracted), "i(vdd)"] + [f"v(Q{bit})" for bit in range(BITS)]
     checks = []
     for name, at in (("after_standby", CLOCK_RESTART - 2.0), ("end", stop - 2.0)):
         for row in range(ROWS):
@@ -160,9 +164,13 @@ def retention(found, vdd, writes):
     return lost
 
 
-def read_errors(table, plan, vdd):
-    """Wrong bits of the reads after each wake and of the read during which EN fell."""
-    wave = sim.columns(table, ["time", "v(xdut.sae)", WAKE_NODE] + [f"v(q{bit})" for bit in range(BITS)])
+def read_errors(table, plan, vdd, wake=WAKE_NODE):
+    """Wrong bits of the reads after each wake and of the read during which EN fell.
+
+    The wave returned carries the wake node also under the name 'wake'.
+    """
+    wave = sim.columns(table, ["time", "v(xdut.sae)", wake] + [f"v(q{bit})" for bit in range(BITS)])
+    wave["wake"] = wave[wake]
     time = wave["time"]
     wrong = 0
     for index, (edge, enable, write, row, data) in enumerate(plan):
@@ -183,7 +191,7 @@ def wake_time(wave, vdd):
     level is taken just before the wake read's CLK rise, because the sense amplifiers kick it as SAE
     rises; the read must happen, or the run fails.
     """
-    time, vref = wave["time"], wave[WAKE_NODE]
+    time, vref = wave["time"], wave["wake"]
     reads = [edge for edge, enable, write, *_ in edges() if enable and not write]
     worst = 0.0
     for rise in en_rise_times():
@@ -208,11 +216,14 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     text, plan, stop = deck(header, env["SIGNOFF_NETLIST"], vdd, column_slice.MID_CODE)
     print(f"standby: {stop:.0f} ns at {vdd} V, {env['SIGNOFF_TEMP']} C, mid code", flush=True)
-    log = sim.run(text, folder, "standby")
+    marks = [(edge * 1e-9, f"{edge:.0f} ns, {'standby' if not enable else 'write' if write else 'read'} "
+                           f"of row {row}") for edge, enable, write, row, _ in plan]
+    log = sim.run(text, folder, "standby", progress=sim.reporter("standby", marks + [(stop * 1e-9, f"{stop:.0f} ns, end")]))
     found = sim.values(log)
     if "idle_current" not in found:
         raise sim.SimulationError("idle current was not measured")
-    wrong, wave = read_errors(sim.read_table(folder / "standby_waves.txt"), plan, vdd)
+    wrong, wave = read_errors(sim.read_table(folder / "standby_waves.txt"), plan, vdd,
+                              wake_node(sim.column_extracted(env["SIGNOFF_NETLIST"])))
     lost = retention(found, vdd, plan)
     print(f"i_standby_na = {-found['idle_current'] * 1e9:.4f}")
     print(f"retention_errors = {lost + wrong}")

@@ -12,15 +12,16 @@ CODES = (2, 3)
 PATTERNS = ("zeros", "ones")
 
 
-def verdicts(table, cycles, vdd):
+def verdicts(table, cycles, vdd, extracted=False):
     """Each read's verdict as the benches judge it (after SAE falls) and as the FSM samples it (next CLK rise).
 
     With it, the move of the SA's reference input from SAE's 50% point to the decision.
     """
-    column = sim.columns(table, ["time", "v(clk)", "v(q)", f"v({column_slice.SA_REFERENCE})"])
-    reference = column[f"v({column_slice.SA_REFERENCE})"]
+    probe = f"v({column_slice.sa_reference(extracted)})"
+    column = sim.columns(table, ["time", "v(clk)", "v(q)", probe])
+    reference = column[probe]
     found = []
-    for read in column_slice.branch_points(table, cycles, vdd, []):
+    for read in column_slice.branch_points(table, cycles, vdd, [], extracted):
         index = next(number for number, cycle in enumerate(cycles) if cycle.enable and cycle.row == read["row"])
         start = stimulus.rise_ns(index + 1) * 1e-9
         edge = waves.crossing(column["time"], column["v(clk)"], vdd / 2, True, start - 1e-9, start + 1e-9)
@@ -47,7 +48,8 @@ def main():
     # row 15, row 0, then one idle cycle whose CLK rise is the FSM's sample
     cycles = column_slice.read_cycles([15, 0]) + [Cycle(enable=False)]
     settled = column_slice.reference_levels(header, netlist, vdd, folder, "strobe_reference")
-    saves = column_slice.branch_saves([]) + ["v(clk)"]
+    extracted = sim.column_extracted(netlist)
+    saves = column_slice.branch_saves([], extracted) + ["v(clk)"]
     disagreements = 0
     moves = {load: [] for load in PATTERNS}
     for load in PATTERNS:
@@ -58,7 +60,7 @@ def main():
             text = column_slice.deck(header, netlist, cycles, pattern, code, vdd, settled[code], saves,
                                      [f"wrdata {name}.txt " + " ".join(saves)])
             sim.run(text, folder, name)
-            for read in verdicts(sim.read_table(folder / f"{name}.txt"), cycles, vdd):
+            for read in verdicts(sim.read_table(folder / f"{name}.txt"), cycles, vdd, extracted):
                 disagreements += read["bench"] != read["fsm"]
                 moves[load].append(read["move"])
                 print(f"strobe: {load} code {code} row {read['row']}: bench "

@@ -98,17 +98,19 @@ XRW15 WLR PR3 PH3 RWL15 VDD VSS gulf_rowdec_driver
 
 * replica wordlines, row drivers always selected, one loaded like a write
 * wordline (32 access gates, half with a side low) and one like a read
-* wordline (16 read gates, channel on, the largest load), each with 35 fF of
-* wire less what the replica's own loads add (gulf_sedelay's replica stack and
-* read gate, about 4 fF, on RREP); gulf_ctrl ends WEN and the access once both
-* have fallen
+* wordline (16 read gates, channel on, the largest load). The wire is a real
+* wordline's: 16 drawn columns' extracted wordline wire (3.3 fF a column on a
+* write wordline, 4.6 fF on a read one, coupling counted whole) and 3 fF from
+* the driver to the first column, less what the replica's own loads add
+* (gulf_sedelay's replica stack and read gate, about 4 fF, on RREP);
+* gulf_ctrl ends WEN and the access once both have fallen
 XREPW WLW VDD VDD WREP VDD VSS gulf_rowdec_driver
 XRWL VSS WREP VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=16
 XRWH VDD WREP VDD VSS sg13_lv_nmos w=0.3u l=0.13u m=16
-CWREPW WREP VSS 35f
+CWREPW WREP VSS 56f
 XREPR WLR VDD VDD RREP VDD VSS gulf_rowdec_driver
 XRRD VSS RREP VSS VSS sg13_lv_nmos w=0.6u l=0.15u m=16
-CWREPR RREP VSS 31f
+CWREPR RREP VSS 73f
 .ends gulf_rowdec
 
 * complement: four to eight predecode gates (~6 fF)
@@ -155,7 +157,7 @@ XPH WLN PH VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNE WLN EN NX1 VSS sg13_lv_nmos w=1.5u l=0.13u
 XNL NX1 PL NX2 VSS sg13_lv_nmos w=1.5u l=0.13u
 XNH NX2 PH VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-* wordline: 16 cells (~15 to 25 fF) plus 35 fF of wire; 90% within 2.5 ns of CLK at ss_cold
+* wordline: 16 cells (~15 to 25 fF) plus 56 to 77 fF of wire; 90% within 2.5 ns of CLK at ss_cold
 XPD WL WLN VDD VDD sg13_lv_pmos w=4u l=0.13u
 XND WL WLN VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 .ends gulf_rowdec_driver

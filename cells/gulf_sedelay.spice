@@ -40,9 +40,10 @@ XP2B SAEN G VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
 XN2A SAEN D1 N2 VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XN2B N2 G VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
-* driver: about 270 fF, 16 sense amplifiers at 10 um of SAE gate each
-* (about 235 fF, the latch's gating devices included) and 35 fF of wire;
-* 0.27 ns from 10 to 90% at ss_cold, 0 C, 0.8 V in the window slice
+* driver: about 360 fF, 16 sense amplifiers at 10 um of SAE gate each
+* (about 235 fF, the latch's gating devices included) and 123 fF of wire
+* (7.5 fF in each drawn column, 3 fF to the first); 0.22 ns from 10 to 90%
+* at tt, 85 C, 0.8 V in the window slice on the drawn column, extracted
 XPD SAE SAEN VDD VDD sg13_lv_pmos w=32u l=0.13u ng=4
 XND SAE SAEN VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 .ends gulf_sedelay

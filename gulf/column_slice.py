@@ -1,9 +1,10 @@
 """A column slice of the macro: control, decoder, sense delay, reference, one column, VREF loaded by 16 SAs."""
+import re
 from pathlib import Path
 
 import numpy as np
 
-from gulf import sim, stimulus, waves
+from gulf import sim, stimulus, waves, wires
 from gulf.stimulus import Cycle
 
 ROWS = 16
@@ -17,10 +18,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # Gate loads of the 15 columns that the slice leaves out, from kit devices at tt: access gate 0.47 fF,
 # write precharge 3.0 fF, write driver 3.0 fF and data flop 1.3 fF on each clock phase a column.
 # Their read gates and read precharge are on the stand-in bitline below.
+# Their wire is theirs as drawn and extracted, with what lies outside the columns (gulf/wires.py).
 OTHER_COLUMNS = {"wwl": 14, "pre_b": 45, "wen": 45, "clock": 20}
-WIRE_FF = 35
 LOAD_COLUMNS = 15
-RBL_WIRE_FF = 21
+RBL_WIRE_FF = wires.COLUMN_BITLINE_FF["RBL"]
 # What the other 15 columns read: 'zeros' (their read stacks on) or 'ones' (off). The zeros pattern
 # moves their amplifiers' inputs and kicks furthest from the tested column's, and was the worse of
 # the two at tt, so every slice uses it.
@@ -31,8 +32,13 @@ def bus(name, count):
     return " ".join(f"{name}{index}" for index in range(count))
 
 
-def cell_node(row, side="q"):
-    return f"xcol.xc{row}.{side}"
+def node(inner, extracted):
+    """A node inside the slice's column; the extracted column is flat and names x1.n as x1_n."""
+    return sim.column_node("xcol", inner, extracted)
+
+
+def cell_node(row, side="q", extracted=False):
+    return node(f"xc{row}.{side}", extracted)
 
 
 def core(reference="VREF", shift=False):
@@ -51,7 +57,8 @@ def core(reference="VREF", shift=False):
     ]
     # the other 15 SAs load VREF and SAE from the stand-in of their bitlines
     lines += ["xsaload RBLX VREF SAE QX VDD 0 gulf_sa_load", f"cqx QX 0 {LOAD_COLUMNS * 20}f"]
-    lines += [f"cvref VREF 0 {WIRE_FF}f", f"csae SAE 0 {WIRE_FF}f"]
+    lines += [f"cvref VREF 0 {wires.across_ff('VREF', LOAD_COLUMNS)}f",
+              f"csae SAE 0 {wires.across_ff('SAE', LOAD_COLUMNS)}f"]
     lines += load_bitline(LOAD_PATTERN)
     if shift:
         lines.append("vshift VREF VTAP dc 0")
@@ -69,7 +76,7 @@ def load_bitline(pattern):
     bit = "VDD" if pattern == "zeros" else "0"
     lines = [f"xlpre RBLX PRE_B VDD VDD sg13_lv_pmos w=1u l=0.13u m={LOAD_COLUMNS}",
              f"xlstore RXX {bit} 0 0 sg13_lv_nmos w=0.6u l=0.15u m={LOAD_COLUMNS}",
-             f"crblx RBLX 0 {LOAD_COLUMNS * RBL_WIRE_FF}f"]
+             f"crblx RBLX 0 {LOAD_COLUMNS * RBL_WIRE_FF:.1f}f"]
     lines += [f"xlread{row} RBLX RWL{row} RXX 0 sg13_lv_nmos w=0.6u l=0.15u m={LOAD_COLUMNS}" for row in range(ROWS)]
     return lines
 
@@ -94,13 +101,16 @@ def load_amplifiers(netlist):
     return lines + [".ends gulf_sa_load"]
 
 
-def pattern_ics(pattern, vdd, vref, shift=False):
-    """Cell states by initial condition, bitlines precharged, VREF and the SAs' samples of it settled."""
-    ics = [f".ic v({cell_node(row, 'q')})={pattern[row] * vdd} v({cell_node(row, 'qb')})={(1 - pattern[row]) * vdd}"
-           for row in range(ROWS)]
+def pattern_ics(pattern, vdd, vref, shift=False, extracted=False):
+    """Cell states by initial condition, bitlines precharged, VREF and the SAs' samples of it settled.
+
+    The cmim plates behind the kit model's series resistor have no condition: the operating point
+    that starts every slice settles them to their terminal's level.
+    """
+    ics = [f".ic v({cell_node(row, 'q', extracted)})={pattern[row] * vdd} "
+           f"v({cell_node(row, 'qb', extracted)})={(1 - pattern[row]) * vdd}" for row in range(ROWS)]
     ics.append(f".ic v(xcol.rbl)={vdd} v(xcol.wbl)={vdd} v(xcol.wblb)={vdd} v(RBLX)={vdd}")
-    # the cmim plates sit behind the kit model's series resistor, so they get their own condition
-    nodes = ["VREF", "xref.xcref.1", "xcol.xsa.ini", "xcol.xsa.xcn.1", "xsaload.ini", "xsaload.xcn.1"]
+    nodes = ["VREF", sa_reference(extracted), "xsaload.ini"]
     if shift:
         nodes.append("VTAP")
     ics += [f".ic v({node})={vref:.5f}" for node in nodes]
@@ -110,7 +120,7 @@ def pattern_ics(pattern, vdd, vref, shift=False):
 SENSE_DELAY = "xsed SAE_S RREP SAE VDD 0 gulf_sedelay"
 
 
-def circuit(pattern, vdd, vref, reference="VREF", shift=False):
+def circuit(pattern, vdd, vref, reference="VREF", shift=False, extracted=False, decoder="gulf_rowdec"):
     """The whole slice: the core and sense delay, then control and decoder with the other columns' loads."""
     # the sense delay follows the core, so the margin decks, which drop control and decoder, keep its sample
     lines = core(reference, shift) + [SENSE_DELAY] + [
@@ -118,20 +128,60 @@ def circuit(pattern, vdd, vref, reference="VREF", shift=False):
         "gulf_ctrl",
         "xdff0 D0 CKB CKI D_L0 DM0 VDD 0 gulf_dff",
         f"cckb CKB 0 {OTHER_COLUMNS['clock']}f", f"ccki CKI 0 {OTHER_COLUMNS['clock']}f",
-        f"xdec {bus('A_L', 4)} WE_L WLEN {bus('WWL', ROWS)} {bus('RWL', ROWS)} WREP RREP VDD 0 gulf_rowdec",
+        f"cwd D_L0 0 {wires.HOP_FF}f",
+        f"xdec {bus('A_L', 4)} WE_L WLEN {bus('WWL', ROWS)} {bus('RWL', ROWS)} WREP RREP VDD 0 {decoder}",
     ]
-    return lines + control_loads() + pattern_ics(pattern, vdd, vref, shift)
+    return lines + control_loads() + pattern_ics(pattern, vdd, vref, shift, extracted)
 
 
 def control_loads():
     """The other columns' gates and the wires on the nets that control and decoder drive."""
     lines = []
     for row in range(ROWS):
-        lines.append(f"cwwl{row} WWL{row} 0 {OTHER_COLUMNS['wwl'] + WIRE_FF}f")
-        lines.append(f"crwl{row} RWL{row} 0 {WIRE_FF}f")
-    lines += [f"cpre PRE_B 0 {OTHER_COLUMNS['pre_b'] + WIRE_FF}f",
-              f"cwen WEN 0 {OTHER_COLUMNS['wen'] + WIRE_FF}f"]
+        lines.append(f"cwwl{row} WWL{row} 0 {OTHER_COLUMNS['wwl'] + wires.across_ff('WWL', LOAD_COLUMNS):.1f}f")
+        lines.append(f"crwl{row} RWL{row} 0 {wires.across_ff('RWL', LOAD_COLUMNS)}f")
+    lines += [f"cpre PRE_B 0 {OTHER_COLUMNS['pre_b'] + wires.across_ff('PRE_B', LOAD_COLUMNS):.1f}f",
+              f"cwen WEN 0 {OTHER_COLUMNS['wen'] + wires.across_ff('WEN', LOAD_COLUMNS):.1f}f"]
     return lines
+
+
+# A wordline driver's gate load on each of its three inputs (enable, low and high predecode), from an
+# AC run of gulf_rowdec_driver at tt, 85 C, 0.8 V: 2.4 to 2.8 fF over the input states
+DRIVER_INPUT_FF = 2.6
+DRIVER = re.compile(r"^x([wr])w(\d+)$")
+
+
+def slice_decoder(netlist, rows):
+    """gulf_rowdec with only the wordline drivers of the rows a slice uses, as gulf_rowdec_slice.
+
+    Each driver left out leaves its gate load on its three inputs, and its pull-down, held on, on
+    its wordline, so the predecode and enable lines and the idle wordlines see what they see in the
+    macro. A slice reads two rows, so 30 of the 32 drivers (7 of their 8 devices each) go.
+    """
+    cells = subcircuits(Path(netlist).read_text())
+    if "gulf_rowdec" not in cells or "gulf_rowdec_driver" not in cells:
+        raise sim.SimulationError(f"{Path(netlist).name}: no gulf_rowdec and gulf_rowdec_driver to cut a slice's from")
+    ports, body = cells["gulf_rowdec"]
+    driver_ports, driver = cells["gulf_rowdec_driver"]
+    pull_down = [words for words in driver if words[0].lower() == "xnd"]
+    if driver_ports != ["en", "pl", "ph", "wl", "vdd", "vss"] or len(pull_down) != 1:
+        raise sim.SimulationError("gulf_rowdec_driver: not the driver a slice's decoder is cut from")
+    sizes = [word for word in pull_down[0][5:]]
+    lines = [f".subckt gulf_rowdec_slice {' '.join(ports)}"]
+    kept = 0
+    for words in body:
+        found = DRIVER.match(words[0].lower())
+        if not found or int(found.group(2)) in rows:
+            lines.append(" ".join(words))
+            kept += bool(found)
+            continue
+        en, low, high, line = words[1:5]
+        name = words[0].lower()
+        lines += [f"c{name}_{pin} {net} VSS {DRIVER_INPUT_FF}f" for pin, net in (("en", en), ("pl", low), ("ph", high))]
+        lines.append(f"x{name}_hold {line} VDD VSS VSS {' '.join(sizes)}")
+    if kept != 2 * len(rows):
+        raise sim.SimulationError(f"gulf_rowdec: {kept} drivers kept for rows {sorted(rows)}, not two a row")
+    return lines + [".ends gulf_rowdec_slice"]
 
 
 def trim_sources(code, vdd):
@@ -149,17 +199,21 @@ SETTLE_NS = 14.0
 SLICE_PINS = ["en", "we", "a0", "a1", "a2", "a3", "d0"]
 
 
-def deck(header, netlist, cycles, pattern, code, vdd, vref, saves, measures, reference="VREF", shift=False):
+def deck(header, netlist, cycles, pattern, code, vdd, vref, saves, measures, reference="VREF", shift=False,
+         nodesets=()):
     """A slice deck: header, cells, stimulus and a transient that ends once the last read has latched.
 
     The transient starts from an operating point that holds the initial conditions, so every
     device's charge, and the reference behind the SAs' isolating resistors, starts settled.
     """
     stop = stimulus.rise_ns(len(cycles) - 1) + SETTLE_NS
+    extracted = sim.column_extracted(netlist)
+    rows = {cycle.row for cycle in cycles if cycle.enable}
     lines = ["* gulf column slice", header.rstrip(), f".include {netlist}",
-             f".include {ROOT / 'cells' / 'gulf_column.spice'}", *load_amplifiers(netlist), "vdd VDD 0 dc {vdd}"]
-    lines += circuit(pattern, vdd, vref, reference, shift)
-    lines += latch_ics(pattern, cycles, vdd) + flop_ics(cycles, vdd)
+             *sim.level_includes(netlist, "gulf_column"), *load_amplifiers(netlist), *slice_decoder(netlist, rows),
+             "vdd VDD 0 dc {vdd}"]
+    lines += circuit(pattern, vdd, vref, reference, shift, extracted, "gulf_rowdec_slice")
+    lines += latch_ics(pattern, cycles, vdd, extracted) + flop_ics(cycles, vdd) + list(nodesets)
     if reference != "VREF":
         lines.append(f"voffset {reference} VREF dc 0")
     lines += stimulus.sources(cycles, vdd, SLICE_PINS)
@@ -190,13 +244,13 @@ def flop_ics(cycles, vdd):
     return lines
 
 
-def latch_ics(pattern, cycles, vdd):
+def latch_ics(pattern, cycles, vdd, extracted=False):
     """The SA's output latch set against the first read's bit, so that a read that does not decide fails."""
     first = next((cycle for cycle in cycles if cycle.enable and not cycle.write), None)
     if first is None:
         return []
     bit = pattern[first.row]
-    return [f".ic v(xcol.xsa.qi)={(1 - bit) * vdd} v(xcol.xsa.qbi)={bit * vdd}"]
+    return [f".ic v({node('xsa.qi', extracted)})={(1 - bit) * vdd} v({node('xsa.qbi', extracted)})={bit * vdd}"]
 
 
 def read_cycles(rows):
@@ -234,7 +288,7 @@ def reference_levels(header, netlist, vdd, folder, name):
     for code in range(CODES):
         for bit in range(3):
             control.append(f"alter vtrim{bit} dc = {((code >> bit) & 1) * vdd}")
-        control += ["op", f"echo vref_code{code} = $&v(vref)"]
+        control += ["op", f"echo vref_code{code} = $&v(vref)", f"print all > {name}_op{code}.txt"]
     control += ["echo gulf_done", ".endc", ".end"]
     text = sim.run("\n".join(lines + control) + "\n", folder, name)
     found = sim.values(text)
@@ -242,6 +296,31 @@ def reference_levels(header, netlist, vdd, folder, name):
     if missing:
         raise sim.SimulationError(f"{name}: no VREF for codes {missing}")
     return [found[f"vref_code{code}"] for code in range(CODES)]
+
+
+def reference_nodesets(folder, name, code):
+    """The reference's inner nodes at a code, from reference_levels' operating point, as .nodeset lines.
+
+    A slice's operating point starts its Newton iterations there: from 0 V the string and mux
+    nodes were thrown past the rppd model's vmax, and gmin stepping failed or not with the order
+    of a capacitor's line.
+    """
+    path = Path(folder) / f"{name}_op{code}.txt"
+    if not path.exists():
+        raise sim.SimulationError(f"{path.name}: missing, no operating point of the reference at code {code}")
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=" or not words[0].startswith("xref.") or "#" in words[0]:
+            continue
+        try:
+            level = float(words[2])
+        except ValueError:
+            raise sim.SimulationError(f"{path.name}: unreadable line: {line}") from None
+        lines.append(f".nodeset v({words[0]})={level:.6f}")
+    if not lines:
+        raise sim.SimulationError(f"{path.name}: no node of the reference")
+    return lines
 
 
 def choose_code(passing):
@@ -264,12 +343,14 @@ def trim(header, netlist, folder):
     pattern = {row: int(row == 15) for row in range(ROWS)}
     cycles = read_cycles([15, 0])
     settled = reference_levels(header, netlist, TRIM_VDD, folder, "trim_reference")
+    extracted = sim.column_extracted(netlist)
     state = branch_nets(netlist, shift=True)
-    saves = branch_saves(state)
+    saves = branch_saves(state, extracted)
     text = deck(header, netlist, cycles, pattern, TRIM_CODE, TRIM_VDD, settled[TRIM_CODE], saves,
-                ["wrdata trim_slice.txt " + " ".join(saves)], shift=True)
+                ["wrdata trim_slice.txt " + " ".join(saves)], shift=True,
+                nodesets=reference_nodesets(folder, "trim_reference", TRIM_CODE))
     sim.run(text, folder, "trim_slice")
-    reads = branch_points(sim.read_table(Path(folder) / "trim_slice.txt"), cycles, TRIM_VDD, state)
+    reads = branch_points(sim.read_table(Path(folder) / "trim_slice.txt"), cycles, TRIM_VDD, state, extracted)
     one = next(read for read in reads if read["row"] == 15)
     zero = next(read for read in reads if read["row"] == 0)
     one_edge = settled[TRIM_CODE] + one["gap_sense"]
@@ -342,15 +423,28 @@ def lowest_right_code(text, vdd, top, name):
 
 REFERENCE_INPUT = "VSENSE"
 # the node the SA's reference-side input device sees, behind its isolating resistor
-SA_REFERENCE = "xcol.xsa.ini"
-MARGIN_SAVES = ["v(sae)", "v(vref)", f"v({SA_REFERENCE})", "v(xcol.rbl)", "v(q)", "v(xcol.xsa.op)",
-                "v(xcol.xsa.on)"]
+def sa_reference(extracted):
+    return node("xsa.ini", extracted)
+
+
+def margin_saves(extracted):
+    """What the margin decks save and the branch points read: SAE, the SA's inputs and outputs, Q."""
+    return ["v(sae)", "v(vref)", f"v({sa_reference(extracted)})", "v(xcol.rbl)", "v(q)",
+            f"v({node('xsa.op', extracted)})", f"v({node('xsa.on', extracted)})"]
+
+
 # nets that control and decoder drive; the margin decks replay them from the slice
 CONTROL_NETS = ["SAE_S", "RREP", "PRE_B", "WEN", "REF_EN", "D_L0"] + \
     [f"{name}{row}" for name in ("WWL", "RWL") for row in range(ROWS)]
 # Nets behind each margin source: the margin decks leave them free at the operating point, so they
 # settle through the SAs' isolating resistors to the level the source sets.
-BEHIND = {"voffset": ["vsense", SA_REFERENCE], "vshift": ["vref", SA_REFERENCE, "xsaload.ini"]}
+def behind(source, extracted):
+    """Nets behind a margin source: left free at the margin deck's operating point."""
+    if source not in ("voffset", "vshift"):
+        raise sim.SimulationError(f"margin source {source!r}: not voffset or vshift")
+    if source == "voffset":
+        return ["vsense", sa_reference(extracted)]
+    return ["vref", sa_reference(extracted), "xsaload.ini"]
 BRANCH_LEAD_NS = 0.2
 # Q is judged this long after SAE has fallen through a tenth of VDD, past the output buffer's delay
 JUDGE_LAG_NS = 0.1
@@ -371,9 +465,9 @@ def unique(names):
     return kept
 
 
-def branch_saves(state):
+def branch_saves(state, extracted=False):
     """What a slice saves so that its reads can be decided again: margin nodes, replayed nets and state."""
-    return unique(MARGIN_SAVES + [f"v({net.lower()})" for net in CONTROL_NETS] + [f"v({net})" for net in state])
+    return unique(margin_saves(extracted) + [f"v({net.lower()})" for net in CONTROL_NETS] + [f"v({net})" for net in state])
 
 
 def statements(text):
@@ -433,7 +527,8 @@ def state_nets(lines, cells):
     def walk(body, prefix, ports):
         for words in body:
             nodes, model = element_nodes(words)
-            nets = [ports.get(node.lower(), prefix + node.lower()) for node in nodes]
+            # ground is global inside a subcircuit too
+            nets = ["0" if node == "0" else ports.get(node.lower(), prefix + node.lower()) for node in nodes]
             for net in nets:
                 found.setdefault(net, None)
             if model in cells:
@@ -449,7 +544,8 @@ def state_nets(lines, cells):
 
 def branch_nets(netlist, shift=False):
     """The nets that hold a margin deck's state: those of the core and the sense delay, less replayed ones."""
-    cells = subcircuits(Path(netlist).read_text() + (ROOT / "cells" / "gulf_column.spice").read_text() +
+    levels = "" if sim.column_extracted(netlist) else (ROOT / "cells" / "gulf_column.spice").read_text()
+    cells = subcircuits(Path(netlist).read_text() + levels +
                         "\n".join(load_amplifiers(netlist)))
     skip = {net.lower() for net in CONTROL_NETS} | {REFERENCE_INPUT.lower()}
     reference = "VREF" if shift else REFERENCE_INPUT
@@ -470,7 +566,7 @@ def thinned(time, wave, tolerance=2e-4):
     return time[keep], wave[keep]
 
 
-def branch_points(table, cycles, vdd, state):
+def branch_points(table, cycles, vdd, state, extracted=False):
     """For each read of the slice: the real decision, and the state and control waves to decide it again.
 
     The branch is taken just before SAE starts to rise, while every SA is held in
@@ -481,20 +577,20 @@ def branch_points(table, cycles, vdd, state):
     the input difference where the first StrongARM output has fallen a tenth of VDD.
     """
     controls = [f"v({net.lower()})" for net in CONTROL_NETS]
-    column = sim.columns(table, ["time", "v(sae)", "v(q)", "v(xcol.rbl)", "v(vref)", f"v({SA_REFERENCE})",
-                                 "v(xcol.xsa.op)", "v(xcol.xsa.on)"] +
-                         controls + [f"v({net})" for net in state])
-    lower = np.minimum(column["v(xcol.xsa.op)"], column["v(xcol.xsa.on)"])
+    probes = margin_saves(extracted)
+    column = sim.columns(table, ["time"] + probes + controls + [f"v({net})" for net in state])
+    sae, vref, reference, rbl, q, op, on = (column[probe] for probe in probes)
+    lower = np.minimum(op, on)
     time = column["time"]
-    gap = column["v(xcol.rbl)"] - column[f"v({SA_REFERENCE})"]
+    gap = rbl - reference
     found = []
     for index, cycle, start, end in read_windows(cycles):
-        sense = sense_instant(time, column["v(sae)"], vdd, index, cycle, start, end)
-        rise = waves.crossing(time, column["v(sae)"], 0.02 * vdd, True, start, end)
-        half = waves.crossing(time, column["v(sae)"], vdd / 2, True, start, end)
+        sense = sense_instant(time, sae, vdd, index, cycle, start, end)
+        rise = waves.crossing(time, sae, 0.02 * vdd, True, start, end)
+        half = waves.crossing(time, sae, vdd / 2, True, start, end)
         if rise is None or half is None:
             raise sim.SimulationError(f"cycle {index}: SAE never rose on the read of row {cycle.row}")
-        closed = waves.crossing(time, column["v(sae)"], RAIL_FRACTION * vdd, False, half, end)
+        closed = waves.crossing(time, sae, RAIL_FRACTION * vdd, False, half, end)
         if closed is None:
             raise sim.SimulationError(f"cycle {index}: SAE never fell after the read of row {cycle.row}")
         decision = closed + JUDGE_LAG_NS * 1e-9
@@ -510,9 +606,9 @@ def branch_points(table, cycles, vdd, state):
             replay[net] = thinned(times - branch, values)
         found.append({"row": cycle.row, "branch_s": branch, "sense_s": half, "decided_s": decided,
                       "decision_s": decision,
-                      "q": waves.level_at(time, column["v(q)"], decision),
-                      "rbl": waves.level_at(time, column["v(xcol.rbl)"], half),
-                      "vref": waves.level_at(time, column["v(vref)"], half),
+                      "q": waves.level_at(time, q, decision),
+                      "rbl": waves.level_at(time, rbl, half),
+                      "vref": waves.level_at(time, vref, half),
                       "gap_sense": waves.level_at(time, gap, half),
                       "gap": waves.level_at(time, gap, decided),
                       "state": {net: waves.level_at(time, column[f"v({net})"], branch) for net in state},
@@ -530,13 +626,15 @@ def read_margins(header, netlist, vdd, folder, code, one_row, zero_row, prefix):
     pattern = {row: int(row == one_row) for row in range(ROWS)}
     cycles = read_cycles([one_row, zero_row])
     settled = reference_levels(header, netlist, vdd, folder, f"{prefix}_reference")
+    extracted = sim.column_extracted(netlist)
     state = branch_nets(netlist)
-    saves = branch_saves(state)
+    saves = branch_saves(state, extracted)
     text = deck(header, netlist, cycles, pattern, code, vdd, settled[code], saves,
-                [f"wrdata {prefix}_slice.txt " + " ".join(saves)], REFERENCE_INPUT)
+                [f"wrdata {prefix}_slice.txt " + " ".join(saves)], REFERENCE_INPUT,
+                nodesets=reference_nodesets(folder, f"{prefix}_reference", code))
     sim.run(text, folder, f"{prefix}_slice")
     table = sim.read_table(Path(folder) / f"{prefix}_slice.txt")
-    reads = branch_points(table, cycles, vdd, state)
+    reads = branch_points(table, cycles, vdd, state, extracted)
     for read in reads:
         bit = pattern[read["row"]]
         if not read_right(read["q"], bit, vdd):
@@ -579,11 +677,10 @@ def branch_deck(header, netlist, code, vdd, read, source):
     source have no initial condition, so each step's operating point settles
     them, through the SAs' isolating resistors, at the level the source sets.
     """
-    if source not in BEHIND:
-        raise sim.SimulationError(f"margin source {source!r}: not one of {', '.join(BEHIND)}")
+    free = behind(source, sim.column_extracted(netlist))
     shift = source == "vshift"
     lines = ["* gulf read margin", header.rstrip(), f".include {netlist}",
-             f".include {ROOT / 'cells' / 'gulf_column.spice'}", *load_amplifiers(netlist), "vdd VDD 0 dc {vdd}"]
+             *sim.level_includes(netlist, "gulf_column"), *load_amplifiers(netlist), "vdd VDD 0 dc {vdd}"]
     lines += core("VREF" if shift else REFERENCE_INPUT, shift) + [SENSE_DELAY]
     if not shift:
         lines.append(f"voffset {REFERENCE_INPUT} VREF dc 0")
@@ -596,7 +693,7 @@ def branch_deck(header, netlist, code, vdd, read, source):
         lines += [f"vreplay_{net} {net}_replay 0 pwl({knots})", f"rreplay_{net} {net}_replay {net} {REPLAY_OHMS}"]
 
     # hold every net but those behind the source at its branch level for the operating point
-    lines += [f".ic v({net})={level:.6f}" for net, level in read["state"].items() if net not in BEHIND[source]]
+    lines += [f".ic v({net})={level:.6f}" for net, level in read["state"].items() if net not in free]
     return "\n".join(lines) + "\n"
 
 

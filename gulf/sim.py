@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -78,25 +79,61 @@ def check_log(text, name):
         raise SimulationError(f"{name}: ngspice stopped before the end of its control block")
 
 
-def run(deck_text, folder, name, minutes=30):
+# ngspice -b writes the transient's time reached to stdout about every quarter second, ended by a
+# carriage return; the runner takes it out of the log and hands it to the bench's progress report
+REFERENCE = re.compile(r"\s*Reference value\s*:\s*(\S+)\s*\r")
+
+
+def run(deck_text, folder, name, minutes=30, progress=None):
     """Run one deck in batch mode; returns the log text. The deck must echo gulf_done last.
 
-    A run that stops is a failure, and the deck is never run again with other settings.
+    progress, if given, is called with each simulated time (seconds) that ngspice reports as it
+    runs. A run that stops is a failure, and the deck is never run again with other settings.
     """
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
-    text = done.stdout + done.stderr
+    chunks = []
+
+    def read(stream):
+        pending = ""
+        for piece in iter(lambda: stream.read1(4096), b""):
+            pending += piece.decode(errors="replace")
+            while True:
+                found = REFERENCE.search(pending)
+                if not found:
+                    break
+                chunks.append(pending[:found.start()])
+                pending = pending[found.end():]
+                if progress is not None:
+                    try:
+                        progress(float(found.group(1)))
+                    except ValueError:
+                        pass
+            # keep a tail that may be the start of a report cut in two
+            cut = max(len(pending) - 64, 0)
+            chunks.append(pending[:cut])
+            pending = pending[cut:]
+        chunks.append(pending)
+
+    with subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT) as process:
+        reader = threading.Thread(target=read, args=(process.stdout,), daemon=True)
+        reader.start()
+        try:
+            code = process.wait(timeout=minutes * 60)
+        except subprocess.TimeoutExpired as error:
+            process.kill()
+            process.wait()
+            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
+        finally:
+            reader.join(timeout=60)
+    text = "".join(chunks)
     log.write_text(text)
     check_log(text, name)
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit code {done.returncode}")
+    if code != 0:
+        raise SimulationError(f"{name}: ngspice exit code {code}")
     return text
 
 
@@ -141,3 +178,20 @@ def columns(table, required):
     if missing:
         raise SimulationError(f"vectors not saved: {', '.join(missing)}")
     return found
+
+
+def reporter(prefix, marks):
+    """A progress callback for run(): prints each mark's words once the simulation passes its time.
+
+    marks: (seconds, words) in time order. Each line is flushed at once, so a log followed while the
+    bench runs shows where the transient is.
+    """
+    marks = sorted(marks)
+    passed = [0]
+
+    def report(time):
+        while passed[0] < len(marks) and time >= marks[passed[0]][0]:
+            print(f"{prefix}: {marks[passed[0]][1]}", flush=True)
+            passed[0] += 1
+
+    return report

@@ -66,6 +66,8 @@ FAKE_NGSPICE = """#!/bin/sh
 # prints the log kept for the deck's name, as ngspice -b DECK would print its run
 name=$(basename "$2" .sp)
 if [ -f "$GULF_TEST_LOGS/$name.log" ]; then cat "$GULF_TEST_LOGS/$name.log"; else cat "$GULF_TEST_LOGS/any.log"; fi
+# and the reference's operating points that the deck prints to files
+grep -o 'print all > [^ ]*' "$2" | while read -r _ _ _ file; do echo "xref.t0 = 5.0000000000e-01" > "$file"; done
 """
 
 
@@ -78,7 +80,8 @@ def signoff(tmp_path, monkeypatch):
     (tools / "ngspice").write_text(FAKE_NGSPICE)
     (tools / "ngspice").chmod(0o755)
     (tmp_path / "header.spice").write_text(HEADER)
-    (tmp_path / "cells.spice").write_text(open(os.path.join(ROOT, "cells", "gulf_sa.spice")).read())
+    (tmp_path / "cells.spice").write_text("".join(open(os.path.join(ROOT, "cells", f"{cell}.spice")).read()
+                                                  for cell in ("gulf_sa", "gulf_rowdec")))
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("GULF_TEST_LOGS", str(logs))
     for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
@@ -590,7 +593,7 @@ def margin_steps(margin, right_q, wrong_q):
 
 
 def patch_window(monkeypatch, calls, reads=(ONE, ZERO), code=2):
-    def branches(table, cycles, vdd, state):
+    def branches(table, cycles, vdd, state, extracted=False):
         calls["branches"] = (cycles, state)
         return [dict(read) for read in reads]
 
@@ -600,6 +603,7 @@ def patch_window(monkeypatch, calls, reads=(ONE, ZERO), code=2):
 
     monkeypatch.setattr(column_slice, "trim", lambda header, netlist, folder: {**TRIMMED, "code": code})
     monkeypatch.setattr(column_slice, "reference_levels", lambda header, netlist, vdd, folder, name: SETTLED_CODES)
+    monkeypatch.setattr(column_slice, "reference_nodesets", lambda folder, name, code: [])
     monkeypatch.setattr(column_slice, "branch_points", branches)
     monkeypatch.setattr(column_slice, "margin_deck", margin_deck)
     monkeypatch.setattr(sim, "read_table", lambda path: None)
@@ -661,6 +665,7 @@ def test_window_failed_reference_run_exits_non_zero(signoff, monkeypatch, capsys
 def test_window_failed_slice_run_exits_non_zero(signoff, monkeypatch, capsys, log):
     monkeypatch.setattr(column_slice, "trim", lambda header, netlist, folder: TRIMMED)
     monkeypatch.setattr(column_slice, "reference_levels", lambda header, netlist, vdd, folder, name: SETTLED_CODES)
+    monkeypatch.setattr(column_slice, "reference_nodesets", lambda folder, name, code: [])
     signoff(window_slice=case(log))
     exits_non_zero("window", capsys, "window_slice")
 
@@ -668,6 +673,7 @@ def test_window_failed_slice_run_exits_non_zero(signoff, monkeypatch, capsys, lo
 def test_window_slice_without_waves_exits_non_zero(signoff, monkeypatch, capsys):
     monkeypatch.setattr(column_slice, "trim", lambda header, netlist, folder: TRIMMED)
     monkeypatch.setattr(column_slice, "reference_levels", lambda header, netlist, vdd, folder, name: SETTLED_CODES)
+    monkeypatch.setattr(column_slice, "reference_nodesets", lambda folder, name, code: [])
     signoff(window_slice="gulf_done\n")
     exits_non_zero("window", capsys, "window_slice.txt: missing")
 

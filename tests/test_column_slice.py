@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from gulf import column_slice, sim
+from gulf import column_slice, sim, wires
 from gulf.stimulus import Cycle
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "benches")
@@ -57,8 +57,8 @@ def test_load_bitline_reads_the_pattern(pattern, gate):
     # a '0' turns the storage device on, a '1' leaves it off
     assert f"xlstore RXX {gate} 0 0 sg13_lv_nmos w=0.6u l=0.15u m=15" in lines
     assert "xlpre RBLX PRE_B VDD VDD sg13_lv_pmos w=1u l=0.13u m=15" in lines
-    # 15 columns of 21 fF
-    assert "crblx RBLX 0 315f" in lines
+    # 15 columns of 21.6 fF, the drawn column's RBL
+    assert "crblx RBLX 0 324.0f" in lines
     reads = [line for line in lines if line.startswith("xlread")]
     assert reads == [f"xlread{row} RBLX RWL{row} RXX 0 sg13_lv_nmos w=0.6u l=0.15u m=15" for row in range(16)]
     assert len(lines) == 3 + 16
@@ -88,19 +88,23 @@ def test_core_with_shift_puts_a_source_between_the_tap_and_vref():
 
 def test_control_loads_leave_the_read_gates_to_the_stand_in():
     lines = column_slice.control_loads()
-    # wordlines: 14 fF of access gates and 35 fF of wire on WWL, wire alone on RWL
-    assert "cwwl3 WWL3 0 49f" in lines and "crwl3 RWL3 0 35f" in lines
-    # 15 x 3.0 fF of write precharge or write driver and 35 fF of wire
-    assert "cpre PRE_B 0 80f" in lines and "cwen WEN 0 80f" in lines
+    # wordlines: 14 fF of access gates and 15 x 3.3 + 3 fF of wire on WWL, 15 x 4.6 + 3 fF of wire alone on RWL
+    assert "cwwl3 WWL3 0 66.5f" in lines and "crwl3 RWL3 0 72.0f" in lines
+    # 15 x 3.0 fF of write precharge or write driver, and wire: PRE_B's drawn track stops short,
+    # so 15 x 1.3 + 3 + 16 x 1.0 fF; WEN 15 x 2.9 + 3 fF
+    assert "cpre PRE_B 0 83.5f" in lines and "cwen WEN 0 91.5f" in lines
 
 
 @pytest.mark.parametrize("shift", [False, True])
-def test_pattern_ics_settle_every_reference_input(shift):
-    ics = column_slice.pattern_ics({row: int(row == 15) for row in range(16)}, VDD, 0.61234, shift)
+@pytest.mark.parametrize("extracted, ini, cell", [(False, "xcol.xsa.ini", "xcol.xc15.q"),
+                                                   (True, "xcol.xsa_ini", "xcol.xc15_q")])
+def test_pattern_ics_settle_every_reference_input(shift, extracted, ini, cell):
+    ics = column_slice.pattern_ics({row: int(row == 15) for row in range(16)}, VDD, 0.61234, shift, extracted)
     assert ".ic v(xcol.rbl)=0.8 v(xcol.wbl)=0.8 v(xcol.wblb)=0.8 v(RBLX)=0.8" in ics
-    for node in ("VREF", "xcol.xsa.ini", "xsaload.ini", "xcol.xsa.xcn.1", "xsaload.xcn.1"):
+    for node in ("VREF", ini, "xsaload.ini"):
         assert f".ic v({node})=0.61234" in ics
     assert (".ic v(VTAP)=0.61234" in ics) is shift
+    assert any(line.startswith(f".ic v({cell})=0.8 ") for line in ics)
 
 
 # --- output latch at the start ------------------------------------------------------------
@@ -127,3 +131,76 @@ def test_flops_start_on_the_first_cycle_levels():
     assert ".ic v(xctrl.xfa0.m1)=0.8 v(xctrl.am0)=0.0 v(xctrl.xfa0.s1)=0.0 v(A_L0)=0.8" in lines
     assert ".ic v(xctrl.xfa1.m1)=0.0 v(xctrl.am1)=0.8 v(xctrl.xfa1.s1)=0.8 v(A_L1)=0.0" in lines
     assert ".ic v(xdff0.m1)=0.0 v(DM0)=0.8 v(xdff0.s1)=0.8 v(D_L0)=0.0" in lines
+
+
+# --- wires of the levels ----------------------------------------------------------------------
+
+
+def test_outside_wire_is_the_hop_and_the_undrawn_track():
+    # WWL's drawn 3.3 fF covers the 2.3 fF track: the hop alone; VREF's 0.3 fF leaves 2.0 fF a column
+    assert wires.outside_ff("WWL") == 3.0
+    assert wires.outside_ff("VREF") == 35.0
+    assert wires.across_ff("SAE", 15) == 115.5
+
+
+def test_outside_wire_of_a_line_within_one_column_fails():
+    with pytest.raises(ValueError, match="does not run across"):
+        wires.outside_ff("D")
+
+
+# --- the slice's decoder ----------------------------------------------------------------------
+
+ROWDEC = column_slice.ROOT / "cells" / "gulf_rowdec.spice"
+
+
+def test_slice_decoder_keeps_the_drivers_of_its_rows():
+    lines = column_slice.slice_decoder(ROWDEC, {7, 8})
+    drivers = [line.split()[0] for line in lines if line.endswith("gulf_rowdec_driver")]
+    assert drivers == ["XWW7", "XRW7", "XWW8", "XRW8", "XREPW", "XREPR"]
+    holds = [line for line in lines if "_hold " in line]
+    assert len(holds) == 28
+    assert "xxrw0_hold RWL0 VDD VSS VSS sg13_lv_nmos w=1.2u l=0.13u" in holds
+    # each driver left out leaves 2.6 fF on its enable, low and high predecode inputs
+    assert {"cxrw0_en WLR VSS 2.6f", "cxrw0_pl PR0 VSS 2.6f", "cxrw0_ph PH0 VSS 2.6f"} <= set(lines)
+    assert sum(line.startswith("cx") for line in lines) == 3 * 28
+    assert lines[0].startswith(".subckt gulf_rowdec_slice a_l0 ") and lines[-1] == ".ends gulf_rowdec_slice"
+
+
+def test_slice_decoder_of_other_rows_differs():
+    lines = column_slice.slice_decoder(ROWDEC, {0, 15})
+    assert [line.split()[0] for line in lines if line.endswith("gulf_rowdec_driver")][:4] == \
+        ["XWW0", "XRW0", "XWW15", "XRW15"]
+    assert "xxrw8_hold RWL8 VDD VSS VSS sg13_lv_nmos w=1.2u l=0.13u" in lines
+
+
+def test_slice_decoder_without_the_decoder_fails():
+    with pytest.raises(sim.SimulationError, match="no gulf_rowdec"):
+        column_slice.slice_decoder(column_slice.ROOT / "cells" / "gulf_sa.spice", {7, 8})
+
+
+def test_slice_decoder_of_a_row_out_of_range_fails():
+    with pytest.raises(sim.SimulationError, match="drivers kept"):
+        column_slice.slice_decoder(ROWDEC, {7, 16})
+
+
+# --- the reference's operating point as the slice's starting guess --------------------------
+
+
+def test_reference_nodesets_take_the_inner_nodes_only(tmp_path):
+    (tmp_path / "trim_reference_op7.txt").write_text(
+        "n.xref.xd0.xna.nsg13_lv_nmos#gp = 9.17e-07\nref_en = 8.0e-01\nvref = 7.35e-01\n"
+        "xref.b1 = 6.9713111083e-01\nxref.t7 = 7.35e-01\nvdd#branch = -1.0e-05\n")
+    lines = column_slice.reference_nodesets(tmp_path, "trim_reference", 7)
+    assert lines == [".nodeset v(xref.b1)=0.697131", ".nodeset v(xref.t7)=0.735000"]
+
+
+def test_reference_nodesets_of_a_missing_code_fail(tmp_path):
+    with pytest.raises(sim.SimulationError, match="missing"):
+        column_slice.reference_nodesets(tmp_path, "trim_reference", 3)
+
+
+@pytest.mark.parametrize("text, message", [("vref = 0.7\n", "no node"), ("xref.b1 = high\n", "unreadable")])
+def test_reference_nodesets_of_a_garbled_file_fail(tmp_path, text, message):
+    (tmp_path / "window_reference_op2.txt").write_text(text)
+    with pytest.raises(sim.SimulationError, match=message):
+        column_slice.reference_nodesets(tmp_path, "window_reference", 2)

@@ -277,18 +277,40 @@ def test_run_fails_a_stalled_deck_and_never_retries_it(monkeypatch, tmp_path):
     # the first gulf_ctrl, 45 minimum inverters in series, stopped at 56.6 ns under the default trtol
     print("running the stalled control deck once, about 10 s")
     calls = []
-    real = subprocess.run
+    real = subprocess.Popen
 
     def counted(*args, **kwargs):
         calls.append(args[0])
         return real(*args, **kwargs)
 
-    monkeypatch.setattr(sim.subprocess, "run", counted)
+    monkeypatch.setattr(sim.subprocess, "Popen", counted)
     spiceinit(tmp_path)
     deck = (Path(CASES) / "stalled_ctrl.sp").read_text().replace("{pdk}", str(PDK))
     with pytest.raises(sim.SimulationError, match="(?i)timestep too small"):
         sim.run(deck, tmp_path, "stalled_ctrl")
     assert len(calls) == 1
+
+
+@needs_ngspice
+def test_run_reports_progress_and_keeps_it_out_of_the_log(tmp_path):
+    deck = """* progress
+v1 a 0 pulse(0 1 1n 0.1n 0.1n 5n 10n)
+r1 a b 1k
+c1 b 0 1p
+.control
+save v(b)
+tran 0.001n 3000n
+meas tran vb find v(b) at=55n
+echo gulf_done
+.endc
+.end
+"""
+    seen = []
+    text = sim.run(deck, tmp_path, "progress", progress=seen.append)
+    assert seen and all(0 < time <= 3000e-9 for time in seen)
+    assert seen == sorted(seen)
+    assert "Reference value" not in text and "Reference value" not in (tmp_path / "progress.log").read_text()
+    assert sim.values(text)["vb"] == pytest.approx(0.98, abs=0.01)
 
 
 # --- level_includes -----------------------------------------------------------

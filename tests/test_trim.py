@@ -1,6 +1,6 @@
 import pytest
 
-from waveforms import table  # noqa: E402
+from waveforms import slice_cells, table  # noqa: E402
 from gulf import column_slice, sim, stimulus
 
 NS = 1e-9
@@ -74,8 +74,9 @@ def fake_trim(tmp_path, monkeypatch, reads_table, lowest=1, log=None):
         return (log or code_log(lowest)) if name == "trim_codes_0" else "gulf_done\n"
 
     monkeypatch.setattr(sim, "run", run)
+    monkeypatch.setattr(column_slice, "reference_nodesets", lambda folder, name, code: [])
     monkeypatch.setattr(sim, "read_table", lambda path: reads_table)
-    trimmed = column_slice.trim(HEADER, str(column_slice.ROOT / "cells" / "gulf_sa.spice"), tmp_path)
+    trimmed = column_slice.trim(HEADER, slice_cells(), tmp_path)
     assert shifts == [True]
     return trimmed, runs, branches
 

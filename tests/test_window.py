@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from waveforms import table  # noqa: E402
+from waveforms import slice_cells, table  # noqa: E402
 from gulf import column_slice, sim, stimulus
 
 NS = 1e-9
@@ -38,6 +38,12 @@ def test_state_nets_follow_the_hierarchy():
 def test_state_nets_do_not_enter_kit_cells():
     nets = column_slice.state_nets(["xc A 0 cap_cmim w=2u l=2u", "xm A B 0 0 sg13_lv_nmos w=1u l=1u"], {})
     assert nets == ["a", "b"]
+
+
+def test_state_nets_keep_ground_global_inside_a_cell():
+    cells = column_slice.subcircuits(".subckt flat A VSS\ncw A VSS 1f\nrfloat float 0 1e15\ncf float A 1f\n.ends\n")
+    nets = column_slice.state_nets(["xcol SIG 0 flat"], cells)
+    assert nets == ["sig", "xcol.float"]
 
 
 def test_state_nets_with_a_port_count_wrong_fail():
@@ -278,7 +284,7 @@ def test_margin_with_an_unreadable_step_fails(old, new):
         column_slice.margin_from_log(text.replace(old, new), 1, VDD, "m")
 
 
-SA_CELLS = str(column_slice.ROOT / "cells" / "gulf_sa.spice")
+SA_CELLS = slice_cells()
 
 
 def branch_read():
@@ -359,6 +365,8 @@ def test_window_reads_alter_the_offset_of_the_tested_amplifier(tmp_path, monkeyp
     logs = {"window_margin_1": margin_log(ONE_STEPS), "window_margin_0": margin_log(zero_steps)}
     runs, shifts = [], []
     monkeypatch.setattr(column_slice, "reference_levels", lambda header, netlist, vdd, folder, name: [0.5] * 8)
+    monkeypatch.setattr(column_slice, "reference_nodesets",
+                        lambda folder, name, code: [f".nodeset v(xref.t{code})=0.5"])
     monkeypatch.setattr(column_slice, "branch_nets", lambda netlist, shift=False: shifts.append(shift) or STATE)
     monkeypatch.setattr(sim, "run",
                         lambda text, folder, name: runs.append((name, text)) or logs.get(name, "gulf_done\n"))
@@ -369,6 +377,8 @@ def test_window_reads_alter_the_offset_of_the_tested_amplifier(tmp_path, monkeyp
     assert [name for name, _ in runs] == ["window_slice", "window_margin_1", "window_margin_0"]
     deck = runs[0][1]
     assert "voffset VSENSE VREF dc 0" in deck and "vshift" not in deck and "VTAP" not in deck
+    # the slice starts from the reference's operating point at the code read
+    assert ".nodeset v(xref.t5)=0.5" in deck
     for name, text in runs[1:]:
         assert "alter voffset dc = $appliedv" in text and "vshift" not in text
     # estimates from the gaps at SAE's 50% point, 186 mV for the '1' and 30 mV for the '0':
