@@ -9,7 +9,9 @@ vdd vdd 0 {vdd}
 * row 0, so Q toggles on every read. In a cycle from t0: PRE_B high at t0,
 * WEN t0+0.5 to t0+7, wordline t0+1 to t0+6, SAE t0+5 to t0+9, PRE_B low at
 * t0+9.5. Drivers of 500 ohm with 0.2 ns edges, as the decoder and control.
-vpre pre_s 0 pulse(0 {vdd} 2n 0.2n 0.2n 7.3n 20n)
+vpre pre_s 0 pwl(0 0 2n 0 2.2n {vdd} 9.5n {vdd} 9.7n 0 22n 0 22.2n {vdd} 29.5n {vdd} 29.7n 0
++ 42n 0 42.2n {vdd} 49.5n {vdd} 49.7n 0 62n 0 62.2n {vdd} 69.5n {vdd} 69.7n 0 82n 0 82.2n {vdd} 89.5n {vdd} 89.7n 0
++ 102n 0 102.2n {vdd} 109.5n {vdd} 109.7n 0 122n 0 122.2n {vdd} 129.5n {vdd} 129.7n 0 142n 0 142.2n {vdd} 149.5n {vdd} 149.7n 0)
 rpre pre_s pre_b 500
 vwen wen_s 0 pwl(0 0 2.5n 0 2.7n {vdd} 9n {vdd} 9.2n 0 22.5n 0 22.7n {vdd} 29n {vdd} 29.2n 0
 + 82.5n 0 82.7n {vdd} 89n {vdd} 89.2n 0 102.5n 0 102.7n {vdd} 109n {vdd} 109.2n 0)

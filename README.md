@@ -9,10 +9,12 @@ in production. Cell stability is judged by leakage-current N-curves.
 
 Every block is a hand-written SPICE subcircuit in cells/. The two regular
 levels, gulf_column and gulf_macro, are typed out by cells/make_levels.py,
-which is committed beside them. The column is also drawn (layout/column.py) and
-signed off on its own, extracted (signoff/gulf_column.toml). The macro,
-standby and window benches still simulate the schematic column, loaded with
-the drawn column's extracted bitline capacitance.
+which is committed beside them. The column is also drawn (layout/column.py).
+signoff extracts it, and every whole-circuit bench (macro, standby, window,
+trim and model) simulates the extracted column in its 16 places in the macro,
+or in the one column of a slice. The levels add only the wire that lies
+outside the columns (gulf/wires.py). The column is also signed off on its own
+(signoff/gulf_column.toml), with a write and read bench of its own.
 
 ## Block diagram
 

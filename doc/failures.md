@@ -225,22 +225,28 @@ VSS track between the RBL and VREF tracks, 1.5 fF.
 against 6 fF estimated. Fix: the levels and slices now carry the extracted
 bitline figures and 35 fF on each wordline and global line.
 
-**The extracted column in the macro benches (trial, not taken).** With the
-drawn column extracted in place of the schematic column (a `signoff sim` at
-tt of the macro, standby and window benches, circuits of commit ce56e7f, before
-the sense-time change), every run went through with 0 bit errors, but read
-access at 0.8 V rose from 3.80 to 5.37 ns and the two interlock gaps fell from
-1.21 and 1.04 ns to 0.69 and 0.67 ns. Two causes were found. The levels still
-add their wire estimates (35 fF on each wordline, PRE_B, WEN, SAE and VREF)
-on top of the wire that each extracted column now carries (3.3 fF a column on
-a write wordline, 4.6 fF on a read wordline, 8.7 fF on VREF), and the replica
-wordlines keep the estimate, so they no longer match the real ones. The
-extracted sense amplifier carries 6 to 17 fF of wire on its inner nodes and
-took 0.52 ns instead of 0.40 ns from SAE to the decision of a '1', and
-0.72 ns instead of 0.48 ns for a '0'. Each slice also ran about 65% longer.
-Not fixed yet: the wire estimates must give way to the extraction on every
-net it covers, and the replica loads must follow; the column stays on the
-pending list.
+**The extracted column in the macro benches (trial).** With the drawn column
+extracted in place of the schematic column (a `signoff sim` at tt of the
+macro, standby and window benches, circuits of commit ce56e7f, before the
+sense-time change), every run went through with 0 bit errors, but read access
+at 0.8 V rose from 3.80 to 5.37 ns and the two interlock gaps fell from 1.21
+and 1.04 ns to 0.69 and 0.67 ns. Two causes were found. The levels still added
+their wire estimates (35 fF on each wordline, PRE_B, WEN, SAE and VREF) on top
+of the wire that each extracted column carries, and the replica wordlines
+kept the estimate, so they no longer matched the real ones. The extracted
+sense amplifier carries 6 to 17 fF of wire on its inner nodes and took 0.52 ns
+instead of 0.40 ns from SAE to the decision of a '1'. Fix: the levels keep
+only the wire outside the columns (gulf/wires.py: 3 fF from a driver to the
+first column, and on PRE_B and VREF the part of a 15.5 um track that the
+drawn column does not carry), the schematic column carries the extracted
+figures on every net, and the replica wordlines carry 16 columns' extracted
+wordline wire (56 and 73 fF). With that, the 5-cycle step-check plan at tt,
+0.8 V gave the same interlock gaps on both columns within 22 ps.
+
+**Ground inside the extracted column.** The first window run on the
+extracted column stopped with 'no such vector xcol.0': Magic ties a floating
+metal piece to node 0 through 1e15 Ohm, and the slice's net walk named that
+node inside the instance. Fix: node 0 is global wherever it stands.
 
 ## Cell
 
@@ -505,10 +511,53 @@ as long a step in CPU. Four levers went in, each checked on the tt window run
   stepping cost about 12 s a trim.
 
 A window sample then costs about 101 CPU-seconds, 12% over stage 3, and the
-macro runs about 10% more for their added devices. The whole CI is estimated
+macro runs about 10% more for their added devices. The whole CI was estimated
 at 800 to 830 CPU-minutes, about 105 min on 8 cores, against 91 to 99 min
-before. The final commit was not run through a whole .ci/run here, so this
-figure is an estimate from the parts measured. The added time is not met.
+before. CI's own run of that commit (5d64b58) passed in 6,062 s, 101 min.
+This is the first of three attempts at a CI within 60 min, and it missed.
+
+**The extracted column and the levers of stage 5 (second attempt).** Each
+lever was measured side by side on the decks of one window sample (tt, 85 C,
+0.8 V, no mismatch), each deck run again alone with rusage, the three sets
+at the same time beside five other simulations. CPU seconds:
+
+| Deck | Extracted column | trtol 3 | Slice decoder cut |
+|---|---|---|---|
+| trim slice | 53.4 | 50.8 | 41.7 |
+| trim's '0' search | 8.4 | 7.2 | 8.5 |
+| window slice | 37.8 | 28.9 | 24.9 |
+| '1' margin | 18.0 | 14.1 | 19.7 |
+| '0' margin | 14.1 | 11.2 | 14.0 |
+| sample, with two reference decks | 134 | 114 | 113 |
+
+- The extracted column did not slow the slices as the trial of stage 3 had
+  found (65%). On one sample at tt run back to back, the trim slice took
+  31 s and the window slice 30 s on the extracted column, against 33 and
+  36 s on the schematic column. What made the trial slower was not found
+  again.
+- trtol 3 cut the window slice's iterations by 25% and moved the figures by
+  at most 1.1 mV. But in the time-step check at ss_cold, 0.8 V (five cycles,
+  benches/step_check.py) it stopped with 'timestep too small' at 17.67 ns,
+  on node xdut.ckb, in an idle stretch where the 2 ns step limit sets the
+  step, while trtol 1 ran through. So trtol stays 1.
+- A slice now carries the wordline drivers of the rows it reads and of the
+  replicas. Each driver left out leaves its gate load (2.6 fF, from an AC run
+  of the driver) on its three inputs and its pull-down, held on, on its
+  wordline. That cut 196 of the slice's 970 devices and 22 to 34% of its
+  time, and moved the figures by at most 0.5 mV.
+- The trim slice's operating point had fallen to source stepping on this
+  sample (26 s for a transient to 0.1 ns), and removing a capacitor line,
+  which changes nothing at DC, made gmin stepping converge. The slices now
+  start their Newton iterations at the reference's own operating point at the
+  code read, from the reference deck that every sample runs anyway; the
+  same slice then converged by gmin stepping in 8.5 s.
+- One ngspice process a sample was not built. The bench computes the branch
+  points, the replayed waves and the code tree from the slice's waves
+  between the decks, which a control block cannot. Setting up the window
+  slice takes about 2 s of its 7.3 s to a 0.1 ns transient (the models
+  alone 0.2 s), so merging the seven decks would save about 8 s a sample.
+- The column's own configuration took 40 s of wall time, so folding it into
+  signoff/gulf.toml would save no more than that.
 
 **A clock load left the margin decks floating.** The first slice without
 the data flops carried the other flops' clock load in control_loads(), which
