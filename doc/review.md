@@ -43,6 +43,39 @@ that made them, and the README's results table gives the CI run of commit
 | R3-6 runt access clock | access clock from the EN flop's master; WE high with new data across EN-low edges | retention met, 0 bits at every corner, with a row written and read back to back in both words and WE high with new data on every EN-low edge (CI) |
 | R3-7 switch opening after the tail | no switch on an input | by construction |
 
+## Extracted against schematic column
+
+Both columns run with the same levels, which add only the wire outside the
+columns; the schematic column carries the drawn column's extracted wire on
+every net as capacitors to ground. Window and gap figures are one nominal
+window run each (`signoff sim ... window --corner tt --samples 0 --at
+vdd=0.8`, 85 C, code 3); access and interlock gaps are the five-cycle plan of
+benches/step_check.py at CI settings (tt, 0.8 V, 27 C, code 3); the RBL
+capacitance is the model bench's AC run of the idle column (tt, 0.8 V). All
+were run on 2026-12-26 on the circuit of commit ef210e2, the schematic ones
+from a copy of signoff/gulf.toml without the column's layout key.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| RBL capacitance | 55.4 fF | 51.4 fF |
+| Read window above the reference ('1' margin) | 233.2 mV | 264.2 mV |
+| Read window below the reference ('0' margin) | 356.5 mV | 286.6 mV |
+| '1' gap at SAE's 50% point | 227.6 mV | 228.6 mV |
+| '0' gap at SAE's 50% point | 230.8 mV | 258.5 mV |
+| Read access, CLK to Q | 4.60 ns | 5.45 ns |
+| Wordline low to PRE_B falling | 1.198 ns | 1.208 ns |
+| Write wordline low to WEN falling | 1.166 ns | 1.188 ns |
+
+The extracted RBL is 4 fF lighter, so the '0' bitline lies 37 mV lower at
+sense time. The extracted amplifier carries 6 to 15 fF of wire on its inner
+nodes (OP and ON 11 fF, the latch nodes QI and QBI 15 and 14 fF), so it
+decides later (SAE to the first output's 50% point 0.74 ns against 0.57 ns at
+85 C), and its output latch drives Q 0.5 to 0.9 ns later. The '1' margin
+rose by 31 mV and the '0' margin fell by 70 mV, with the gaps at sense time
+moving the other way on the '0' side; what in the extracted amplifier moves
+the margins apart was not traced. The interlock gaps agree within 22 ps, so
+the replica wordlines match the real ones.
+
 ## Runs named above
 
 | Run | What it shows |
