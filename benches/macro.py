@@ -84,16 +84,6 @@ def deck(header, netlist, plan, code, vdd, step_limit_ns=stimulus.STEP_LIMIT_NS)
     return "\n".join(lines) + "\n"
 
 
-def progress_marks(plan):
-    """Where each cycle ends, with what it did, for the run's progress lines."""
-    marks = []
-    for index, cycle in enumerate(plan):
-        kind = "standby" if not cycle.enable else f"{'write' if cycle.write else 'read'} of row {cycle.row}"
-        end = stimulus.rise_ns(index) + stimulus.PERIOD_NS
-        marks.append((end * 1e-9, f"cycle {index + 1} of {len(plan)} done, {kind}, {end:.0f} ns"))
-    return marks
-
-
 def check_storage(found, plan, vdd):
     """Every cell holds the last word written to its row, at each check instant; else the run is void."""
     for index in checks(plan):
@@ -169,7 +159,7 @@ def main():
     plan = cycles()
     print(f"macro: {len(plan)} cycles at {vdd} V, {env['SIGNOFF_TEMP']} C", flush=True)
     text = sim.run(deck(header, env["SIGNOFF_NETLIST"], plan, trimmed["code"], vdd), folder, "macro", minutes=55,
-                   progress=sim.reporter("macro", progress_marks(plan)))
+                   heartbeat=f"macro: transient of {len(plan)} cycles at {vdd} V running")
     check_storage(sim.values(text), plan, vdd)
     errors, access, gap_pre, gap_wen = analyse(sim.read_table(folder / "macro_waves.txt"), plan, vdd)
     print(f"bit_errors = {errors}")

@@ -216,9 +216,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     text, plan, stop = deck(header, env["SIGNOFF_NETLIST"], vdd, column_slice.MID_CODE)
     print(f"standby: {stop:.0f} ns at {vdd} V, {env['SIGNOFF_TEMP']} C, mid code", flush=True)
-    marks = [(edge * 1e-9, f"{edge:.0f} ns, {'standby' if not enable else 'write' if write else 'read'} "
-                           f"of row {row}") for edge, enable, write, row, _ in plan]
-    log = sim.run(text, folder, "standby", progress=sim.reporter("standby", marks + [(stop * 1e-9, f"{stop:.0f} ns, end")]))
+    log = sim.run(text, folder, "standby", heartbeat=f"standby: transient of {stop:.0f} ns running")
     found = sim.values(log)
     if "idle_current" not in found:
         raise sim.SimulationError("idle current was not measured")

@@ -3,10 +3,14 @@ import os
 import re
 import subprocess
 import threading
+import time
 from pathlib import Path
 
 import numpy as np
 
+REFERENCE = re.compile(r" *Reference value *: *\S+\r")
+# seconds between the heartbeat lines of a long run
+HEARTBEAT_S = 60.0
 # an operating point that failed and fell back to a transient one leaves latches and ICs unsettled
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"interrupted due to error|no such command|unable to open|undefined parameter|"
@@ -79,57 +83,38 @@ def check_log(text, name):
         raise SimulationError(f"{name}: ngspice stopped before the end of its control block")
 
 
-# ngspice -b writes the transient's time reached to stdout about every quarter second, ended by a
-# carriage return; the runner takes it out of the log and hands it to the bench's progress report
-REFERENCE = re.compile(r"\s*Reference value\s*:\s*(\S+)\s*\r")
-
-
-def run(deck_text, folder, name, minutes=30, progress=None):
+def run(deck_text, folder, name, minutes=30, heartbeat=None):
     """Run one deck in batch mode; returns the log text. The deck must echo gulf_done last.
 
-    progress, if given, is called with each simulated time (seconds) that ngspice reports as it
-    runs. A run that stops is a failure, and the deck is never run again with other settings.
+    heartbeat, if given, is printed with the minutes run at each whole minute, since ngspice under
+    signoff's start-up file (set norefvalue) reports nothing until it ends. A run that stops is a
+    failure, and the deck is never run again with other settings.
     """
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
     chunks = []
-
-    def read(stream):
-        pending = ""
-        for piece in iter(lambda: stream.read1(4096), b""):
-            pending += piece.decode(errors="replace")
-            while True:
-                found = REFERENCE.search(pending)
-                if not found:
-                    break
-                chunks.append(pending[:found.start()])
-                pending = pending[found.end():]
-                if progress is not None:
-                    try:
-                        progress(float(found.group(1)))
-                    except ValueError:
-                        pass
-            # keep a tail that may be the start of a report cut in two
-            cut = max(len(pending) - 64, 0)
-            chunks.append(pending[:cut])
-            pending = pending[cut:]
-        chunks.append(pending)
-
     with subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT) as process:
-        reader = threading.Thread(target=read, args=(process.stdout,), daemon=True)
+        reader = threading.Thread(target=lambda: chunks.append(process.stdout.read()), daemon=True)
         reader.start()
-        try:
-            code = process.wait(timeout=minutes * 60)
-        except subprocess.TimeoutExpired as error:
-            process.kill()
-            process.wait()
-            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
-        finally:
-            reader.join(timeout=60)
-    text = "".join(chunks)
+        started = time.monotonic()
+        while True:
+            left = minutes * 60 - (time.monotonic() - started)
+            try:
+                code = process.wait(timeout=max(min(HEARTBEAT_S, left), 0.0))
+                break
+            except subprocess.TimeoutExpired:
+                if time.monotonic() - started >= minutes * 60:
+                    process.kill()
+                    process.wait()
+                    raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+                if heartbeat:
+                    print(f"{heartbeat}, {(time.monotonic() - started) / 60:.0f} min so far", flush=True)
+        reader.join(timeout=60)
+    # progress reports, where ngspice gives them, end in a carriage return and share a line with what follows
+    text = REFERENCE.sub("", b"".join(chunks).decode(errors="replace"))
     log.write_text(text)
     check_log(text, name)
     if code != 0:
@@ -179,19 +164,3 @@ def columns(table, required):
         raise SimulationError(f"vectors not saved: {', '.join(missing)}")
     return found
 
-
-def reporter(prefix, marks):
-    """A progress callback for run(): prints each mark's words once the simulation passes its time.
-
-    marks: (seconds, words) in time order. Each line is flushed at once, so a log followed while the
-    bench runs shows where the transient is.
-    """
-    marks = sorted(marks)
-    passed = [0]
-
-    def report(time):
-        while passed[0] < len(marks) and time >= marks[passed[0]][0]:
-            print(f"{prefix}: {marks[passed[0]][1]}", flush=True)
-            passed[0] += 1
-
-    return report

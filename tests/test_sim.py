@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -292,7 +293,25 @@ def test_run_fails_a_stalled_deck_and_never_retries_it(monkeypatch, tmp_path):
 
 
 @needs_ngspice
-def test_run_reports_progress_and_keeps_it_out_of_the_log(tmp_path):
+def test_run_prints_a_heartbeat_while_ngspice_runs(tmp_path, monkeypatch, capsys):
+    # a beat every 0.2 s here, so a run of about a second beats a few times
+    monkeypatch.setattr(sim, "HEARTBEAT_S", 0.2)
+    text = sim.run(DIVIDER.format(extra="shell sleep 1"), tmp_path, "divider", heartbeat="divider: running")
+    beats = [line for line in capsys.readouterr().out.splitlines() if line.startswith("divider: running, ")]
+    assert 2 <= len(beats) <= 8 and beats[0] == "divider: running, 0 min so far"
+    assert "gulf_done" in text
+
+
+@needs_ngspice
+def test_run_without_heartbeat_prints_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sim, "HEARTBEAT_S", 0.2)
+    sim.run(DIVIDER.format(extra="shell sleep 0.6"), tmp_path, "divider")
+    assert capsys.readouterr().out == ""
+
+
+@needs_ngspice
+def test_run_keeps_progress_reports_out_of_the_log(tmp_path):
+    # without signoff's start-up file ngspice reports its time every quarter second
     deck = """* progress
 v1 a 0 pulse(0 1 1n 0.1n 0.1n 5n 10n)
 r1 a b 1k
@@ -305,10 +324,7 @@ echo gulf_done
 .endc
 .end
 """
-    seen = []
-    text = sim.run(deck, tmp_path, "progress", progress=seen.append)
-    assert seen and all(0 < time <= 3000e-9 for time in seen)
-    assert seen == sorted(seen)
+    text = sim.run(deck, tmp_path, "progress")
     assert "Reference value" not in text and "Reference value" not in (tmp_path / "progress.log").read_text()
     assert sim.values(text)["vb"] == pytest.approx(0.98, abs=0.01)
 

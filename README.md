@@ -170,6 +170,12 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list
 (signoff/pending), which `make test` prints at the end.
 
+signoff prints a group of checks once all its runs are done, which takes
+most of an hour for the benches. While it runs, `make` and `make test` print
+each bench's own lines as they come, each with its run's name: every cycle of
+a macro run as it ends, every access of a standby run, and each step of a
+window sample (trim, reads, margin searches, figures).
+
 ## Files
 
 | Folder | Contents |
@@ -177,7 +183,7 @@ OPEN means that everything that failed is on the pending list
 | cells/ | one block a file; the two levels with their script |
 | benches/ | the N-curve and column decks, the macro, standby, window and model benches, the trim FSM's bench and flow runs, the time-step check, the plot of the SA inputs, configurations of the crossing corners and of the trim strobe check, run outside CI |
 | layout/ | the column's layout script, the LU.b and wide-metal spacing scripts |
-| gulf/ | N-curve extraction, the column slice and trim rule, the read-error model and its sweep, the datasheet plots, wave and ngspice helpers |
+| gulf/ | N-curve extraction, the column slice and trim rule, the levels' wire loads, the read-error model and its sweep, the datasheet plots, wave and ngspice helpers, the progress follower |
 | rtl/ | the trim-search FSM |
 | tb/ | its testbench, behavioural macro and reset test, for Icarus |
 | flow/ | the FSM's configuration and script for the kit's OpenROAD flow |
