@@ -482,10 +482,14 @@ doc/plan_sense_time.md.
        both 0.8 and 1.0 V at tt; model_offset 7.4 mV (limit 8) with the
        copies' inputs loaded like RBL and INI (model bench, commit 76ad995);
        pytest case on a synthetic decision-time curve with a known edge. The
-       model's log10 P_bit at tt is -16.2 at 0.8 V and -45.4 at 1.0 V. The
-       model sweep over the five corners was not redone on this circuit, so
-       its agreement with the window rows at ss_cold is not shown, and the
-       datasheet's bit-failure plot still shows the previous model.
+       model's log10 P_bit at tt is -16.2 at 0.8 V and -45.4 at 1.0 V. On
+       the extracted column (model sweep at commit ef210e2) model_window is
+       3.8 mV at 0.8 V and 7.5 mV at 1.0 V, but at ss_cold, 0.8 V, code 3
+       the model gives P_bit 5.6e-4, where the cold window rows hold 142 mV
+       in every sample (CI daa4024): its '0' side takes the spread of the
+       read current at sense time (sigma 49 mV), while the decided '0'
+       margin moved by 3.7 mV (sigma) over the ten samples. The model's
+       corner agreement is not met.
    * - RV16
      - The production procedure claimed the window rows with the stored code
        on ss dies and gave codes that the runs did not find.
@@ -496,12 +500,19 @@ doc/plan_sense_time.md.
      - The extracted column in no whole-circuit run; CI at 91 to 99 of its
        120 minutes.
      - high
-     - Planned for the next stage: slices that carry only what they read,
-       one ngspice process a window sample, the extracted column in every
-       whole-circuit bench.
-     - open: signoff/pending (column_in_macro); the CI run of commit 4f191b4 took 156 min on a
-       shared machine, and the final commit is estimated at about 105 min
-       (doc/failures.md, CI time)
+     - signoff/gulf.toml lists the drawn column with its layout key, and
+       every whole-circuit bench simulates it extracted, in the macro's 16
+       places and in a slice's one column. The levels keep only the wire
+       outside the columns, the replica wordlines carry 16 columns'
+       extracted wordline wire, a slice carries only the wordline drivers
+       of the rows it reads, and the slices start their operating point at
+       the reference's own. Long runs print a heartbeat.
+     - CI run of commit daa4024 (README): SIGNOFF PASS on the extracted
+       column, every row met, column_in_macro off the pending list; the
+       extracted and schematic columns compared in doc/review.md. CI time
+       not met: 143.7 min of wall time and 1,059 CPU-minutes on this
+       machine, against 60 min; the levers and their effects are in
+       doc/failures.md, CI time
 
 Review of the plan for one decision at sense time
 -------------------------------------------------

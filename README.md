@@ -55,99 +55,96 @@ path, so the string switches off when EN falls even with CLK stopped.
 
 ## Results
 
-Figures from the fresh-clone run of `.ci/run` on 2026-12-26 at commit 4f191b4
-(`signoff run` of signoff/gulf.toml, on the schematic), except the two model
-rows, which come from the model bench at commit 76ad995 (tt, 0.8 and 1.0 V).
-That run ended in SIGNOFF FAIL on two items, both mended since:
+Figures from the fresh-clone run of `.ci/run` on 2026-12-26 at commit daa4024
+(`signoff run` of signoff/gulf.toml and signoff/gulf_column.toml, both
+SIGNOFF PASS). Every whole-circuit row ran on the drawn column, extracted
+with wire capacitance, in all 16 places of the macro or in the one column of a
+slice; control, decoder, sense delay and reference are schematic, which is
+why signoff's own status reads "met on the schematic" for them. The Circuit
+column says what each row ran on. Rows not met, and parts not built yet, are
+listed with their reasons in signoff/pending.
 
-- Sample 7 at sf_cold failed its trim slice's operating point at 27 C, so its
-  four window runs gave no value, and the window and gap rows at sf_cold
-  rest on 19 of 20 (and 9 of 10) samples. The slices' flops now start on
-  their first cycle's levels. With that, the trim slice's operating point
-  converged for all 100 samples checked (five corners, seeds 1 to 20), and
-  sample 7's four window slices converged too.
-- The planted narrow input pair stopped the model bench instead of failing
-  model_offset. The offset deck now reaches 120 mV, and the fault fails the
-  row at 17.7 mV.
-
-Commits after 4f191b4 change the trim's search (each code judged at its own
-level), the margin searches' start (the gap at sense time) and resolution
-(4 mV), the data flops' place (beside the columns) and the slices' starting
-state. On the tt window run at 0.8 V, 85 C they moved every figure by at most
-1.1 mV, and the tt macro run at 0.8 V gave the same figures. The final commit
-was not run through a whole `.ci/run` here; its verdict is CI's. The column is
-drawn and signed off on its own (signoff/gulf_column.toml, extracted, SIGNOFF
-PASS at commit 4f191b4's layout in a `signoff run` of 2026-12-26), but the
-macro, standby and window benches still simulate the schematic column, with
-the drawn column's extracted bitline capacitance as its wire load. Rows not
-met, and parts not built yet, are listed with their reasons in
-signoff/pending.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Writes and reads the pattern, typical corner alone | at most 0 | 0 | bits | tt vdd=0.8 | 0 | 0 | met on the schematic |
-| Zero bit errors at each corner, 0.8 and 1.0 V, 40 ns cycle, after trim | at most 0 | 0 | bits | tt vdd=0.8 | 0 | 0 | met on the schematic |
-| Read access, clock edge to latched output, 0.8 V | at most 15 | 6.8642 | ns | ss_cold vdd=0.8 | 2.9231 | 6.8642 | met on the schematic |
-| Read window above the trimmed reference, less sense offset, 85 C | at least 50 | 156.9 | mV | ff_hot temp=85 vdd=0.8, 3sigma of 20 samples | 156.9 | 223.4 | met on the schematic; at sf_cold, 0.8 V, 19 of 20 samples |
-| Read window below the trimmed reference, less sense offset, 85 C | at least 50 | 283.7 | mV | ss_cold temp=85 vdd=0.8, 3sigma of 20 samples | 283.7 | 528.2 | met on the schematic; at sf_cold, 0.8 V, 19 of 20 samples |
-| Stretch: untrimmed window above the mid-code reference, 85 C | at least 30 | 188.91 | mV | ff_hot temp=85 vdd=0.8 | 188.91 | 242.21 | met on the schematic (stretch) |
-| Stretch: untrimmed window below the mid-code reference, 85 C | at least 30 | 335.23 | mV | ss_cold temp=85 vdd=0.8 | 335.23 | 588.96 | met on the schematic (stretch) |
-| Read voltage noise margin, mean - 3 sigma of 40 seeds, 0.8 V | at least 100 | 315.07 | mV | fs_hot vdd=0.8, 3sigma of 40 samples | 315.07 | 444.9 | met on the schematic |
-| Write current noise margin, mean - 3 sigma of 40 seeds, 0.8 V (the cell flips) | at least 0 | 4.821 | uA | ss_cold vdd=0.8, 3sigma of 40 samples | 4.821 | 23.84 | met on the schematic |
-| Write current noise margin, typical mean of 40 seeds, 0.8 V | at least 0 | 12.594 | uA | tt vdd=0.8, mean of 40 samples | 12.594 | 12.594 | met on the schematic |
-| Stretch: read current noise margin, mean - 3 sigma of 40 seeds, 0.8 V | at least 0 | 6.7004 | uA | ss_cold vdd=0.8, 3sigma of 40 samples | 6.7004 | 31.705 | met on the schematic (stretch) |
-| Stretch: read current noise margin, typical mean of 40 seeds, 0.8 V | at least 0 | 18.055 | uA | tt vdd=0.8, mean of 40 samples | 18.055 | 18.055 | met on the schematic (stretch) |
-| Standby supply current, reference and sense amplifiers off | at most 100 | 39.004 | nA | tt temp=27 vdd=0.8 | 39.004 | 39.004 | met on the schematic |
-| Model against transistors: read window at typical, each side | at most 10 | 3.75 | mV | tt vdd=0.8 and 1.0 | 3.75 | 3.75 | met on the schematic (model bench at commit 76ad995) |
-| Trim FSM: self-checking bench failures against the reference model | at most 0 | 0 | cases | tt | 0 | 0 | met |
-| Trim FSM: unknown output bits after reset, in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
-| Trim FSM through the kit's OpenROAD flow: routing violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Trim FSM: worst setup slack, slow and fast corners, 5% derate | at least 0 | 5.299 | ns | tt | 5.299 | 5.299 | met |
-| Trim FSM: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.187 | ns | tt | 0.187 | 0.187 | met |
-| Cells and reads wrong after standby and each wake, EN edges in both CLK phases | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| EN rise to the SA's reference input within 2 mV of its settled level, at most two cycles | at most 80 | 55.554 | ns | ss_cold | 35.09 | 55.554 | met on the schematic |
-| Read window above the trimmed reference, less sense offset, cold corners | at least 50 | 182.7 | mV | sf_cold vdd=0.8, 3sigma of 10 samples | 182.7 | 238.5 | met on the schematic; at sf_cold 9 of 10 samples |
-| Read window below the trimmed reference, less sense offset, cold corners | at least 50 | 203.4 | mV | ss_cold vdd=0.8, 3sigma of 10 samples | 203.4 | 401.2 | met on the schematic; at sf_cold 9 of 10 samples |
-| RBL above the SA's reference input at SAE's 50% point, '1' read, 85 C, every sample | at least 50 | 222.9 | mV | ff_hot temp=85 vdd=0.8, least of 20 samples | 222.9 | 276.8 | met on the schematic; at sf_cold, 0.8 V, 19 of 20 samples |
-| SA's reference input above RBL at SAE's 50% point, '0' read, 85 C, every sample | at least 50 | 113.2 | mV | sf_cold temp=85 vdd=0.8, least of 19 samples | 113.2 | 281.8 | met on the schematic; at sf_cold, 0.8 V, 19 of 20 samples |
-| RBL above the SA's reference input at SAE's 50% point, '1' read, cold corners, every sample | at least 50 | 226.1 | mV | sf_cold vdd=0.8, least of 9 samples | 226.1 | 277.8 | met on the schematic; at sf_cold 9 of 10 samples |
-| SA's reference input above RBL at SAE's 50% point, '0' read, cold corners, every sample | at least 50 | 150.5 | mV | sf_cold vdd=0.8, least of 9 samples | 150.5 | 278.2 | met on the schematic; at sf_cold 9 of 10 samples |
-| Wordline below 10% before PRE_B falls through 90%, every access | at least 0 | 0.4133 | ns | ff_hot vdd=1.0 | 0.4133 | 2.1471 | met on the schematic |
-| Write wordline below 10% before WEN falls through 90%, every write | at least 0 | 0.3535 | ns | ff_hot vdd=1.0 | 0.3535 | 1.8347 | met on the schematic |
-| Offset sigma of one sense amplifier over 16 copies, as the model takes it | at most 8 | 7.376 | mV | tt vdd=0.8 | 7.376 | 7.376 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Circuit |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Writes and reads the pattern, typical corner alone | at most 0 | 0 | bits | tt vdd=0.8 | 0 | 0 | met | extracted column, schematic periphery |
+| Zero bit errors at each corner, 0.8 and 1.0 V, 40 ns cycle, after trim | at most 0 | 0 | bits | tt vdd=0.8 | 0 | 0 | met | extracted column, schematic periphery |
+| Read access, clock edge to latched output, 0.8 V | at most 15 | 8.6226 | ns | ss_cold vdd=0.8 | 3.6377 | 8.6226 | met | extracted column, schematic periphery |
+| Read window above the trimmed reference, less sense offset, 85 C | at least 50 | 191.94 | mV | ff_hot temp=85 vdd=0.8, 3sigma of 20 samples | 191.94 | 405.09 | met | extracted column, schematic periphery |
+| Read window below the trimmed reference, less sense offset, 85 C | at least 50 | 215.6 | mV | ss_cold temp=85 vdd=0.8, 3sigma of 20 samples | 215.6 | 483.79 | met | extracted column, schematic periphery |
+| Stretch: untrimmed window above the mid-code reference, 85 C | at least 30 | 219.58 | mV | sf_cold temp=85 vdd=0.8 | 219.58 | 284.22 | met (stretch) | extracted column, schematic periphery |
+| Stretch: untrimmed window below the mid-code reference, 85 C | at least 30 | 266.09 | mV | ss_cold temp=85 vdd=0.8 | 266.09 | 524.04 | met (stretch) | extracted column, schematic periphery |
+| Read voltage noise margin, mean - 3 sigma of 40 seeds, 0.8 V | at least 100 | 315.07 | mV | fs_hot vdd=0.8, 3sigma of 40 samples | 315.07 | 444.9 | met | schematic cell |
+| Write current noise margin, mean - 3 sigma of 40 seeds, 0.8 V (the cell flips) | at least 0 | 4.821 | uA | ss_cold vdd=0.8, 3sigma of 40 samples | 4.821 | 23.84 | met | schematic cell |
+| Write current noise margin, typical mean of 40 seeds, 0.8 V | at least 0 | 12.594 | uA | tt vdd=0.8, mean of 40 samples | 12.594 | 12.594 | met | schematic cell |
+| Stretch: read current noise margin, mean - 3 sigma of 40 seeds, 0.8 V | at least 0 | 6.7004 | uA | ss_cold vdd=0.8, 3sigma of 40 samples | 6.7004 | 31.705 | met (stretch) | schematic cell |
+| Stretch: read current noise margin, typical mean of 40 seeds, 0.8 V | at least 0 | 18.055 | uA | tt vdd=0.8, mean of 40 samples | 18.055 | 18.055 | met (stretch) | schematic cell |
+| Standby supply current, reference and sense amplifiers off | at most 100 | 38.343 | nA | tt temp=27 vdd=0.8 | 38.343 | 38.343 | met | extracted column, schematic periphery |
+| Model against transistors: read window at typical, each side | at most 10 | 7.5 | mV | tt vdd=1.0 | 3.799 | 7.5 | met | model against the extracted column |
+| Trim FSM: self-checking bench failures against the reference model | at most 0 | 0 | cases | tt | 0 | 0 | met | logic and routed FSM |
+| Trim FSM: unknown output bits after reset, in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met | logic and routed FSM |
+| Trim FSM through the kit's OpenROAD flow: routing violations | at most 0 | 0 | violations | tt | 0 | 0 | met | logic and routed FSM |
+| Trim FSM: worst setup slack, slow and fast corners, 5% derate | at least 0 | 5.299 | ns | tt | 5.299 | 5.299 | met | logic and routed FSM |
+| Trim FSM: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.187 | ns | tt | 0.187 | 0.187 | met | logic and routed FSM |
+| Cells and reads wrong after standby and each wake, EN edges in both CLK phases | at most 0 | 0 | bits | tt | 0 | 0 | met | extracted column, schematic periphery |
+| EN rise to the sense amplifier's reference input within 2 mV of its settled level, at most two cycles | at most 80 | 62.968 | ns | ss_cold | 40.425 | 62.968 | met | extracted column, schematic periphery |
+| Read window above the trimmed reference, less sense offset, cold corners | at least 50 | 203.22 | mV | sf_cold vdd=0.8, 3sigma of 10 samples | 203.22 | 380.73 | met | extracted column, schematic periphery |
+| Read window below the trimmed reference, less sense offset, cold corners | at least 50 | 141.95 | mV | ss_cold vdd=0.8, 3sigma of 10 samples | 141.95 | 341.89 | met | extracted column, schematic periphery |
+| RBL above the SA's reference input at SAE's 50% point, '1' read, 85 C, every sample | at least 50 | 223.3 | mV | ff_hot temp=85 vdd=0.8 sample 4 | 223.3 | 281.09 | met | extracted column, schematic periphery |
+| SA's reference input above RBL at SAE's 50% point, '0' read, 85 C, every sample | at least 50 | 154.29 | mV | sf_cold temp=85 vdd=0.8 sample 11 | 154.29 | 404.61 | met | extracted column, schematic periphery |
+| RBL above the SA's reference input at SAE's 50% point, '1' read, cold corners, every sample | at least 50 | 226.58 | mV | sf_cold vdd=0.8 sample 4 | 226.58 | 280.7 | met | extracted column, schematic periphery |
+| SA's reference input above RBL at SAE's 50% point, '0' read, cold corners, every sample | at least 50 | 170.21 | mV | sf_cold vdd=0.8 sample 8 | 170.21 | 388.16 | met | extracted column, schematic periphery |
+| Wordline below 10% before PRE_B falls through 90%, every access | at least 0 | 0.3797 | ns | ff_hot vdd=1.0 | 0.3797 | 2.1805 | met | extracted column, schematic periphery |
+| Write wordline below 10% before WEN falls through 90%, every write | at least 0 | 0.385 | ns | ff_hot vdd=1.0 | 0.385 | 2.0715 | met | extracted column, schematic periphery |
+| Offset sigma of one sense amplifier over 16 copies, as the model takes it | at most 8 | 7.211 | mV | tt vdd=0.8 | 7.211 | 7.211 | met | schematic amplifier copies |
 
 The macro wrote and read the pattern with 0 bit errors in all ten runs, every
-corner at 0.8 and 1.0 V. Read access was 6.86 ns at ss_cold, 0.8 V, and
-4.38 ns at tt, 0.8 V. The wordline was low at least 0.41 ns before PRE_B fell
-and 0.35 ns before WEN fell (ff_hot, 1.0 V); against a run with a 20 ps step
-limit at ff_hot, 1.0 V the access time came within 3.5 ps and both gaps
-within 0.6 ps. Every window sample that ran read right, and the trim found
-every code passing and took code 3 on every sample. The '0' bitline lay at
-least 113 mV under the amplifier's reference input at SAE's 50% point (sf_cold,
-0.8 V, 85 C) and the '1' bitline at least 223 mV above it. In the trim strobe
-check (benches/strobe.toml) the benches' and the trim FSM's verdicts agreed
-in all 80 reads.
+corner at 0.8 and 1.0 V. Read access was 8.62 ns at ss_cold, 0.8 V, and
+5.47 ns at tt, 0.8 V, against 6.86 and 4.38 ns on the schematic column of
+the previous circuit: the extracted amplifier's inner wire slows its output
+latch (doc/review.md, Extracted against schematic column). The wordline was
+low at least 0.38 ns before PRE_B fell and 0.39 ns before WEN fell (ff_hot,
+1.0 V). Against a run with a 20 ps step limit (five-cycle plan of
+benches/step_check.py, ss_cold, 0.8 V, extracted column, commit ef210e2 with
+the same circuit) the access time came within 27 ps and both gaps within
+7 ps. Every window sample read right, and
+the trim found every code passing and took code 3 on every sample. The '0'
+bitline lay at least 154 mV under the amplifier's reference input at SAE's
+50% point (sf_cold, 0.8 V, 85 C) and the '1' bitline at least 223 mV above
+it. The column's own configuration passed DRC, LVS and its write and read
+bench at tt, ss_cold and ff_hot.
 
 ## Run times
 
-Measured in the CI run of commit 4f191b4 on this 8-core machine, with eight
-runs at a time. That run shared the machine with design runs (a macro run, a
-model bench, the step check and part of the model sweep), about a fifth of
-its CPU, and it stopped at the first failing configuration, so the column's
-configuration did not run.
+Measured in that run, on this 8-core machine: 143.7 min of wall time for
+`make test` (8,622 s for the whole `.ci/run`) and 1,059 CPU-minutes of user
+time. Design runs shared the machine for part of it: two to three processes
+for about 15 minutes (lever checks) and eight for the last 6 minutes of the
+window runs (a side-by-side run of two window samples). Each bench's time is
+the sum over its runs, from each run folder's first to last file, eight runs
+at a time:
 
-| Item | Runs | Each | CPU time |
+| Item | Runs | Each | Sum |
 |---|---|---|---|
-| macro bench | 10 | 30 to 36 min | about 330 min |
-| window bench | 250 | 158 s (median of the first 52) | about 660 min |
-| whole `.ci/run` | | 156 min wall (9,359 s) | not printed, the script stopped before it |
+| macro bench | 10 | 39 to 46 min | 423 min |
+| window bench | 250 | 2.1 min (median), 1.5 to 5.4 | 548 min |
+| standby bench | 6 | 14 to 15 min | 89 min |
+| model bench | 2 | 6 min | 12 min |
+| N-curve deck | 200 | 1.5 s | 5 min |
+| planted faults | 3 | | 5.7 min of wall time |
+| signoff/gulf_column.toml | 1 | | 46 s of wall time |
+| pytest | 465 cases | | 38 s |
 
-Measured on one window sample's decks back to back, a sample of the final
-commit costs about 101 CPU-seconds against 150 at commit 4f191b4 and 90 before
-the sense-time change (doc/failures.md, CI time). From those parts the final
-commit's CI is estimated at 800 to 830 CPU-minutes, about 105 min on this
-machine, over the 91 to 99 min of stage 3 and far over the 40 min aimed at.
-A 2-core machine would not finish it within CI's 120 minutes.
+That is far over the 60 min aimed at, and over CI's 120 min if its machine
+runs no faster than this one. CI's own run of commit 5d64b58, the one
+before, passed in 101 min; estimated from the bench times above (macro runs
+a fifth shorter on the schematic column, window samples 6% longer), this
+machine would have needed about 130 min for that commit. The macro runs cost about 25% more on the
+extracted column than on the schematic one, since factoring its coupling
+capacitors took a fifth of each iteration; in a side-by-side run of two window
+samples, a sample cost about 6% less than on the commit before, with the
+slices cut to the rows they read.
+The levers measured, and those not taken with their reasons, are in
+doc/failures.md, under CI time.
 
 ## Using it
 
@@ -172,9 +169,11 @@ OPEN means that everything that failed is on the pending list
 
 signoff prints a group of checks once all its runs are done, which takes
 most of an hour for the benches. While it runs, `make` and `make test` print
-each bench's own lines as they come, each with its run's name: every cycle of
-a macro run as it ends, every access of a standby run, and each step of a
-window sample (trim, reads, margin searches, figures).
+each bench's own lines as they come, each with its run's name: each step of a
+window sample (trim, reads, margin searches, figures) and of a macro run
+(trim, transient, figures), and a line each minute while a macro or standby
+transient runs. ngspice's own time report is off under signoff, so the
+transient's progress within its cycles is not shown.
 
 ## Files
 

@@ -558,6 +558,37 @@ at the same time beside five other simulations. CPU seconds:
   alone 0.2 s), so merging the seven decks would save about 8 s a sample.
 - The column's own configuration took 40 s of wall time, so folding it into
   signoff/gulf.toml would save no more than that.
+- KLU as ngspice's linear solver gave the five-cycle macro plan of the step
+  check (tt, 0.8 V, extracted column) the same 6,871 iterations and the same
+  access time and gaps to 0.1 ps, in 252 s of analysis against 320 s, since
+  factoring the extracted columns' coupling capacitors fell from 67 to 14 s.
+  But the margin decks, which run one transient after another on one
+  circuit, stopped with 'doAnalyses: out of memory' on every step under KLU,
+  and the solver options are one setting for every bench, so KLU was not
+  taken.
+- Thinning the replayed control waves of the margin decks to 2 mV instead of
+  0.2 mV left both margins of a CI sample (ss_cold, 85 C, 0.8 V, sample 2)
+  unchanged to 0.01 mV and cut the searches from 29 and 33 s to 22 and 30 s:
+  each knot of a PWL is a breakpoint, and every idle wordline carried 13. It
+  came after the final CI run had started and is not in that commit.
+
+The fresh-clone `.ci/run` of commit daa4024, with the extracted column in
+every whole-circuit bench, passed in 143.7 min of wall time and 1,059
+CPU-minutes of user time on this machine. The macro runs took 39 to 46 min
+each (423 CPU-minutes in all), about 25% more than on the schematic column,
+and the 250 window samples 2.1 min each (548). This second attempt missed the
+60 min by more than the first. A third attempt would need a lever of the size
+of the macro runs themselves: KLU (21% of a macro run) once the margin decks
+run under it, trtol 3 once the stop at ss_cold is found at its cause, and
+thinned replays (about 17% of the margin searches).
+
+**No progress from ngspice under signoff.** The first progress report read
+ngspice's own time report ('Reference value', every quarter second on
+stdout) and turned it into a line a cycle. It worked on a deck run alone and
+printed nothing under signoff, whose start-up file sets norefvalue; an unset
+in the deck's control block, even before the circuit is sourced, does not
+bring the report back. Fix: a long run prints a heartbeat with the minutes run
+each minute, and the window bench prints each of a sample's steps.
 
 **A clock load left the margin decks floating.** The first slice without
 the data flops carried the other flops' clock load in control_loads(), which

@@ -52,8 +52,9 @@ The whole search takes 54 cycles from the `start` edge to `done`, 2.16 us at
 | No code passes, only one passes, the passing codes have a gap, or the re-read fails | `done` = 1, `fail` = 1, TRIM = 0 | Reject the die |
 | `done` not high 60 cycles after `start` | | Reject the die (tester time-out) |
 
-In the benches' runs of the final circuit every code passed at every corner,
-so the FSM picks code 3, the lower of the two middle codes, on every die. A
+In the CI run of commit daa4024 (README) every code passed at every corner
+in all 250 window samples and all ten macro runs, on the extracted column, so
+the FSM picks code 3, the lower of the two middle codes, on every die. A
 die that fails a code does so because its amplifier does not decide in time
 or its cell does not read, and the search then rejects it or centres the
 codes it has.
@@ -73,7 +74,7 @@ window rows and the gap rows of the datasheet's results table hold on each
 side of the reference, at 0.8 and 1.0 V, at 85 C over the five corners and at
 0 C at the two cold corners, for every mismatch sample that CI runs. These are
 the figures of the run named in the README. The trim does not move with the
-die, because every code passes, so the guarantee rests on code 3 (0.576 V at
+die, because every code passes, so the guarantee rests on code 3 (0.577 V at
 0.8 V, tt) sitting inside the window at every corner, not on the search. The
 model in `gulf/model.py` gives the bit-failure probability at each code and
 supply (`make model-sweep`).
