@@ -20,8 +20,9 @@ layout: $(VENV)/done
 	$(PYTHON) layout/column.py build/layout/gulf_column.gds
 	python3 cells/make_levels.py --lvs build/layout/gulf_column.spice
 
-# the benches' own lines (each cycle of a macro run, each step of a window sample) are printed as
-# they come by gulf/follow.py, beside signoff, which prints a group once all its runs are done
+# the benches' own lines (each step of a window sample, a heartbeat each minute of a macro or standby
+# transient) are printed as they come by gulf/follow.py, beside signoff, which prints a group once all
+# its runs are done
 FOLLOW = $(PYTHON) -m gulf.follow
 
 macro: levels layout $(VENV)/done

@@ -179,7 +179,7 @@ def decision_waves(table, vdd, extracted=False):
     column = sim.columns(table, ["time"] + saves)
     sae, rbl, ini, op, on, vref = (column[name] for name in saves)
     time = column["time"]
-    sense = waves.crossing(time, column["v(sae)"], vdd / 2, True, time[0])
+    sense = waves.crossing(time, sae, vdd / 2, True, time[0])
     if sense is None:
         raise sim.SimulationError("model_decision: SAE never rose")
     lower = np.minimum(op, on)

@@ -157,7 +157,8 @@ XPH WLN PH VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNE WLN EN NX1 VSS sg13_lv_nmos w=1.5u l=0.13u
 XNL NX1 PL NX2 VSS sg13_lv_nmos w=1.5u l=0.13u
 XNH NX2 PH VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-* wordline: 16 cells (~15 to 25 fF) plus 56 to 77 fF of wire; 90% within 2.5 ns of CLK at ss_cold
+* wordline: 16 cells (~15 to 25 fF) plus 56 to 77 fF of wire; 90% 3.7 ns after CLK at
+* ss_cold, 0.8 V, on the extracted columns
 XPD WL WLN VDD VDD sg13_lv_pmos w=4u l=0.13u
 XND WL WLN VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 .ends gulf_rowdec_driver

@@ -166,7 +166,7 @@ def slice_decoder(netlist, rows):
     pull_down = [words for words in driver if words[0].lower() == "xnd"]
     if driver_ports != ["en", "pl", "ph", "wl", "vdd", "vss"] or len(pull_down) != 1:
         raise sim.SimulationError("gulf_rowdec_driver: not the driver a slice's decoder is cut from")
-    sizes = [word for word in pull_down[0][5:]]
+    sizes = pull_down[0][5:]
     lines = [f".subckt gulf_rowdec_slice {' '.join(ports)}"]
     kept = 0
     for words in body:
@@ -422,8 +422,10 @@ def lowest_right_code(text, vdd, top, name):
 # --- Read margin ---------------------------------------------------------------
 
 REFERENCE_INPUT = "VSENSE"
-# the node the SA's reference-side input device sees, behind its isolating resistor
+
+
 def sa_reference(extracted):
+    """The node the SA's reference-side input device sees, behind its isolating resistor."""
     return node("xsa.ini", extracted)
 
 
@@ -436,15 +438,18 @@ def margin_saves(extracted):
 # nets that control and decoder drive; the margin decks replay them from the slice
 CONTROL_NETS = ["SAE_S", "RREP", "PRE_B", "WEN", "REF_EN", "D_L0"] + \
     [f"{name}{row}" for name in ("WWL", "RWL") for row in range(ROWS)]
-# Nets behind each margin source: the margin decks leave them free at the operating point, so they
-# settle through the SAs' isolating resistors to the level the source sets.
+
+
 def behind(source, extracted):
-    """Nets behind a margin source: left free at the margin deck's operating point."""
+    """Nets behind a margin source: the margin decks leave them free at the operating point, so they
+    settle through the SAs' isolating resistors to the level the source sets."""
     if source not in ("voffset", "vshift"):
         raise sim.SimulationError(f"margin source {source!r}: not voffset or vshift")
     if source == "voffset":
         return ["vsense", sa_reference(extracted)]
     return ["vref", sa_reference(extracted), "xsaload.ini"]
+
+
 BRANCH_LEAD_NS = 0.2
 # Q is judged this long after SAE has fallen through a tenth of VDD, past the output buffer's delay
 JUDGE_LAG_NS = 0.1

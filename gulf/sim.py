@@ -2,13 +2,11 @@
 import os
 import re
 import subprocess
-import threading
 import time
 from pathlib import Path
 
 import numpy as np
 
-REFERENCE = re.compile(r" *Reference value *: *\S+\r")
 # seconds between the heartbeat lines of a long run
 HEARTBEAT_S = 60.0
 # an operating point that failed and fell back to a transient one leaves latches and ICs unsettled
@@ -94,31 +92,27 @@ def run(deck_text, folder, name, minutes=30, heartbeat=None):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    chunks = []
+    started = time.monotonic()
     with subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT) as process:
-        reader = threading.Thread(target=lambda: chunks.append(process.stdout.read()), daemon=True)
-        reader.start()
-        started = time.monotonic()
+                          stderr=subprocess.PIPE, text=True) as process:
+        # communicate keeps what it has read when it times out, so it is called again after each beat
         while True:
             left = minutes * 60 - (time.monotonic() - started)
             try:
-                code = process.wait(timeout=max(min(HEARTBEAT_S, left), 0.0))
+                stdout, stderr = process.communicate(timeout=max(min(HEARTBEAT_S, left), 0.0))
                 break
             except subprocess.TimeoutExpired:
                 if time.monotonic() - started >= minutes * 60:
                     process.kill()
-                    process.wait()
+                    process.communicate()
                     raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
                 if heartbeat:
                     print(f"{heartbeat}, {(time.monotonic() - started) / 60:.0f} min so far", flush=True)
-        reader.join(timeout=60)
-    # progress reports, where ngspice gives them, end in a carriage return and share a line with what follows
-    text = REFERENCE.sub("", b"".join(chunks).decode(errors="replace"))
+    text = stdout + stderr
     log.write_text(text)
     check_log(text, name)
-    if code != 0:
-        raise SimulationError(f"{name}: ngspice exit code {code}")
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {process.returncode}")
     return text
 
 
@@ -163,4 +157,3 @@ def columns(table, required):
     if missing:
         raise SimulationError(f"vectors not saved: {', '.join(missing)}")
     return found
-

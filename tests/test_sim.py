@@ -309,26 +309,6 @@ def test_run_without_heartbeat_prints_nothing(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out == ""
 
 
-@needs_ngspice
-def test_run_keeps_progress_reports_out_of_the_log(tmp_path):
-    # without signoff's start-up file ngspice reports its time every quarter second
-    deck = """* progress
-v1 a 0 pulse(0 1 1n 0.1n 0.1n 5n 10n)
-r1 a b 1k
-c1 b 0 1p
-.control
-save v(b)
-tran 0.001n 3000n
-meas tran vb find v(b) at=55n
-echo gulf_done
-.endc
-.end
-"""
-    text = sim.run(deck, tmp_path, "progress")
-    assert "Reference value" not in text and "Reference value" not in (tmp_path / "progress.log").read_text()
-    assert sim.values(text)["vb"] == pytest.approx(0.98, abs=0.01)
-
-
 # --- level_includes -----------------------------------------------------------
 
 def test_levels_included_when_the_netlist_lacks_them(tmp_path):
