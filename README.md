@@ -62,7 +62,10 @@ with wire capacitance, in all 16 places of the macro or in the one column of a
 slice; control, decoder, sense delay and reference are schematic, which is
 why signoff's own status reads "met on the schematic" for them. The Circuit
 column says what each row ran on. Rows not met, and parts not built yet, are
-listed with their reasons in signoff/pending.
+listed with their reasons in signoff/pending. Commit 12bb22c, after that run,
+changes how the benches read ngspice's output (no figure depends on it) and
+some comments; a tt window run after it gave the same figures to the last
+digit, and no whole `.ci/run` of it had finished when this was written.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Circuit |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
