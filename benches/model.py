@@ -226,7 +226,9 @@ def noise_deck(header, netlist, vdd, vref, bandwidth):
     """Noise of the amplifier with its tail on and both inputs at the reference, referred to INP."""
     lines = ["* gulf model: sense noise", header.rstrip(), f".include {netlist}", "vdd VDD 0 dc {vdd}",
              f"vbase BASE 0 dc {vref:.5f}", "vin INP BASE dc 0 ac 1", "xsa INP BASE SAE Q VDD 0 gulf_sa",
-             f"vsae SAE 0 dc {vdd}", f"cq Q 0 {Q_LOAD_FF}f", ".control",
+             f"vsae SAE 0 dc {vdd}", f"cq Q 0 {Q_LOAD_FF}f",
+             # ngspice's noise analysis has no KLU
+             ".option sparse", ".control",
              f"noise v(xsa.dp, xsa.dn) vin dec 20 1k {bandwidth:.4e}", "setplot noise2",
              "echo input_noise = $&inoise_total", "echo gulf_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -118,6 +118,8 @@ def pattern_ics(pattern, vdd, vref, shift=False, extracted=False):
 
 
 SENSE_DELAY = "xsed SAE_S RREP SAE VDD 0 gulf_sedelay"
+KIT_RESISTORS = ("rppd", "rhigh", "rsil")
+REFERENCE = "xref REF_EN TRIM0 TRIM1 TRIM2 VREF VDD 0 gulf_ref"
 
 
 def circuit(pattern, vdd, vref, reference="VREF", shift=False, extracted=False, decoder="gulf_rowdec"):
@@ -281,7 +283,7 @@ def reference_levels(header, netlist, vdd, folder, name):
     The reference is the first instance of every slice deck, so this deck draws the same mismatch for it.
     """
     lines = ["* gulf reference codes", header.rstrip(), f".include {netlist}", "vdd VDD 0 dc {vdd}",
-             "xref REF_EN TRIM0 TRIM1 TRIM2 VREF VDD 0 gulf_ref", f"ven ren_src 0 dc {vdd}",
+             REFERENCE, f"ven ren_src 0 dc {vdd}",
              f"ren ren_src REF_EN {stimulus.PIN_OHMS}"]
     lines += trim_sources(0, vdd)
     control = [".control"]
@@ -303,15 +305,19 @@ def reference_nodesets(folder, name, code):
 
     A slice's operating point starts its Newton iterations there: from 0 V the string and mux
     nodes were thrown past the rppd model's vmax, and gmin stepping failed or not with the order
-    of a capacitor's line.
+    of a capacitor's line. Nets between string units alone are left out, as in state_nets.
     """
     path = Path(folder) / f"{name}_op{code}.txt"
     if not path.exists():
         raise sim.SimulationError(f"{path.name}: missing, no operating point of the reference at code {code}")
+    cells = subcircuits((ROOT / "cells" / "gulf_ref.spice").read_text())
+    between = {net for net, only in net_kinds([REFERENCE], cells).items() if only}
     lines = []
     for line in path.read_text().splitlines():
         words = line.split()
         if len(words) != 3 or words[1] != "=" or not words[0].startswith("xref.") or "#" in words[0]:
+            continue
+        if words[0] in between:
             continue
         try:
             level = float(words[2])
@@ -454,6 +460,8 @@ BRANCH_LEAD_NS = 0.2
 # Q is judged this long after SAE has fallen through a tenth of VDD, past the output buffer's delay
 JUDGE_LAG_NS = 0.1
 REPLAY_OHMS = 10
+# each PWL knot is a breakpoint: 2 mV leaves an idle wordline two knots, and the margins moved under 0.01 mV
+REPLAY_TOLERANCE = 2e-3
 RAIL_FRACTION = 0.1
 MARGIN_BRACKET = 0.03
 MARGIN_STEPS = 9
@@ -521,12 +529,9 @@ def element_nodes(words):
     raise sim.SimulationError(f"netlist: element kind not handled: {' '.join(words)}")
 
 
-def state_nets(lines, cells):
-    """Every net that the lines given and the project cells below them hold, as ngspice names them.
-
-    Kit subcircuits (MOS, rppd, cmim) are not entered: their inner nodes sit
-    behind resistors, and the operating point solves them.
-    """
+def net_kinds(lines, cells):
+    """Every net that the lines given and the project cells below them hold, as ngspice names them,
+    with whether kit resistors alone touch it."""
     found = {}
 
     def walk(body, prefix, ports):
@@ -535,7 +540,7 @@ def state_nets(lines, cells):
             # ground is global inside a subcircuit too
             nets = ["0" if node == "0" else ports.get(node.lower(), prefix + node.lower()) for node in nodes]
             for net in nets:
-                found.setdefault(net, None)
+                found.setdefault(net, set()).add(model in KIT_RESISTORS)
             if model in cells:
                 names, inner = cells[model]
                 if len(names) != len(nets):
@@ -544,7 +549,18 @@ def state_nets(lines, cells):
                 walk(inner, f"{prefix}{words[0].lower()}.", dict(zip(names, nets)))
 
     walk(statements("\n".join(lines)), "", {})
-    return [net for net in found if net not in ("0", "vdd")]
+    return {net: kinds == {True} for net, kinds in found.items()}
+
+
+def state_nets(lines, cells):
+    """Every net that the lines given and the project cells below them hold, as ngspice names them.
+
+    Kit subcircuits (MOS, rppd, cmim) are not entered: their inner nodes sit
+    behind resistors, and the operating point solves them. A net between kit
+    resistors alone is left out too: under KLU an .ic or .nodeset on it stops
+    the run ('out of memory'), and the operating point solves it as well.
+    """
+    return [net for net, between in net_kinds(lines, cells).items() if net not in ("0", "vdd") and not between]
 
 
 def branch_nets(netlist, shift=False):
@@ -608,7 +624,7 @@ def branch_points(table, cycles, vdd, state, extracted=False):
         for net, name in zip(CONTROL_NETS, controls):
             times = np.concatenate(([branch], time[inside], [decision + 0.1e-9]))
             values = np.interp(times, time, column[name])
-            replay[net] = thinned(times - branch, values)
+            replay[net] = thinned(times - branch, values, REPLAY_TOLERANCE)
         found.append({"row": cycle.row, "branch_s": branch, "sense_s": half, "decided_s": decided,
                       "decision_s": decision,
                       "q": waves.level_at(time, q, decision),

@@ -189,9 +189,16 @@ def test_slice_decoder_of_a_row_out_of_range_fails():
 def test_reference_nodesets_take_the_inner_nodes_only(tmp_path):
     (tmp_path / "trim_reference_op7.txt").write_text(
         "n.xref.xd0.xna.nsg13_lv_nmos#gp = 9.17e-07\nref_en = 8.0e-01\nvref = 7.35e-01\n"
-        "xref.b1 = 6.9713111083e-01\nxref.t7 = 7.35e-01\nvdd#branch = -1.0e-05\n")
+        "xref.u7 = 6.9713111083e-01\nxref.t7 = 7.35e-01\nvdd#branch = -1.0e-05\n")
     lines = column_slice.reference_nodesets(tmp_path, "trim_reference", 7)
-    assert lines == [".nodeset v(xref.b1)=0.697131", ".nodeset v(xref.t7)=0.735000"]
+    assert lines == [".nodeset v(xref.u7)=0.697131", ".nodeset v(xref.t7)=0.735000"]
+
+
+def test_reference_nodesets_leave_out_nets_between_string_units(tmp_path):
+    (tmp_path / "trim_reference_op7.txt").write_text(
+        "xref.b1 = 6.87e-01\nxref.b11 = 2.0e-01\nxref.l0 = 1.5e-01\nxref.u7 = 7.8e-01\n")
+    lines = column_slice.reference_nodesets(tmp_path, "trim_reference", 7)
+    assert lines == [".nodeset v(xref.l0)=0.150000", ".nodeset v(xref.u7)=0.780000"]
 
 
 def test_reference_nodesets_of_a_missing_code_fail(tmp_path):
@@ -199,7 +206,7 @@ def test_reference_nodesets_of_a_missing_code_fail(tmp_path):
         column_slice.reference_nodesets(tmp_path, "trim_reference", 3)
 
 
-@pytest.mark.parametrize("text, message", [("vref = 0.7\n", "no node"), ("xref.b1 = high\n", "unreadable")])
+@pytest.mark.parametrize("text, message", [("vref = 0.7\n", "no node"), ("xref.u7 = high\n", "unreadable")])
 def test_reference_nodesets_of_a_garbled_file_fail(tmp_path, text, message):
     (tmp_path / "window_reference_op2.txt").write_text(text)
     with pytest.raises(sim.SimulationError, match=message):

@@ -40,6 +40,12 @@ def test_state_nets_do_not_enter_kit_cells():
     assert nets == ["a", "b"]
 
 
+def test_state_nets_leave_out_a_net_between_kit_resistors_alone():
+    lines = ["vtop TOP 0 dc 1", "xr1 TOP MID 0 rppd w=1u l=5.5u", "xr2 MID TAP 0 rppd w=1u l=5.5u",
+             "xs TAP SEL OUT 0 sg13_lv_nmos w=1u l=0.13u", "xr3 OUT IN 0 rhigh w=0.5u l=15u", "cin IN 0 1f"]
+    assert column_slice.state_nets(lines, {}) == ["top", "tap", "sel", "out", "in"]
+
+
 def test_state_nets_keep_ground_global_inside_a_cell():
     cells = column_slice.subcircuits(".subckt flat A VSS\ncw A VSS 1f\nrfloat float 0 1e15\ncf float A 1f\n.ends\n")
     nets = column_slice.state_nets(["xcol SIG 0 flat"], cells)
