@@ -485,10 +485,10 @@ doc/plan_sense_time.md.
        model's log10 P_bit at tt is -16.2 at 0.8 V and -45.4 at 1.0 V. On
        the extracted column (model sweep at commit ef210e2) model_window is
        3.8 mV at 0.8 V and 7.5 mV at 1.0 V, but at ss_cold, 0.8 V, code 3
-       the model gives P_bit 5.6e-4, where the cold window rows hold 142 mV
-       in every sample (CI daa4024): its '0' side takes the spread of the
+       the model gives P_bit 5.6e-4, where the cold window rows hold 143 mV
+       in every sample (CI 36d8002): its '0' side takes the spread of the
        read current at sense time (sigma 49 mV), while the decided '0'
-       margin moved by 3.7 mV (sigma) over the ten samples. The model's
+       margin moved by 3.4 mV (sigma) over the ten samples. The model's
        corner agreement is not met.
    * - RV16
      - The production procedure claimed the window rows with the stored code
@@ -507,12 +507,13 @@ doc/plan_sense_time.md.
        extracted wordline wire, a slice carries only the wordline drivers
        of the rows it reads, and the slices start their operating point at
        the reference's own. Long runs print a heartbeat.
-     - CI run of commit daa4024 (README): SIGNOFF PASS on the extracted
+     - CI run of commit 36d8002 (README): SIGNOFF PASS on the extracted
        column, every row met, column_in_macro off the pending list; the
        extracted and schematic columns compared in doc/review.md. CI time
-       not met: 143.7 min of wall time and 1,059 CPU-minutes on this
-       machine, against 60 min; the levers and their effects are in
-       doc/failures.md, CI time
+       not met after three attempts: 114 min of wall time and 857
+       CPU-minutes on this machine, against 60 min (143.7 min at commit
+       daa4024); the levers and their effects are in doc/failures.md, CI
+       time
 
 Review of the plan for one decision at sense time
 -------------------------------------------------

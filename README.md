@@ -55,25 +55,22 @@ path, so the string switches off when EN falls even with CLK stopped.
 
 ## Results
 
-Figures from the fresh-clone run of `.ci/run` on 2026-12-26 at commit daa4024
+Figures from the fresh-clone run of `.ci/run` on 2026-12-26 at commit 36d8002
 (`signoff run` of signoff/gulf.toml and signoff/gulf_column.toml, both
 SIGNOFF PASS). Every whole-circuit row ran on the drawn column, extracted
 with wire capacitance, in all 16 places of the macro or in the one column of a
 slice; control, decoder, sense delay and reference are schematic, which is
 why signoff's own status reads "met on the schematic" for them. The Circuit
 column says what each row ran on. Rows not met, and parts not built yet, are
-listed with their reasons in signoff/pending. Commit 12bb22c, after that run,
-changes how the benches read ngspice's output (no figure depends on it) and
-some comments; a tt window run after it gave the same figures to the last
-digit, and no whole `.ci/run` of it had finished when this was written.
+listed with their reasons in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Circuit |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Writes and reads the pattern, typical corner alone | at most 0 | 0 | bits | tt vdd=0.8 | 0 | 0 | met | extracted column, schematic periphery |
 | Zero bit errors at each corner, 0.8 and 1.0 V, 40 ns cycle, after trim | at most 0 | 0 | bits | tt vdd=0.8 | 0 | 0 | met | extracted column, schematic periphery |
 | Read access, clock edge to latched output, 0.8 V | at most 15 | 8.6226 | ns | ss_cold vdd=0.8 | 3.6377 | 8.6226 | met | extracted column, schematic periphery |
-| Read window above the trimmed reference, less sense offset, 85 C | at least 50 | 191.94 | mV | ff_hot temp=85 vdd=0.8, 3sigma of 20 samples | 191.94 | 405.09 | met | extracted column, schematic periphery |
-| Read window below the trimmed reference, less sense offset, 85 C | at least 50 | 215.6 | mV | ss_cold temp=85 vdd=0.8, 3sigma of 20 samples | 215.6 | 483.79 | met | extracted column, schematic periphery |
+| Read window above the trimmed reference, less sense offset, 85 C | at least 50 | 194.3 | mV | ff_hot temp=85 vdd=0.8, 3sigma of 20 samples | 194.3 | 404.92 | met | extracted column, schematic periphery |
+| Read window below the trimmed reference, less sense offset, 85 C | at least 50 | 215.8 | mV | ss_cold temp=85 vdd=0.8, 3sigma of 20 samples | 215.8 | 483.79 | met | extracted column, schematic periphery |
 | Stretch: untrimmed window above the mid-code reference, 85 C | at least 30 | 219.58 | mV | sf_cold temp=85 vdd=0.8 | 219.58 | 284.22 | met (stretch) | extracted column, schematic periphery |
 | Stretch: untrimmed window below the mid-code reference, 85 C | at least 30 | 266.09 | mV | ss_cold temp=85 vdd=0.8 | 266.09 | 524.04 | met (stretch) | extracted column, schematic periphery |
 | Read voltage noise margin, mean - 3 sigma of 40 seeds, 0.8 V | at least 100 | 315.07 | mV | fs_hot vdd=0.8, 3sigma of 40 samples | 315.07 | 444.9 | met | schematic cell |
@@ -91,13 +88,13 @@ digit, and no whole `.ci/run` of it had finished when this was written.
 | Cells and reads wrong after standby and each wake, EN edges in both CLK phases | at most 0 | 0 | bits | tt | 0 | 0 | met | extracted column, schematic periphery |
 | EN rise to the sense amplifier's reference input within 2 mV of its settled level, at most two cycles | at most 80 | 62.968 | ns | ss_cold | 40.425 | 62.968 | met | extracted column, schematic periphery |
 | Read window above the trimmed reference, less sense offset, cold corners | at least 50 | 203.22 | mV | sf_cold vdd=0.8, 3sigma of 10 samples | 203.22 | 380.73 | met | extracted column, schematic periphery |
-| Read window below the trimmed reference, less sense offset, cold corners | at least 50 | 141.95 | mV | ss_cold vdd=0.8, 3sigma of 10 samples | 141.95 | 341.89 | met | extracted column, schematic periphery |
+| Read window below the trimmed reference, less sense offset, cold corners | at least 50 | 143.22 | mV | ss_cold vdd=0.8, 3sigma of 10 samples | 143.22 | 341.88 | met | extracted column, schematic periphery |
 | RBL above the SA's reference input at SAE's 50% point, '1' read, 85 C, every sample | at least 50 | 223.3 | mV | ff_hot temp=85 vdd=0.8 sample 4 | 223.3 | 281.09 | met | extracted column, schematic periphery |
 | SA's reference input above RBL at SAE's 50% point, '0' read, 85 C, every sample | at least 50 | 154.29 | mV | sf_cold temp=85 vdd=0.8 sample 11 | 154.29 | 404.61 | met | extracted column, schematic periphery |
-| RBL above the SA's reference input at SAE's 50% point, '1' read, cold corners, every sample | at least 50 | 226.58 | mV | sf_cold vdd=0.8 sample 4 | 226.58 | 280.7 | met | extracted column, schematic periphery |
+| RBL above the SA's reference input at SAE's 50% point, '1' read, cold corners, every sample | at least 50 | 226.58 | mV | sf_cold vdd=0.8 sample 4 | 226.58 | 280.69 | met | extracted column, schematic periphery |
 | SA's reference input above RBL at SAE's 50% point, '0' read, cold corners, every sample | at least 50 | 170.21 | mV | sf_cold vdd=0.8 sample 8 | 170.21 | 388.16 | met | extracted column, schematic periphery |
-| Wordline below 10% before PRE_B falls through 90%, every access | at least 0 | 0.3797 | ns | ff_hot vdd=1.0 | 0.3797 | 2.1805 | met | extracted column, schematic periphery |
-| Write wordline below 10% before WEN falls through 90%, every write | at least 0 | 0.385 | ns | ff_hot vdd=1.0 | 0.385 | 2.0715 | met | extracted column, schematic periphery |
+| Wordline below 10% before PRE_B falls through 90%, every access | at least 0 | 0.3797 | ns | ff_hot vdd=1.0 | 0.3797 | 2.1811 | met | extracted column, schematic periphery |
+| Write wordline below 10% before WEN falls through 90%, every write | at least 0 | 0.385 | ns | ff_hot vdd=1.0 | 0.385 | 2.072 | met | extracted column, schematic periphery |
 | Offset sigma of one sense amplifier over 16 copies, as the model takes it | at most 8 | 7.211 | mV | tt vdd=0.8 | 7.211 | 7.211 | met | schematic amplifier copies |
 
 The macro wrote and read the pattern with 0 bit errors in all ten runs, every
@@ -109,7 +106,8 @@ low at least 0.38 ns before PRE_B fell and 0.39 ns before WEN fell (ff_hot,
 1.0 V). Against a run with a 20 ps step limit (five-cycle plan of
 benches/step_check.py, ss_cold, 0.8 V, extracted column, commit ef210e2 with
 the same circuit) the access time came within 27 ps and both gaps within
-7 ps. Every window sample read right, and
+7 ps; the same plan under KLU gave the same three figures to 0.1 ps. Every
+window sample read right, and
 the trim found every code passing and took code 3 on every sample. The '0'
 bitline lay at least 154 mV under the amplifier's reference input at SAE's
 50% point (sf_cold, 0.8 V, 85 C) and the '1' bitline at least 223 mV above
@@ -118,36 +116,32 @@ bench at tt, ss_cold and ff_hot.
 
 ## Run times
 
-Measured in that run, on this 8-core machine: 143.7 min of wall time for
-`make test` (8,622 s for the whole `.ci/run`) and 1,059 CPU-minutes of user
-time. Design runs shared the machine for part of it: two to three processes
-for about 15 minutes (lever checks) and eight for the last 6 minutes of the
-window runs (a side-by-side run of two window samples). Each bench's time is
-the sum over its runs, from each run folder's first to last file, eight runs
-at a time:
+Measured in that run, on this 8-core machine with nothing else running:
+114 min of wall time for `make test` (6,871 s for the whole `.ci/run`) and
+857 CPU-minutes of user time. Each bench's time is the sum over its runs,
+from each run folder's first to last file, eight runs at a time:
 
 | Item | Runs | Each | Sum |
 |---|---|---|---|
-| macro bench | 10 | 39 to 46 min | 423 min |
-| window bench | 250 | 2.1 min (median), 1.5 to 5.4 | 548 min |
-| standby bench | 6 | 14 to 15 min | 89 min |
+| macro bench | 10 | 32 to 41 min | 369 min |
+| window bench | 250 | 1.6 min (median), 1.2 to 2.1 | 396 min |
+| standby bench | 6 | 11 min | 66 min |
 | model bench | 2 | 6 min | 12 min |
-| N-curve deck | 200 | 1.5 s | 5 min |
-| planted faults | 3 | | 5.7 min of wall time |
-| signoff/gulf_column.toml | 1 | | 46 s of wall time |
-| pytest | 465 cases | | 38 s |
+| N-curve deck | 200 | 1.4 s | 4.5 min |
+| planted faults | 3 | | 5.8 min of wall time |
+| signoff/gulf_column.toml | 1 | | 53 s of wall time |
+| pytest | 466 cases | | 28 s |
 
-That is far over the 60 min aimed at, and over CI's 120 min if its machine
-runs no faster than this one. CI's own run of commit 5d64b58, the one
-before, passed in 101 min; estimated from the bench times above (macro runs
-a fifth shorter on the schematic column, window samples 6% longer), this
-machine would have needed about 130 min for that commit. The macro runs cost about 25% more on the
-extracted column than on the schematic one, since factoring its coupling
-capacitors took a fifth of each iteration; in a side-by-side run of two window
-samples, a sample cost about 6% less than on the commit before, with the
-slices cut to the rows they read.
-The levers measured, and those not taken with their reasons, are in
-doc/failures.md, under CI time.
+That is 30 min less than the run of commit daa4024 (143.7 min, 1,059
+CPU-minutes), still far over the 60 min aimed at, and inside CI's 120 min by
+less than a tenth. KLU as ngspice's linear solver took a seventh off each
+macro run, and thinned replays with KLU a quarter off each window sample.
+Access times, interlock gaps, gaps at sense time and the standby, wake,
+N-curve and model figures came within 1 ps, 0.1 mV or their last digit of
+that run. 28 of the 500 margin searches ended one search step (3.75 mV) from
+where they had, which moved the window rows by up to 2.4 mV. The levers
+measured, and those not taken with their reasons, are in doc/failures.md,
+under CI time.
 
 ## Using it
 

@@ -582,6 +582,62 @@ of the macro runs themselves: KLU (21% of a macro run) once the margin decks
 run under it, trtol 3 once the stop at ss_cold is found at its cause, and
 thinned replays (about 17% of the margin searches).
 
+**KLU, thinned replays and trtol 3 under KLU (third attempt).** Measured
+on 2026-12-26 with the decks of the CI run of commit daa4024, each lever
+against the same deck:
+
+- The margin decks had stopped under KLU because of their initial
+  conditions, not their repeated transients. An .ic or .nodeset on a net that
+  only kit resistors touch (the nets between rppd units inside gulf_ref,
+  xref.b1 to xref.b11) stops the operating point with 'doAnalyses: out of
+  memory'; two rppd units in series with a .nodeset on their middle net do
+  the same, and run under Sparse. The operating point solves those nets
+  anyway, so the margin decks and slices now leave them out, and KLU is the
+  solver of every bench.
+- ngspice's noise analysis has no KLU, so the model bench's noise deck
+  names Sparse for itself (input noise 6.046 mV, as before).
+- Under KLU every figure checked came out as before: the five-cycle step
+  plan at ss_cold, 0.8 V (access 8.6165 ns, gaps 2.1819 and 2.0803 ns, to
+  0.1 ps), the tt window at 0.8 V (264.20 and 286.58 mV against 264.19 and
+  286.57), the model (3.799 and 7.211 mV), standby (38.343 nA) and the macro
+  at tt, 0.8 V (5.4678 ns, 0 errors). The step plan at ss_cold took 240 s.
+- Thinned replays (2 mV) are in. A window sample at tt, 85 C, 0.8 V took
+  22 s for each margin search beside three other runs, where a sample of
+  the CI run of commit daa4024 (tt, 85 C, 1.0 V) took 27 and 29 s beside
+  seven.
+- trtol 3 under KLU ran the step plan at ss_cold, 0.8 V through in 164 s,
+  where under Sparse it had stopped at 17.67 ns. But its access time came
+  71 ps after the 20 ps-step run (8.6611 against 8.5899 ns) and its PRE_B gap
+  32 ps short (2.1531 against 2.1850 ns), against 27 and 3 ps at trtol 1, so
+  trtol stays 1.
+- PSP103 compiled again from the kit's Verilog-A with this machine's OpenVAF
+  (generic CPU) ran a margin search no faster (15.4 against 14.5 s), so the
+  kit's binary stays.
+- A macro iteration costs what its devices cost. The five-cycle plan at
+  ss_cold has 13,741 equations; of its 253 s of analysis, 227 s load the
+  devices (30 ms an iteration, 7,496 iterations), 14.5 s factor and 5 s
+  check truncation; 540 of 1,909 time points were rejected. Setting the
+  circuit up takes 17 s more.
+- The margin searches start from the gap at sense time. In the CI run of
+  commit daa4024 the '1' margin lay 40 mV (sigma 22 mV) above it and the '0'
+  margin 59 mV (sigma 79 mV, -164 to +234 mV) above it, so a search took 6.7
+  and 7.5 steps; no estimate tried from the slice's waves (the gap where
+  the amplifier starts to move) came closer for both sides.
+
+The fresh-clone `.ci/run` of commit 36d8002, with KLU and the thinned
+replays, passed in 114.5 min of wall time (`make test` 114 min) and 857
+CPU-minutes of user time on this machine, with nothing else running: macro
+runs 32 to 41 min each (369 CPU-minutes), window samples 1.6 min (396),
+standby 11 min (66). The gaps, access times and interlock gaps moved by at
+most 0.1 mV and 1 ps; 28 of the 500 margin searches ended one step
+(3.75 mV) from where they had, within the search's own resolution, which
+moved the window rows by up to 2.4 mV. This third attempt missed both the
+60 min and the 80 min. What remains is the devices' own load: the ten macro
+runs alone are 46 min of all eight cores, and the next levers are of another
+kind (trtol 3, which misses the 20 ps check by 71 ps at ss_cold, or a trim
+shared between the window runs of one die, which couples runs that the
+sign-off keeps apart).
+
 **No progress from ngspice under signoff.** The first progress report read
 ngspice's own time report ('Reference value', every quarter second on
 stdout) and turned it into a line a cycle. It worked on a deck run alone and

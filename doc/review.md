@@ -6,7 +6,7 @@ run` of signoff/gulf.toml in the fresh-clone `.ci/run` of 2026-12-26 at commit
 a9638e8, on the circuit before the sense-time change and on the schematic
 column; the results of later changes (RV11 to RV17, R5-1 to R5-6) are in
 doc/design_review.rst with the runs that made them, and the README's results
-table gives the CI run of commit daa4024, on the extracted column.
+table gives the CI run of commit 36d8002, on the extracted column.
 
 ## Findings
 
@@ -23,7 +23,7 @@ table gives the CI run of commit daa4024, on the extracted column.
 | DR9 failed runs printing figures | pytest cases feeding each bench a failed run | pass |
 | DR10 window never judged cold | rows window_high_cold and window_low_cold | window_high_cold met, 211 mV at sf_cold, 0.8 V; window_low_cold met, 134 mV at ss_cold, 0.8 V (mean - 3 sigma of 10, CI) |
 | DR11 kickback left out | window bench: margin of the real read | every sample reads right; window_high met, 209 mV at sf_cold, 0.8 V; window_low met, 211 mV at ff_hot, 1.0 V (mean - 3 sigma of 20, CI) |
-| DR12 CI time | the CI log | 143.7 min wall, 1,059 CPU-minutes on 8 cores with the extracted column (CI run of commit daa4024): over the 60 and 40 min aims, not met (README; doc/failures.md, CI time) |
+| DR12 CI time | the CI log | 114 min wall, 857 CPU-minutes on 8 cores with the extracted column (CI run of commit 36d8002, the third attempt; 143.7 min at commit daa4024): over the 60 and 40 min aims, not met (README; doc/failures.md, CI time) |
 | R2-1 trim search waits with EN low | trim FSM bench | the FSM holds EN high through the search; the behavioural macro flags reads without a settle cycle or with EN low; 0 failures (trim bench, 2026-12-26) |
 | R2-2 window bench without the wordline path | the slices drive only CLK and the pins | every sample reads right; window_high met, 209 mV at sf_cold, 0.8 V; window_low met, 211 mV at ff_hot, 1.0 V (mean - 3 sigma of 20, CI) |
 | R2-3 reference on the clocked EN copy | standby bench stops CLK before EN falls | standby leakage 35.8 nA at tt, 0.8 V, 27 C (CI) |
@@ -38,7 +38,7 @@ table gives the CI run of commit daa4024, on the extracted column.
 | R3-1 '0' level drifting with sf and fs | replica read stack in gulf_sedelay; window rows at sf_cold | the '0' side is now decided at the amplifier's input range, which the trim reads through the amplifier; every sample reads right; window_high met, 209 mV at sf_cold, 0.8 V; window_low met, 211 mV at ff_hot, 1.0 V (mean - 3 sigma of 20, CI) |
 | R3-2 PMOS pass near mid-rail | rail-switched string, fixed tap | VREF within 2 mV 22 to 26 ns after EN (standby bench, tt and ff_hot); wake met at every corner, 24.0 to 28.9 ns (CI) |
 | R3-3 sample switch near mid-rail | no sample switch; VREF compared directly | window_high_cold met, 211 mV at sf_cold, 0.8 V; window_low_cold met, 134 mV at ss_cold, 0.8 V (mean - 3 sigma of 10, CI) |
-| R3-4 CI budget | the CI log | 143.7 min wall, 1,059 CPU-minutes on 8 cores with the extracted column (CI run of commit daa4024): over the 60 and 40 min aims, not met (README; doc/failures.md, CI time) |
+| R3-4 CI budget | the CI log | 114 min wall, 857 CPU-minutes on 8 cores with the extracted column (CI run of commit 36d8002, the third attempt; 143.7 min at commit daa4024): over the 60 and 40 min aims, not met (README; doc/failures.md, CI time) |
 | R3-5 replica of the write wordline only | write and read replicas | both rows met in all ten macro runs, least 0.41 ns to PRE_B and 0.35 ns to WEN at ff_hot, 1.0 V; the fs_hot, 1.0 V run, which had stopped in ngspice until CLK became a PWL, gave 0.57 and 0.50 ns (CI) |
 | R3-6 runt access clock | access clock from the EN flop's master; WE high with new data across EN-low edges | retention met, 0 bits at every corner, with a row written and read back to back in both words and WE high with new data on every EN-low edge (CI) |
 | R3-7 switch opening after the tail | no switch on an input | by construction |
@@ -88,5 +88,5 @@ the replica wordlines match the real ones.
 | Crossings, `signoff sim benches/crossings.toml window` and `ncurve`, 0.8 V | N-curve (cell unchanged since): RVNM 381 mV and WINM 20.1 uA with ff MOS and wcs passives at 85 C, RVNM 394 mV and WINM 8.4 uA with ss MOS and bcs passives at 0 C. Window after the sense-time change, nominal runs at 85 C (the sampled runs of that `signoff sim` ran past their time-out, since they ran at low priority beside CI): ff MOS with wcs rppd and cmim, code 4, high 337 mV, low 262 mV at 0.8 V and 415 and 300 mV at 1.0 V; ss MOS with bcs passives, code 5, high 259 mV, low 235 mV at 0.8 V and 304 and 372 mV at 1.0 V. No block stopped working |
 | Trim slices of the CI macro runs, 0.8 V, 27 C, no mismatch | passing codes and trimmed code: tt, ff_hot and fs_hot 2 to 7, code 4; ss_cold and sf_cold 3 to 7, code 5; over the 250 window samples the code was 4 at tt, ff_hot and fs_hot and 5 at ss_cold and sf_cold in every sample |
 | Sense offset, tt, 85 C, seeds 1 to 10, block deck | 0.8 V: mean -4.4 mV, sigma 8.3 mV; 1.0 V: mean -4.6 mV, sigma 10.5 mV; each seed moves 5 mV or less between the supplies (seed 10: -21.6 and -26.5 mV) |
-| Column, `signoff run signoff/gulf_column.toml` | DRC clean, LVS match (173 devices), column_errors 0 at tt, ss_cold and ff_hot on the extracted column, layout fault caught; extracted bitline wiring RBL 21.6 fF, WBL 14.5 fF, WBLB 13.2 fF, the amplifier's reference input INI 9.0 fF (CI run of commit daa4024; wiring from `signoff extract`) |
-| Time-step check on the extracted column, ss_cold, 0.8 V, commit ef210e2: `python3 benches/step_check.py FOLDER 3` | CI settings against a 20 ps step limit, one write and one read: t_access 8.6165 against 8.5899 ns, wordline low to PRE_B 2.1819 against 2.1850 ns, to WEN 2.0803 against 2.0733 ns |
+| Column, `signoff run signoff/gulf_column.toml` | DRC clean, LVS match (178 devices), column_errors 0 at tt, ss_cold and ff_hot on the extracted column, layout fault caught; extracted bitline wiring RBL 21.6 fF, WBL 14.5 fF, WBLB 13.2 fF, the amplifier's reference input INI 9.0 fF (CI run of commit 36d8002; wiring from `signoff extract`) |
+| Time-step check on the extracted column, ss_cold, 0.8 V, commit ef210e2: `python3 benches/step_check.py FOLDER 3` | CI settings against a 20 ps step limit, one write and one read: t_access 8.6165 against 8.5899 ns, wordline low to PRE_B 2.1819 against 2.1850 ns, to WEN 2.0803 against 2.0733 ns; with KLU (2026-12-26, the same circuit) the CI settings gave the same three figures to 0.1 ps, and trtol 3 with KLU 8.6611, 2.1531 and 2.0622 ns |
