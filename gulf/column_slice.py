@@ -460,7 +460,7 @@ BRANCH_LEAD_NS = 0.2
 # Q is judged this long after SAE has fallen through a tenth of VDD, past the output buffer's delay
 JUDGE_LAG_NS = 0.1
 REPLAY_OHMS = 10
-# each PWL knot is a breakpoint: 2 mV leaves an idle wordline two knots, and the margins moved under 0.01 mV
+# each PWL knot is a breakpoint: at 2 mV an idle wordline keeps two knots, and margins moved one search step at most
 REPLAY_TOLERANCE = 2e-3
 RAIL_FRACTION = 0.1
 MARGIN_BRACKET = 0.03
