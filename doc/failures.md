@@ -610,6 +610,12 @@ against the same deck:
   71 ps after the 20 ps-step run (8.6611 against 8.5899 ns) and its PRE_B gap
   32 ps short (2.1531 against 2.1850 ns), against 27 and 3 ps at trtol 1, so
   trtol stays 1.
+- trtol 2 under KLU (measured after the final CI run, on its macro folders)
+  took 14% less time than trtol 1 at ff_hot, 1.0 V, and came within 5 ps of
+  a 20 ps-step run there (access 2.2142 against 2.2109 ns, gaps 0.3774 and
+  0.3853 against 0.3822 and 0.3878 ns; trtol 1 within 4 ps). At ss_cold,
+  0.8 V its access time came 58 ps late and its PRE_B gap 22 ps short,
+  against 27 and 3 ps at trtol 1, so it was not taken either.
 - PSP103 compiled again from the kit's Verilog-A with this machine's OpenVAF
   (generic CPU) ran a margin search no faster (15.4 against 14.5 s), so the
   kit's binary stays.
