@@ -63,7 +63,7 @@ slice; control, decoder, sense delay and reference are schematic, which is
 why signoff's own status reads "met on the schematic" for them. The Circuit
 column says what each row ran on. Rows not met, and parts not built yet, are
 listed with their reasons in signoff/pending. The commits after it change
-documents, plots, the pending list's wording and one comment.
+documents, plots, the pending list's wording and two comments.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Circuit |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
