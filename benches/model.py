@@ -119,7 +119,7 @@ def replayed(table, nets, start, stop):
 def reference_port_deck(header, netlist, vdd, code):
     """The reference alone at a code: its Thevenin resistance and hold capacitance at VREF, from its operating point."""
     lines = ["* gulf model: reference port", header.rstrip(), f".include {netlist}", "vdd VDD 0 dc {vdd}",
-             "xref REF_EN TRIM0 TRIM1 TRIM2 VREF VDD 0 gulf_ref", f"ven ren_src 0 dc {vdd}",
+             column_slice.REFERENCE, f"ven ren_src 0 dc {vdd}",
              f"ren ren_src REF_EN {stimulus.PIN_OHMS}", *column_slice.trim_sources(code, vdd),
              "iac 0 VREF dc 0 ac 1", ".control", "op", f"ac lin 1 {AC_HZ:.0f} {AC_HZ:.0f}",
              "let admittance = 1 / v(vref)", "let rthev = 1 / real(admittance)",
