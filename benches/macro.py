@@ -151,7 +151,7 @@ def main():
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     vdd = float(env["SIGNOFF_VDD"])
     print(f"macro: trimming on a column slice at {column_slice.TRIM_VDD} V, {column_slice.TRIM_TEMP} C", flush=True)
-    trimmed = column_slice.trim(header, env["SIGNOFF_NETLIST"], folder)
+    trimmed = column_slice.die_trim(header, env["SIGNOFF_NETLIST"], folder)
     print(f"trim: passing codes {trimmed['passing']}, '0' {trimmed['v_zero']:.4f} V, '1' {trimmed['v_one']:.4f} V")
     if trimmed["code"] is None:
         raise sim.SimulationError(f"trim failed: passing codes {trimmed['passing']}")

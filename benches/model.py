@@ -286,7 +286,7 @@ def main():
 
     # trim as production does, then read on transistors at the trimmed code
     print(f"model: trimming at {column_slice.TRIM_VDD} V, {column_slice.TRIM_TEMP} C", flush=True)
-    trimmed = column_slice.trim(header, netlist, folder)
+    trimmed = column_slice.die_trim(header, netlist, folder)
     if trimmed["code"] is None:
         raise sim.SimulationError(f"trim failed: passing codes {trimmed['passing']}")
     code = trimmed["code"]

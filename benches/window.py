@@ -20,7 +20,7 @@ def main():
 
     # trim on rows 0 and 15 at the trim condition
     print(f"window: trimming at {column_slice.TRIM_VDD} V, {column_slice.TRIM_TEMP} C on rows 0 and 15", flush=True)
-    trimmed = column_slice.trim(header, netlist, folder)
+    trimmed = column_slice.die_trim(header, netlist, folder)
     print(f"trim: passing codes {trimmed['passing']}, '0' {trimmed['v_zero']:.4f} V, '1' {trimmed['v_one']:.4f} V")
     if trimmed["code"] is None:
         raise sim.SimulationError(f"trim failed: passing codes {trimmed['passing']}")

@@ -177,7 +177,9 @@ changed. The results name the runs listed in the README.
        stopped with 'timestep too small'.
      - high
      - The 45-stage inverter chain replaced by two replica wordlines; solver
-       options set once in signoff/gulf.toml (gear, trtol 1, reltol 1e-3);
+       options set once in signoff/gulf.toml (gear, trtol 1, reltol 1e-3;
+       trapezoidal with the same trtol and reltol, and KLU, since stage 5:
+       design failures, CI time);
        no retry, a stopped run fails.
      - pytest case on tests/cases/benches/stalled_ctrl.sp (fails, never
        retried); one write and one read against a 20 ps step run; the pytest case passes; one write and one read at ff_hot, 0.8 V agree with a 20 ps step run within 3 ps (interlock gaps) and 1 ps (access) on the final circuit; in the CI run of commit 390d2e5 the fs_hot, 1.0 V macro run stopped with 'timestep too small' at 249.925 ns, at the CLK rise of cycle 6: ngspice's PULSE source set no breakpoint at that edge's end, and the first step spanned the whole edge (design failures, Benches). With CLK as a PWL, every macro, window and standby run of the CI run of commit a9638e8 went through, func_corners met with 0 bit errors in all ten runs, interlocks at least 0.41 and 0.35 ns (ff_hot, 1.0 V)

@@ -1,4 +1,7 @@
 """A column slice of the macro: control, decoder, sense delay, reference, one column, VREF loaded by 16 SAs."""
+import fcntl
+import hashlib
+import json
 import re
 from pathlib import Path
 
@@ -375,6 +378,56 @@ def trim(header, netlist, folder):
     return dict(result, code=choose_code(passing), passing=passing, zero_code=zero_code)
 
 
+# where the runs of one bench keep the trims of their dies, beside their run folders
+TRIMS = "trims"
+
+
+def die_key(header, netlist):
+    """What fixes a die's trim: the trim condition's header, less its comment lines, and the netlist's text.
+
+    The header names the corner's models and the mismatch seed; its supply and temperature are the
+    trim's own, whatever the run's. Runs of one bench with equal keys hold the same die, and their
+    trim decks are the same text.
+    """
+    lines = [line for line in sim.header_at(header, vdd=TRIM_VDD, temp=TRIM_TEMP).splitlines()
+             if line.strip() and not line.lstrip().startswith("*")]
+    text = "\n".join(lines) + "\n" + Path(netlist).read_text()
+    return hashlib.sha256(text.encode()).hexdigest()[:20]
+
+
+def die_trim(header, netlist, folder):
+    """The die's trim, run once for all the runs of one bench that hold that die.
+
+    Production trims each die once, at 0.8 V and 27 C, and reads it at every condition after.
+    The runs of a bench that sample one die (one corner and seed at several supplies and
+    temperatures) would each run the same three trim decks on the same text, so the first run to
+    reach the die trims in its own folder and leaves the result beside the run folders; the others
+    wait for it under a lock and read it. A trim that raised leaves nothing, and the next run of
+    that die trims again.
+    """
+    folder = Path(folder)
+    store = folder.parent / TRIMS
+    store.mkdir(exist_ok=True)
+    key = die_key(header, netlist)
+    result = store / f"{key}.json"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.exists():
+            try:
+                found = json.loads(result.read_text())
+                trimmed, source = found["trim"], found["folder"]
+            except (ValueError, KeyError, TypeError):
+                raise sim.SimulationError(f"{result.name}: unreadable trim of die {key}") from None
+            print(f"trim: die {key}, trimmed in run {source}", flush=True)
+            return trimmed
+        trimmed = trim(header, netlist, folder)
+        written = result.with_suffix(".part")
+        written.write_text(json.dumps({"folder": folder.name, "trim": trimmed}))
+        written.rename(result)
+        print(f"trim: die {key}, trimmed in this run", flush=True)
+        return trimmed
+
+
 def code_search(stop, vdd, shifts, top):
     """Control block that halves the codes below top for the lowest one at which a '0' still reads right.
 
@@ -722,8 +775,9 @@ def margin_search(stop, vdd, bit, estimate, source="voffset"):
     """The control block that searches the offset source, each step a transient judged at its end."""
     sign = 1 if bit else -1
 
-    # bracket the estimate, upper end first; step up by the bracket until a step reads wrong, then halve
-    # until the right and wrong offsets lie within the resolution, and skip the steps left over
+    # bracket the estimate, upper end first, and the lower end if the upper one read wrong; step up by
+    # the bracket until a step reads wrong, then halve until the right and wrong offsets lie within the
+    # resolution, and skip the steps left over
     judge = f"{stop * 1e9:.4f}n"
     right = f"q_end > {(1 - RAIL_FRACTION) * vdd:.4f}" if bit else f"q_end < {RAIL_FRACTION * vdd:.4f}"
     lower = max(estimate - MARGIN_BRACKET, 0.0)
@@ -735,6 +789,11 @@ def margin_search(stop, vdd, bit, estimate, source="voffset"):
                    f"meas tran q_end find v(q) at={judge}", f"echo margin_step{step} = $middlev $&q_end",
                    f"if {right}", "if $middlev > $low", "set low = $middlev", "end",
                    "else", "set wrong = 1", "if $middlev < $high", "set high = $middlev", "end", "end"]
+        if step == 1:
+            # the lower end tells something only when the upper one read wrong
+            control += ["if $wrong > 0", f"set middlev = {fixed:.5f}", *measure,
+                        "else", f"echo margin_step{step} = done", "end"]
+            continue
         if fixed is not None:
             control += [f"set middlev = {fixed:.5f}", *measure]
             continue
@@ -750,7 +809,8 @@ def margin_from_log(text, bit, vdd, name):
     """The largest offset that still reads right: midway between the closest right and wrong steps.
 
     Zero offset counts as right: the slice has read the bit right there. A step that the search
-    skipped, once its right and wrong offsets lay within the resolution, prints done.
+    skipped, once its right and wrong offsets lay within the resolution, prints done; so does the
+    bracket's lower end after an upper end that read right.
     """
     steps = []
     for step in range(2 + MARGIN_STEPS):
@@ -758,7 +818,7 @@ def margin_from_log(text, bit, vdd, name):
         if len(found) != 1:
             raise sim.SimulationError(f"{name}: step {step} of the margin search was not measured")
         words = found[0].split()
-        if step >= 2 and words[2:] == ["done"]:
+        if words[2:] == ["done"] and (step >= 2 or (step == 1 and steps and read_right(steps[0][1], bit, vdd))):
             continue
         try:
             offset, q = float(words[2]), float(words[3])

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from waveforms import slice_cells, table  # noqa: E402
@@ -190,3 +192,68 @@ def test_a_wrong_code_above_a_right_one_fails(lines):
 def test_a_short_or_garbled_code_search_fails(text, match):
     with pytest.raises(sim.SimulationError, match=match):
         column_slice.lowest_right_code(text, VDD, 7, "codes")
+
+
+# --- one trim a die --------------------------------------------------------------------------
+
+DIE = ".lib models.lib mos_tt_mismatch\n.option seed={seed} method=gear\n.temp {temp}\n.param vdd={vdd}\n"
+
+
+def die_runs(tmp_path, monkeypatch, trims, fail=()):
+    """die_trim in run folders of one bench, trim faked: each trim returns its call number as the code."""
+    calls = []
+
+    def trim(header, netlist, folder):
+        calls.append(Path(folder).name)
+        if len(calls) in fail:
+            raise sim.SimulationError("trim_slice: ngspice failed")
+        return {"code": len(calls), "passing": [0, 1, 2], "v_zero": 0.123456789012345, "vref_codes": SETTLED}
+
+    monkeypatch.setattr(column_slice, "trim", trim)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt gulf_sa a b\n.ends\n")
+    found = []
+    for name, seed, temp, vdd in trims:
+        folder = tmp_path / "window" / name
+        folder.mkdir(parents=True)
+        try:
+            found.append(column_slice.die_trim(f"* {name}\n" + DIE.format(seed=seed, temp=temp, vdd=vdd),
+                                               netlist, folder))
+        except sim.SimulationError as error:
+            found.append(str(error))
+    return found, calls
+
+
+def test_die_trim_once_for_one_die_at_every_condition(tmp_path, monkeypatch, capsys):
+    found, calls = die_runs(tmp_path, monkeypatch, [("hot_0.8_1", 1, 85, 0.8), ("hot_1.0_1", 1, 85, 1.0),
+                                                    ("cold_0.8_1", 1, 0, 0.8)])
+    assert calls == ["hot_0.8_1"]
+    assert [trimmed["code"] for trimmed in found] == [1, 1, 1]
+    # the stored result reads back exactly
+    assert found[2]["v_zero"] == 0.123456789012345 and found[2]["vref_codes"] == SETTLED
+    out = capsys.readouterr().out
+    assert "trimmed in this run" in out and out.count("trimmed in run hot_0.8_1") == 2
+
+
+def test_die_trim_again_for_another_seed_or_netlist(tmp_path, monkeypatch):
+    found, calls = die_runs(tmp_path, monkeypatch, [("a", 1, 85, 0.8), ("b", 2, 85, 0.8), ("c", 1, 0, 1.0)])
+    assert calls == ["a", "b"] and [trimmed["code"] for trimmed in found] == [1, 2, 1]
+    header = DIE.format(seed=1, temp=27, vdd=0.8)
+    assert column_slice.die_key(header, tmp_path / "cells.spice") != column_slice.die_key(
+        header.replace("mos_tt", "mos_ss"), tmp_path / "cells.spice")
+
+
+def test_die_trim_failed_trim_leaves_nothing(tmp_path, monkeypatch):
+    found, calls = die_runs(tmp_path, monkeypatch, [("a", 1, 85, 0.8), ("b", 1, 85, 1.0)], fail=(1,))
+    assert found[0] == "trim_slice: ngspice failed"
+    assert calls == ["a", "b"] and found[1]["code"] == 2
+
+
+def test_die_trim_garbled_store_fails(tmp_path, monkeypatch):
+    die_runs(tmp_path, monkeypatch, [("a", 1, 85, 0.8)])
+    stored = next((tmp_path / "window" / column_slice.TRIMS).glob("*.json"))
+    stored.write_text('{"folder": "a", "tri')
+    folder = tmp_path / "window" / "b"
+    folder.mkdir()
+    with pytest.raises(sim.SimulationError, match="unreadable trim"):
+        column_slice.die_trim("* b\n" + DIE.format(seed=1, temp=0, vdd=1.0), tmp_path / "cells.spice", folder)

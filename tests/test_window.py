@@ -274,6 +274,27 @@ def test_margin_with_an_undecided_step_counts_it_wrong():
     assert column_slice.margin_from_log(margin_log(steps), 1, VDD, "m") == pytest.approx(0.041875, abs=1e-9)
 
 
+def test_margin_with_the_lower_end_skipped_after_a_right_upper_end():
+    # a '1' read right at the upper end, 90 mV: the lower end is not run, and the search steps up
+    steps = [(0.090, 0.8), (None, None), (0.150, 0.0), (0.120, 0.0), (0.105, 0.79), (0.1125, 0.8), (0.11625, 0.0)]
+    lines = [f"margin_step{step} = " + ("done" if offset is None else f"{offset:.6f} {q:.6e}")
+             for step, (offset, q) in enumerate(steps)]
+    lines += [f"margin_step{step} = done" for step in range(len(steps), 2 + column_slice.MARGIN_STEPS)]
+    text = "\n".join(lines) + "\ngulf_done\n"
+    assert column_slice.margin_from_log(text, 1, VDD, "m") == pytest.approx(0.114375, abs=1e-9)
+    # read as a '0', the upper end reads wrong, and a skipped lower end is then unreadable
+    with pytest.raises(sim.SimulationError, match="unreadable step"):
+        column_slice.margin_from_log(text, 0, VDD, "m")
+
+
+def test_margin_search_runs_the_lower_end_only_after_a_wrong_upper_end():
+    control = column_slice.margin_search(4e-9, VDD, 1, 0.1)
+    first = control.index("set middlev = 0.13000")
+    lower = control.index("set middlev = 0.07000")
+    assert control[lower - 1] == "if $wrong > 0" and first < lower
+    assert control[control.index("echo margin_step1 = done") - 1] == "else"
+
+
 def test_margin_with_a_step_missing_fails():
     with pytest.raises(sim.SimulationError, match="step 4 of the margin search was not measured"):
         column_slice.margin_from_log(margin_log(ONE_STEPS).replace("margin_step4 =", "margin_stepx ="), 1, VDD, "m")

@@ -644,6 +644,42 @@ kind (trtol 3, which misses the 20 ps check by 71 ps at ss_cold, or a trim
 shared between the window runs of one die, which couples runs that the
 sign-off keeps apart).
 
+**CI's own run of commit 0def4dc ran past its 120 min (fourth attempt).**
+The commits after 36d8002 changed no code path, but CI's run of them stopped
+at its 7,200 s limit while the six standby runs were still going, where this
+machine had needed 114.5 min: CI's machine is not always faster than this
+one. Three levers, measured on 2026-12-27 against the decks of this
+machine's runs:
+
+- Trapezoidal integration in place of gear, trtol 1 both. On the five-cycle
+  plan of benches/step_check.py the transient took 182 against 229 CPU-s at
+  ss_cold, 0.8 V (5,755 against 7,496 iterations, 388 against 540 rejected
+  points) and 163 against 195 s at ff_hot, 1.0 V, and came closer to the
+  20 ps-step run than gear did: access time, wordline low to PRE_B and to WEN
+  7, -9 and -10 ps off at ss_cold (gear +27, -3 and +7 ps) and -4, -3 and
+  -1 ps at ff_hot (gear -2, -2 and -4 ps). Twenty window samples at tt, 85 C,
+  0.8 V took 22% less CPU; their gaps at sense time moved by at most 0.03 mV
+  ('1') and 1.0 mV ('0'), their margins by at most 0.03 mV ('1') and 3.1 mV
+  ('0', one search step in one sample). The model bench at tt gave the same
+  model_window (3.78 and 7.50 mV) and model_offset (7.211 mV), and the
+  standby bench at tt, 0.8 V 38.37 nA (38.34 under gear), 0 retention errors.
+  trap with trtol 2 took 45% less than gear at ss_cold but came 46 ps late in
+  access and 31 and 32 ps short in the gaps, and gear with chgtol 1e-13 238 ps
+  late, so neither was taken; abstol 1e-10 changed nothing. Trap is the method
+  of every bench now.
+- One trim a die. The window runs of one corner and seed at 85 C and at
+  0 C, 0.8 and 1.0 V hold the same die, and each ran the same three trim
+  decks, on the same text, at 0.8 V and 27 C: 250 trims for 100 dies. The
+  first run of a die now trims and leaves the result beside the run folders;
+  the others of that bench read it under a lock (column_slice.die_trim). The
+  figures cannot change, since the decks that are no longer run are the same
+  text as those that are. The macro and model runs at 0.8 and 1.0 V of one
+  corner share their trim the same way.
+- A margin search no longer runs the lower end of its bracket after the upper
+  end has read right, since the lower end must then read right too. In the
+  twenty samples above 26 of the 42 searches skipped it, a step of about
+  seven, with the same margins.
+
 **No progress from ngspice under signoff.** The first progress report read
 ngspice's own time report ('Reference value', every quarter second on
 stdout) and turned it into a line a cycle. It worked on a deck run alone and

@@ -51,7 +51,8 @@ follows the pulse end changes.
   rowdec enable buffers, the replica driver, four inverters and one gate
   (about 10 stages, against 45 before).
 - Solver settings for every bench in one place (the configuration's spice
-  options): gear, trtol = 1 and reltol = 1e-3; benches add none of their own,
+  options): gear, trtol = 1 and reltol = 1e-3 (in stage 5 trapezoidal with the
+  same tolerances, and KLU: design failures, CI time); benches add none of their own,
   and a 2 ns step limit lets the steps grow while nothing switches. With the
   long chains gone, gulf_ctrl and gulf_rowdec alone ran through 330 ns at tt,
   ss, ff 0.8 V and ff 1.0 V even under the default truncation tolerance, but
