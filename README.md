@@ -55,7 +55,7 @@ path, so the string switches off when EN falls even with CLK stopped.
 
 ## Results
 
-Figures from the fresh-clone run of `.ci/run` on 2026-12-26 at commit 36d8002
+Figures from the fresh-clone run of `.ci/run` on 2026-12-27 at commit b0de12e
 (`signoff run` of signoff/gulf.toml and signoff/gulf_column.toml, both
 SIGNOFF PASS). Every whole-circuit row ran on the drawn column, extracted
 with wire capacitance, in all 16 places of the macro or in the one column of a
@@ -63,86 +63,90 @@ slice; control, decoder, sense delay and reference are schematic, which is
 why signoff's own status reads "met on the schematic" for them. The Circuit
 column says what each row ran on. Rows not met, and parts not built yet, are
 listed with their reasons in signoff/pending. The commits after it change
-documents, plots, the pending list's wording and two comments.
+documents, plots and the pending list's wording only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Circuit |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Writes and reads the pattern, typical corner alone | at most 0 | 0 | bits | tt vdd=0.8 | 0 | 0 | met | extracted column, schematic periphery |
 | Zero bit errors at each corner, 0.8 and 1.0 V, 40 ns cycle, after trim | at most 0 | 0 | bits | tt vdd=0.8 | 0 | 0 | met | extracted column, schematic periphery |
-| Read access, clock edge to latched output, 0.8 V | at most 15 | 8.6226 | ns | ss_cold vdd=0.8 | 3.6377 | 8.6226 | met | extracted column, schematic periphery |
-| Read window above the trimmed reference, less sense offset, 85 C | at least 50 | 194.3 | mV | ff_hot temp=85 vdd=0.8, 3sigma of 20 samples | 194.3 | 404.92 | met | extracted column, schematic periphery |
-| Read window below the trimmed reference, less sense offset, 85 C | at least 50 | 215.8 | mV | ss_cold temp=85 vdd=0.8, 3sigma of 20 samples | 215.8 | 483.79 | met | extracted column, schematic periphery |
-| Stretch: untrimmed window above the mid-code reference, 85 C | at least 30 | 219.58 | mV | sf_cold temp=85 vdd=0.8 | 219.58 | 284.22 | met (stretch) | extracted column, schematic periphery |
-| Stretch: untrimmed window below the mid-code reference, 85 C | at least 30 | 266.09 | mV | ss_cold temp=85 vdd=0.8 | 266.09 | 524.04 | met (stretch) | extracted column, schematic periphery |
+| Read access, clock edge to latched output, 0.8 V | at most 15 | 8.6291 | ns | ss_cold vdd=0.8 | 3.6306 | 8.6291 | met | extracted column, schematic periphery |
+| Read window above the trimmed reference, less sense offset, 85 C | at least 50 | 192.37 | mV | ff_hot temp=85 vdd=0.8, 3sigma of 20 samples | 192.37 | 405.52 | met | extracted column, schematic periphery |
+| Read window below the trimmed reference, less sense offset, 85 C | at least 50 | 215.2 | mV | ss_cold temp=85 vdd=0.8, 3sigma of 20 samples | 215.2 | 483.16 | met | extracted column, schematic periphery |
+| Stretch: untrimmed window above the mid-code reference, 85 C | at least 30 | 219.58 | mV | sf_cold temp=85 vdd=0.8 | 219.58 | 284.21 | met (stretch) | extracted column, schematic periphery |
+| Stretch: untrimmed window below the mid-code reference, 85 C | at least 30 | 265.25 | mV | ss_cold temp=85 vdd=0.8 | 265.25 | 523.34 | met (stretch) | extracted column, schematic periphery |
 | Read voltage noise margin, mean - 3 sigma of 40 seeds, 0.8 V | at least 100 | 315.07 | mV | fs_hot vdd=0.8, 3sigma of 40 samples | 315.07 | 444.9 | met | schematic cell |
 | Write current noise margin, mean - 3 sigma of 40 seeds, 0.8 V (the cell flips) | at least 0 | 4.821 | uA | ss_cold vdd=0.8, 3sigma of 40 samples | 4.821 | 23.84 | met | schematic cell |
 | Write current noise margin, typical mean of 40 seeds, 0.8 V | at least 0 | 12.594 | uA | tt vdd=0.8, mean of 40 samples | 12.594 | 12.594 | met | schematic cell |
 | Stretch: read current noise margin, mean - 3 sigma of 40 seeds, 0.8 V | at least 0 | 6.7004 | uA | ss_cold vdd=0.8, 3sigma of 40 samples | 6.7004 | 31.705 | met (stretch) | schematic cell |
 | Stretch: read current noise margin, typical mean of 40 seeds, 0.8 V | at least 0 | 18.055 | uA | tt vdd=0.8, mean of 40 samples | 18.055 | 18.055 | met (stretch) | schematic cell |
-| Standby supply current, reference and sense amplifiers off | at most 100 | 38.343 | nA | tt temp=27 vdd=0.8 | 38.343 | 38.343 | met | extracted column, schematic periphery |
-| Model against transistors: read window at typical, each side | at most 10 | 7.5 | mV | tt vdd=1.0 | 3.799 | 7.5 | met | model against the extracted column |
+| Standby supply current, reference and sense amplifiers off | at most 100 | 38.37 | nA | tt temp=27 vdd=0.8 | 38.37 | 38.37 | met | extracted column, schematic periphery |
+| Model against transistors: read window at typical, each side | at most 10 | 7.5 | mV | tt vdd=1.0 | 3.784 | 7.5 | met | model against the extracted column |
 | Trim FSM: self-checking bench failures against the reference model | at most 0 | 0 | cases | tt | 0 | 0 | met | logic and routed FSM |
 | Trim FSM: unknown output bits after reset, in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met | logic and routed FSM |
 | Trim FSM through the kit's OpenROAD flow: routing violations | at most 0 | 0 | violations | tt | 0 | 0 | met | logic and routed FSM |
 | Trim FSM: worst setup slack, slow and fast corners, 5% derate | at least 0 | 5.299 | ns | tt | 5.299 | 5.299 | met | logic and routed FSM |
 | Trim FSM: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.187 | ns | tt | 0.187 | 0.187 | met | logic and routed FSM |
 | Cells and reads wrong after standby and each wake, EN edges in both CLK phases | at most 0 | 0 | bits | tt | 0 | 0 | met | extracted column, schematic periphery |
-| EN rise to the sense amplifier's reference input within 2 mV of its settled level, at most two cycles | at most 80 | 62.968 | ns | ss_cold | 40.425 | 62.968 | met | extracted column, schematic periphery |
-| Read window above the trimmed reference, less sense offset, cold corners | at least 50 | 203.22 | mV | sf_cold vdd=0.8, 3sigma of 10 samples | 203.22 | 380.73 | met | extracted column, schematic periphery |
-| Read window below the trimmed reference, less sense offset, cold corners | at least 50 | 143.22 | mV | ss_cold vdd=0.8, 3sigma of 10 samples | 143.22 | 341.88 | met | extracted column, schematic periphery |
-| RBL above the SA's reference input at SAE's 50% point, '1' read, 85 C, every sample | at least 50 | 223.3 | mV | ff_hot temp=85 vdd=0.8 sample 4 | 223.3 | 281.09 | met | extracted column, schematic periphery |
-| SA's reference input above RBL at SAE's 50% point, '0' read, 85 C, every sample | at least 50 | 154.29 | mV | sf_cold temp=85 vdd=0.8 sample 11 | 154.29 | 404.61 | met | extracted column, schematic periphery |
-| RBL above the SA's reference input at SAE's 50% point, '1' read, cold corners, every sample | at least 50 | 226.58 | mV | sf_cold vdd=0.8 sample 4 | 226.58 | 280.69 | met | extracted column, schematic periphery |
-| SA's reference input above RBL at SAE's 50% point, '0' read, cold corners, every sample | at least 50 | 170.21 | mV | sf_cold vdd=0.8 sample 8 | 170.21 | 388.16 | met | extracted column, schematic periphery |
-| Wordline below 10% before PRE_B falls through 90%, every access | at least 0 | 0.3797 | ns | ff_hot vdd=1.0 | 0.3797 | 2.1811 | met | extracted column, schematic periphery |
-| Write wordline below 10% before WEN falls through 90%, every write | at least 0 | 0.385 | ns | ff_hot vdd=1.0 | 0.385 | 2.072 | met | extracted column, schematic periphery |
+| EN rise to the sense amplifier's reference input within 2 mV of its settled level, at most two cycles | at most 80 | 63.116 | ns | ss_cold | 40.438 | 63.116 | met | extracted column, schematic periphery |
+| Read window above the trimmed reference, less sense offset, cold corners | at least 50 | 200.4 | mV | sf_cold vdd=0.8, 3sigma of 10 samples | 200.4 | 380.72 | met | extracted column, schematic periphery |
+| Read window below the trimmed reference, less sense offset, cold corners | at least 50 | 142.24 | mV | ss_cold vdd=0.8, 3sigma of 10 samples | 142.24 | 340.66 | met | extracted column, schematic periphery |
+| RBL above the SA's reference input at SAE's 50% point, '1' read, 85 C, every sample | at least 50 | 223.31 | mV | ff_hot temp=85 vdd=0.8 sample 4 | 223.31 | 281.07 | met | extracted column, schematic periphery |
+| SA's reference input above RBL at SAE's 50% point, '0' read, 85 C, every sample | at least 50 | 153.43 | mV | sf_cold temp=85 vdd=0.8 sample 11 | 153.43 | 404.03 | met | extracted column, schematic periphery |
+| RBL above the SA's reference input at SAE's 50% point, '1' read, cold corners, every sample | at least 50 | 226.55 | mV | sf_cold vdd=0.8 sample 4 | 226.55 | 280.68 | met | extracted column, schematic periphery |
+| SA's reference input above RBL at SAE's 50% point, '0' read, cold corners, every sample | at least 50 | 169.51 | mV | sf_cold vdd=0.8 sample 8 | 169.51 | 387.19 | met | extracted column, schematic periphery |
+| Wordline below 10% before PRE_B falls through 90%, every access | at least 0 | 0.3796 | ns | ff_hot vdd=1.0 | 0.3796 | 2.167 | met | extracted column, schematic periphery |
+| Write wordline below 10% before WEN falls through 90%, every write | at least 0 | 0.3831 | ns | ff_hot vdd=1.0 | 0.3831 | 2.0638 | met | extracted column, schematic periphery |
 | Offset sigma of one sense amplifier over 16 copies, as the model takes it | at most 8 | 7.211 | mV | tt vdd=0.8 | 7.211 | 7.211 | met | schematic amplifier copies |
 
 The macro wrote and read the pattern with 0 bit errors in all ten runs, every
-corner at 0.8 and 1.0 V. Read access was 8.62 ns at ss_cold, 0.8 V, and
-5.47 ns at tt, 0.8 V, against 6.86 and 4.38 ns on the schematic column of
+corner at 0.8 and 1.0 V. Read access was 8.63 ns at ss_cold, 0.8 V, and
+5.46 ns at tt, 0.8 V, against 6.86 and 4.38 ns on the schematic column of
 the previous circuit: the extracted amplifier's inner wire slows its output
 latch (doc/review.md, Extracted against schematic column). The wordline was
-low at least 0.38 ns before PRE_B fell and 0.39 ns before WEN fell (ff_hot,
-1.0 V). Against a run with a 20 ps step limit (five-cycle plan of
-benches/step_check.py, ss_cold, 0.8 V, extracted column, commit ef210e2 with
-the same circuit) the access time came within 27 ps and both gaps within
-7 ps; the same plan under KLU gave the same three figures to 0.1 ps. Every
-window sample read right, and
-the trim found every code passing and took code 3 on every sample. The '0'
-bitline lay at least 154 mV under the amplifier's reference input at SAE's
-50% point (sf_cold, 0.8 V, 85 C) and the '1' bitline at least 223 mV above
-it. The column's own configuration passed DRC, LVS and its write and read
-bench at tt, ss_cold and ff_hot.
+low at least 0.38 ns before PRE_B fell and before WEN fell (ff_hot, 1.0 V).
+Against a run with a 20 ps step limit (five-cycle plan of
+benches/step_check.py, extracted column, the circuit of commit b0de12e) the
+access time came within 11 ps and both gaps within 10 ps at ss_cold, 0.8 V,
+and within 3 ps at ff_hot, 1.0 V (doc/review.md, Runs named above). Every
+window sample read right, and the trim found every code passing and took
+code 3 on every sample. The '0' bitline lay at least 153 mV under the
+amplifier's reference input at SAE's 50% point (sf_cold, 0.8 V, 85 C) and
+the '1' bitline at least 223 mV above it. The column's own configuration
+passed DRC, LVS and its write and read bench at tt, ss_cold and ff_hot.
 
 ## Run times
 
 Measured in that run, on this 8-core machine with nothing else running:
-114 min of wall time for `make test` (6,871 s for the whole `.ci/run`) and
-857 CPU-minutes of user time. Each bench's time is the sum over its runs,
+74 min of wall time for `make test` (4,494 s for the whole `.ci/run`) and
+555 CPU-minutes of user time. Each bench's time is the sum over its runs,
 from each run folder's first to last file, eight runs at a time:
 
 | Item | Runs | Each | Sum |
 |---|---|---|---|
-| macro bench | 10 | 32 to 41 min | 369 min |
-| window bench | 250 | 1.6 min (median), 1.2 to 2.1 | 396 min |
-| standby bench | 6 | 11 min | 66 min |
-| model bench | 2 | 6 min | 12 min |
-| N-curve deck | 200 | 1.4 s | 4.5 min |
-| planted faults | 3 | | 5.8 min of wall time |
-| signoff/gulf_column.toml | 1 | | 53 s of wall time |
-| pytest | 466 cases | | 28 s |
+| macro bench | 10 | 23 to 27 min | 249 min |
+| window bench | 250 | 0.9 min (median), 0.6 to 1.5 | 239 min |
+| standby bench | 6 | 7.6 to 8.6 min | 49 min |
+| model bench | 2 | 4.2 min | 8 min |
+| N-curve deck | 200 | 1.5 s | 5 min |
+| planted faults | 3 | | 3.9 min of wall time |
+| signoff/gulf_column.toml | 1 | | 36 s of wall time |
+| pytest | 472 cases | | 25 s |
 
-That is 30 min less than the run of commit daa4024 (143.7 min, 1,059
-CPU-minutes), still far over the 60 min aimed at, and inside CI's 120 min by
-less than a tenth. KLU as ngspice's linear solver took a seventh off each
-macro run, and thinned replays with KLU a quarter off each window sample.
-Access times, interlock gaps, gaps at sense time and the standby, wake,
-N-curve and model figures came within 1 ps, 0.1 mV or their last digit of
-that run. 28 of the 500 margin searches ended one search step (3.75 mV) from
-where they had, which moved the window rows by up to 2.4 mV. The levers
-measured, and those not taken with their reasons, are in doc/failures.md,
-under CI time.
+That is 40 min less than the run of commit 36d8002 (114.5 min, 857
+CPU-minutes), within the 80 min allowed after three attempts at 60 min, and
+still 15 min over the 60 min aimed at (signoff/pending, ci_time).
+Between the two runs the macro runs went from 369 to 249 min, the window
+runs from 396 to 239 and the standby runs from 66 to 49. Trapezoidal
+integration, which came closer to the 20 ps-step runs than gear had, took
+16 to 21% off a macro transient; the window runs of one die share one trim
+(105 trims for 250 runs); and a margin search skips the lower end of its
+bracket when the upper end has read right. Against the run of commit
+36d8002 the worst, least and greatest figure of each row moved by at most
+7 ps (access), 14 ps (interlock gaps), 1.0 mV (gaps at sense time) and
+2.8 mV (window rows); the standby current by 0.03 nA, the wake time by
+0.15 ns and the model window by 0.02 mV.
+The levers measured, and those not taken with their reasons, are in
+doc/failures.md, under CI time.
 
 ## Using it
 
@@ -166,7 +170,7 @@ OPEN means that everything that failed is on the pending list
 (signoff/pending), which `make test` prints at the end.
 
 signoff prints a group of checks once all its runs are done, which takes
-most of an hour for the benches. While it runs, `make` and `make test` print
+about 70 min for the benches. While it runs, `make` and `make test` print
 each bench's own lines as they come, each with its run's name: each step of a
 window sample (trim, reads, margin searches, figures) and of a macro run
 (trim, transient, figures), and a line each minute while a macro or standby

@@ -654,31 +654,50 @@ machine's runs:
 - Trapezoidal integration in place of gear, trtol 1 both. On the five-cycle
   plan of benches/step_check.py the transient took 182 against 229 CPU-s at
   ss_cold, 0.8 V (5,755 against 7,496 iterations, 388 against 540 rejected
-  points) and 163 against 195 s at ff_hot, 1.0 V, and came closer to the
-  20 ps-step run than gear did: access time, wordline low to PRE_B and to WEN
-  7, -9 and -10 ps off at ss_cold (gear +27, -3 and +7 ps) and -4, -3 and
-  -1 ps at ff_hot (gear -2, -2 and -4 ps). Twenty window samples at tt, 85 C,
-  0.8 V took 22% less CPU; their gaps at sense time moved by at most 0.03 mV
-  ('1') and 1.0 mV ('0'), their margins by at most 0.03 mV ('1') and 3.1 mV
-  ('0', one search step in one sample). The model bench at tt gave the same
-  model_window (3.78 and 7.50 mV) and model_offset (7.211 mV), and the
-  standby bench at tt, 0.8 V 38.37 nA (38.34 under gear), 0 retention errors.
+  points) and 163 against 195 s at ff_hot, 1.0 V. Against its own run with
+  a 20 ps step limit (benches/step_check.py) its access time and its gaps
+  from wordline low to PRE_B and to WEN came +10.7, -8.0 and -9.7 ps off at
+  ss_cold and +1.6, -2.9 and 0.0 ps off at ff_hot; gear at the same settings
+  had come +26.6, -3.1 and +7.0 ps and -2.3, -2.0 and -4.0 ps off its own.
+  Twenty window samples at tt, 85 C, 0.8 V, with the margin search's change
+  below, took 22% less user time (the two runs beside different loads);
+  their gaps at sense time moved by at most 0.03 mV ('1') and 0.95 mV ('0'),
+  their margins by at most 0.03 mV ('1') and 3.1 mV ('0', one search step in one sample).
+  The model bench at tt gave model_window 3.78 and 7.50 mV (gear 3.80 and
+  7.50) and model_offset 7.211 mV (the same), and the standby bench at tt,
+  0.8 V 38.37 nA (gear 38.34) with 0 retention errors.
   trap with trtol 2 took 45% less than gear at ss_cold but came 46 ps late in
-  access and 31 and 32 ps short in the gaps, and gear with chgtol 1e-13 238 ps
-  late, so neither was taken; abstol 1e-10 changed nothing. Trap is the method
+  access and 31 and 32 ps short in the gaps against the 20 ps-step run, and
+  gear with chgtol 1e-13 238 ps late, so neither was taken; abstol 1e-10 changed nothing. Trap is the method
   of every bench now.
 - One trim a die. The window runs of one corner and seed at 85 C and at
   0 C, 0.8 and 1.0 V hold the same die, and each ran the same three trim
   decks, on the same text, at 0.8 V and 27 C: 250 trims for 100 dies. The
   first run of a die now trims and leaves the result beside the run folders;
   the others of that bench read it under a lock (column_slice.die_trim). The
-  figures cannot change, since the decks that are no longer run are the same
-  text as those that are. The macro and model runs at 0.8 and 1.0 V of one
+  figures cannot change: the decks no longer run are the text of those that
+  are, but for the run folder's path and the header's comment line. The macro and model runs at 0.8 and 1.0 V of one
   corner share their trim the same way.
 - A margin search no longer runs the lower end of its bracket after the upper
   end has read right, since the lower end must then read right too. In the
-  twenty samples above 26 of the 42 searches skipped it, a step of about
-  seven, with the same margins.
+  twenty samples above 26 of the 42 searches skipped it, one step of about
+  seven. The search then takes the path it took before, so no margin changes.
+
+The fresh-clone `.ci/run` of commit b0de12e, with these three levers,
+passed in 74.9 min of wall time (`make test` 74 min) and 555 CPU-minutes of
+user time on this machine, with nothing else running: macro runs 23 to
+27 min each (249 CPU-minutes), window samples 0.9 min (239; 105 trims for
+the 250 runs), standby 7.6 to 8.6 min (49). This fourth attempt comes within
+the 80 min allowed after three attempts and misses the 60 min aimed at by
+15 min. Against the run of commit 36d8002 each row's worst, least and
+greatest figure moved by at most 7 ps in access time, 14 ps in the
+interlock gaps, 1.0 mV in the gaps at sense time and 2.8 mV in the window
+rows (the cold '1' row, 203.2 to 200.4 mV; the samples of the two runs were
+not compared one by one, since the earlier run's folders are gone), and the wake time by 0.15 ns (63.0 to 63.1 ns at
+ss_cold). The ten macro runs are still 45% of the CPU time; what is left
+there is the devices' own load and the time points that each clock edge
+costs (about 30 at each CLK edge of every cycle, a third of a write cycle's
+points, in the five-cycle plan under trap).
 
 **No progress from ngspice under signoff.** The first progress report read
 ngspice's own time report ('Reference value', every quarter second on

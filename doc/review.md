@@ -90,3 +90,4 @@ the replica wordlines match the real ones.
 | Sense offset, tt, 85 C, seeds 1 to 10, block deck | 0.8 V: mean -4.4 mV, sigma 8.3 mV; 1.0 V: mean -4.6 mV, sigma 10.5 mV; each seed moves 5 mV or less between the supplies (seed 10: -21.6 and -26.5 mV) |
 | Column, `signoff run signoff/gulf_column.toml` | DRC clean, LVS match (178 devices), column_errors 0 at tt, ss_cold and ff_hot on the extracted column, layout fault caught; extracted bitline wiring RBL 21.6 fF, WBL 14.5 fF, WBLB 13.2 fF, the amplifier's reference input INI 9.0 fF (CI run of commit 36d8002; wiring from `signoff extract`) |
 | Time-step check on the extracted column, ss_cold, 0.8 V, commit ef210e2: `python3 benches/step_check.py FOLDER 3` | CI settings against a 20 ps step limit, one write and one read: t_access 8.6165 against 8.5899 ns, wordline low to PRE_B 2.1819 against 2.1850 ns, to WEN 2.0803 against 2.0733 ns; with KLU (2026-12-26, the same circuit) the CI settings gave the same three figures to 0.1 ps, and trtol 3 with KLU 8.6611, 2.1531 and 2.0622 ns |
+| Time-step check under trapezoidal integration, circuit of commit b0de12e (2026-12-27): `python3 benches/step_check.py FOLDER 3` in folders of macro runs at ss_cold, 0.8 V and ff_hot, 1.0 V | CI settings (trap, trtol 1, reltol 1e-3, KLU, 2 ns step limit) against a 20 ps step limit, one write and one read: ss_cold t_access 8.5974 against 8.5867 ns, wordline low to PRE_B 2.1757 against 2.1837 ns, to WEN 2.0633 against 2.0730 ns; ff_hot 2.2072 against 2.2056 ns, 0.3795 against 0.3824 ns, 0.3872 against 0.3872 ns. Gear at the same settings, on the same plan and deck: ss_cold 8.6165, 2.1819 and 2.0803 ns, ff_hot 2.2086, 0.3802 and 0.3838 ns; gear with a 20 ps step limit 8.5899, 2.1850 and 2.0733 ns and 2.2109, 0.3822 and 0.3878 ns |
