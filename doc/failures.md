@@ -679,9 +679,12 @@ machine's runs:
   are, but for the run folder's path and the header's comment line. The macro and model runs at 0.8 and 1.0 V of one
   corner share their trim the same way.
 - A margin search no longer runs the lower end of its bracket after the upper
-  end has read right, since the lower end must then read right too. In the
+  end has read right: the search takes a read that holds at one offset to
+  hold at every smaller one, so the lower end would read right too. In the
   twenty samples above 26 of the 42 searches skipped it, one step of about
-  seven. The search then takes the path it took before, so no margin changes.
+  seven. The search then takes the path it took before, so no margin changes;
+  but a read right at the upper end and wrong at the lower one, which the
+  search used to report as an error, now goes unseen.
 
 The fresh-clone `.ci/run` of commit b0de12e, with these three levers,
 passed in 74.9 min of wall time (`make test` 74 min) and 555 CPU-minutes of
