@@ -387,7 +387,7 @@ def die_key(header, netlist):
 
     The header names the corner's models and the mismatch seed; its supply and temperature are the
     trim's own, whatever the run's. Runs of one bench with equal keys hold the same die, and their
-    trim decks are the same text.
+    trim decks are the same text but for the run folder's path.
     """
     lines = [line for line in sim.header_at(header, vdd=TRIM_VDD, temp=TRIM_TEMP).splitlines()
              if line.strip() and not line.lstrip().startswith("*")]
@@ -400,7 +400,7 @@ def die_trim(header, netlist, folder):
 
     Production trims each die once, at 0.8 V and 27 C, and reads it at every condition after.
     The runs of a bench that sample one die (one corner and seed at several supplies and
-    temperatures) would each run the same three trim decks on the same text, so the first run to
+    temperatures) would each run the same three trim decks, so the first run to
     reach the die trims in its own folder and leaves the result beside the run folders; the others
     wait for it under a lock and read it. A trim that raised leaves nothing, and the next run of
     that die trims again.
