@@ -789,13 +789,11 @@ def margin_search(stop, vdd, bit, estimate, source="voffset"):
                    f"meas tran q_end find v(q) at={judge}", f"echo margin_step{step} = $middlev $&q_end",
                    f"if {right}", "if $middlev > $low", "set low = $middlev", "end",
                    "else", "set wrong = 1", "if $middlev < $high", "set high = $middlev", "end", "end"]
-        if step == 1:
-            # the lower end tells something only when the upper one read wrong
-            control += ["if $wrong > 0", f"set middlev = {fixed:.5f}", *measure,
-                        "else", f"echo margin_step{step} = done", "end"]
-            continue
         if fixed is not None:
-            control += [f"set middlev = {fixed:.5f}", *measure]
+            fixed_step = [f"set middlev = {fixed:.5f}", *measure]
+            # the lower end tells something only when the upper one read wrong
+            control += fixed_step if step == 0 else ["if $wrong > 0", *fixed_step, "else",
+                                                     f"echo margin_step{step} = done", "end"]
             continue
         control += ["let width = $high - $low", f"if width > {MARGIN_RESOLUTION:.5f}",
                     "if $wrong > 0", "let middle = ($low + $high) / 2",

@@ -235,12 +235,16 @@ def test_die_trim_once_for_one_die_at_every_condition(tmp_path, monkeypatch, cap
     assert "trimmed in this run" in out and out.count("trimmed in run hot_0.8_1") == 2
 
 
-def test_die_trim_again_for_another_seed_or_netlist(tmp_path, monkeypatch):
+def test_die_trim_again_for_another_seed_corner_or_netlist(tmp_path, monkeypatch):
     found, calls = die_runs(tmp_path, monkeypatch, [("a", 1, 85, 0.8), ("b", 2, 85, 0.8), ("c", 1, 0, 1.0)])
     assert calls == ["a", "b"] and [trimmed["code"] for trimmed in found] == [1, 2, 1]
     header = DIE.format(seed=1, temp=27, vdd=0.8)
-    assert column_slice.die_key(header, tmp_path / "cells.spice") != column_slice.die_key(
-        header.replace("mos_tt", "mos_ss"), tmp_path / "cells.spice")
+    netlist = tmp_path / "cells.spice"
+    key = column_slice.die_key(header, netlist)
+    assert column_slice.die_key(header.replace("mos_tt", "mos_ss"), netlist) != key
+    other = tmp_path / "other.spice"
+    other.write_text(netlist.read_text().replace("gulf_sa a b", "gulf_sa a c"))
+    assert column_slice.die_key(header, other) != key
 
 
 def test_die_trim_failed_trim_leaves_nothing(tmp_path, monkeypatch):

@@ -137,8 +137,8 @@ CPU-minutes), within the 80 min allowed after three attempts at 60 min, and
 still 15 min over the 60 min aimed at (signoff/pending, ci_time).
 Between the two runs the macro runs went from 369 to 249 min, the window
 runs from 396 to 239 and the standby runs from 66 to 49. Trapezoidal
-integration, which came closer to the 20 ps-step runs than gear had, took
-16 to 21% off a macro transient; the window runs of one die share one trim
+integration, within 11 ps of its 20 ps-step runs where gear had been within
+27 ps, took 16 to 21% off a macro transient; the window runs of one die share one trim
 (105 trims for 250 runs); and a margin search skips the lower end of its
 bracket when the upper end has read right. Against the run of commit
 36d8002 the worst, least and greatest figure of each row moved by at most

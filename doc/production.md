@@ -55,8 +55,8 @@ The whole search takes 54 cycles from the `start` edge to `done`, 2.16 us at
 In the CI run of commit b0de12e (README) every code passed at every corner
 in the trims of all 250 window samples and all ten macro runs, on the
 extracted column (105 and five trims, since the runs of one die share its
-trim, as production trims each die once), so the FSM picks code 3, the lower of the two middle codes, on every die. A
-die that fails a code does so because its amplifier does not decide in time
+trim, as production trims each die once), so the FSM picks code 3, the
+lower of the two middle codes, on every die. A die that fails a code does so because its amplifier does not decide in time
 or its cell does not read, and the search then rejects it or centres the
 codes it has.
 
