@@ -55,7 +55,7 @@ path, so the string switches off when EN falls even with CLK stopped.
 
 ## Results
 
-Figures from the fresh-clone run of `.ci/run` on 2026-12-27 at commit b0de12e
+Figures from the fresh-clone run of `.ci/run` on 2026-12-27 at commit dd67e97
 (`signoff run` of signoff/gulf.toml and signoff/gulf_column.toml, both
 SIGNOFF PASS). Every whole-circuit row ran on the drawn column, extracted
 with wire capacitance, in all 16 places of the macro or in the one column of a
@@ -117,34 +117,40 @@ passed DRC, LVS and its write and read bench at tt, ss_cold and ff_hot.
 ## Run times
 
 Measured in that run, on this 8-core machine with nothing else running:
-74 min of wall time for `make test` (4,494 s for the whole `.ci/run`) and
-555 CPU-minutes of user time. Each bench's time is the sum over its runs,
+84 min of wall time for `make test` (5,043 s for the whole `.ci/run`) and
+622 CPU-minutes of user time. Each bench's time is the sum over its runs,
 from each run folder's first to last file, eight runs at a time:
 
 | Item | Runs | Each | Sum |
 |---|---|---|---|
-| macro bench | 10 | 23 to 27 min | 249 min |
-| window bench | 250 | 0.9 min (median), 0.6 to 1.5 | 239 min |
-| standby bench | 6 | 7.6 to 8.6 min | 49 min |
-| model bench | 2 | 4.2 min | 8 min |
-| N-curve deck | 200 | 1.5 s | 5 min |
-| planted faults | 3 | | 3.9 min of wall time |
-| signoff/gulf_column.toml | 1 | | 36 s of wall time |
-| pytest | 472 cases | | 25 s |
+| macro bench | 10 | 24 to 27 min | 258 min |
+| window bench | 250 | 1.1 min (median), 0.7 to 1.8 | 288 min |
+| standby bench | 6 | 8.7 to 9.7 min | 56 min |
+| model bench | 2 | 4.8 min | 10 min |
+| N-curve deck | 200 | 1.8 s | 6 min |
+| planted faults | 3 | | 4.6 min of wall time |
+| signoff/gulf_column.toml | 1 | | 43 s of wall time |
+| pytest | 472 cases | | 30 s |
 
-That is 40 min less than the run of commit 36d8002 (114.5 min, 857
-CPU-minutes), within the 80 min allowed after three attempts at 60 min, and
-still 15 min over the 60 min aimed at (signoff/pending, ci_time).
-Between the two runs the macro runs went from 369 to 249 min, the window
-runs from 396 to 239 and the standby runs from 66 to 49. Trapezoidal
-integration, within 11 ps of its 20 ps-step runs where gear had been within
-27 ps, took 16 to 21% off a macro transient; the window runs of one die share one trim
-(105 trims for 250 runs); and a margin search skips the lower end of its
-bracket when the upper end has read right. Against the run of commit
-36d8002 the worst, least and greatest figure of each row moved by at most
-7 ps (access), 14 ps (interlock gaps), 1.0 mV (gaps at sense time) and
-2.8 mV (window rows); the standby current by 0.03 nA, the wake time by
-0.15 ns and the model window by 0.02 mV.
+The run of commit b0de12e, just before on the same machine, ran the
+same decks (the commits between change comments, documents, tests and one
+branch of a control block whose text stayed the same) and gave the same
+figures in every row, in 74 min for `make test` (4,494 s for the whole
+`.ci/run`) and 555 CPU-minutes: the same runs took 12% more CPU time in the
+final run, the window samples 22% more. The final run is over the 60 min
+aimed at and over the 80 min allowed after three attempts
+(signoff/pending, ci_time); the run of b0de12e was within 80.
+
+Against the run of commit 36d8002 (114.5 min, 857 CPU-minutes) the macro
+runs went from 369 to 258 min, the window runs from 396 to 288 and the
+standby runs from 66 to 56. Trapezoidal integration, within 11 ps of its
+20 ps-step runs where gear had been within 27 ps, took 16 to 21% off a macro
+transient; the window runs of one die share one trim (105 trims for 250
+runs); and a margin search skips the lower end of its bracket when the upper
+end has read right. The worst, least and greatest figure of each row moved
+by at most 7 ps (access), 14 ps (interlock gaps), 1.0 mV (gaps at sense
+time) and 2.8 mV (window rows); the standby current by 0.03 nA, the wake
+time by 0.15 ns and the model window by 0.02 mV.
 The levers measured, and those not taken with their reasons, are in
 doc/failures.md, under CI time.
 
@@ -170,7 +176,7 @@ OPEN means that everything that failed is on the pending list
 (signoff/pending), which `make test` prints at the end.
 
 signoff prints a group of checks once all its runs are done, which takes
-about 70 min for the benches. While it runs, `make` and `make test` print
+70 to 80 min for the benches. While it runs, `make` and `make test` print
 each bench's own lines as they come, each with its run's name: each step of a
 window sample (trim, reads, margin searches, figures) and of a macro run
 (trim, transient, figures), and a line each minute while a macro or standby

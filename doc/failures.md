@@ -702,6 +702,17 @@ there is the devices' own load and the time points that each clock edge
 costs (about 30 at each CLK edge of every cycle, a third of a write cycle's
 points, in the five-cycle plan under trap).
 
+The final fresh-clone `.ci/run`, of commit dd67e97 (the same decks: the
+commits after b0de12e change comments, documents, tests and the layout of one
+branch of the margin search's control block, whose text is unchanged), gave
+the same figure in every row but took 84 min for `make test` (5,043 s in
+all) and 622 CPU-minutes: macro runs 258, window samples 288 (median 1.1 min),
+standby 56. The same runs took 12% more CPU time than in the run before, so
+the machine's speed varies by about a tenth between runs, and the final run
+is over the 80 min allowed. A CI that holds 80 min on a slow run of this
+machine needs about 15% more off; the next levers are those named above for
+the macro runs.
+
 **No progress from ngspice under signoff.** The first progress report read
 ngspice's own time report ('Reference value', every quarter second on
 stdout) and turned it into a line a cycle. It worked on a deck run alone and
