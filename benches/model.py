@@ -13,18 +13,17 @@ from gulf import column_slice, model, sim, stimulus, waves, wires  # noqa: E402
 ONE_ROW = 8
 ZERO_ROW = 7
 COPIES = 16
-OFFSET_SPAN = 0.04
-OFFSET_STEP = 0.002
-# beyond the span, coarser steps out to the reach, so that a faulty amplifier's offset is still measured
+# each copy's own input difference halved from the reach down to the resolution, all copies in one
+# transient a step; the reach leaves a faulty amplifier's offset still measured
 OFFSET_REACH = 0.12
-OFFSET_COARSE_STEP = 0.008
+OFFSET_RESOLUTION = 0.002
+OFFSET_HALVINGS = int(np.ceil(np.log2(2 * OFFSET_REACH / OFFSET_RESOLUTION)))
 AC_HZ = 1e6
 BIAS_OHMS = 1e6
 SAE_EDGE_NS = 0.1
 # near its offset the amplifier resolves slowly, so each step runs long
 OFFSET_SETTLE_NS = 5
 SAE_OHMS = 200
-REPLAY_OHMS = column_slice.REPLAY_OHMS
 # the column's edges replayed from this long before the earlier of precharge release and wordline rise
 REPLAY_LEAD_NS = 0.3
 
@@ -80,26 +79,38 @@ def read_current_deck(header, netlist, vdd):
 
 
 def offset_deck(header, netlist, vdd, vref, stop_ns, c_rbl):
-    """Copies of the sense amplifier, each its own draw, deciding a stepped input difference.
+    """Copies of the sense amplifier, each its own draw, each deciding its own input difference.
 
     Each copy's RBL input sits on the column's capacitance behind a resistor, as its reference input INI
     does, so both take the amplifier's kick as on a read. Each step's operating point settles both inputs.
+    The first two steps put every copy at the ends of the reach; the rest halve each copy's bracket
+    between its last difference read 0 and its first read 1.
     """
     lines = ["* gulf model: sense offset", mismatch_header(header).rstrip(), f".include {netlist}",
-             "vdd VDD 0 dc {vdd}", f"vbase BASE 0 dc {vref:.5f}", "vdiff INP BASE dc 0",
+             "vdd VDD 0 dc {vdd}", f"vbase BASE 0 dc {vref:.5f}",
              f"vsae sae_src 0 pwl(0 0 0.5n 0 {0.5 + SAE_EDGE_NS:.3f}n {vdd})", f"rsae sae_src SAE {SAE_OHMS}"]
     for copy in range(COPIES):
         lines += [f"xsa{copy} INP{copy} BASE SAE Q{copy} VDD 0 gulf_sa", f"cq{copy} Q{copy} 0 {Q_LOAD_FF}f",
-                  f"rinp{copy} INP INP{copy} {INPUT_OHMS:.0f}", f"cinp{copy} INP{copy} 0 {c_rbl:.4e}"]
-    fine = np.arange(-OFFSET_SPAN, OFFSET_SPAN + OFFSET_STEP / 2, OFFSET_STEP)
-    coarse = np.arange(OFFSET_SPAN + OFFSET_COARSE_STEP, OFFSET_REACH + OFFSET_COARSE_STEP / 2, OFFSET_COARSE_STEP)
-    steps = np.concatenate((-coarse[::-1], fine, coarse))
-    control = [".control"]
-    for index, step in enumerate(steps):
-        control += [f"alter vdiff dc = {step:.5f}", f"tran 0.01n {stop_ns:.3f}n 0 0.05n",
-                    f"echo offset_step{index} = {step:.5f}"]
-        control += [f"meas tran q{index}_{copy} find v(Q{copy}) at={(stop_ns - 0.1) * 1e-9:.4e}" for copy in range(COPIES)]
-    return "\n".join(lines + control + ["echo gulf_done", ".endc", ".end"]) + "\n", steps
+                  f"vdiff{copy} DIFF{copy} BASE dc 0", f"rinp{copy} DIFF{copy} INP{copy} {INPUT_OHMS:.0f}",
+                  f"cinp{copy} INP{copy} 0 {c_rbl:.4e}"]
+    judge = f"{(stop_ns - 0.1) * 1e-9:.4e}"
+
+    # shell variables, since each transient makes a new plot that the vectors of the last one leave
+    control = [".control"] + [f"set low{copy} = {-OFFSET_REACH:.5f}" for copy in range(COPIES)]
+    control += [f"set high{copy} = {OFFSET_REACH:.5f}" for copy in range(COPIES)]
+    for step in range(2 + OFFSET_HALVINGS):
+        for copy in range(COPIES):
+            middle = {0: f"{-OFFSET_REACH:.5f}", 1: f"{OFFSET_REACH:.5f}"}.get(step, f"($low{copy} + $high{copy}) / 2")
+            control += [f"let applied = {middle}", f"set applied{copy} = $&applied",
+                        f"alter vdiff{copy} dc = $applied{copy}"]
+        control.append(f"tran 0.01n {stop_ns:.3f}n 0 0.05n")
+        for copy in range(COPIES):
+            control += [f"meas tran q{step}_{copy} find v(Q{copy}) at={judge}",
+                        f"echo offset{step}_{copy} = $applied{copy}"]
+            if step >= 2:
+                control += [f"if q{step}_{copy} > {vdd / 2:.4f}", f"set high{copy} = $applied{copy}", "else",
+                            f"set low{copy} = $applied{copy}", "end"]
+    return "\n".join(lines + control + ["echo gulf_done", ".endc", ".end"]) + "\n"
 
 
 def replayed(table, nets, start, stop):
@@ -159,9 +170,12 @@ def decision_deck(header, netlist, vdd, pattern, row, knots, environment, stop, 
              *environment, "voffset VREFC VREF dc 0",
              f".ic v({column_slice.node('xsa.qi', extracted)})={(1 - bit) * vdd} "
              f"v({column_slice.node('xsa.qbi', extracted)})={bit * vdd}"]
+    # PWL knots, each a breakpoint: the kick and the decision instant are read from these waves, and a
+    # replay without breakpoints took k_kick 0.6 mV under a 2 ps-step run
     for net, (times, values) in knots.items():
         points = " ".join(f"{t * 1e9:.5f}n {v:.5f}" for t, v in zip(times, values))
-        lines += [f"vreplay_{net} {net}_replay 0 pwl({points})", f"rreplay_{net} {net}_replay {net} {REPLAY_OHMS}"]
+        lines += [f"vreplay_{net} {net}_replay 0 pwl({points})",
+                  f"rreplay_{net} {net}_replay {net} {column_slice.REPLAY_OHMS}"]
     lines += [f".ic v({column_slice.cell_node(index, 'q', extracted)})={pattern[index] * vdd} "
               f"v({column_slice.cell_node(index, 'qb', extracted)})={(1 - pattern[index]) * vdd}"
               for index in range(column_slice.ROWS)]
@@ -353,9 +367,8 @@ def main():
         raise sim.SimulationError("model_read_spread: a copy's read current was not measured")
     sigma_i = float(np.std(currents, ddof=1))
     stop_ns = 0.5 + SAE_EDGE_NS + OFFSET_SETTLE_NS
-    deck, steps = offset_deck(header, netlist, vdd, settled[code], stop_ns, c_rbl)
-    text = sim.run(deck, folder, "model_offset")
-    offsets = copy_offsets(sim.values(text), steps, vdd)
+    text = sim.run(offset_deck(header, netlist, vdd, settled[code], stop_ns, c_rbl), folder, "model_offset")
+    offsets = copy_offsets(sim.values(text), vdd)
     sigma_os = float(np.std(offsets, ddof=1))
     bandwidth = 1 / (2 * (one["decided"] - one["sense"]))
     print(f"model: sense noise is an estimate from .noise with the tail on, up to {bandwidth / 1e9:.2f} GHz", flush=True)
@@ -372,23 +385,34 @@ def main():
     report(parameters, code, found["margins"])
 
 
-def copy_offsets(values, steps, vdd):
-    """Each copy's offset: midway between the last input difference read 0 and the first read 1."""
+def copy_offsets(values, vdd):
+    """Each copy's offset: midway between the largest input difference read 0 and the smallest read 1.
+
+    A copy that reads 1 at the bottom of the reach or 0 at its top, or 1 below a difference that it
+    read 0, fails the run.
+    """
     offsets = []
     for copy in range(COPIES):
-        decided = []
-        for index in range(len(steps)):
-            name = f"q{index}_{copy}"
-            if name not in values:
-                raise sim.SimulationError(f"model_offset: {name} was not measured")
-            if not np.isfinite(values[name]):
-                raise sim.SimulationError(f"model_offset: {name} is not a number")
-            decided.append(values[name] > vdd / 2)
-        flips = [index for index in range(1, len(steps)) if decided[index] != decided[index - 1]]
-        if len(flips) != 1 or decided[0] or not decided[-1]:
-            raise sim.SimulationError(f"model_offset: copy {copy} does not flip once from 0 to 1 "
+        zeros, ones = [], []
+        for step in range(2 + OFFSET_HALVINGS):
+            names = (f"offset{step}_{copy}", f"q{step}_{copy}")
+            for name in names:
+                if name not in values:
+                    raise sim.SimulationError(f"model_offset: {name} was not measured")
+                if not np.isfinite(values[name]):
+                    raise sim.SimulationError(f"model_offset: {name} is not a number")
+            applied, q = (values[name] for name in names)
+            (ones if q > vdd / 2 else zeros).append(applied)
+        if not (zeros and ones and min(zeros) <= -OFFSET_REACH + 1e-9 and max(ones) >= OFFSET_REACH - 1e-9):
+            raise sim.SimulationError(f"model_offset: copy {copy} does not flip from 0 to 1 "
                                       f"within {OFFSET_REACH * 1e3:.0f} mV")
-        offsets.append((steps[flips[0] - 1] + steps[flips[0]]) / 2)
+        if max(zeros) >= min(ones):
+            raise sim.SimulationError(f"model_offset: copy {copy} reads 1 at {min(ones) * 1e3:.1f} mV "
+                                      f"but 0 at {max(zeros) * 1e3:.1f} mV")
+        if min(ones) - max(zeros) > OFFSET_RESOLUTION * 1.001:
+            raise sim.SimulationError(f"model_offset: copy {copy}'s bracket was not halved to "
+                                      f"{OFFSET_RESOLUTION * 1e3:.0f} mV")
+        offsets.append((max(zeros) + min(ones)) / 2)
     return offsets
 
 

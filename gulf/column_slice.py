@@ -521,6 +521,17 @@ MARGIN_STEPS = 9
 MARGIN_RESOLUTION = 0.004
 
 
+def replay_source(net, times, values):
+    """A net driven as the slice drove it, through a small resistance.
+
+    A PWL source makes every knot a breakpoint, and the steps that restart at each one took half of a
+    margin step's time points. A behavioural source's pwl() sets none, so the error control follows
+    the bends of the wave instead.
+    """
+    knots = ", ".join(f"{time:.6e}, {volts:.5f}" for time, volts in zip(times, values))
+    return [f"breplay_{net} {net}_replay 0 v = pwl(time, {knots})", f"rreplay_{net} {net}_replay {net} {REPLAY_OHMS}"]
+
+
 def unique(names):
     """Vector names in order, each once whatever its case."""
     seen, kept = set(), []
@@ -762,9 +773,7 @@ def branch_deck(header, netlist, code, vdd, read, source):
 
     # replay what control and decoder drove
     for net in CONTROL_NETS:
-        times, values = read["replay"][net]
-        knots = " ".join(f"{t * 1e9:.5f}n {v:.5f}" for t, v in zip(times, values))
-        lines += [f"vreplay_{net} {net}_replay 0 pwl({knots})", f"rreplay_{net} {net}_replay {net} {REPLAY_OHMS}"]
+        lines += replay_source(net, *read["replay"][net])
 
     # hold every net but those behind the source at its branch level for the operating point
     lines += [f".ic v({net})={level:.6f}" for net, level in read["state"].items() if net not in free]

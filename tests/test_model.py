@@ -291,44 +291,86 @@ def test_reference_environment_is_the_string_and_the_other_amplifiers(tmp_path):
 
 def test_offset_deck_puts_each_input_on_the_column_capacitance():
     bench = load_bench()
-    deck, steps = bench.offset_deck(".lib /kit/cornerMOSlv.lib mos_tt", "cells.spice", 0.8, 0.58, 5.6, 30e-15)
+    deck = bench.offset_deck(".lib /kit/cornerMOSlv.lib mos_tt", "cells.spice", 0.8, 0.58, 5.6, 30e-15)
     for copy in range(bench.COPIES):
         assert f"xsa{copy} INP{copy} BASE SAE Q{copy} VDD 0 gulf_sa" in deck
-        assert f"rinp{copy} INP INP{copy} 100000" in deck
+        assert f"vdiff{copy} DIFF{copy} BASE dc 0" in deck
+        assert f"rinp{copy} DIFF{copy} INP{copy} 100000" in deck
         assert f"cinp{copy} INP{copy} 0 3.0000e-14" in deck
-    # 2 mV steps within 40 mV, 8 mV steps out to 120 mV
-    assert steps[0] == pytest.approx(-0.12) and steps[-1] == pytest.approx(0.12)
-    assert np.diff(steps) == pytest.approx([0.008] * 10 + [0.002] * 40 + [0.008] * 10)
+    # both ends of the reach, then 7 halvings of 240 mV to 1.875 mV
+    assert bench.OFFSET_HALVINGS == 7
+    assert deck.count("tran 0.01n 5.600n 0 0.05n") == 9
+    assert deck.count("let applied = -0.12000") == bench.COPIES
+    assert deck.count("let applied = 0.12000") == bench.COPIES
+    assert deck.count("let applied = ($low3 + $high3) / 2") == 7
+    assert "if q8_3 > 0.4000\nset high3 = $applied3\nelse\nset low3 = $applied3\nend" in deck
+    assert "meas tran q0_15 find v(Q15) at=5.5000e-09" in deck
 
 
-def offsets_values(flips, steps, vdd=0.8):
-    return {f"q{index}_{copy}": (vdd if step > flip else 0.0)
-            for copy, flip in enumerate(flips) for index, step in enumerate(steps)}
+def search_values(flips, vdd=0.8):
+    """What the offset deck prints for copies that read 1 above their flip points."""
+    bench = load_bench()
+    values = {}
+    for copy, flip in enumerate(flips):
+        low, high = -bench.OFFSET_REACH, bench.OFFSET_REACH
+        for step in range(2 + bench.OFFSET_HALVINGS):
+            applied = {0: low, 1: high}.get(step, (low + high) / 2)
+            q = vdd if applied > flip else 0.0
+            values[f"offset{step}_{copy}"], values[f"q{step}_{copy}"] = applied, q
+            if step >= 2:
+                low, high = (low, applied) if q > vdd / 2 else (applied, high)
+    return values
 
 
 def test_copy_offsets_known_answer_both_signs():
     bench = load_bench()
-    steps = np.arange(-0.04, 0.0401, 0.002)
     flips = [0.0051, -0.0129] + [0.0011] * (bench.COPIES - 2)
-    offsets = bench.copy_offsets(offsets_values(flips, steps), steps, 0.8)
-    assert offsets[0] == pytest.approx(0.005, abs=1e-9)
-    assert offsets[1] == pytest.approx(-0.013, abs=1e-9)
+    offsets = bench.copy_offsets(search_values(flips), 0.8)
+    # brackets of 1.875 mV: 3.75 to 5.625 mV and -13.125 to -11.25 mV
+    assert offsets[0] == pytest.approx(0.0046875, abs=1e-9)
+    assert offsets[1] == pytest.approx(-0.0121875, abs=1e-9)
+    assert all(abs(offset - flip) < 0.001 for offset, flip in zip(offsets, flips))
 
 
 def test_copy_offsets_missing_step_fails():
     bench = load_bench()
-    steps = np.arange(-0.04, 0.0401, 0.002)
-    values = offsets_values([0.0] * bench.COPIES, steps)
+    values = search_values([0.0] * bench.COPIES)
     del values["q3_5"]
-    with pytest.raises(sim.SimulationError):
-        bench.copy_offsets(values, steps, 0.8)
+    with pytest.raises(sim.SimulationError, match="q3_5 was not measured"):
+        bench.copy_offsets(values, 0.8)
 
 
-def test_copy_offsets_outside_the_span_fails():
+def test_copy_offsets_garbled_step_fails():
     bench = load_bench()
-    steps = np.arange(-0.04, 0.0401, 0.002)
-    with pytest.raises(sim.SimulationError):
-        bench.copy_offsets(offsets_values([0.05] + [0.0] * (bench.COPIES - 1), steps), steps, 0.8)
+    values = search_values([0.0] * bench.COPIES)
+    values["offset4_2"] = float("nan")
+    with pytest.raises(sim.SimulationError, match="not a number"):
+        bench.copy_offsets(values, 0.8)
+
+
+def test_copy_offsets_outside_the_reach_fails():
+    bench = load_bench()
+    for flip in (0.13, -0.13):
+        with pytest.raises(sim.SimulationError, match="does not flip"):
+            bench.copy_offsets(search_values([flip] + [0.0] * (bench.COPIES - 1)), 0.8)
+
+
+def test_copy_offsets_a_one_below_a_zero_fails():
+    bench = load_bench()
+    values = search_values([0.0] * bench.COPIES)
+    values["q5_7"] = 0.8 - values["q5_7"]
+    with pytest.raises(sim.SimulationError, match="copy 7"):
+        bench.copy_offsets(values, 0.8)
+
+
+def test_copy_offsets_unhalved_bracket_fails():
+    bench = load_bench()
+    values = search_values([0.0] * bench.COPIES)
+    for step in range(2, 2 + bench.OFFSET_HALVINGS):
+        values[f"offset{step}_0"] = 0.1
+        values[f"q{step}_0"] = 0.8
+    with pytest.raises(sim.SimulationError, match="not halved"):
+        bench.copy_offsets(values, 0.8)
 
 
 def test_parameters_are_frozen():
