@@ -55,7 +55,7 @@ path, so the string switches off when EN falls even with CLK stopped.
 
 ## Results
 
-Figures from the fresh-clone run of `.ci/run` on 2026-12-27 at commit dd67e97
+Figures from the fresh-clone run of `.ci/run` on 2026-12-27 at commit 1a6e9c0
 (`signoff run` of signoff/gulf.toml and signoff/gulf_column.toml, both
 SIGNOFF PASS). Every whole-circuit row ran on the drawn column, extracted
 with wire capacitance, in all 16 places of the macro or in the one column of a
@@ -89,14 +89,14 @@ documents, plots and the pending list's wording only.
 | Cells and reads wrong after standby and each wake, EN edges in both CLK phases | at most 0 | 0 | bits | tt | 0 | 0 | met | extracted column, schematic periphery |
 | EN rise to the sense amplifier's reference input within 2 mV of its settled level, at most two cycles | at most 80 | 63.116 | ns | ss_cold | 40.438 | 63.116 | met | extracted column, schematic periphery |
 | Read window above the trimmed reference, less sense offset, cold corners | at least 50 | 200.4 | mV | sf_cold vdd=0.8, 3sigma of 10 samples | 200.4 | 380.72 | met | extracted column, schematic periphery |
-| Read window below the trimmed reference, less sense offset, cold corners | at least 50 | 142.24 | mV | ss_cold vdd=0.8, 3sigma of 10 samples | 142.24 | 340.66 | met | extracted column, schematic periphery |
+| Read window below the trimmed reference, less sense offset, cold corners | at least 50 | 142.24 | mV | ss_cold vdd=0.8, 3sigma of 10 samples | 142.24 | 341.86 | met | extracted column, schematic periphery |
 | RBL above the SA's reference input at SAE's 50% point, '1' read, 85 C, every sample | at least 50 | 223.31 | mV | ff_hot temp=85 vdd=0.8 sample 4 | 223.31 | 281.07 | met | extracted column, schematic periphery |
 | SA's reference input above RBL at SAE's 50% point, '0' read, 85 C, every sample | at least 50 | 153.43 | mV | sf_cold temp=85 vdd=0.8 sample 11 | 153.43 | 404.03 | met | extracted column, schematic periphery |
 | RBL above the SA's reference input at SAE's 50% point, '1' read, cold corners, every sample | at least 50 | 226.55 | mV | sf_cold vdd=0.8 sample 4 | 226.55 | 280.68 | met | extracted column, schematic periphery |
 | SA's reference input above RBL at SAE's 50% point, '0' read, cold corners, every sample | at least 50 | 169.51 | mV | sf_cold vdd=0.8 sample 8 | 169.51 | 387.19 | met | extracted column, schematic periphery |
 | Wordline below 10% before PRE_B falls through 90%, every access | at least 0 | 0.3796 | ns | ff_hot vdd=1.0 | 0.3796 | 2.167 | met | extracted column, schematic periphery |
 | Write wordline below 10% before WEN falls through 90%, every write | at least 0 | 0.3831 | ns | ff_hot vdd=1.0 | 0.3831 | 2.0638 | met | extracted column, schematic periphery |
-| Offset sigma of one sense amplifier over 16 copies, as the model takes it | at most 8 | 7.211 | mV | tt vdd=0.8 | 7.211 | 7.211 | met | schematic amplifier copies |
+| Offset sigma of one sense amplifier over 16 copies, as the model takes it | at most 8 | 7.293 | mV | tt vdd=0.8 | 7.293 | 7.293 | met | schematic amplifier copies |
 
 The macro wrote and read the pattern with 0 bit errors in all ten runs, every
 corner at 0.8 and 1.0 V. Read access was 8.63 ns at ss_cold, 0.8 V, and
@@ -117,40 +117,36 @@ passed DRC, LVS and its write and read bench at tt, ss_cold and ff_hot.
 ## Run times
 
 Measured in that run, on this 8-core machine with nothing else running:
-84 min of wall time for `make test` (5,043 s for the whole `.ci/run`) and
-622 CPU-minutes of user time. Each bench's time is the sum over its runs,
+62 min of wall time for `make test` (3,722 s for the whole `.ci/run`) and
+464 CPU-minutes of user time. Each bench's time is the sum over its runs,
 from each run folder's first to last file, eight runs at a time:
 
 | Item | Runs | Each | Sum |
 |---|---|---|---|
-| macro bench | 10 | 24 to 27 min | 258 min |
-| window bench | 250 | 1.1 min (median), 0.7 to 1.8 | 288 min |
-| standby bench | 6 | 8.7 to 9.7 min | 56 min |
-| model bench | 2 | 4.8 min | 10 min |
-| N-curve deck | 200 | 1.8 s | 6 min |
-| planted faults | 3 | | 4.6 min of wall time |
-| signoff/gulf_column.toml | 1 | | 43 s of wall time |
-| pytest | 472 cases | | 30 s |
+| macro bench | 10 | 19.6 to 22.7 min | 213 min |
+| window bench | 250 | 0.73 min (median), 0.5 to 1.2 | 193 min |
+| standby bench | 6 | 7.3 to 8.0 min | 46 min |
+| model bench | 2 | 2.0 min | 4 min |
+| N-curve deck | 200 | 1.2 s | 4 min |
+| planted faults | 3 | | 2.5 min of wall time |
+| signoff/gulf_column.toml | 1 | | 34 s of wall time |
+| pytest | 476 cases | | 25 s |
 
-The run of commit b0de12e, just before on the same machine, ran the
-same decks (the commits between change comments, documents, tests and one
-branch of a control block whose text stayed the same) and gave the same
-figures in every row, in 74 min for `make test` (4,494 s for the whole
-`.ci/run`) and 555 CPU-minutes: the same runs took 12% more CPU time in the
-final run, the window samples 22% more. The final run is over the 60 min
-aimed at and over the 80 min allowed after three attempts
-(signoff/pending, ci_time); the run of b0de12e was within 80.
+The run is over the 60 min aimed at by 2 min, and within the 80 min allowed
+after three attempts (signoff/pending, ci_time). This machine's speed varies
+between runs: the macro decks are the same as in the runs of commits b0de12e
+and dd67e97, where they took 249 and 258 CPU-minutes against 213 here. Scaled
+to the slower of those runs, this one would take an estimated 75 min.
 
-Against the run of commit 36d8002 (114.5 min, 857 CPU-minutes) the macro
-runs went from 369 to 258 min, the window runs from 396 to 288 and the
-standby runs from 66 to 56. Trapezoidal integration, within 11 ps of its
-20 ps-step runs where gear had been within 27 ps, took 16 to 21% off a macro
-transient; the window runs of one die share one trim (105 trims for 250
-runs); and a margin search skips the lower end of its bracket when the upper
-end has read right. The worst, least and greatest figure of each row moved
-by at most 7 ps (access), 14 ps (interlock gaps), 1.0 mV (gaps at sense
-time) and 2.8 mV (window rows); the standby current by 0.03 nA, the wake
-time by 0.15 ns and the model window by 0.02 mV.
+Since the run of commit dd67e97 the margin decks replay control and decoder
+through sources that set no breakpoints, and the model's offset deck halves
+each amplifier copy's own bracket instead of stepping all 16 together. The
+window runs went from 288 to 193 CPU-minutes and the model runs from 10 to 4,
+part of it the machine's speed. Against that run two figures moved: the
+offset sigma from 7.211 to 7.293 mV (each copy within the search's 1.9 mV
+resolution) and the cold '0' window row's greatest figure from 340.66 to
+341.86 mV (within the margin search's 4 mV resolution). Every other worst,
+least and greatest figure came out the same.
 The levers measured, and those not taken with their reasons, are in
 doc/failures.md, under CI time.
 
@@ -176,7 +172,7 @@ OPEN means that everything that failed is on the pending list
 (signoff/pending), which `make test` prints at the end.
 
 signoff prints a group of checks once all its runs are done, which takes
-70 to 80 min for the benches. While it runs, `make` and `make test` print
+60 to 75 min for the benches. While it runs, `make` and `make test` print
 each bench's own lines as they come, each with its run's name: each step of a
 window sample (trim, reads, margin searches, figures) and of a macro run
 (trim, transient, figures), and a line each minute while a macro or standby

@@ -445,7 +445,8 @@ the '0' edge lay above the bitline at sense, so the bench stopped and
 model_offset was not measured, not failed. Fix: the offset deck steps 8 mV
 from 40 out to 120 mV, and no decision time sets the '0' side where its edge
 lies above the bitline at sense. Under the fault model_offset now fails at
-17.7 mV (tt, 0.8 V, patched copy, 2026-12-26).
+17.7 mV (tt, 0.8 V, patched copy, 2026-12-26), and at 17.454 mV with the
+offset deck that halves each copy's bracket (2026-12-27, see CI time).
 
 ## CI time
 
@@ -712,6 +713,60 @@ the machine's speed varies by about a tenth between runs, and the final run
 is over the 80 min allowed. A CI that holds 80 min on a slow run of this
 machine needs about 15% more off; the next levers are those named above for
 the macro runs.
+
+**Breakpoints in the margin decks, and the offset deck (fifth attempt).**
+Measured on 2026-12-27 against the decks of the CI run of commit dd67e97:
+
+- A margin step spent half its time points restarting after breakpoints.
+  Every knot of a replayed PWL is a breakpoint, after which ngspice
+  restarts at first order with a tenth of the distance to the next one, and
+  the replayed control waves carried 165 knots. A behavioural source's
+  pwl() of time sets none, so the steps follow the error control instead. On
+  the '1' margin deck of a CI sample (tt, 85 C, 1.0 V) the five steps took
+  791 accepted time points against 1,547 and 10.9 against 14.3 s, on its '0'
+  deck 9.0 against 12.7 s of analysis, and every step read as before. The
+  21 window samples at tt, 85 C, 0.8 V then gave the same gaps and margins,
+  to 0.01 mV, as in that CI run. The margin decks of the window, trim and
+  model benches now replay through such sources.
+- The model's decision decks keep their PWL knots. Their first transient is
+  where the kick and the decision instant are read, and with the behavioural
+  replay k_kick came out 3.56 mV against 4.16 mV in a run with a 2 ps step
+  limit (4.11 mV with the PWL knots).
+- The offset deck stepped one input difference for all 16 copies, 61
+  transients of 5.6 ns, and took 152 s of the model bench's 4.7 min. Each
+  copy now has its own source, and after both ends of the reach each step
+  halves each copy's own bracket, 9 transients in all, down to 1.875 mV. On
+  the same die sigma_os came out 7.293 mV against 7.211 mV, each copy within
+  1.1 mV of the 2 mV grid's value, and the model bench at tt, 0.8 V took
+  2.0 min. The search assumes that each copy flips once, which the grid
+  checked over all its 61 steps; a copy that reads 1 below a difference it
+  read 0, among the steps run, still fails the run. Under the narrow-pair
+  fault model_offset fails at 17.454 mV (tt, 0.8 V, patched copy). This
+  bench is the longest of the planted faults, which run after all the
+  benches with most cores idle.
+- Not taken: trapezoidal integration at trtol 1.5 took 16% fewer
+  iterations at ss_cold, 0.8 V and 9% fewer at ff_hot, 1.0 V on the
+  five-cycle plan, but at ss_cold came 39 ps late in access and 33 ps short
+  in the PRE_B gap against its 20 ps-step run. Pin edges moved onto the CLK
+  fall, or 10 ns before or after it, changed the iterations by at most 4%.
+  vntol 1e-5 changed nothing, and vntol 1e-4 took 6% fewer iterations by
+  loosening every node's Newton test, so it was not taken either. A larger itl1 left the slice's operating point
+  as it was (gmin stepping, 223 iterations).
+
+The fresh-clone `.ci/run` of commit 1a6e9c0, with these two levers, passed
+in 62 min for `make test` (3,722 s in all) and 464 CPU-minutes of user time,
+with nothing else running: macro runs 19.6 to 22.7 min (213 CPU-minutes),
+window samples 0.73 min (193), standby 46, model 4, and the planted faults
+147 s of wall time at the end. The macro decks were the same as in the two
+runs before, where they took 249 and 258 CPU-minutes, so the same work took
+15 to 17% less CPU time that day, and part of the window runs' gain (239 and
+288 before) is the machine's. Against the run of commit dd67e97 the offset
+sigma moved from 7.211 to 7.293 mV and the cold '0' window row's greatest figure
+from 340.66 to 341.86 mV; every other worst, least and greatest figure came
+out the same. This fifth attempt misses the 60 min by 2 min and keeps
+within the 80 min allowed after three attempts; scaled to the slowest of the
+runs before, it would take an estimated 75 min. The macro runs are 46% of
+the CPU time, and what is left there is the devices' own load.
 
 **No progress from ngspice under signoff.** The first progress report read
 ngspice's own time report ('Reference value', every quarter second on

@@ -32,7 +32,7 @@ table gives the CI run of commit 36d8002, on the extracted column.
 | R4-1 to R4-4 | see the table of that review in doc/design_review.rst | |
 | RV11 to RV17 | see the table of that review in doc/design_review.rst | |
 | R5-1 to R5-6 | see the table of that review in doc/design_review.rst | |
-| Planted circuit fault on the model: narrow_input_pair (the input pair typed w=0.3u for 3u) | own row model_offset, fed by the model bench | offset sigma of 16 amplifiers 7.4 mV without the fault and 17.7 mV with it (limit 8 mV), model bench at tt, 0.8 V on a patched copy, 2026-12-26; before the offset deck reached 120 mV the fault stopped the bench instead |
+| Planted circuit fault on the model: narrow_input_pair (the input pair typed w=0.3u for 3u) | own row model_offset, fed by the model bench | offset sigma of 16 amplifiers 7.293 mV without the fault and 17.454 mV with it (limit 8 mV), model bench at tt, 0.8 V, commit 1a6e9c0 and a patched copy of it, 2026-12-27 (the offset deck halving each copy's bracket); before the offset deck reached 120 mV the fault stopped the bench instead |
 | Planted logic fault: midpoint_rounded_up | trim_bench_failures | 10 of 20 cases fail on the patched copy (trim bench, 2026-12-26) |
 | Trim strobe of the FSM against the benches (R4-1, RV11) | trim strobe check, benches/strobe.toml | 0 disagreements in 80 reads at ss, 27 C, 0.8 V, codes 2 and 3, ten seeds, both load patterns (signoff sim, 2026-12-26, commit 4f191b4); trim_strobe has left signoff/pending |
 | R3-1 '0' level drifting with sf and fs | replica read stack in gulf_sedelay; window rows at sf_cold | the '0' side is now decided at the amplifier's input range, which the trim reads through the amplifier; every sample reads right; window_high met, 209 mV at sf_cold, 0.8 V; window_low met, 211 mV at ff_hot, 1.0 V (mean - 3 sigma of 20, CI) |
