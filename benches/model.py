@@ -100,7 +100,10 @@ def offset_deck(header, netlist, vdd, vref, stop_ns, c_rbl):
     control += [f"set high{copy} = {OFFSET_REACH:.5f}" for copy in range(COPIES)]
     for step in range(2 + OFFSET_HALVINGS):
         for copy in range(COPIES):
-            middle = {0: f"{-OFFSET_REACH:.5f}", 1: f"{OFFSET_REACH:.5f}"}.get(step, f"($low{copy} + $high{copy}) / 2")
+            if step < 2:
+                middle = f"{(1 if step else -1) * OFFSET_REACH:.5f}"
+            else:
+                middle = f"($low{copy} + $high{copy}) / 2"
             control += [f"let applied = {middle}", f"set applied{copy} = $&applied",
                         f"alter vdiff{copy} dc = $applied{copy}"]
         control.append(f"tran 0.01n {stop_ns:.3f}n 0 0.05n")
@@ -170,12 +173,10 @@ def decision_deck(header, netlist, vdd, pattern, row, knots, environment, stop, 
              *environment, "voffset VREFC VREF dc 0",
              f".ic v({column_slice.node('xsa.qi', extracted)})={(1 - bit) * vdd} "
              f"v({column_slice.node('xsa.qbi', extracted)})={bit * vdd}"]
-    # PWL knots, each a breakpoint: the kick and the decision instant are read from these waves, and a
-    # replay without breakpoints took k_kick 0.6 mV under a 2 ps-step run
+    # the kick and the decision instant are read from these waves: without breakpoints k_kick came
+    # 0.6 mV under a 2 ps-step run
     for net, (times, values) in knots.items():
-        points = " ".join(f"{t * 1e9:.5f}n {v:.5f}" for t, v in zip(times, values))
-        lines += [f"vreplay_{net} {net}_replay 0 pwl({points})",
-                  f"rreplay_{net} {net}_replay {net} {column_slice.REPLAY_OHMS}"]
+        lines += column_slice.replay_source(net, times, values, breakpoints=True)
     lines += [f".ic v({column_slice.cell_node(index, 'q', extracted)})={pattern[index] * vdd} "
               f"v({column_slice.cell_node(index, 'qb', extracted)})={(1 - pattern[index]) * vdd}"
               for index in range(column_slice.ROWS)]

@@ -340,11 +340,13 @@ def test_margin_deck_raises_the_reference_for_a_one_and_lowers_it_for_a_zero(bit
     assert f"if {right}" in deck
 
 
-def test_replay_source_gives_knots_in_seconds_and_drives_through_its_resistance():
+def test_replay_source_gives_knots_with_or_without_breakpoints():
     lines = column_slice.replay_source("SAE_S", [0.0, 1.5e-9, 4e-9], [0.8, 0.79, 0.0])
     assert lines == ["breplay_SAE_S SAE_S_replay 0 v = pwl(time, 0.000000e+00, 0.80000, 1.500000e-09, 0.79000, "
                      "4.000000e-09, 0.00000)",
                      f"rreplay_SAE_S SAE_S_replay SAE_S {column_slice.REPLAY_OHMS}"]
+    lines = column_slice.replay_source("SAE_S", [0.0, 1.5e-9, 4e-9], [0.8, 0.79, 0.0], breakpoints=True)
+    assert lines[0] == "vreplay_SAE_S SAE_S_replay 0 pwl(0.00000n 0.80000 1.50000n 0.79000 4.00000n 0.00000)"
 
 
 def test_margin_deck_starts_at_zero_below_a_small_estimate():

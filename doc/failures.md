@@ -727,7 +727,12 @@ Measured on 2026-12-27 against the decks of the CI run of commit dd67e97:
   deck 9.0 against 12.7 s of analysis, and every step read as before. The
   21 window samples at tt, 85 C, 0.8 V then gave the same gaps and margins,
   to 0.01 mV, as in that CI run. The margin decks of the window, trim and
-  model benches now replay through such sources.
+  model benches now replay through such sources. The replays had been
+  thinned to 2 mV only to spend fewer breakpoints, so after the CI run of
+  commit 1a6e9c0 they went back to the 0.2 mV of the model bench's: the 31
+  window samples at tt, 0.8 V gave the same gaps and margins either way, and
+  their margin searches took about 3% longer, beside a run of the same
+  samples at 2 mV.
 - The model's decision decks keep their PWL knots. Their first transient is
   where the kick and the decision instant are read, and with the behavioural
   replay k_kick came out 3.56 mV against 4.16 mV in a run with a 2 ps step
