@@ -173,10 +173,8 @@ def decision_deck(header, netlist, vdd, pattern, row, knots, environment, stop, 
              *environment, "voffset VREFC VREF dc 0",
              f".ic v({column_slice.node('xsa.qi', extracted)})={(1 - bit) * vdd} "
              f"v({column_slice.node('xsa.qbi', extracted)})={bit * vdd}"]
-    # the kick and the decision instant are read from these waves: without breakpoints k_kick came
-    # 0.6 mV under a 2 ps-step run
     for net, (times, values) in knots.items():
-        lines += column_slice.replay_source(net, times, values, breakpoints=True)
+        lines += column_slice.replay_source(net, times, values)
     lines += [f".ic v({column_slice.cell_node(index, 'q', extracted)})={pattern[index] * vdd} "
               f"v({column_slice.cell_node(index, 'qb', extracted)})={(1 - pattern[index]) * vdd}"
               for index in range(column_slice.ROWS)]

@@ -513,26 +513,21 @@ BRANCH_LEAD_NS = 0.2
 # Q is judged this long after SAE has fallen through a tenth of VDD, past the output buffer's delay
 JUDGE_LAG_NS = 0.1
 REPLAY_OHMS = 10
+# each PWL knot is a breakpoint: at 2 mV an idle wordline keeps two knots, and margins moved one search step at most
+REPLAY_TOLERANCE = 2e-3
 RAIL_FRACTION = 0.1
 MARGIN_BRACKET = 0.03
 MARGIN_STEPS = 9
 MARGIN_RESOLUTION = 0.004
 
 
-def replay_source(net, times, values, breakpoints=False):
+def replay_source(net, times, values):
     """A net driven as the slice drove it, through a small resistance.
 
-    A PWL source makes every knot a breakpoint, and the steps that restart at each one took half of a
-    margin step's time points. A behavioural source's pwl() sets none, so the error control follows
-    the bends of the wave instead. A deck whose waves are read between its knots asks for breakpoints.
+    Every knot is a breakpoint, so the solver never steps across an edge of the replayed wave.
     """
-    if breakpoints:
-        knots = " ".join(f"{time * 1e9:.5f}n {volts:.5f}" for time, volts in zip(times, values))
-        source = f"vreplay_{net} {net}_replay 0 pwl({knots})"
-    else:
-        knots = ", ".join(f"{time:.6e}, {volts:.5f}" for time, volts in zip(times, values))
-        source = f"breplay_{net} {net}_replay 0 v = pwl(time, {knots})"
-    return [source, f"rreplay_{net} {net}_replay {net} {REPLAY_OHMS}"]
+    knots = " ".join(f"{time * 1e9:.5f}n {volts:.5f}" for time, volts in zip(times, values))
+    return [f"vreplay_{net} {net}_replay 0 pwl({knots})", f"rreplay_{net} {net}_replay {net} {REPLAY_OHMS}"]
 
 
 def unique(names):
@@ -691,7 +686,7 @@ def branch_points(table, cycles, vdd, state, extracted=False):
         for net, name in zip(CONTROL_NETS, controls):
             times = np.concatenate(([branch], time[inside], [decision + 0.1e-9]))
             values = np.interp(times, time, column[name])
-            replay[net] = thinned(times - branch, values)
+            replay[net] = thinned(times - branch, values, REPLAY_TOLERANCE)
         found.append({"row": cycle.row, "branch_s": branch, "sense_s": half, "decided_s": decided,
                       "decision_s": decision,
                       "q": waves.level_at(time, q, decision),

@@ -289,7 +289,7 @@ def test_reference_environment_is_the_string_and_the_other_amplifiers(tmp_path):
     assert [words[2] for words in reads if words[2] != "0"] == ["RWL7"]
 
 
-def test_decision_deck_replays_with_breakpoints(tmp_path):
+def test_decision_deck_replays_the_slice_with_breakpoints(tmp_path):
     bench = load_bench()
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt gulf_sa INP INN SAE Q VDD VSS\n.ends\n")
@@ -297,7 +297,6 @@ def test_decision_deck_replays_with_breakpoints(tmp_path):
     deck = bench.decision_deck("* header", str(netlist), 0.8, {row: 0 for row in range(16)}, 7, knots, [],
                                2e-9, 0, 0.05)
     assert "vreplay_SAE SAE_replay 0 pwl(0.00000n 0.00000 1.00000n 0.00000 1.10000n 0.80000)" in deck
-    assert "breplay_" not in deck
 
 
 def test_offset_deck_puts_each_input_on_the_column_capacitance():

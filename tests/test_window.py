@@ -330,7 +330,7 @@ def test_margin_deck_raises_the_reference_for_a_one_and_lowers_it_for_a_zero(bit
     assert f"let applied = {sign} * $middlev" in deck
     assert deck.count("alter voffset dc = $appliedv") == 2 + column_slice.MARGIN_STEPS
     assert "voffset VSENSE VREF dc 0" in deck and "xsed SAE_S RREP SAE VDD 0 gulf_sedelay" in deck
-    assert "breplay_RREP RREP_replay 0 v = pwl(time, 0.000000e+00, " in deck and "vreplay_" not in deck
+    assert "vreplay_RREP RREP_replay 0 pwl(0.00000n " in deck
     # the bracket: 70 and 130 mV around the estimate; the judge 6.28 - 1.804 = 4.476 ns after the branch
     assert "set middlev = 0.13000" in deck and "set middlev = 0.07000" in deck
     assert "meas tran q_end find v(q) at=4.4760n" in deck
@@ -340,13 +340,10 @@ def test_margin_deck_raises_the_reference_for_a_one_and_lowers_it_for_a_zero(bit
     assert f"if {right}" in deck
 
 
-def test_replay_source_gives_knots_with_or_without_breakpoints():
+def test_replay_source_gives_a_breakpoint_at_every_knot():
     lines = column_slice.replay_source("SAE_S", [0.0, 1.5e-9, 4e-9], [0.8, 0.79, 0.0])
-    assert lines == ["breplay_SAE_S SAE_S_replay 0 v = pwl(time, 0.000000e+00, 0.80000, 1.500000e-09, 0.79000, "
-                     "4.000000e-09, 0.00000)",
+    assert lines == ["vreplay_SAE_S SAE_S_replay 0 pwl(0.00000n 0.80000 1.50000n 0.79000 4.00000n 0.00000)",
                      f"rreplay_SAE_S SAE_S_replay SAE_S {column_slice.REPLAY_OHMS}"]
-    lines = column_slice.replay_source("SAE_S", [0.0, 1.5e-9, 4e-9], [0.8, 0.79, 0.0], breakpoints=True)
-    assert lines[0] == "vreplay_SAE_S SAE_S_replay 0 pwl(0.00000n 0.80000 1.50000n 0.79000 4.00000n 0.00000)"
 
 
 def test_margin_deck_starts_at_zero_below_a_small_estimate():
