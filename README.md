@@ -55,7 +55,7 @@ path, so the string switches off when EN falls even with CLK stopped.
 
 ## Results
 
-Figures from the fresh-clone run of `.ci/run` on 2026-12-27 at commit 1a6e9c0
+Figures from the fresh-clone run of `.ci/run` on 2026-12-27 at commit 2644bd2
 (`signoff run` of signoff/gulf.toml and signoff/gulf_column.toml, both
 SIGNOFF PASS). Every whole-circuit row ran on the drawn column, extracted
 with wire capacitance, in all 16 places of the macro or in the one column of a
@@ -89,7 +89,7 @@ documents, plots and the pending list's wording only.
 | Cells and reads wrong after standby and each wake, EN edges in both CLK phases | at most 0 | 0 | bits | tt | 0 | 0 | met | extracted column, schematic periphery |
 | EN rise to the sense amplifier's reference input within 2 mV of its settled level, at most two cycles | at most 80 | 63.116 | ns | ss_cold | 40.438 | 63.116 | met | extracted column, schematic periphery |
 | Read window above the trimmed reference, less sense offset, cold corners | at least 50 | 200.4 | mV | sf_cold vdd=0.8, 3sigma of 10 samples | 200.4 | 380.72 | met | extracted column, schematic periphery |
-| Read window below the trimmed reference, less sense offset, cold corners | at least 50 | 142.24 | mV | ss_cold vdd=0.8, 3sigma of 10 samples | 142.24 | 341.86 | met | extracted column, schematic periphery |
+| Read window below the trimmed reference, less sense offset, cold corners | at least 50 | 142.24 | mV | ss_cold vdd=0.8, 3sigma of 10 samples | 142.24 | 340.66 | met | extracted column, schematic periphery |
 | RBL above the SA's reference input at SAE's 50% point, '1' read, 85 C, every sample | at least 50 | 223.31 | mV | ff_hot temp=85 vdd=0.8 sample 4 | 223.31 | 281.07 | met | extracted column, schematic periphery |
 | SA's reference input above RBL at SAE's 50% point, '0' read, 85 C, every sample | at least 50 | 153.43 | mV | sf_cold temp=85 vdd=0.8 sample 11 | 153.43 | 404.03 | met | extracted column, schematic periphery |
 | RBL above the SA's reference input at SAE's 50% point, '1' read, cold corners, every sample | at least 50 | 226.55 | mV | sf_cold vdd=0.8 sample 4 | 226.55 | 280.68 | met | extracted column, schematic periphery |
@@ -117,36 +117,34 @@ passed DRC, LVS and its write and read bench at tt, ss_cold and ff_hot.
 ## Run times
 
 Measured in that run, on this 8-core machine with nothing else running:
-62 min of wall time for `make test` (3,722 s for the whole `.ci/run`) and
-464 CPU-minutes of user time. Each bench's time is the sum over its runs,
-from each run folder's first to last file, eight runs at a time:
+80 min of wall time for `make test` (4,854 s, 80.9 min, for the whole
+`.ci/run`) and 609 CPU-minutes of user time. Each bench's time is the sum
+over its runs, from each run folder's first to last file, eight runs at a
+time:
 
 | Item | Runs | Each | Sum |
 |---|---|---|---|
-| macro bench | 10 | 19.6 to 22.7 min | 213 min |
-| window bench | 250 | 0.73 min (median), 0.5 to 1.2 | 193 min |
-| standby bench | 6 | 7.3 to 8.0 min | 46 min |
-| model bench | 2 | 2.0 min | 4 min |
-| N-curve deck | 200 | 1.2 s | 4 min |
-| planted faults | 3 | | 2.5 min of wall time |
-| signoff/gulf_column.toml | 1 | | 34 s of wall time |
-| pytest | 476 cases | | 25 s |
+| macro bench | 10 | 25.2 to 28.4 min | 269 min |
+| window bench | 250 | 1.03 min (median), 0.7 to 1.7 | 272 min |
+| standby bench | 6 | 8.4 to 9.4 min | 53 min |
+| model bench | 2 | 2.6 min | 5 min |
+| N-curve deck | 200 | 1.8 s | 6 min |
+| planted faults | 3 | | 3.1 min of wall time |
+| signoff/gulf_column.toml | 1 | | 33 s of wall time |
+| pytest | 477 cases | | 30 s |
 
-The run is over the 60 min aimed at by 2 min, and within the 80 min allowed
-after three attempts (signoff/pending, ci_time). This machine's speed varies
-between runs: the macro decks are the same as in the runs of commits b0de12e
-and dd67e97, where they took 249 and 258 CPU-minutes against 213 here. Scaled
-to the slower of those runs, this one would take an estimated 75 min.
+The run is over the 60 min aimed at, and over the 80 min allowed after three
+attempts by 0.9 min (signoff/pending, ci_time). This machine's speed varies
+between runs: the same macro decks took 213 CPU-minutes in the run of commit
+1a6e9c0, which passed in 62 min, and 269 here.
 
-Since the run of commit dd67e97 the margin decks replay control and decoder
-through sources that set no breakpoints, and the model's offset deck halves
-each amplifier copy's own bracket instead of stepping all 16 together. The
-window runs went from 288 to 193 CPU-minutes and the model runs from 10 to 4,
-part of it the machine's speed. Against that run two figures moved: the
-offset sigma from 7.211 to 7.293 mV (each copy within the search's 1.9 mV
-resolution) and the cold '0' window row's greatest figure from 340.66 to
-341.86 mV (within the margin search's 4 mV resolution). Every other worst,
-least and greatest figure came out the same.
+Since the run of commit dd67e97 the model's offset deck halves each
+amplifier copy's own bracket instead of stepping all 16 together (model
+runs 10 to 5 CPU-minutes), and the offset sigma moved from 7.211 to
+7.293 mV, each copy within the search's 1.9 mV resolution. Every other
+worst, least and greatest figure came out as in that run. Commit 1a6e9c0
+also replayed the margin decks without breakpoints, which stopped a margin
+search in a later run and was withdrawn (doc/failures.md, CI time).
 The levers measured, and those not taken with their reasons, are in
 doc/failures.md, under CI time.
 

@@ -61,44 +61,44 @@ The macro, window, standby and model figures are on the drawn column,
 extracted, in the macro and in the slices; control, decoder, sense delay and
 reference are schematic (each block's hand-written netlist, with junction
 areas and the wire outside the columns as capacitors). The N-curve figures are
-on the schematic cell. "CI 1a6e9c0" is the `signoff run` of signoff/gulf.toml
-in the fresh-clone `.ci/run` of 2026-12-27 at commit 1a6e9c0, and "column"
+on the schematic cell. "CI 2644bd2" is the `signoff run` of signoff/gulf.toml
+in the fresh-clone `.ci/run` of 2026-12-27 at commit 2644bd2, and "column"
 that run's `signoff run` of signoff/gulf_column.toml. Rows with samples give
 mean less 3 sigma of the samples with fixed seeds, and the gap rows the least
 sample.
 
 | Row | Limit | Figure | Margin | Where | Run |
 |---|---|---|---|---|---|
-| Pattern written and read, typical | 0 bits | 0 | | tt, 0.8 V | CI 1a6e9c0 |
-| Pattern written and read, every corner | 0 bits | 0 in 10 runs | | every corner at 0.8 and 1.0 V | CI 1a6e9c0 |
-| Read access, 0.8 V | at most 15 ns | 8.63 ns | 6.37 ns | ss_cold | CI 1a6e9c0 |
-| Read window above the reference, 85 C | at least 50 mV | 192 mV | 142 mV | ff_hot, 0.8 V, 20 samples | CI 1a6e9c0 |
-| Read window below the reference, 85 C | at least 50 mV | 215 mV | 165 mV | ss_cold, 0.8 V, 20 samples | CI 1a6e9c0 |
-| Read window above the reference, 0 C | at least 50 mV | 200 mV | 150 mV | sf_cold, 0.8 V, 10 samples | CI 1a6e9c0 |
-| Read window below the reference, 0 C | at least 50 mV | 142 mV | 92 mV | ss_cold, 0.8 V, 10 samples | CI 1a6e9c0 |
-| '1' bitline above the amplifier's reference at sense, 85 C | at least 50 mV | 223 mV | 173 mV | ff_hot, 0.8 V, least of 20 | CI 1a6e9c0 |
-| Amplifier's reference above the '0' bitline at sense, 85 C | at least 50 mV | 153 mV | 103 mV | sf_cold, 0.8 V, least of 20 | CI 1a6e9c0 |
-| '1' gap at sense, 0 C | at least 50 mV | 227 mV | 177 mV | sf_cold, 0.8 V, least of 10 | CI 1a6e9c0 |
-| '0' gap at sense, 0 C | at least 50 mV | 170 mV | 120 mV | sf_cold, 0.8 V, least of 10 | CI 1a6e9c0 |
-| Untrimmed window above the mid code (stretch) | at least 30 mV | 220 mV | 190 mV | sf_cold, 0.8 V | CI 1a6e9c0 |
-| Untrimmed window below the mid code (stretch) | at least 30 mV | 265 mV | 235 mV | ss_cold, 0.8 V | CI 1a6e9c0 |
-| Read voltage noise margin (RVNM) | at least 100 mV | 315 mV | 215 mV | fs_hot, 0.8 V, 40 samples | CI 1a6e9c0 |
-| Write current noise margin (WINM) | at least 0 uA | 4.82 uA | 4.82 uA | ss_cold, 0.8 V, 40 samples | CI 1a6e9c0 |
-| WINM, typical mean | at least 0 uA | 12.6 uA | 12.6 uA | tt, 0.8 V | CI 1a6e9c0 |
-| Read current noise margin, RINM (stretch) | at least 0 uA | 6.70 uA | 6.70 uA | ss_cold, 0.8 V, 40 samples | CI 1a6e9c0 |
-| RINM, typical mean (stretch) | at least 0 uA | 18.1 uA | 18.1 uA | tt, 0.8 V | CI 1a6e9c0 |
-| Standby current | at most 100 nA | 38.4 nA | 61.6 nA | tt, 0.8 V, 27 C | CI 1a6e9c0 |
-| Retention through standby and wake | 0 bits | 0 | | every corner | CI 1a6e9c0 |
-| Wake, EN rise to the amplifier's reference within 2 mV | at most 80 ns | 63.1 ns | 16.9 ns | ss_cold | CI 1a6e9c0 |
-| Wordline low before PRE_B falls | at least 0 ns | 0.380 ns | 0.380 ns | ff_hot, 1.0 V, least of 10 runs | CI 1a6e9c0 |
-| Write wordline low before WEN falls | at least 0 ns | 0.383 ns | 0.383 ns | ff_hot, 1.0 V, least of 10 runs | CI 1a6e9c0 |
-| Model against transistors, each side | at most 10 mV | 7.5 mV | 2.5 mV | tt, 1.0 V (3.8 mV at 0.8 V) | CI 1a6e9c0 |
-| Sense offset sigma, 16 amplifiers | at most 8 mV | 7.29 mV | 0.71 mV | tt, 0.8 V | CI 1a6e9c0 |
-| Trim FSM bench failures | 0 cases | 0 of 20 | | | CI 1a6e9c0 |
-| Trim FSM unknown outputs after reset | 0 bits | 0 | | | CI 1a6e9c0 |
-| Trim FSM routing violations | 0 | 0 | | | CI 1a6e9c0 |
-| Trim FSM setup slack, 5% derate | at least 0 ns | 5.30 ns | 5.30 ns | slow Liberty, 10 ns clock | CI 1a6e9c0 |
-| Trim FSM hold slack, 5% derate | at least 0 ns | 0.187 ns | 0.187 ns | fast Liberty | CI 1a6e9c0 |
+| Pattern written and read, typical | 0 bits | 0 | | tt, 0.8 V | CI 2644bd2 |
+| Pattern written and read, every corner | 0 bits | 0 in 10 runs | | every corner at 0.8 and 1.0 V | CI 2644bd2 |
+| Read access, 0.8 V | at most 15 ns | 8.63 ns | 6.37 ns | ss_cold | CI 2644bd2 |
+| Read window above the reference, 85 C | at least 50 mV | 192 mV | 142 mV | ff_hot, 0.8 V, 20 samples | CI 2644bd2 |
+| Read window below the reference, 85 C | at least 50 mV | 215 mV | 165 mV | ss_cold, 0.8 V, 20 samples | CI 2644bd2 |
+| Read window above the reference, 0 C | at least 50 mV | 200 mV | 150 mV | sf_cold, 0.8 V, 10 samples | CI 2644bd2 |
+| Read window below the reference, 0 C | at least 50 mV | 142 mV | 92 mV | ss_cold, 0.8 V, 10 samples | CI 2644bd2 |
+| '1' bitline above the amplifier's reference at sense, 85 C | at least 50 mV | 223 mV | 173 mV | ff_hot, 0.8 V, least of 20 | CI 2644bd2 |
+| Amplifier's reference above the '0' bitline at sense, 85 C | at least 50 mV | 153 mV | 103 mV | sf_cold, 0.8 V, least of 20 | CI 2644bd2 |
+| '1' gap at sense, 0 C | at least 50 mV | 227 mV | 177 mV | sf_cold, 0.8 V, least of 10 | CI 2644bd2 |
+| '0' gap at sense, 0 C | at least 50 mV | 170 mV | 120 mV | sf_cold, 0.8 V, least of 10 | CI 2644bd2 |
+| Untrimmed window above the mid code (stretch) | at least 30 mV | 220 mV | 190 mV | sf_cold, 0.8 V | CI 2644bd2 |
+| Untrimmed window below the mid code (stretch) | at least 30 mV | 265 mV | 235 mV | ss_cold, 0.8 V | CI 2644bd2 |
+| Read voltage noise margin (RVNM) | at least 100 mV | 315 mV | 215 mV | fs_hot, 0.8 V, 40 samples | CI 2644bd2 |
+| Write current noise margin (WINM) | at least 0 uA | 4.82 uA | 4.82 uA | ss_cold, 0.8 V, 40 samples | CI 2644bd2 |
+| WINM, typical mean | at least 0 uA | 12.6 uA | 12.6 uA | tt, 0.8 V | CI 2644bd2 |
+| Read current noise margin, RINM (stretch) | at least 0 uA | 6.70 uA | 6.70 uA | ss_cold, 0.8 V, 40 samples | CI 2644bd2 |
+| RINM, typical mean (stretch) | at least 0 uA | 18.1 uA | 18.1 uA | tt, 0.8 V | CI 2644bd2 |
+| Standby current | at most 100 nA | 38.4 nA | 61.6 nA | tt, 0.8 V, 27 C | CI 2644bd2 |
+| Retention through standby and wake | 0 bits | 0 | | every corner | CI 2644bd2 |
+| Wake, EN rise to the amplifier's reference within 2 mV | at most 80 ns | 63.1 ns | 16.9 ns | ss_cold | CI 2644bd2 |
+| Wordline low before PRE_B falls | at least 0 ns | 0.380 ns | 0.380 ns | ff_hot, 1.0 V, least of 10 runs | CI 2644bd2 |
+| Write wordline low before WEN falls | at least 0 ns | 0.383 ns | 0.383 ns | ff_hot, 1.0 V, least of 10 runs | CI 2644bd2 |
+| Model against transistors, each side | at most 10 mV | 7.5 mV | 2.5 mV | tt, 1.0 V (3.8 mV at 0.8 V) | CI 2644bd2 |
+| Sense offset sigma, 16 amplifiers | at most 8 mV | 7.29 mV | 0.71 mV | tt, 0.8 V | CI 2644bd2 |
+| Trim FSM bench failures | 0 cases | 0 of 20 | | | CI 2644bd2 |
+| Trim FSM unknown outputs after reset | 0 bits | 0 | | | CI 2644bd2 |
+| Trim FSM routing violations | 0 | 0 | | | CI 2644bd2 |
+| Trim FSM setup slack, 5% derate | at least 0 ns | 5.30 ns | 5.30 ns | slow Liberty, 10 ns clock | CI 2644bd2 |
+| Trim FSM hold slack, 5% derate | at least 0 ns | 0.187 ns | 0.187 ns | fast Liberty | CI 2644bd2 |
 | Column alone, both values in two rows | 0 bits | 0 | | tt, ss_cold, ff_hot, extracted | column |
 
 The trim passes every code at every corner, so it stores code 3 on every die
@@ -113,18 +113,18 @@ sample. The plot below shows the model as it stands.
 
 ## Plots
 
-The N-curves of one cell at tt, 0.8 V, 27 C (sample 1 of the CI 1a6e9c0 run).
+The N-curves of one cell at tt, 0.8 V, 27 C (sample 1 of the CI 2644bd2 run).
 The read curve's middle crossing lies far from both stable points, and the
 write curve crosses zero once, so the write wins.
 
 ![N-curves](ncurves.png)
 
 The read window on each side of the trimmed reference at every corner, both
-supplies, 85 C and 0 C (CI 1a6e9c0).
+supplies, 85 C and 0 C (CI 2644bd2).
 
 ![Read window](window.png)
 
-Read access over the corners at 0.8 and 1.0 V (CI 1a6e9c0).
+Read access over the corners at 0.8 and 1.0 V (CI 2644bd2).
 
 ![Access time](access.png)
 

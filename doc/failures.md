@@ -726,17 +726,13 @@ Measured on 2026-12-27 against the decks of the CI run of commit dd67e97:
   791 accepted time points against 1,547 and 10.9 against 14.3 s, on its '0'
   deck 9.0 against 12.7 s of analysis, and every step read as before. The
   21 window samples at tt, 85 C, 0.8 V then gave the same gaps and margins,
-  to 0.01 mV, as in that CI run. The margin decks of the window, trim and
-  model benches now replay through such sources. The replays had been
-  thinned to 2 mV only to spend fewer breakpoints, so after the CI run of
-  commit 1a6e9c0 they went back to the 0.2 mV of the model bench's: the 31
-  window samples at tt, 0.8 V gave the same gaps and margins either way, and
-  their margin searches took about 3% longer, beside a run of the same
-  samples at 2 mV.
-- The model's decision decks keep their PWL knots. Their first transient is
-  where the kick and the decision instant are read, and with the behavioural
+  to 0.01 mV, as in that CI run. Commit 1a6e9c0 replayed the margin decks
+  of the window, trim and model benches through such sources. The model's
+  decision decks kept their PWL knots, since their first transient is where
+  the kick and the decision instant are read, and with the behavioural
   replay k_kick came out 3.56 mV against 4.16 mV in a run with a 2 ps step
-  limit (4.11 mV with the PWL knots).
+  limit (4.11 mV with the PWL knots). This lever was withdrawn after one
+  margin search stopped (below).
 - The offset deck stepped one input difference for all 16 copies, 61
   transients of 5.6 ns, and took 152 s of the model bench's 4.7 min. Each
   copy now has its own source, and after both ends of the reach each step
@@ -772,6 +768,33 @@ out the same. This fifth attempt misses the 60 min by 2 min and keeps
 within the 80 min allowed after three attempts; scaled to the slowest of the
 runs before, it would take an estimated 75 min. The macro runs are 46% of
 the CPU time, and what is left there is the devices' own load.
+
+**A replay without breakpoints stopped a margin search.** In the CI run of
+commit 765e096, whose replays kept 0.2 mV knots in place of 2 mV, the '1'
+margin search of fs_hot, 85 C, 1.0 V, sample 5 stopped in its seventh step
+(offset 326.94 mV, between a right read at 323.19 and a wrong one at 330.69)
+with 'timestep too small' at 3.93 ns, on node xref.enb. The step before had
+been 0.5 ns long, the deck's step limit, and the next one ran into the edge
+of the replayed replica read wordline (RREP), which no breakpoint announced.
+Its Newton iterations failed at every shorter step down to 6e-22 s. The same
+step run alone from a fresh start ran through, so the stop depends on the
+iterate each step starts from, which is the hazard that the kit's PSP103
+without Newton limiting leaves open (see Benches). Cause: no breakpoint at
+the replayed edges, so the solver meets an edge with a step sized for the
+idle stretch before it. Fix: the replays are PWL knots again, each a
+breakpoint, thinned to 2 mV as before; with them the same search ran
+through, its first six steps reading as in the stopped run (signoff sim at
+fs_hot, 1.0 V, samples 1 to 5, commit 2644bd2). The breakpoints cost the margin steps half their time points, and
+that time is back in the CI.
+
+The fresh-clone `.ci/run` of commit 2644bd2, with PWL replays and the
+halving offset deck, passed in 80 min for `make test` (4,854 s, 80.9 min, in
+all) and 609 CPU-minutes: macro runs 25.2 to 28.4 min (269 CPU-minutes, the
+same decks that took 213 in the run of commit 1a6e9c0), window samples
+1.03 min (272), standby 53, model 5, faults 184 s at the end. Every figure
+came out as in the run of commit dd67e97 but the offset sigma (7.293 mV).
+This run is over the 80 min allowed by 0.9 min, on a day when this machine
+ran the same macro decks 26% slower than on the day of the 62 min run.
 
 **No progress from ngspice under signoff.** The first progress report read
 ngspice's own time report ('Reference value', every quarter second on

@@ -52,7 +52,7 @@ The whole search takes 54 cycles from the `start` edge to `done`, 2.16 us at
 | No code passes, only one passes, the passing codes have a gap, or the re-read fails | `done` = 1, `fail` = 1, TRIM = 0 | Reject the die |
 | `done` not high 60 cycles after `start` | | Reject the die (tester time-out) |
 
-In the CI run of commit 1a6e9c0 (README) every code passed at every corner
+In the CI run of commit 2644bd2 (README) every code passed at every corner
 in the trims of all 250 window samples and all ten macro runs, on the
 extracted column (105 and five trims, since the runs of one die share its
 trim, as production trims each die once), so the FSM picks code 3, the
