@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Gulf read-error model bench"""
+import json
 import re
 import sys
 from pathlib import Path
@@ -335,27 +336,14 @@ def main():
     one, margin_one = decide_column(header, netlist, vdd, folder, found, timing, 1, settled[code], port)
     zero, margin_zero = decide_column(header, netlist, vdd, folder, found, timing, 0, settled[code], port)
     v_rbl0 = waves.level_at(zero["time"], zero["rbl"], zero["sense"])
-    i_read = c_rbl * (vdd - v_rbl0) / timing["t_read"]
-    k_kick = differential_kick(one, model.LEAKING_CELLS * blocks["i_leak"] / c_rbl)
-    # VREF at sense time: the 16 amplifiers' inputs follow their falling bitlines and pull it down
     vref_zero = waves.level_at(zero["time"], zero["vref"], zero["sense"])
     vref_one = waves.level_at(one["time"], one["vref"], one["sense"])
-    edge_zero = vref_zero - margin_zero
-    t_decide = zero_decision_time(zero, edge_zero)
-    e_zero = edge_zero - v_rbl0
-    k_ref = settled[code] - vref_zero
-    # the '1' read's reference differs from the '0' read's; its edge is referred to the model's
-    sag_one = vref_zero - vref_one
-    v_rbl1 = vdd - model.LEAKING_CELLS * blocks["i_leak"] * timing["t_leak"] / c_rbl
-    edge_one = vref_one + margin_one + sag_one
-    e_one = v_rbl1 - k_kick - edge_one
+    t_decide = zero_decision_time(zero, vref_zero - margin_zero)
     print(f"column_margin_high_mv = {margin_one * 1e3:.3f}")
     print(f"column_margin_low_mv = {margin_zero * 1e3:.3f}")
     print(f"rbl_one_sense_v = {waves.level_at(one['time'], one['rbl'], one['sense']):.5f}")
-    print(f"reference_sag_one_mv = {sag_one * 1e3:.3f}")
+    print(f"reference_sag_one_mv = {(vref_zero - vref_one) * 1e3:.3f}")
     print(f"slice_k_ref_mv = {(settled[code] - timing['vref_0']) * 1e3:.3f}")
-    if t_decide > 0:
-        print(f"i_decide_ua = {-c_rbl * e_zero / t_decide * 1e6:.4f}")
 
     # spreads: read current and sense offset over copies, noise from .noise
     print(f"model: read current and sense offset over {COPIES} copies", flush=True)
@@ -376,12 +364,48 @@ def main():
     if "input_noise" not in noise or not np.isfinite(noise["input_noise"]):
         raise sim.SimulationError("model_noise: no input-referred noise")
 
-    parameters = model.Parameters(
-        vdd=vdd, c_rbl=c_rbl, i_read=i_read, i_leak=blocks["i_leak"], t_read=timing["t_read"],
-        t_leak=timing["t_leak"], k_kick=k_kick, k_ref=k_ref, sigma_os=sigma_os,
-        sigma_n=noise["input_noise"], sigma_i=sigma_i, e_zero=e_zero,
-        e_one=e_one, ratios=tuple(level / vdd for level in settled), t_decide=t_decide)
+    time, sense, decided = one["time"], one["sense"], one["decided"]
+    figures = {
+        "vdd": vdd, "code": code, "settled": settled,
+        "read_port": {"i_leak": blocks["i_leak"], "capacitance": {"rbl": [vdd], "farads": [c_rbl]},
+                      "current": {"rbl": [vdd / 2], "rwl": [vdd], "amps": [[-float(np.mean(currents))]]}},
+        "timing": {"t_read": timing["t_read"], "t_leak": timing["t_leak"]},
+        "decision": {"v_rbl0": v_rbl0, "vref_zero": vref_zero, "vref_one": vref_one, "margin_zero": margin_zero,
+                     "margin_one": margin_one, "t_decide": t_decide,
+                     "kick_drop": (waves.level_at(time, one["rbl"], sense) - waves.level_at(time, one["rbl"], decided))
+                     - (waves.level_at(time, one["ini"], sense) - waves.level_at(time, one["ini"], decided)),
+                     "kick_span": decided - sense},
+        "spread": {"sigma_os": sigma_os, "sigma_n": noise["input_noise"], "sigma_i": sigma_i}}
+    (folder / "model_figures.json").write_text(json.dumps(figures, indent=1) + "\n")
+    parameters = derive(figures)
+    if t_decide > 0:
+        print(f"i_decide_ua = {-parameters.c_rbl * parameters.e_zero / t_decide * 1e6:.4f}")
     report(parameters, code, found["margins"])
+
+
+def derive(figures):
+    """The model's parameters from the figures of the bench's decks."""
+    vdd, code, settled = figures["vdd"], figures["code"], figures["settled"]
+    port, timing, decision, spread = (figures[name] for name in ("read_port", "timing", "decision", "spread"))
+    c_rbl = port["capacitance"]["farads"][-1]
+    i_leak = port["i_leak"]
+    v_rbl0 = decision["v_rbl0"]
+    i_read = c_rbl * (vdd - v_rbl0) / timing["t_read"]
+    k_kick = decision["kick_drop"] - model.LEAKING_CELLS * i_leak / c_rbl * decision["kick_span"]
+    vref_zero, vref_one = decision["vref_zero"], decision["vref_one"]
+    edge_zero = vref_zero - decision["margin_zero"]
+    e_zero = edge_zero - v_rbl0
+    k_ref = settled[code] - vref_zero
+    # the '1' read's reference differs from the '0' read's; its edge is referred to the model's
+    sag_one = vref_zero - vref_one
+    v_rbl1 = vdd - model.LEAKING_CELLS * i_leak * timing["t_leak"] / c_rbl
+    edge_one = vref_one + decision["margin_one"] + sag_one
+    e_one = v_rbl1 - k_kick - edge_one
+    return model.Parameters(
+        vdd=vdd, c_rbl=c_rbl, i_read=i_read, i_leak=i_leak, t_read=timing["t_read"], t_leak=timing["t_leak"],
+        k_kick=k_kick, k_ref=k_ref, sigma_os=spread["sigma_os"], sigma_n=spread["sigma_n"],
+        sigma_i=spread["sigma_i"], e_zero=e_zero, e_one=e_one, ratios=tuple(level / vdd for level in settled),
+        t_decide=decision["t_decide"])
 
 
 def copy_offsets(values, vdd):

@@ -1,5 +1,7 @@
+import copy
 import dataclasses
 import importlib.util
+import json
 import math
 import os
 
@@ -168,6 +170,55 @@ def test_no_such_code_fails():
 def test_garbled_transistor_window_fails():
     with pytest.raises(model.ModelError):
         model.agreement(parameters(), 4, float("nan"), 0.04)
+
+
+# --- parameters from the bench's deck figures -----------------------------------------
+
+# the figures of a model bench run at tt, 0.8 V, code 3
+FIGURES = os.path.join(ROOT, "tests", "cases", "model", "figures_tt_0v8.json")
+# each block figure moved, where it sits among the read port's figures, and by how much
+MOVES = {"c_rbl": ("capacitance", "farads", 1.5), "i_read": ("current", "amps", 1.5), "i_leak": (None, "i_leak", 1000.0)}
+
+
+def moved(figures, name):
+    """The figures with one read-port figure scaled."""
+    group, key, factor = MOVES[name]
+    changed = copy.deepcopy(figures)
+    port = changed["read_port"] if group is None else changed["read_port"][group]
+    port[key] = np.multiply(port[key], factor).tolist()
+    return changed
+
+
+@pytest.mark.parametrize("name", sorted(MOVES))
+def test_windows_move_with_the_read_port_figures(name):
+    bench = load_bench()
+    with open(FIGURES) as handle:
+        figures = json.load(handle)
+    code = figures["code"]
+    base = bench.derive(figures)
+    after = bench.derive(moved(figures, name))
+
+    # the amplifier's, the reference's and the timing's parameters stay where their decks put them
+    for kept in ("e_zero", "e_one", "k_kick", "k_ref", "t_read", "t_leak", "ratios"):
+        assert getattr(after, kept) == pytest.approx(getattr(base, kept), abs=1e-12), kept
+
+    # each window moves with its bitline's level at sense time
+    (zero, one, _), (zero_after, one_after, _) = model.levels(base, code), model.levels(after, code)
+    (high, low), (high_after, low_after) = model.windows(base, code), model.windows(after, code)
+    assert low_after - low == pytest.approx(zero - zero_after, abs=1e-9)
+    assert high_after - high == pytest.approx(one_after - one, abs=1e-9)
+
+    # and the levels move as C_RBL, the read current and the leakage say
+    swing = (base.vdd - zero, base.vdd - zero_after)
+    if name == "c_rbl":
+        # a third less for a current that holds, a little less than that where it falls with RBL
+        assert 0.6 < swing[1] / swing[0] < 0.9
+    elif name == "i_read":
+        assert 1.1 < swing[1] / swing[0] < 1.5
+    else:
+        droop = model.LEAKING_CELLS * 999 * base.i_leak * base.t_leak / base.c_rbl
+        assert droop > 1e-3
+        assert one - one_after == pytest.approx(droop, rel=1e-3)
 
 
 # --- bench measurements ---------------------------------------------------------------
