@@ -9,10 +9,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gulf import column_slice, model, sim, stimulus, waves, wires  # noqa: E402
+from gulf import column_slice, model, sim, stimulus, waves  # noqa: E402
 
 ONE_ROW = 8
 ZERO_ROW = 7
+ROWS = column_slice.ROWS
 COPIES = 16
 # each copy's own input difference halved from the reach down to the resolution, all copies in one
 # transient a step; the reach leaves a faulty amplifier's offset still measured
@@ -20,13 +21,21 @@ OFFSET_REACH = 0.12
 OFFSET_RESOLUTION = 0.002
 OFFSET_HALVINGS = int(np.ceil(np.log2(2 * OFFSET_REACH / OFFSET_RESOLUTION)))
 AC_HZ = 1e6
-BIAS_OHMS = 1e6
 SAE_EDGE_NS = 0.1
 # near its offset the amplifier resolves slowly, so each step runs long
 OFFSET_SETTLE_NS = 5
 SAE_OHMS = 200
-# the column's edges replayed from this long before the earlier of precharge release and wordline rise
-REPLAY_LEAD_NS = 0.3
+# the read port's law on RBL levels this far apart, up past VDD where the precharge's release leaves RBL,
+# and on RWL levels a twentieth of VDD apart; a grid twice as fine moved the '0' level by 0.1 mV
+LAW_RBL_STEP = 0.05
+LAW_RWL_STEPS = 20
+# the '0' bitline is stepped from this long before the earlier of precharge release and wordline rise
+LEAD_NS = 0.3
+# an amplifier deck's step costs a fraction of a slice margin step, so it searches four times finer
+AMPLIFIER_RESOLUTION = 0.001
+# what the timing deck saves: the nets the idle column and the amplifier decks replay, and VREF
+TIMING_NETS = ["SAE", "VREF", "PRE_B", f"RWL{ONE_ROW}", f"RWL{ZERO_ROW}"]
+PATTERN = {row: int(row == ONE_ROW) for row in range(ROWS)}
 
 
 def decision_saves(extracted):
@@ -50,22 +59,75 @@ def mismatch_header(header):
     return text
 
 
+def rbl_levels(vdd):
+    """RBL levels of the read port's law and capacitance, from 0 to a step past VDD."""
+    return [round(index * LAW_RBL_STEP, 4) for index in range(int(round(vdd / LAW_RBL_STEP)) + 2)]
+
+
+def rwl_levels(vdd):
+    """RWL levels of the read port's law, from 0 to VDD."""
+    return [vdd * index / LAW_RWL_STEPS for index in range(LAW_RWL_STEPS + 1)]
+
+
+def pattern_lines(pattern, vdd, extracted, kind=".ic"):
+    """Each cell of the column set to its bit."""
+    return [f"{kind} v({column_slice.cell_node(row, 'q', extracted)})={pattern[row] * vdd} "
+            f"v({column_slice.cell_node(row, 'qb', extracted)})={(1 - pattern[row]) * vdd}" for row in range(ROWS)]
+
+
 def read_port_deck(header, netlist, vdd, vref):
-    """One cell's leakage with its read wordline low, and the column's RBL capacitance."""
-    wordlines = " ".join(["0"] * (2 * column_slice.ROWS))
+    """One cell's leakage, and the drawn column's RBL capacitance and read current against RBL's level.
+
+    The column holds the read's pattern with precharge and SAE off. The capacitance is an ac at each
+    RBL level with every wordline low; the read current is a DC sweep of RBL and the '0' row's read
+    wordline, so the other cells' leakage is in it too.
+    """
+    extracted = sim.column_extracted(netlist)
+    wordlines = ["0"] * (2 * ROWS)
+    wordlines[ROWS + ZERO_ROW] = "RWLC"
+    levels, gates = rbl_levels(vdd), rwl_levels(vdd)
     lines = ["* gulf model: read port and RBL", header.rstrip(), f".include {netlist}",
              *sim.level_includes(netlist, "gulf_column"), "vdd VDD 0 dc {vdd}",
-             # a cell holding 0: its read stack is on
-             "xbc 0 RWLC VDD VDD RBLC VDD 0 gulf_bitcell", f"vrwl RWLC 0 dc {vdd}", f"vrbl RBLC 0 dc {vdd}",
+             # a lone cell holding 0, its read wordline low: one cell's leakage onto a high RBL
+             "xbc 0 0 VDD VDD RBLB VDD 0 gulf_bitcell", f"vrblb RBLB 0 dc {vdd}",
              f".nodeset v(xbc.q)=0 v(xbc.qb)={vdd}",
-             # the column between reads: wordlines low, precharge and SAE off
-             f"xcol {wordlines} VDD 0 0 0 VREFC QC VDD 0 gulf_column", f"vref VREFC 0 dc {vref:.5f}",
-             f"rbias VDD xcol.rbl {BIAS_OHMS:.0f}", "iac 0 xcol.rbl dc 0 ac 1",
-             ".control", "alter vrwl dc = 0", "op", "let ileak = -i(vrbl)", "echo i_leak = $&ileak",
-             f"ac lin 1 {AC_HZ:.0f} {AC_HZ:.0f}", "let admittance = 1 / v(xcol.rbl)",
-             f"let crbl = imag(admittance) / (2 * pi * {AC_HZ:.0f})", "echo c_rbl = $&crbl",
-             "echo gulf_done", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+             f"xcol {' '.join(wordlines)} VDD 0 0 0 VREFC QC VDD 0 gulf_column", f"cq QC 0 {Q_LOAD_FF}f",
+             f"vref VREFC 0 dc {vref:.5f}", "vrwl RWLC 0 dc 0", f"vrbl xcol.rbl 0 dc {vdd} ac 1",
+             *pattern_lines(PATTERN, vdd, extracted, ".nodeset")]
+    control = [".control", "op", "let ileak = -i(vrblb)", "echo i_leak = $&ileak"]
+    for index, level in enumerate(levels):
+        control += [f"alter vrbl dc = {level:.4f}", f"ac lin 1 {AC_HZ:.0f} {AC_HZ:.0f}",
+                    f"let crbl = -imag(i(vrbl)) / (2 * pi * {AC_HZ:.0f})", f"echo c_rbl{index} = $&crbl"]
+    control += ["set wr_singlescale", "set wr_vecnames",
+                f"dc vrbl 0 {levels[-1]:.4f} {LAW_RBL_STEP:.4f} vrwl 0 {gates[-1]:.4f} {gates[1]:.5f}",
+                "wrdata model_read_law.txt i(vrbl)", "echo gulf_done", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def read_port(text, table, vdd):
+    """i_leak, RBL's capacitance at each level and the read current on the RBL and RWL grid, from the read port deck.
+
+    The sweep's current flows out of RBL into the source, so it is taken with its sign turned.
+    """
+    found = sim.values(text)
+    levels, gates = rbl_levels(vdd), rwl_levels(vdd)
+    names = ["i_leak"] + [f"c_rbl{index}" for index in range(len(levels))]
+    missing = [name for name in names if name not in found or not np.isfinite(found[name])]
+    if missing:
+        raise sim.SimulationError(f"model_read_port: {', '.join(missing)} not measured")
+    farads = [found[f"c_rbl{index}"] for index in range(len(levels))]
+    if not all(value > 0 for value in farads):
+        raise sim.SimulationError(f"model_read_port: RBL capacitance not positive at every level: {farads}")
+    column = sim.columns(table, ["v-sweep", "i(vrbl)"])
+    swept, current = column["v-sweep"], column["i(vrbl)"]
+    if len(swept) != len(levels) * len(gates):
+        raise sim.SimulationError(f"model_read_port: the sweep holds {len(swept)} points, not "
+                                  f"{len(levels)} RBL levels at each of {len(gates)} RWL levels")
+    if np.max(np.abs(swept - np.tile(levels, len(gates)))) > 1e-6:
+        raise sim.SimulationError("model_read_port: the sweep's RBL levels are not the deck's")
+    amps = (-current).reshape(len(gates), len(levels))
+    return {"i_leak": found["i_leak"], "capacitance": {"rbl": levels, "farads": farads},
+            "current": {"rbl": levels, "rwl": gates, "amps": amps.tolist()}}
 
 
 def read_current_deck(header, netlist, vdd):
@@ -131,59 +193,89 @@ def replayed(table, nets, start, stop):
     return knots
 
 
-def reference_port_deck(header, netlist, vdd, code):
-    """The reference alone at a code: its Thevenin resistance and hold capacitance at VREF, from its operating point."""
-    lines = ["* gulf model: reference port", header.rstrip(), f".include {netlist}", "vdd VDD 0 dc {vdd}",
-             column_slice.REFERENCE, f"ven ren_src 0 dc {vdd}",
-             f"ren ren_src REF_EN {stimulus.PIN_OHMS}", *column_slice.trim_sources(code, vdd),
-             "iac 0 VREF dc 0 ac 1", ".control", "op", f"ac lin 1 {AC_HZ:.0f} {AC_HZ:.0f}",
-             "let admittance = 1 / v(vref)", "let rthev = 1 / real(admittance)",
-             f"let chold = imag(admittance) / (2 * pi * {AC_HZ:.0f})", "echo r_thev = $&rthev",
-             "echo c_hold = $&chold", "echo gulf_done", ".endc", ".end"]
+def timing_deck(header, netlist, cycles, code, vdd, vref, nodesets):
+    """The slice with RBL held at VDD by a source, so that no read develops: control, decoder, sense delay
+    and reference run on their real loads, the column's and the other 15 amplifiers' among them."""
+    saves = [f"v({net.lower()})" for net in TIMING_NETS]
+    return column_slice.deck(header, netlist, cycles, PATTERN, code, vdd, vref, saves,
+                             [f"wrdata model_timing.txt {' '.join(saves)}"], nodesets=nodesets,
+                             extra=[f"vhold xcol.rbl 0 dc {vdd}"])
+
+
+def read_timing(table, cycles, vdd):
+    """Each read's instants in the timing deck and VREF at its sense time, keyed by the bit read.
+
+    The branch is taken just before SAE starts to rise, the sense time at SAE's 50% point, and the
+    decision where the slice judges Q, just after SAE has fallen through a tenth of VDD.
+    """
+    column = sim.columns(table, ["time"] + [f"v({net.lower()})" for net in TIMING_NETS])
+    time, sae = column["time"], column["v(sae)"]
+    found = {}
+    for index, cycle, start, end in column_slice.read_windows(cycles):
+        rise = waves.crossing(time, sae, 0.02 * vdd, True, start, end)
+        sense = waves.crossing(time, sae, vdd / 2, True, start, end)
+        closed = None if sense is None else \
+            waves.crossing(time, sae, column_slice.RAIL_FRACTION * vdd, False, sense, end)
+        wordline = waves.crossing(time, column[f"v(rwl{cycle.row})"], vdd / 2, True, start, end)
+        release = waves.crossing(time, column["v(pre_b)"], vdd / 2, True, start, end)
+        if None in (rise, sense, closed, wordline, release):
+            raise sim.SimulationError(f"model_timing: cycle {index}: RWL{cycle.row}, PRE_B or SAE misses an edge")
+        found[int(cycle.row == ONE_ROW)] = {
+            "start": start, "end": end, "release": release, "wordline": wordline,
+            "branch": rise - column_slice.BRANCH_LEAD_NS * 1e-9, "sense": sense,
+            "decision": closed + column_slice.JUDGE_LAG_NS * 1e-9, "vref": waves.level_at(time, column["v(vref)"], sense)}
+    if set(found) != {0, 1}:
+        raise sim.SimulationError("model_timing: not one read of each bit")
+    return found
+
+
+def idle_deck(header, netlist, vdd, vref, knots, stop):
+    """The drawn column alone with every cell holding 1, precharge and the two read wordlines replayed from
+    the timing deck, SAE low: RBL with no cell reading and no amplifier deciding."""
+    extracted = sim.column_extracted(netlist)
+    wordlines = ["0"] * ROWS + [f"RWL{row}" if row in (ONE_ROW, ZERO_ROW) else "0" for row in range(ROWS)]
+    lines = ["* gulf model: idle column", header.rstrip(), f".include {netlist}",
+             *sim.level_includes(netlist, "gulf_column"), "vdd VDD 0 dc {vdd}",
+             f"xcol {' '.join(wordlines)} PRE_B 0 0 0 VREFC QC VDD 0 gulf_column", f"cq QC 0 {Q_LOAD_FF}f",
+             f"vref VREFC 0 dc {vref:.5f}"]
+    for net, (times, values) in knots.items():
+        lines += column_slice.replay_source(net, times, values)
+    lines += pattern_lines({row: 1 for row in range(ROWS)}, vdd, extracted)
+    lines += [f".ic v(xcol.rbl)={vdd} v(xcol.wbl)={vdd} v(xcol.wblb)={vdd}", ".control", "save v(xcol.rbl)",
+              "set wr_singlescale", "set wr_vecnames", f"tran 0.05n {stop * 1e9:.3f}n 0 {stimulus.STEP_LIMIT_NS}n",
+              "wrdata model_idle.txt v(xcol.rbl)", "echo gulf_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def reference_environment(netlist, vdd, row, level, port):
-    """VREF as the read sees it: the string's Thevenin source at the trimmed code, its hold capacitance and
-    the wire, and the other 15 amplifiers on VREF reading their stand-in bitline, so that they kick together.
+def amplifier_deck(header, netlist, vdd, bit, level, law, knots, stop, estimate):
+    """The drawn column's amplifier deciding a bitline that the model drives, its offset searched.
+
+    Every wordline is low, so no cell reads. RBL starts at the model's level at the branch, on the
+    column's own capacitance; on a '0' read a current source on RBL draws the read port's DC current at
+    RBL's level. SAE and VREF replay the timing deck. As in the slice's margin decks, INI has no
+    initial condition, so each step's operating point settles it through the isolating resistor to
+    VREF less the offset. The first transient, at no offset, writes the waves; the output latch
+    starts against the bit, so a read that does not decide fails.
     """
-    idle = {f"rwl{index}": "0" for index in range(column_slice.ROWS) if index != row}
-    others = [" ".join(idle.get(word.lower(), word) for word in line.split())
-              for line in column_slice.load_bitline(column_slice.LOAD_PATTERN)]
-    return [*column_slice.load_amplifiers(netlist), f"vthev TAP 0 dc {level:.5f}",
-            f"rthev TAP VREF {port['r_thev']:.2f}", f"chold VREF 0 {port['c_hold']:.4e}",
-            f"cvref VREF 0 {wires.across_ff('VREF', column_slice.LOAD_COLUMNS)}f", "xsaload RBLX VREF SAE QX VDD 0 gulf_sa_load",
-            f"cqx QX 0 {column_slice.LOAD_COLUMNS * Q_LOAD_FF}f", *others, f".ic v(RBLX)={vdd}"]
-
-
-def decision_deck(header, netlist, vdd, pattern, row, knots, environment, stop, bit, estimate):
-    """One column and its amplifier reading one row, its edges replayed from the slice, on the reference
-    environment given; the series offset between VREF and the reference input searched until the read
-    goes wrong.
-
-    The first transient, at no offset, writes the waves the decision time is taken from. The output
-    latch starts against the bit, so a read that does not decide fails.
-    """
-    rwl = " ".join(f"RWL{index}" if index == row else "0" for index in range(column_slice.ROWS))
-    wwl = " ".join(["0"] * column_slice.ROWS)
     extracted = sim.column_extracted(netlist)
     saves = decision_saves(extracted)
-    lines = ["* gulf model: one column deciding", header.rstrip(), f".include {netlist}",
+    lines = ["* gulf model: the amplifier deciding", header.rstrip(), f".include {netlist}",
              *sim.level_includes(netlist, "gulf_column"), "vdd VDD 0 dc {vdd}",
-             f"xcol {wwl} {rwl} PRE_B WEN D_L0 SAE VREFC Q VDD 0 gulf_column", f"cq Q 0 {Q_LOAD_FF}f",
-             *environment, "voffset VREFC VREF dc 0",
-             f".ic v({column_slice.node('xsa.qi', extracted)})={(1 - bit) * vdd} "
-             f"v({column_slice.node('xsa.qbi', extracted)})={bit * vdd}"]
+             f"xcol {' '.join(['0'] * (2 * ROWS))} VDD 0 0 SAE VSENSE Q VDD 0 gulf_column", f"cq Q 0 {Q_LOAD_FF}f",
+             "voffset VSENSE VREF dc 0"]
     for net, (times, values) in knots.items():
         lines += column_slice.replay_source(net, times, values)
-    lines += [f".ic v({column_slice.cell_node(index, 'q', extracted)})={pattern[index] * vdd} "
-              f"v({column_slice.cell_node(index, 'qb', extracted)})={(1 - pattern[index]) * vdd}"
-              for index in range(column_slice.ROWS)]
-    lines.append(f".ic v(xcol.rbl)={vdd} v(xcol.wbl)={vdd} v(xcol.wblb)={vdd}")
-    search = column_slice.margin_search(stop, vdd, bit, estimate)
+    if law is not None:
+        points = ", ".join(f"{volts:.4f}, {amps:.5e}" for volts, amps in zip(*law))
+        lines.append(f"bread xcol.rbl 0 i = pwl(v(xcol.rbl), {points})")
+    lines += pattern_lines(PATTERN, vdd, extracted)
+    lines += [f".ic v(xcol.rbl)={level:.5f} v(xcol.wbl)={vdd} v(xcol.wblb)={vdd}",
+              f".ic v({column_slice.node('xsa.qi', extracted)})={(1 - bit) * vdd} "
+              f"v({column_slice.node('xsa.qbi', extracted)})={bit * vdd}"]
+    search = column_slice.margin_search(stop, vdd, bit, estimate, resolution=AMPLIFIER_RESOLUTION)
     control = [".control", f"save {' '.join(saves)}", "set wr_singlescale", "set wr_vecnames",
                f"tran 0.01n {(stop + 0.05e-9) * 1e9:.4f}n 0 0.05n",
-               f"wrdata model_decision_{bit}.txt {' '.join(saves)}"]
+               f"wrdata model_amplifier_{bit}.txt {' '.join(saves)}"]
     return "\n".join(lines + control + search[1:]) + "\n"
 
 
@@ -195,20 +287,20 @@ def decision_waves(table, vdd, extracted=False):
     time = column["time"]
     sense = waves.crossing(time, sae, vdd / 2, True, time[0])
     if sense is None:
-        raise sim.SimulationError("model_decision: SAE never rose")
+        raise sim.SimulationError("model_amplifier: SAE never rose")
     lower = np.minimum(op, on)
     decided = waves.crossing(time, lower, (1 - column_slice.RAIL_FRACTION) * vdd, False, sense)
     if decided is None:
-        raise sim.SimulationError("model_decision: the amplifier never moved")
+        raise sim.SimulationError("model_amplifier: the amplifier never moved")
     return {"time": time, "sense": sense, "decided": decided, "rbl": rbl, "ini": ini, "vref": vref}
 
 
-def differential_kick(found, leak_rate):
-    """k_kick: RBL's drop less INI's from sense time to the decision, the leakage's share taken out."""
+def differential_kick(found):
+    """The amplifier's kick on a '1' read: RBL's drop less INI's, from sense time to the decision."""
     time, sense, decided = found["time"], found["sense"], found["decided"]
     drop_rbl = waves.level_at(time, found["rbl"], sense) - waves.level_at(time, found["rbl"], decided)
     drop_ini = waves.level_at(time, found["ini"], sense) - waves.level_at(time, found["ini"], decided)
-    return drop_rbl - drop_ini - leak_rate * (decided - sense)
+    return drop_rbl - drop_ini
 
 
 def decision_time(found, edge):
@@ -219,11 +311,11 @@ def decision_time(found, edge):
     time, sense = found["time"], found["sense"]
     held = found["rbl"] - (found["ini"] - waves.level_at(time, found["ini"], sense))
     if not waves.level_at(time, held, sense) > edge:
-        raise sim.SimulationError(f"model_decision: RBL at sense time already lies under the '0' edge "
+        raise sim.SimulationError(f"model_amplifier: RBL at sense time already lies under the '0' edge "
                                   f"{edge:.4f} V")
     reached = waves.crossing(time, held, edge, False, sense)
     if reached is None:
-        raise sim.SimulationError(f"model_decision: RBL never falls to the '0' edge {edge:.4f} V")
+        raise sim.SimulationError(f"model_amplifier: RBL never falls to the '0' edge {edge:.4f} V")
     return reached - sense
 
 
@@ -248,48 +340,6 @@ def noise_deck(header, netlist, vdd, vref, bandwidth):
     return "\n".join(lines) + "\n"
 
 
-def slice_timing(found, vdd):
-    """t_read and t_leak to sense time, each read's window to replay and VREF at sense time, from the slice."""
-    column = sim.columns(found["table"], ["time", "v(sae)", "v(pre_b)", "v(vref)",
-                                          f"v(rwl{ONE_ROW})", f"v(rwl{ZERO_ROW})"])
-    time = column["time"]
-    figures = {}
-    for index, cycle, start, end in column_slice.read_windows(found["cycles"]):
-        read = found["one"] if cycle.row == ONE_ROW else found["zero"]
-        sense = read["sense_s"]
-        wordline = waves.crossing(time, column[f"v(rwl{cycle.row})"], vdd / 2, True, start, end)
-        release = waves.crossing(time, column["v(pre_b)"], vdd / 2, True, start, end)
-        if wordline is None or release is None:
-            raise sim.SimulationError(f"cycle {index}: RWL{cycle.row} never rose or precharge never released")
-        bit = int(cycle.row == ONE_ROW)
-        figures[f"window_{bit}"] = (max(start, min(wordline, release) - REPLAY_LEAD_NS * 1e-9),
-                                    read["decision_s"] + 0.1e-9)
-        figures[f"vref_{bit}"] = waves.level_at(time, column["v(vref)"], sense)
-        if bit:
-            figures["t_leak"] = sense - release
-        else:
-            figures["t_read"] = sense - wordline
-    return figures
-
-
-def decide_column(header, netlist, vdd, folder, found, timing, bit, level, port):
-    """One column deciding the slice's read of a bit on VREF's environment: waves at no offset, and the
-    margin of its reference."""
-    row = ONE_ROW if bit else ZERO_ROW
-    read = found["one"] if bit else found["zero"]
-    pattern = {index: int(index == ONE_ROW) for index in range(column_slice.ROWS)}
-    start, stop = timing[f"window_{bit}"]
-    knots = replayed(found["table"], [f"RWL{row}", "PRE_B", "WEN", "D_L0", "SAE"], start, stop)
-    estimate = read["gap_sense"] if bit else -read["gap_sense"]
-    name = f"model_decision_{bit}"
-    environment = reference_environment(netlist, vdd, row, level, port)
-    deck = decision_deck(header, netlist, vdd, pattern, row, knots, environment, read["decision_s"] - start, bit,
-                         estimate)
-    log = sim.run(deck, folder, name)
-    margin = column_slice.margin_from_log(log, bit, vdd, name)
-    return decision_waves(sim.read_table(Path(folder) / f"{name}.txt"), vdd, sim.column_extracted(netlist)), margin
-
-
 def main():
     env = sim.environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -297,8 +347,9 @@ def main():
     netlist = env["SIGNOFF_NETLIST"]
     vdd = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
+    extracted = sim.column_extracted(netlist)
 
-    # trim as production does, then read on transistors at the trimmed code
+    # trim as production does, then read on transistors at the trimmed code: the windows compared
     print(f"model: trimming at {column_slice.TRIM_VDD} V, {column_slice.TRIM_TEMP} C", flush=True)
     trimmed = column_slice.die_trim(header, netlist, folder)
     if trimmed["code"] is None:
@@ -308,42 +359,72 @@ def main():
     print(f"model: transistor reads of rows {ONE_ROW} and {ZERO_ROW} at {vdd} V, {temp} C", flush=True)
     found = column_slice.read_margins(header, netlist, vdd, folder, code, ONE_ROW, ZERO_ROW, "model")
     settled = found["settled"]
-    timing = slice_timing(found, vdd)
 
-    # read port, leakage and RBL capacitance
-    print("model: read port sweep, leakage and RBL capacitance", flush=True)
+    # the model's blocks from here on: none of their runs holds the read above
+    print("model: read port, leakage and RBL capacitance of the drawn column", flush=True)
     text = sim.run(read_port_deck(header, netlist, vdd, settled[code]), folder, "model_read_port")
-    blocks = sim.values(text)
-    for name in ("i_leak", "c_rbl"):
-        if name not in blocks:
-            raise sim.SimulationError(f"model_read_port: {name} not measured")
-    if not blocks["c_rbl"] > 0:
-        raise sim.SimulationError(f"model_read_port: RBL capacitance {blocks['c_rbl']} is not positive")
-    c_rbl = blocks["c_rbl"]
+    port = read_port(text, sim.read_table(folder / "model_read_law.txt"), vdd)
+    law = (port["current"]["rbl"], port["current"]["rwl"], port["current"]["amps"])
+    capacitance = (port["capacitance"]["rbl"], port["capacitance"]["farads"])
+    c_rbl = float(np.interp(vdd, *capacitance))
 
-    # VREF's environment: the string at the trimmed code seen from its tap
-    text = sim.run(reference_port_deck(header, netlist, vdd, code), folder, "model_reference_port")
-    port = sim.values(text)
-    for name in ("r_thev", "c_hold"):
-        if name not in port or not np.isfinite(port[name]) or not port[name] > 0:
-            raise sim.SimulationError(f"model_reference_port: {name} is not a positive number: {port.get(name)!r}")
-    print(f"r_thev_kohm = {port['r_thev'] / 1e3:.4f}")
-    print(f"c_hold_ff = {port['c_hold'] * 1e15:.3f}")
+    print("model: wordline and sense-delay timing with RBL held at VDD", flush=True)
+    cycles = column_slice.read_cycles([ONE_ROW, ZERO_ROW])
+    nodesets = column_slice.reference_nodesets(folder, "model_reference", code)
+    sim.run(timing_deck(header, netlist, cycles, code, vdd, settled[code], nodesets), folder, "model_timing")
+    timing_table = sim.read_table(folder / "model_timing.txt")
+    timing = read_timing(timing_table, cycles, vdd)
+    one, zero = timing[1], timing[0]
 
-    # one column deciding each read on that environment: levels at sense time, the '1' read's kick and
-    # offset, the '0' read's decision time
-    print("model: one column deciding the '1' and the '0' read", flush=True)
-    one, margin_one = decide_column(header, netlist, vdd, folder, found, timing, 1, settled[code], port)
-    zero, margin_zero = decide_column(header, netlist, vdd, folder, found, timing, 0, settled[code], port)
-    v_rbl0 = waves.level_at(zero["time"], zero["rbl"], zero["sense"])
-    vref_zero = waves.level_at(zero["time"], zero["vref"], zero["sense"])
-    vref_one = waves.level_at(one["time"], one["vref"], one["sense"])
-    t_decide = zero_decision_time(zero, vref_zero - margin_zero)
-    print(f"column_margin_high_mv = {margin_one * 1e3:.3f}")
-    print(f"column_margin_low_mv = {margin_zero * 1e3:.3f}")
-    print(f"rbl_one_sense_v = {waves.level_at(one['time'], one['rbl'], one['sense']):.5f}")
-    print(f"reference_sag_one_mv = {(vref_zero - vref_one) * 1e3:.3f}")
-    print(f"slice_k_ref_mv = {(settled[code] - timing['vref_0']) * 1e3:.3f}")
+    print("model: the column with no cell reading, its edges from the timing deck", flush=True)
+    stop = float(sim.columns(timing_table, ["time"])["time"][-1])
+    edges = replayed(timing_table, ["PRE_B", f"RWL{ONE_ROW}", f"RWL{ZERO_ROW}"], 0.0, stop)
+    sim.run(idle_deck(header, netlist, vdd, settled[code], edges, stop), folder, "model_idle")
+    idle_table = sim.read_table(folder / "model_idle.txt")
+    idle = sim.columns(idle_table, ["time", "v(xcol.rbl)"])
+
+    # the '0' bitline from the read port's law, from before its wordline rises to sense time
+    start = max(zero["start"], min(zero["wordline"], zero["release"]) - LEAD_NS * 1e-9)
+    rwl = replayed(timing_table, [f"RWL{ZERO_ROW}"], start, zero["sense"])[f"RWL{ZERO_ROW}"]
+    idle_zero = replayed(idle_table, ["xcol.rbl"], start, zero["sense"])["xcol.rbl"]
+    bitline = {"sense": zero["sense"] - start, "one": waves.level_at(idle["time"], idle["v(xcol.rbl)"], one["sense"]),
+               "rwl": {"time": rwl[0].tolist(), "volts": rwl[1].tolist()},
+               "idle": {"time": idle_zero[0].tolist(), "volts": idle_zero[1].tolist()}}
+    zero_branch, zero_sense = model.bitline([0.0, zero["branch"] - start, bitline["sense"]], idle_zero, rwl, law,
+                                            capacitance)[1:]
+    leak_rate = model.LEAKING_CELLS * port["i_leak"] / c_rbl
+    one_branch = waves.level_at(idle["time"], idle["v(xcol.rbl)"], one["branch"]) - \
+        leak_rate * (one["branch"] - one["release"])
+    one_sense = bitline["one"] - leak_rate * (one["sense"] - one["release"])
+    print(f"model_rbl_zero_v = {zero_sense:.5f}")
+    print(f"model_rbl_one_v = {one_sense:.5f}")
+    print(f"transistor_rbl_zero_v = {found['zero']['rbl']:.5f}")
+    print(f"transistor_rbl_one_v = {found['one']['rbl']:.5f}")
+
+    # the drawn amplifier deciding each bitline, SAE and VREF from the timing deck
+    amplifier = {}
+    for bit, level, sense_level in ((1, one_branch, one_sense), (0, zero_branch, zero_sense)):
+        read = timing[bit]
+        print(f"model: the amplifier deciding the model's '{bit}' bitline", flush=True)
+        knots = replayed(timing_table, ["SAE", "VREF"], read["branch"], read["decision"] + 0.1e-9)
+        row = None
+        if bit == 0:
+            wordline = sim.columns(timing_table, ["time", f"v(rwl{ZERO_ROW})"])
+            gate = waves.level_at(wordline["time"], wordline[f"v(rwl{ZERO_ROW})"], read["branch"])
+            # the column in the deck leaks as it does with its wordlines low; the source adds the read
+            row = (law[0], [model.read_current(law, volts, gate) - model.read_current(law, volts, 0.0)
+                            for volts in law[0]])
+        estimate = sense_level - read["vref"] if bit else read["vref"] - sense_level
+        name = f"model_amplifier_{bit}"
+        log = sim.run(amplifier_deck(header, netlist, vdd, bit, level, row, knots, read["decision"] - read["branch"],
+                                     estimate), folder, name)
+        margin = column_slice.margin_from_log(log, bit, vdd, name)
+        decided = decision_waves(sim.read_table(folder / f"{name}.txt"), vdd, extracted)
+        amplifier[bit] = {"margin": margin, "level": sense_level, "waves": decided}
+        print(f"amplifier_margin_{'high' if bit else 'low'}_mv = {margin * 1e3:.3f}")
+    decided_one, decided_zero = amplifier[1].pop("waves"), amplifier[0].pop("waves")
+    amplifier[1].update(kick_drop=differential_kick(decided_one), kick_span=decided_one["decided"] - decided_one["sense"])
+    amplifier[0]["t_decide"] = zero_decision_time(decided_zero, zero["vref"] - amplifier[0]["margin"])
 
     # spreads: read current and sense offset over copies, noise from .noise
     print(f"model: read current and sense offset over {COPIES} copies", flush=True)
@@ -357,55 +438,60 @@ def main():
     text = sim.run(offset_deck(header, netlist, vdd, settled[code], stop_ns, c_rbl), folder, "model_offset")
     offsets = copy_offsets(sim.values(text), vdd)
     sigma_os = float(np.std(offsets, ddof=1))
-    bandwidth = 1 / (2 * (one["decided"] - one["sense"]))
+    bandwidth = 1 / (2 * (decided_one["decided"] - decided_one["sense"]))
     print(f"model: sense noise is an estimate from .noise with the tail on, up to {bandwidth / 1e9:.2f} GHz", flush=True)
     text = sim.run(noise_deck(header, netlist, vdd, settled[code], bandwidth), folder, "model_noise")
     noise = sim.values(text)
     if "input_noise" not in noise or not np.isfinite(noise["input_noise"]):
         raise sim.SimulationError("model_noise: no input-referred noise")
 
-    time, sense, decided = one["time"], one["sense"], one["decided"]
-    figures = {
-        "vdd": vdd, "code": code, "settled": settled,
-        "read_port": {"i_leak": blocks["i_leak"], "capacitance": {"rbl": [vdd], "farads": [c_rbl]},
-                      "current": {"rbl": [vdd / 2], "rwl": [vdd], "amps": [[-float(np.mean(currents))]]}},
-        "timing": {"t_read": timing["t_read"], "t_leak": timing["t_leak"]},
-        "decision": {"v_rbl0": v_rbl0, "vref_zero": vref_zero, "vref_one": vref_one, "margin_zero": margin_zero,
-                     "margin_one": margin_one, "t_decide": t_decide,
-                     "kick_drop": (waves.level_at(time, one["rbl"], sense) - waves.level_at(time, one["rbl"], decided))
-                     - (waves.level_at(time, one["ini"], sense) - waves.level_at(time, one["ini"], decided)),
-                     "kick_span": decided - sense},
-        "spread": {"sigma_os": sigma_os, "sigma_n": noise["input_noise"], "sigma_i": sigma_i}}
+    figures = {"vdd": vdd, "code": code, "settled": settled, "read_port": port, "bitline": bitline,
+               "timing": {"t_read": zero["sense"] - zero["wordline"], "t_leak": one["sense"] - one["release"],
+                          "vref_zero": zero["vref"], "vref_one": one["vref"]},
+               "amplifier": {"one": amplifier[1], "zero": amplifier[0]},
+               "spread": {"sigma_os": sigma_os, "sigma_n": noise["input_noise"], "sigma_i": sigma_i}}
     (folder / "model_figures.json").write_text(json.dumps(figures, indent=1) + "\n")
-    parameters = derive(figures)
-    if t_decide > 0:
-        print(f"i_decide_ua = {-parameters.c_rbl * parameters.e_zero / t_decide * 1e6:.4f}")
-    report(parameters, code, found["margins"])
+    report(derive(figures), code, found["margins"])
 
 
 def derive(figures):
-    """The model's parameters from the figures of the bench's decks."""
+    """The model's parameters from the figures of the bench's block runs.
+
+    The read port gives C_RBL, the leakage and the read current against RBL's and RWL's level; the
+    idle column gives the bitline with no cell reading; the timing deck gives t_read, t_leak and VREF
+    at sense time. The '0' level at sense time comes from the read port's law on those, and i_read is
+    its current averaged over the swing. The amplifier decks give each side's decision against the
+    level that they were driven to, and the '1' read's kick.
+    """
     vdd, code, settled = figures["vdd"], figures["code"], figures["settled"]
-    port, timing, decision, spread = (figures[name] for name in ("read_port", "timing", "decision", "spread"))
-    c_rbl = port["capacitance"]["farads"][-1]
+    port, bitline, timing, amplifier, spread = (figures[name] for name in
+                                                ("read_port", "bitline", "timing", "amplifier", "spread"))
+    law = (port["current"]["rbl"], port["current"]["rwl"], port["current"]["amps"])
+    capacitance = (port["capacitance"]["rbl"], port["capacitance"]["farads"])
+    c_rbl = float(np.interp(vdd, *capacitance))
     i_leak = port["i_leak"]
-    v_rbl0 = decision["v_rbl0"]
-    i_read = c_rbl * (vdd - v_rbl0) / timing["t_read"]
-    k_kick = decision["kick_drop"] - model.LEAKING_CELLS * i_leak / c_rbl * decision["kick_span"]
-    vref_zero, vref_one = decision["vref_zero"], decision["vref_one"]
-    edge_zero = vref_zero - decision["margin_zero"]
-    e_zero = edge_zero - v_rbl0
+    k_pre = bitline["one"] - vdd
+
+    # the '0' bitline at sense time, and the current that takes it there
+    rwl = (bitline["rwl"]["time"], bitline["rwl"]["volts"])
+    idle = (bitline["idle"]["time"], bitline["idle"]["volts"])
+    v_rbl0 = model.bitline([0.0, bitline["sense"]], idle, rwl, law, capacitance)[-1]
+    i_read = c_rbl * (vdd + k_pre - v_rbl0) / timing["t_read"]
+
+    # each side's decision against the level its amplifier deck was driven to
+    one, zero = amplifier["one"], amplifier["zero"]
+    vref_zero = timing["vref_zero"]
     k_ref = settled[code] - vref_zero
-    # the '1' read's reference differs from the '0' read's; its edge is referred to the model's
-    sag_one = vref_zero - vref_one
-    v_rbl1 = vdd - model.LEAKING_CELLS * i_leak * timing["t_leak"] / c_rbl
-    edge_one = vref_one + decision["margin_one"] + sag_one
-    e_one = v_rbl1 - k_kick - edge_one
+    k_kick = one["kick_drop"] - model.LEAKING_CELLS * i_leak / c_rbl * one["kick_span"]
+    e_zero = (vref_zero - zero["margin"]) - zero["level"]
+    # the '1' read's reference lies apart from the '0' read's, on which the model's is taken, so its
+    # edge is referred to the model's reference
+    e_one = one["level"] - k_kick - (vref_zero + one["margin"])
     return model.Parameters(
         vdd=vdd, c_rbl=c_rbl, i_read=i_read, i_leak=i_leak, t_read=timing["t_read"], t_leak=timing["t_leak"],
-        k_kick=k_kick, k_ref=k_ref, sigma_os=spread["sigma_os"], sigma_n=spread["sigma_n"],
+        k_pre=k_pre, k_kick=k_kick, k_ref=k_ref, sigma_os=spread["sigma_os"], sigma_n=spread["sigma_n"],
         sigma_i=spread["sigma_i"], e_zero=e_zero, e_one=e_one, ratios=tuple(level / vdd for level in settled),
-        t_decide=decision["t_decide"])
+        t_decide=zero["t_decide"])
 
 
 def copy_offsets(values, vdd):
@@ -447,6 +533,7 @@ def report(parameters, code, margins):
     print(f"i_leak_na = {p.i_leak * 1e9:.5f}")
     print(f"t_read_ns = {p.t_read * 1e9:.4f}")
     print(f"t_leak_ns = {p.t_leak * 1e9:.4f}")
+    print(f"k_pre_mv = {p.k_pre * 1e3:.3f}")
     print(f"k_kick_mv = {p.k_kick * 1e3:.3f}")
     print(f"k_ref_mv = {p.k_ref * 1e3:.3f}")
     print(f"sigma_os_mv = {p.sigma_os * 1e3:.3f}")

@@ -205,11 +205,12 @@ SLICE_PINS = ["en", "we", "a0", "a1", "a2", "a3", "d0"]
 
 
 def deck(header, netlist, cycles, pattern, code, vdd, vref, saves, measures, reference="VREF", shift=False,
-         nodesets=()):
+         nodesets=(), extra=()):
     """A slice deck: header, cells, stimulus and a transient that ends once the last read has latched.
 
     The transient starts from an operating point that holds the initial conditions, so every
     device's charge, and the reference behind the SAs' isolating resistors, starts settled.
+    extra holds further element lines, such as a source that holds a net.
     """
     stop = stimulus.rise_ns(len(cycles) - 1) + SETTLE_NS
     extracted = sim.column_extracted(netlist)
@@ -218,7 +219,7 @@ def deck(header, netlist, cycles, pattern, code, vdd, vref, saves, measures, ref
              *sim.level_includes(netlist, "gulf_column"), *load_amplifiers(netlist), *slice_decoder(netlist, rows),
              "vdd VDD 0 dc {vdd}"]
     lines += circuit(pattern, vdd, vref, reference, shift, extracted, "gulf_rowdec_slice")
-    lines += latch_ics(pattern, cycles, vdd, extracted) + flop_ics(cycles, vdd) + list(nodesets)
+    lines += latch_ics(pattern, cycles, vdd, extracted) + flop_ics(cycles, vdd) + list(nodesets) + list(extra)
     if reference != "VREF":
         lines.append(f"voffset {reference} VREF dc 0")
     lines += stimulus.sources(cycles, vdd, SLICE_PINS)
@@ -778,7 +779,7 @@ def branch_deck(header, netlist, code, vdd, read, source):
     return "\n".join(lines) + "\n"
 
 
-def margin_search(stop, vdd, bit, estimate, source="voffset"):
+def margin_search(stop, vdd, bit, estimate, source="voffset", resolution=MARGIN_RESOLUTION):
     """The control block that searches the offset source, each step a transient judged at its end."""
     sign = 1 if bit else -1
 
@@ -802,7 +803,7 @@ def margin_search(stop, vdd, bit, estimate, source="voffset"):
             control += fixed_step if step == 0 else ["if $wrong > 0", *fixed_step, "else",
                                                      f"echo margin_step{step} = done", "end"]
             continue
-        control += ["let width = $high - $low", f"if width > {MARGIN_RESOLUTION:.5f}",
+        control += ["let width = $high - $low", f"if width > {resolution:.5f}",
                     "if $wrong > 0", "let middle = ($low + $high) / 2",
                     "else", f"let middle = $low + {2 * MARGIN_BRACKET:.5f}", "end",
                     "set middlev = $&middle", *measure,

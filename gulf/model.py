@@ -2,6 +2,8 @@
 import math
 from dataclasses import dataclass, fields
 
+import numpy as np
+
 WORD_BITS = 16
 LEAKING_CELLS = 15
 CODES = 8
@@ -24,15 +26,18 @@ class Parameters:
     current averaged over the bitline's swing up to sense time, i_leak the
     current one unselected cell leaks onto a high RBL. t_read runs from the
     read wordline's 50% point, and t_leak from the release of precharge, to
-    SAE's 50% point. k_ref is how far VREF sits below its settled level at sense
-    time, where the amplifiers' inputs have followed their falling bitlines. k_kick is the amplifier's own
-    kick on a '1' read, RBL's drop less INI's, from sense time to the decision.
-    e_one is how far below the kicked '1' level the amplifier places its
-    decision (its offset there). e_zero is how far above the '0' level at
-    sense time it places the '0' decision: the '0' bitline keeps falling while
-    the amplifier decides, so e_zero is the fall over the decision time t_decide
-    (negative), and the '0' read's own kick is inside it. ratios holds r(code),
-    the reference's settled level over VDD for codes 0 to 7. sigma_n is an
+    SAE's 50% point. k_pre is how far RBL sits above VDD at sense time with no
+    cell reading, from the precharge's release and the wordline's edge. k_ref
+    is how far VREF sits below its settled level at sense time, where the
+    amplifiers' inputs have followed their falling bitlines. k_kick is the
+    amplifier's own kick on a '1' read, RBL's drop less INI's, from sense time
+    to the decision. e_one is how far below the kicked '1' level the amplifier
+    places its decision (its offset there). e_zero is how far above the '0'
+    level at sense time it places the '0' decision: the '0' bitline keeps
+    falling while the amplifier decides, so e_zero is negative where that fall
+    sets the decision, over the decision time t_decide, and positive where the
+    bitline ends below the input pair's range. ratios holds r(code), the
+    reference's settled level over VDD for codes 0 to 7. sigma_n is an
     estimate from .noise, since ngspice's devices are silent in a transient.
     """
 
@@ -42,6 +47,7 @@ class Parameters:
     i_leak: float
     t_read: float
     t_leak: float
+    k_pre: float
     k_kick: float
     k_ref: float
     sigma_os: float
@@ -76,8 +82,8 @@ def levels(p, code):
     """V_rbl0, V_rbl1 and V_ref at sense time."""
     if code not in range(CODES):
         raise ModelError(f"no code {code}")
-    v_rbl0 = p.vdd - p.i_read * p.t_read / p.c_rbl
-    v_rbl1 = p.vdd - LEAKING_CELLS * p.i_leak * p.t_leak / p.c_rbl
+    v_rbl0 = p.vdd + p.k_pre - p.i_read * p.t_read / p.c_rbl
+    v_rbl1 = p.vdd + p.k_pre - LEAKING_CELLS * p.i_leak * p.t_leak / p.c_rbl
     v_ref = p.vdd * p.ratios[code] - p.k_ref
     return v_rbl0, v_rbl1, v_ref
 
@@ -88,12 +94,65 @@ def decision_levels(p, code):
     return v_rbl0 + p.e_zero, v_rbl1 - p.k_kick - p.e_one
 
 
-def zero_shift(c_rbl, i_decide, t_decide):
-    """e_zero: the '0' bitline's fall over the decision time."""
-    if not c_rbl > 0 or not i_decide >= 0 or not t_decide >= 0:
-        raise ModelError(f"fall over the decision time needs c_rbl > 0, i_decide >= 0 and t_decide >= 0, "
-                         f"not {c_rbl!r}, {i_decide!r}, {t_decide!r}")
-    return -i_decide * t_decide / c_rbl
+def read_current(law, rbl, rwl):
+    """I(V_RBL, V_RWL) from the read port's DC law, bilinear between its levels.
+
+    law is (RBL levels, RWL levels, currents), currents[j][i] at RWL level j and RBL level i. Outside
+    the levels the nearest level is taken.
+    """
+    rbl_levels, rwl_levels, currents = law
+    rows = [np.interp(rbl, rbl_levels, row) for row in currents]
+    return float(np.interp(rwl, rwl_levels, rows))
+
+
+def check_law(law, capacitance):
+    """The read port's law and RBL's capacitance, as arrays; garbled figures raise."""
+    rbl_levels, rwl_levels, currents = (np.asarray(part, dtype=float) for part in law)
+    levels, farads = (np.asarray(part, dtype=float) for part in capacitance)
+    for name, axis in (("RBL levels", rbl_levels), ("RWL levels", rwl_levels), ("capacitance levels", levels)):
+        if axis.ndim != 1 or len(axis) < 2 or not np.all(np.isfinite(axis)) or not np.all(np.diff(axis) > 0):
+            raise ModelError(f"{name} must be two or more rising numbers: {axis!r}")
+    if currents.shape != (len(rwl_levels), len(rbl_levels)) or not np.all(np.isfinite(currents)):
+        raise ModelError(f"read currents must be finite, one row of {len(rbl_levels)} a RWL level, "
+                         f"not of shape {currents.shape}")
+    if farads.shape != levels.shape or not np.all(np.isfinite(farads)) or not np.all(farads > 0):
+        raise ModelError(f"capacitance must be a positive number at each of its levels: {farads!r}")
+    return (rbl_levels, rwl_levels, currents), (levels, farads)
+
+
+def bitline(times, idle, rwl, law, capacitance, step=1e-12):
+    """The '0' read's RBL at the times given, from C(V) dV/dt = C(V) dV_idle/dt - I(V, V_RWL).
+
+    idle is RBL in the same cycle with no cell reading, which carries the precharge's release and
+    the wordline's coupling, and rwl the read wordline; both are (times, volts) knots. law is the
+    read port's DC current (see read_current) and capacitance RBL's (levels, farads). The bitline
+    starts on idle at the first time and is stepped by the midpoint rule.
+    """
+    law, (levels, farads) = check_law(law, capacitance)
+    times = np.asarray(times, dtype=float)
+    idle_times, idle_volts = (np.asarray(part, dtype=float) for part in idle)
+    rwl_times, rwl_volts = (np.asarray(part, dtype=float) for part in rwl)
+    for name, knots in (("idle", idle_times), ("rwl", rwl_times)):
+        if len(knots) < 2 or not np.all(np.diff(knots) > 0) or knots[0] > times[0] or knots[-1] < times[-1]:
+            raise ModelError(f"{name} knots must rise in time and span {times[0]:.4e} to {times[-1]:.4e} s")
+    if len(times) < 2 or not np.all(np.diff(times) >= 0) or not step > 0:
+        raise ModelError("bitline times must rise, with a positive step")
+
+    def slope(time, volts):
+        charge = np.interp(volts, levels, farads)
+        idle_slope = (np.interp(time + step / 2, idle_times, idle_volts)
+                      - np.interp(time - step / 2, idle_times, idle_volts)) / step
+        return idle_slope - read_current(law, volts, np.interp(time, rwl_times, rwl_volts)) / charge
+
+    count = max(int(np.ceil((times[-1] - times[0]) / step)), 1)
+    grid = np.linspace(times[0], times[-1], count + 1)
+    volts = np.empty_like(grid)
+    volts[0] = np.interp(times[0], idle_times, idle_volts)
+    width = grid[1] - grid[0]
+    for index in range(count):
+        half = volts[index] + slope(grid[index], volts[index]) * width / 2
+        volts[index + 1] = volts[index] + slope(grid[index] + width / 2, half) * width
+    return np.interp(times, grid, volts)
 
 
 def windows(p, code):

@@ -11,9 +11,11 @@ SUPPLIES = [0.8, 1.0]
 NAME = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$", re.M)
 # printed name, unit factor, parameter
 PRINTED = [("c_rbl_ff", 1e-15, "c_rbl"), ("i_read_ua", 1e-6, "i_read"), ("i_leak_na", 1e-9, "i_leak"),
-           ("t_read_ns", 1e-9, "t_read"), ("t_leak_ns", 1e-9, "t_leak"), ("k_kick_mv", 1e-3, "k_kick"),
+           ("t_read_ns", 1e-9, "t_read"), ("t_leak_ns", 1e-9, "t_leak"), ("k_pre_mv", 1e-3, "k_pre"),
+           ("k_kick_mv", 1e-3, "k_kick"),
            ("k_ref_mv", 1e-3, "k_ref"), ("sigma_os_mv", 1e-3, "sigma_os"), ("sigma_n_mv", 1e-3, "sigma_n"),
-           ("sigma_i_na", 1e-9, "sigma_i"), ("e_zero_mv", 1e-3, "e_zero"), ("e_one_mv", 1e-3, "e_one")]
+           ("sigma_i_na", 1e-9, "sigma_i"), ("e_zero_mv", 1e-3, "e_zero"), ("e_one_mv", 1e-3, "e_one"),
+           ("t_decide_ns", 1e-9, "t_decide")]
 
 
 class SweepError(RuntimeError):

@@ -8,7 +8,7 @@ import os
 import numpy as np
 import pytest
 
-from waveforms import table  # noqa: E402
+from waveforms import slice_cells, table  # noqa: E402
 from gulf import model, sim
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -16,7 +16,7 @@ NS = 1e-9
 
 # 20 uA for 1 ns on 50 fF takes 0.4 V off RBL by sense time, and 0.25 ns more of it 0.1 V by the '0'
 # decision; code 4 of r(k) = (2 + k)/10 is 0.48 V at 0.8 V
-KNOWN = dict(vdd=0.8, c_rbl=50e-15, i_read=20e-6, i_leak=1e-9, t_read=1e-9, t_leak=2e-9, k_kick=0.01,
+KNOWN = dict(vdd=0.8, c_rbl=50e-15, i_read=20e-6, i_leak=1e-9, t_read=1e-9, t_leak=2e-9, k_pre=0.0, k_kick=0.01,
              k_ref=0.02, sigma_os=0.004, sigma_n=0.003, sigma_i=1e-6, e_zero=-0.1, e_one=0.005,
              ratios=tuple((2 + code) / 10 for code in range(8)), t_decide=0.25e-9)
 
@@ -58,22 +58,17 @@ def test_windows_known_answer_and_sides():
     assert w_low == pytest.approx(0.16, abs=1e-9)
 
 
-def test_zero_shift_is_the_fall_over_the_decision_time():
-    # 20 uA for 0.25 ns on 50 fF
-    assert model.zero_shift(50e-15, 20e-6, 0.25e-9) == pytest.approx(-0.1, abs=1e-12)
-    assert model.zero_shift(50e-15, 20e-6, 0.0) == 0.0
+def test_precharge_step_raises_both_bitlines_alike():
+    v_rbl0, v_rbl1, v_ref = model.levels(parameters(k_pre=0.012), 4)
+    assert v_rbl0 == pytest.approx(0.412, abs=1e-9)
+    assert v_rbl1 == pytest.approx(0.8114, abs=1e-9)
+    assert v_ref == pytest.approx(0.46, abs=1e-9)
+    # the windows widen on the '1' side and narrow on the '0' side by the step
+    assert model.windows(parameters(k_pre=0.012), 4) == pytest.approx((0.3364, 0.148), abs=1e-9)
 
 
-@pytest.mark.parametrize("c_rbl, i_decide, t_decide", [(0.0, 20e-6, 1e-9), (50e-15, -1e-6, 1e-9),
-                                                       (50e-15, 20e-6, -1e-9), (50e-15, float("nan"), 1e-9)])
-def test_zero_shift_garbled_fails(c_rbl, i_decide, t_decide):
-    with pytest.raises(model.ModelError):
-        model.zero_shift(c_rbl, i_decide, t_decide)
-
-
-def test_longer_decision_widens_the_low_window():
-    shift = model.zero_shift(50e-15, 20e-6, 0.5e-9)
-    assert model.windows(parameters(e_zero=shift), 4)[1] == pytest.approx(0.26, abs=1e-9)
+def test_lower_zero_decision_widens_the_low_window():
+    assert model.windows(parameters(e_zero=-0.2), 4)[1] == pytest.approx(0.26, abs=1e-9)
 
 
 def test_sigma_known_answer_each_side():
@@ -172,6 +167,72 @@ def test_garbled_transistor_window_fails():
         model.agreement(parameters(), 4, float("nan"), 0.04)
 
 
+# --- the '0' bitline from the read port's law ---------------------------------------
+
+LEVELS = [0.0, 0.4, 0.9]
+GATES = [0.0, 0.8]
+FLAT = ([0.0, 2 * NS], [0.8, 0.8])
+WORDLINE_UP = ([0.0, 2 * NS], [0.8, 0.8])
+
+
+def law(on_amps, off_amps=0.0, slope=0.0):
+    """A read port law: off_amps with the wordline low, on_amps plus slope * V_RBL with it high."""
+    return (LEVELS, GATES, [[off_amps] * 3, [on_amps + slope * level for level in LEVELS]])
+
+
+def capacitance(farads=50e-15):
+    return ([0.0, 0.9], [farads, farads])
+
+
+def test_read_current_bilinear_known_answer():
+    # halfway up the wordline and at 0.2 V: half of 20 uA + 5 uA/V * 0.2 V
+    assert model.read_current(law(20e-6, slope=5e-6), 0.2, 0.4) == pytest.approx(10.5e-6, rel=1e-9)
+    # outside the levels the nearest is taken
+    assert model.read_current(law(20e-6, slope=5e-6), 1.2, 0.9) == pytest.approx(24.5e-6, rel=1e-9)
+
+
+def test_bitline_falls_linearly_with_a_current_that_holds():
+    # 20 uA on 50 fF: 0.4 V a nanosecond
+    volts = model.bitline([0.0, 0.5 * NS, 1.0 * NS], FLAT, WORDLINE_UP, law(20e-6), capacitance())
+    assert volts == pytest.approx([0.8, 0.6, 0.4], abs=1e-6)
+
+
+def test_bitline_decays_with_a_current_that_follows_it():
+    # I = 20 uA/V * V on 50 fF: a time constant of 2.5 ns
+    volts = model.bitline([0.0, 1.0 * NS, 2.0 * NS], FLAT, WORDLINE_UP, law(0.0, slope=20e-6), capacitance())
+    assert volts == pytest.approx([0.8, 0.8 * math.exp(-0.4), 0.8 * math.exp(-0.8)], rel=1e-5)
+
+
+def test_bitline_waits_for_its_wordline_and_follows_the_idle_wave():
+    # the wordline rises at 1 ns; before it the bitline follows the idle wave's 10 mV rise
+    wordline = ([0.0, 1.0 * NS, 1.001 * NS, 2 * NS], [0.0, 0.0, 0.8, 0.8])
+    idle = ([0.0, 1.0 * NS, 2 * NS], [0.8, 0.81, 0.81])
+    volts = model.bitline([0.0, 1.0 * NS, 1.5 * NS], idle, wordline, law(20e-6), capacitance())
+    assert volts == pytest.approx([0.8, 0.81, 0.61], abs=1e-3)
+
+
+def test_bitline_twice_the_capacitance_falls_half_as_far():
+    volts = model.bitline([0.0, 1.0 * NS], FLAT, WORDLINE_UP, law(20e-6), capacitance(100e-15))
+    assert volts[-1] == pytest.approx(0.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["shape", "capacitance", "span", "nan", "levels"])
+def test_bitline_garbled_figures_fail(garble):
+    port, farads, idle, times = law(20e-6), capacitance(), FLAT, [0.0, 1.0 * NS]
+    if garble == "shape":
+        port = (LEVELS, GATES, [[0.0] * 2, [1e-6] * 2])
+    elif garble == "capacitance":
+        farads = ([0.0, 0.9], [50e-15, -1e-15])
+    elif garble == "span":
+        times = [0.0, 3.0 * NS]
+    elif garble == "nan":
+        port = (LEVELS, GATES, [[0.0] * 3, [1e-6, float("nan"), 1e-6]])
+    else:
+        port = ([0.4, 0.0, 0.9], GATES, port[2])
+    with pytest.raises(model.ModelError):
+        model.bitline(times, idle, WORDLINE_UP, port, farads)
+
+
 # --- parameters from the bench's deck figures -----------------------------------------
 
 # the figures of a model bench run at tt, 0.8 V, code 3
@@ -198,9 +259,11 @@ def test_windows_move_with_the_read_port_figures(name):
     base = bench.derive(figures)
     after = bench.derive(moved(figures, name))
 
-    # the amplifier's, the reference's and the timing's parameters stay where their decks put them
-    for kept in ("e_zero", "e_one", "k_kick", "k_ref", "t_read", "t_leak", "ratios"):
+    # the amplifier's, the reference's and the timing's parameters stay where their decks put them; the
+    # '1' decision's kick and offset only in sum, since the leakage's share is taken out of the kick
+    for kept in ("e_zero", "k_ref", "t_read", "t_leak", "ratios"):
         assert getattr(after, kept) == pytest.approx(getattr(base, kept), abs=1e-12), kept
+    assert after.k_kick + after.e_one == pytest.approx(base.k_kick + base.e_one, abs=1e-12)
 
     # each window moves with its bitline's level at sense time
     (zero, one, _), (zero_after, one_after, _) = model.levels(base, code), model.levels(after, code)
@@ -303,15 +366,14 @@ def test_zero_decision_time_none_where_the_edge_lies_above_the_bitline(edge, exp
     assert bench.zero_decision_time(found, edge) == pytest.approx(expected_ns * NS, abs=1e-13)
 
 
-@pytest.mark.parametrize("rbl_drop, ini_drop, expected", [(0.04, 0.03, 0.008), (0.03, 0.04, -0.012)])
+@pytest.mark.parametrize("rbl_drop, ini_drop, expected", [(0.04, 0.03, 0.01), (0.03, 0.04, -0.01)])
 def test_differential_kick_both_orders(rbl_drop, ini_drop, expected):
     bench = load_bench()
     time = np.array([0.0, 1.0, 1.2, 2.0]) * NS
     found = {"time": time, "sense": 1.0 * NS, "decided": 1.2 * NS,
              "rbl": np.array([0.8, 0.8, 0.8 - rbl_drop, 0.8 - rbl_drop]),
              "ini": np.array([0.5, 0.5, 0.5 - ini_drop, 0.5 - ini_drop])}
-    # 10 mV/ns of leakage over 0.2 ns is 2 mV of RBL's drop
-    assert bench.differential_kick(found, 0.01e9) == pytest.approx(expected, abs=1e-12)
+    assert bench.differential_kick(found) == pytest.approx(expected, abs=1e-12)
 
 
 def test_replayed_knots_start_at_the_window():
@@ -324,30 +386,165 @@ def test_replayed_knots_start_at_the_window():
     assert np.interp(2.55 * NS, times, values) == pytest.approx(0.4, abs=1e-3)
 
 
-def test_reference_environment_is_the_string_and_the_other_amplifiers(tmp_path):
+def test_derived_windows_are_the_amplifier_margins_at_the_bench_figures():
     bench = load_bench()
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt gulf_sa INP INN SAE Q VDD VSS\nXRI INN INI VSS rhigh w=0.5u l=15.5u\n.ends gulf_sa\n")
-    port = {"r_thev": 5942.6, "c_hold": 67.55e-15}
-    lines = bench.reference_environment(str(netlist), 0.8, 7, 0.58, port)
-    assert "vthev TAP 0 dc 0.58000" in lines and "rthev TAP VREF 5942.60" in lines
-    assert "chold VREF 0 6.7550e-14" in lines
-    assert "xsaload RBLX VREF SAE QX VDD 0 gulf_sa_load" in lines
-    assert any(line.startswith(".subckt gulf_sa_load") for line in lines)
-    # only the row read drives the other columns' read stacks
-    reads = [line.split() for line in lines if line.startswith("xlread")]
-    assert len(reads) == 16
-    assert [words[2] for words in reads if words[2] != "0"] == ["RWL7"]
+    with open(FIGURES) as handle:
+        figures = json.load(handle)
+    # the amplifier decks were driven to the model's own levels, so its windows are their margins
+    w_high, w_low = model.windows(bench.derive(figures), figures["code"])
+    assert w_high == pytest.approx(figures["amplifier"]["one"]["margin"], abs=1e-9)
+    assert w_low == pytest.approx(figures["amplifier"]["zero"]["margin"], abs=1e-9)
 
 
-def test_decision_deck_replays_the_slice_with_breakpoints(tmp_path):
+@pytest.mark.parametrize("garble", ["margin", "law", "missing"])
+def test_derive_from_garbled_figures_fails(garble):
+    bench = load_bench()
+    with open(FIGURES) as handle:
+        figures = json.load(handle)
+    if garble == "margin":
+        figures["amplifier"]["zero"]["margin"] = float("nan")
+    elif garble == "law":
+        figures["read_port"]["current"]["amps"] = figures["read_port"]["current"]["amps"][1:]
+    else:
+        del figures["timing"]["t_read"]
+    with pytest.raises((model.ModelError, KeyError)):
+        bench.derive(figures)
+
+
+def law_log(vdd, farads=51e-15, leak=1.4e-11):
+    bench = load_bench()
+    lines = [f"i_leak = {leak}"] + [f"c_rbl{index} = {farads + index * 1e-16}" for index in range(len(bench.rbl_levels(vdd)))]
+    return "\n".join(lines) + "\n"
+
+
+def law_table(vdd, levels=None):
+    """A swept read port: 10 uA/V of RBL times RWL over VDD, flowing out of RBL into the source."""
+    bench = load_bench()
+    levels = bench.rbl_levels(vdd) if levels is None else levels
+    rows = [(rbl, -10e-6 * rbl * rwl / vdd) for rwl in bench.rwl_levels(vdd) for rbl in levels]
+    return ["v-sweep", "i(vrbl)"], np.array(rows)
+
+
+def test_read_port_known_answer():
+    bench = load_bench()
+    port = bench.read_port(law_log(0.8), law_table(0.8), 0.8)
+    assert port["i_leak"] == pytest.approx(1.4e-11)
+    assert port["capacitance"]["rbl"] == pytest.approx([0.05 * index for index in range(18)])
+    assert port["capacitance"]["farads"][2] == pytest.approx(51.2e-15)
+    # 10 uA/V at 0.6 V with the wordline at half VDD, with its sign turned
+    amps = port["current"]["amps"]
+    assert len(amps) == 21 and len(amps[0]) == 18
+    assert amps[10][12] == pytest.approx(3e-6, rel=1e-9)
+    law = (port["current"]["rbl"], port["current"]["rwl"], amps)
+    assert model.read_current(law, 0.6, 0.4) == pytest.approx(3e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["capacitance", "negative", "points", "levels"])
+def test_read_port_garbled_fails(garble):
+    bench = load_bench()
+    text, table_ = law_log(0.8), law_table(0.8)
+    if garble == "capacitance":
+        text = text.replace("c_rbl3 =", "c_rbl_three =")
+    elif garble == "negative":
+        text = text.replace("c_rbl3 = ", "c_rbl3 = -")
+    elif garble == "points":
+        table_ = (table_[0], table_[1][:-1])
+    else:
+        table_ = law_table(0.8, [0.04 * index for index in range(18)])
+    with pytest.raises(sim.SimulationError):
+        bench.read_port(text, table_, 0.8)
+
+
+def timing_waves(zero_rises=True):
+    """Two reads: row 8 from 10 ns, row 7 from 50 ns; precharge released 1.1 ns, the wordline 2.1 ns and
+    SAE 3.1 ns after each clock, SAE falling 9.1 ns after it; VREF 0.58 V, then 0.57 V."""
+    waves_ = {"v(sae)": [], "v(vref)": [(0.0, 0.58), (30 * NS, 0.58), (31 * NS, 0.57)], "v(pre_b)": [],
+              "v(rwl8)": [(0.0, 0.0)], "v(rwl7)": [(0.0, 0.0)]}
+    for clock, row in ((10.0, 8), (50.0, 7)):
+        waves_["v(pre_b)"] += [(clock * NS, 0.0), ((clock + 1.0) * NS, 0.0), ((clock + 1.2) * NS, 0.8),
+                               ((clock + 15) * NS, 0.8), ((clock + 15.2) * NS, 0.0)]
+        waves_["v(sae)"] += [(clock * NS, 0.0), ((clock + 3.0) * NS, 0.0), ((clock + 3.2) * NS, 0.8),
+                             ((clock + 9.0) * NS, 0.8), ((clock + 9.2) * NS, 0.0)]
+        if row == 8 or zero_rises:
+            waves_[f"v(rwl{row})"] += [((clock + 2.0) * NS, 0.0), ((clock + 2.2) * NS, 0.8),
+                                       ((clock + 9.0) * NS, 0.8), ((clock + 9.2) * NS, 0.0)]
+    return table(waves_, 90 * NS)
+
+
+def test_read_timing_known_instants():
+    bench = load_bench()
+    cycles = [bench.column_slice.Cycle(enable=True, row=8), bench.column_slice.Cycle(enable=True, row=7)]
+    found = bench.read_timing(timing_waves(), cycles, 0.8)
+    one, zero = found[1], found[0]
+    assert one["release"] == pytest.approx(11.1 * NS, abs=1e-13)
+    assert one["wordline"] == pytest.approx(12.1 * NS, abs=1e-13)
+    assert one["sense"] == pytest.approx(13.1 * NS, abs=1e-13)
+    # SAE through 2% of VDD, less 0.2 ns; through 10% on its way down, plus 0.1 ns
+    assert one["branch"] == pytest.approx((13.004 - 0.2) * NS, abs=1e-13)
+    assert one["decision"] == pytest.approx((19.18 + 0.1) * NS, abs=1e-13)
+    assert zero["sense"] == pytest.approx(53.1 * NS, abs=1e-13)
+    assert zero["wordline"] == pytest.approx(52.1 * NS, abs=1e-13)
+    assert (one["vref"], zero["vref"]) == pytest.approx((0.58, 0.57), abs=1e-12)
+
+
+def test_read_timing_without_a_wordline_edge_fails():
+    bench = load_bench()
+    cycles = [bench.column_slice.Cycle(enable=True, row=8), bench.column_slice.Cycle(enable=True, row=7)]
+    with pytest.raises(sim.SimulationError, match="RWL7"):
+        bench.read_timing(timing_waves(zero_rises=False), cycles, 0.8)
+
+
+def test_read_timing_missing_wave_fails():
+    bench = load_bench()
+    names, data = timing_waves()
+    keep = [index for index, name in enumerate(names) if name != "v(vref)"]
+    cycles = [bench.column_slice.Cycle(enable=True, row=8), bench.column_slice.Cycle(enable=True, row=7)]
+    with pytest.raises(sim.SimulationError):
+        bench.read_timing(([names[index] for index in keep], data[:, keep]), cycles, 0.8)
+
+
+def test_timing_deck_holds_rbl_at_vdd():
+    bench = load_bench()
+    cycles = bench.column_slice.read_cycles([8, 7])
+    deck = bench.timing_deck("* header", slice_cells(), cycles, 3, 0.8, 0.58, [])
+    assert "vhold xcol.rbl 0 dc 0.8" in deck
+    assert "wrdata model_timing.txt v(sae) v(vref) v(pre_b) v(rwl8) v(rwl7)" in deck
+
+
+def test_idle_deck_holds_every_cell_at_one_with_sae_low(tmp_path):
     bench = load_bench()
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt gulf_sa INP INN SAE Q VDD VSS\n.ends\n")
-    knots = {"SAE": ([0.0, 1e-9, 1.1e-9], [0.0, 0.0, 0.8])}
-    deck = bench.decision_deck("* header", str(netlist), 0.8, {row: 0 for row in range(16)}, 7, knots, [],
-                               2e-9, 0, 0.05)
-    assert "vreplay_SAE SAE_replay 0 pwl(0.00000n 0.00000 1.00000n 0.00000 1.10000n 0.80000)" in deck
+    deck = bench.idle_deck("* header", str(netlist), 0.8, 0.58, {"PRE_B": ([0.0, 1e-9], [0.0, 0.8])}, 64e-9)
+    words = next(line for line in deck.splitlines() if line.startswith("xcol ")).split()
+    assert words[17:33] == ["0"] * 7 + ["RWL7", "RWL8"] + ["0"] * 7
+    assert words[33:38] == ["PRE_B", "0", "0", "0", "VREFC"]
+    assert all(f".ic v(xcol.xc{row}.q)=0.8 v(xcol.xc{row}.qb)=0.0" in deck for row in range(16))
+    assert "vreplay_PRE_B PRE_B_replay 0 pwl(0.00000n 0.00000 1.00000n 0.80000)" in deck
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+def test_amplifier_deck_reads_no_cell(tmp_path, bit):
+    bench = load_bench()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt gulf_sa INP INN SAE Q VDD VSS\n.ends\n")
+    law = ([0.0, 0.4, 0.8], [0.0, 1e-5, 2e-5]) if bit == 0 else None
+    knots = {"SAE": ([0.0, 1e-9], [0.0, 0.8]), "VREF": ([0.0, 1e-9], [0.58, 0.58])}
+    deck = bench.amplifier_deck("* header", str(netlist), 0.8, bit, 0.4628, law, knots, 6e-9, 0.27)
+    words = next(line for line in deck.splitlines() if line.startswith("xcol ")).split()
+    assert words[1:33] == ["0"] * 32
+    assert words[33:39] == ["VDD", "0", "0", "SAE", "VSENSE", "Q"]
+    assert ".ic v(xcol.rbl)=0.46280 v(xcol.wbl)=0.8 v(xcol.wblb)=0.8" in deck
+    assert f".ic v(xcol.xsa.qi)={(1 - bit) * 0.8} v(xcol.xsa.qbi)={bit * 0.8}" in deck
+    reads = [line for line in deck.splitlines() if line.startswith("bread")]
+    if bit == 0:
+        assert reads == ["bread xcol.rbl 0 i = pwl(v(xcol.rbl), 0.0000, 0.00000e+00, 0.4000, 1.00000e-05, "
+                         "0.8000, 2.00000e-05)"]
+    else:
+        assert reads == []
+    # the search resolves to a millivolt, four times finer than the slice's
+    assert "if width > 0.00100" in deck
+    assert "wrdata model_amplifier_%d.txt" % bit in deck
 
 
 def test_offset_deck_puts_each_input_on_the_column_capacitance():

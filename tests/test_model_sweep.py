@@ -9,6 +9,7 @@ i_read_ua = 20.0000
 i_leak_na = 1.00000
 t_read_ns = 1.0000
 t_leak_ns = 2.0000
+k_pre_mv = 5.000
 k_kick_mv = 10.000
 k_ref_mv = 20.000
 sigma_os_mv = 4.000
@@ -16,6 +17,7 @@ sigma_n_mv = 3.0000
 sigma_i_na = 1000.000
 """ + "".join(f"ratio_code{code} = {(2 + code) / 10:.6f}\n" for code in range(8)) + """e_zero_mv = 30.000
 e_one_mv = 5.000
+t_decide_ns = 0.2500
 window_error_mv = 12.000
 """
 
@@ -26,8 +28,10 @@ def test_parameters_read_back_in_si_units():
     assert p.c_rbl == pytest.approx(50e-15)
     assert p.i_leak == pytest.approx(1e-9)
     assert p.k_ref == pytest.approx(0.02)
-    # the '1' kick of 10 mV counts on the '1' side only: W_low = 0.6 * 0.8 - 0.02 - (0.4 + 0.03) = 0.03 V
-    assert model.windows(p, 4) == pytest.approx((0.3244, 0.03), abs=1e-9)
+    assert p.t_decide == pytest.approx(0.25e-9)
+    # the '1' kick of 10 mV counts on the '1' side only, and the 5 mV precharge step raises both levels:
+    # W_low = 0.6 * 0.8 - 0.02 - (0.405 + 0.03) = 0.025 V
+    assert model.windows(p, 4) == pytest.approx((0.3294, 0.025), abs=1e-9)
 
 
 def test_missing_parameter_fails():
