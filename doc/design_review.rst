@@ -593,3 +593,26 @@ StrongARM of its own. Its findings, and what was done with them, follow.
        2026-12-26, commit 4f191b4): 2.8 to 3.3% short at 0.8 V and 1.9 to
        2.1% at 1.0 V. The window and gap rows take the reference at each
        read's own supply and corner, so this shift is inside them.
+
+Review of the landed stage 4 and 5 circuit
+------------------------------------------
+
+Commit 50644f5 was read with a fresh-clone CI run of it. The findings taken
+into the design so far follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV20
+     - i_read, e_zero and e_one came from a deck that replayed the compared
+       read, so the model's windows were its margins whatever C_RBL, I_read
+       or I_leak.
+     - high
+     - Every parameter from block runs without that read.
+     - pytest moving them; model_window (README)

@@ -373,8 +373,9 @@ edge follows the die. It is listed in signoff/pending (trim_sense_edge).
 
 The model bench (benches/model.py) compares the model's W_high and W_low at
 the trimmed code with the margins of a transistor read of the same slice at
-tt. The model_window row asks for 10 mV on each side. It is missed after four
-attempts, all run with `signoff sim` on the schematic at tt on 2026-12-26.
+tt. The model_window row asks for 10 mV on each side. The first series below
+missed it after four attempts, all run with `signoff sim` on the schematic at
+tt on 2026-12-26.
 
 **Attempt 1: the equations as planned.** With V_RBL0 and V_RBL1 from the read
 current, leakage, t_read, t_leak and C_RBL, and the kicks taken at the
@@ -438,6 +439,31 @@ series started again with that circuit.
   that came before, so the transistor '0' margin is slightly optimistic
   against a fixed offset. With the margin searches at 4 mV resolution
   (commit 76ad995) the error is 3.75 mV at both supplies.
+
+**The model's windows were the decision decks' margins.** From the second
+series on, the bench set i_read from the '0' level of a one-column decision
+deck, which replayed the slice's read, and e_zero and e_one from that deck's
+margins. Through the model's equations W_low and W_high then came back as
+those margins whatever C_RBL, I_read or I_leak were, so model_window (3.8 and
+7.5 mV on the extracted column) compared one transistor deck with another.
+A pytest case that moves C_RBL, the read current and the leakage showed it:
+the windows did not move. Fix: every parameter from block runs that hold no
+read of the compared slice (the read port's DC law and capacitance, a timing
+deck with RBL held at VDD, the column with no cell reading, and the drawn
+amplifier on a bitline that the model drives). A third series started there.
+
+- A first cut put the schematic amplifier on a capacitor equal to the
+  bitline's, with SAE and VREF from the slice. It decided 23 mV ('1') and
+  60 mV ('0') away from the slice's margins at tt, 0.8 V, because the drawn
+  amplifier's extracted wiring slows its latch: at the offsets where the
+  slice's '0' read flips, its outputs had barely moved 1.3 ns after SAE,
+  while the schematic one's had fallen to 0.6 V. The amplifier decks now use
+  the drawn column's own amplifier with every wordline low.
+- Attempt 1 met the row: 4.13 mV at 0.8 V and 5.68 mV at 1.0 V (tt, signoff
+  sim, 2026-12-28, commit 0f6bb89). The model's '0' level at sense time lies
+  3.5 and 7.2 mV above the slice's, which takes most of the '0' side's error.
+  The gap opens while the wordline rises (13 mV by its 97% point at 1.0 V):
+  there the read draws more current than the read port's DC law gives.
 
 **The narrow-pair fault stopped the model bench.** With the input pair typed
 0.3 um wide, 6 of 16 offset copies lay beyond the offset deck's 40 mV and
