@@ -616,3 +616,9 @@ into the design so far follow.
      - high
      - Every parameter from block runs without that read.
      - pytest moving them; model_window (README)
+   * - RV22
+     - The datasheet gave a 6.9 ns read, leakage alone whenever EN is low,
+       and margins at the decision as read windows at sense time.
+     - medium
+     - Corrected to the final run's figures and wording.
+     - the datasheet read against that run

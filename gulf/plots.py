@@ -314,7 +314,7 @@ def plot_window(run, out, label):
     figures, samples, temperatures = window_figures(run)
     cold = ", ".join(f"{temperature:g}" for temperature in sorted(set(temperatures.values())))
     figure, panels = new_figure(
-        "Read window after trim, mean - 3 sigma of the samples",
+        "Margin at the decision after trim, mean - 3 sigma of the samples",
         f"{label}: window runs, {samples['window_high']} samples at 85 C, "
         f"{samples['window_high_cold']} at the cold corners. Made by gulf/plots.py", panels=2)
     positions = {corner: index for index, corner in enumerate(CORNERS)}
@@ -339,7 +339,7 @@ def plot_window(run, out, label):
         axes.set_xlim(-0.6, len(CORNERS) - 0.4)
         axes.set_ylim(0, 1.4 * max(figures.values()))
         axes.grid(axis="y", alpha=0.3)
-    panels[0].set_ylabel("Read window (mV)")
+    panels[0].set_ylabel("Margin at the decision (mV)")
     panels[0].legend(fontsize=7, loc="upper center", ncols=2)
     save(figure, out, "window.png")
 

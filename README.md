@@ -111,7 +111,10 @@ and within 3 ps at ff_hot, 1.0 V (doc/review.md, Runs named above). Every
 window sample read right, and the trim found every code passing and took
 code 3 on every sample. The '0' bitline lay at least 153 mV under the
 amplifier's reference input at SAE's 50% point (sf_cold, 0.8 V, 85 C) and
-the '1' bitline at least 223 mV above it. The column's own configuration
+the '1' bitline at least 223 mV above it. The window rows are margins at the
+amplifier's decision, which the still-falling '0' bitline widens, so the
+read window at sense time is smaller, and below the reference it is at most
+the '0' gap row's figure less the sense offset. The column's own configuration
 passed DRC, LVS and its write and read bench at tt, ss_cold and ff_hot.
 
 ## Run times

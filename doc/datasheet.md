@@ -2,7 +2,7 @@
 
 Gulf is a 16-word by 16-bit static RAM hard macro for always-on logic, on IHP
 SG13G2 with sg13_lv MOS only. It runs from one supply of 0.8 to 1.0 V over
-0 to 85 C, with a 40 ns cycle, and reads in 6.9 ns or less at 0.8 V. Its
+0 to 85 C, with a 40 ns cycle, and reads in 8.63 ns or less at 0.8 V. Its
 cells are 8T: a write port, and a decoupled single-ended read port that never
 disturbs the stored value. Each column senses its read bitline with a
 StrongARM sense amplifier against one shared reference, which an rppd
@@ -51,7 +51,9 @@ never sees its wordline high with both write bitlines at VDD.
            |<-t_access->|
 ```
 
-When EN is low the macro draws only leakage. EN may fall with CLK stopped:
+When EN is low and CLK is stopped, the macro draws only leakage. A running
+CLK still switches the clock buffers and the input flops, and the macro then
+draws far more than the standby current. EN may fall with CLK stopped:
 the reference switches off at once unless an access is still running, and
 turns on again when EN rises, t_wake before the first read.
 
@@ -72,10 +74,10 @@ sample.
 | Pattern written and read, typical | 0 bits | 0 | | tt, 0.8 V | CI 2644bd2 |
 | Pattern written and read, every corner | 0 bits | 0 in 10 runs | | every corner at 0.8 and 1.0 V | CI 2644bd2 |
 | Read access, 0.8 V | at most 15 ns | 8.63 ns | 6.37 ns | ss_cold | CI 2644bd2 |
-| Read window above the reference, 85 C | at least 50 mV | 192 mV | 142 mV | ff_hot, 0.8 V, 20 samples | CI 2644bd2 |
-| Read window below the reference, 85 C | at least 50 mV | 215 mV | 165 mV | ss_cold, 0.8 V, 20 samples | CI 2644bd2 |
-| Read window above the reference, 0 C | at least 50 mV | 200 mV | 150 mV | sf_cold, 0.8 V, 10 samples | CI 2644bd2 |
-| Read window below the reference, 0 C | at least 50 mV | 142 mV | 92 mV | ss_cold, 0.8 V, 10 samples | CI 2644bd2 |
+| Margin at the decision, above the reference, 85 C | at least 50 mV | 192 mV | 142 mV | ff_hot, 0.8 V, 20 samples | CI 2644bd2 |
+| Margin at the decision, below the reference, 85 C | at least 50 mV | 215 mV | 165 mV | ss_cold, 0.8 V, 20 samples | CI 2644bd2 |
+| Margin at the decision, above the reference, 0 C | at least 50 mV | 200 mV | 150 mV | sf_cold, 0.8 V, 10 samples | CI 2644bd2 |
+| Margin at the decision, below the reference, 0 C | at least 50 mV | 142 mV | 92 mV | ss_cold, 0.8 V, 10 samples | CI 2644bd2 |
 | '1' bitline above the amplifier's reference at sense, 85 C | at least 50 mV | 223 mV | 173 mV | ff_hot, 0.8 V, least of 20 | CI 2644bd2 |
 | Amplifier's reference above the '0' bitline at sense, 85 C | at least 50 mV | 153 mV | 103 mV | sf_cold, 0.8 V, least of 20 | CI 2644bd2 |
 | '1' gap at sense, 0 C | at least 50 mV | 227 mV | 177 mV | sf_cold, 0.8 V, least of 10 | CI 2644bd2 |
@@ -87,7 +89,7 @@ sample.
 | WINM, typical mean | at least 0 uA | 12.6 uA | 12.6 uA | tt, 0.8 V | CI 2644bd2 |
 | Read current noise margin, RINM (stretch) | at least 0 uA | 6.70 uA | 6.70 uA | ss_cold, 0.8 V, 40 samples | CI 2644bd2 |
 | RINM, typical mean (stretch) | at least 0 uA | 18.1 uA | 18.1 uA | tt, 0.8 V | CI 2644bd2 |
-| Standby current | at most 100 nA | 38.4 nA | 61.6 nA | tt, 0.8 V, 27 C | CI 2644bd2 |
+| Standby current | at most 100 nA | 38.4 nA | 61.6 nA | tt, 0.8 V, 27 C, CLK stopped | CI 2644bd2 |
 | Retention through standby and wake | 0 bits | 0 | | every corner | CI 2644bd2 |
 | Wake, EN rise to the amplifier's reference within 2 mV | at most 80 ns | 63.1 ns | 16.9 ns | ss_cold | CI 2644bd2 |
 | Wordline low before PRE_B falls | at least 0 ns | 0.380 ns | 0.380 ns | ff_hot, 1.0 V, least of 10 runs | CI 2644bd2 |
@@ -100,6 +102,11 @@ sample.
 | Trim FSM setup slack, 5% derate | at least 0 ns | 5.30 ns | 5.30 ns | slow Liberty, 10 ns clock | CI 2644bd2 |
 | Trim FSM hold slack, 5% derate | at least 0 ns | 0.187 ns | 0.187 ns | fast Liberty | CI 2644bd2 |
 | Column alone, both values in two rows | 0 bits | 0 | | tt, ss_cold, ff_hot, extracted | column |
+
+The margin rows are taken at the amplifier's decision, and the '0' bitline
+widens them as it keeps falling. The read window at sense time is smaller.
+Below the reference it is at most the '0' gap row's figure less the sense
+offset.
 
 The trim passes every code at every corner, so it stores code 3 on every die
 (0.577 V at tt, 0.8 V, 85 C); the figures above are for that code. The model's
@@ -119,8 +126,8 @@ write curve crosses zero once, so the write wins.
 
 ![N-curves](ncurves.png)
 
-The read window on each side of the trimmed reference at every corner, both
-supplies, 85 C and 0 C (CI 2644bd2).
+The margin at the decision on each side of the trimmed reference at every
+corner, both supplies, 85 C and 0 C (CI 2644bd2).
 
 ![Read window](window.png)
 
