@@ -22,6 +22,17 @@ class SweepError(RuntimeError):
     """A model run whose parameters cannot be read."""
 
 
+def transistor_windows(log_text):
+    """The slice's margins at the trimmed code, in mV, that the model bench compares the model with."""
+    found = dict(NAME.findall(log_text))
+    try:
+        return float(found["transistor_high_mv"]), float(found["transistor_low_mv"])
+    except KeyError as error:
+        raise SweepError(f"not in the log: {error.args[0]}") from None
+    except ValueError:
+        raise SweepError("unreadable transistor window") from None
+
+
 def parameters(log_text, vdd):
     """Model parameters and the trimmed code from one model bench log."""
     found = {}
@@ -56,6 +67,7 @@ def rows(root):
                 if not log.exists():
                     raise SweepError(f"no run at {corner}, {vdd} V ({log})")
                 p, trimmed = parameters(log.read_text(), vdd)
+                transistor = transistor_windows(log.read_text())
             except (SweepError, model.ModelError) as error:
                 table.append({"corner": corner, "vdd": vdd, "code": "", "failure": str(error)})
                 continue
@@ -64,7 +76,7 @@ def rows(root):
                 table.append({"corner": corner, "vdd": vdd, "code": code, "trimmed": code == trimmed,
                               "w_high_mv": w_high * 1e3, "w_low_mv": w_low * 1e3, "sigma_mv": model.sigma(p) * 1e3,
                               "p_bit": model.bit_failure(p, code), "p_word": model.word_failure(p, code),
-                              "failure": ""})
+                              "transistor": transistor if code == trimmed else None, "failure": ""})
     return table
 
 
@@ -72,9 +84,11 @@ def write(table, csv_path, markdown_path, label):
     lines = ["corner,vdd,code,w_high_mv,w_low_mv,sigma_mv,p_bit,p_word"]
     text = [f"# Model sweep\n\nMade by gulf/model_sweep.py from {label}. Windows are the model's W_high and "
             "W_low at the decision; P is the model's bit and word failure probability. The trimmed code of "
-            "each run is marked with an asterisk.\n",
-            "| corner | VDD (V) | code | W_high (mV) | W_low (mV) | sigma (mV) | P_bit | P_word |",
-            "|---|---|---|---|---|---|---|---|"]
+            "each run is marked with an asterisk, and beside it are the margins of the transistor read of "
+            "the same slice that the model bench compares the model's windows with.\n",
+            "| corner | VDD (V) | code | W_high (mV) | W_low (mV) | sigma (mV) | P_bit | P_word | "
+            "transistors, high and low (mV) |",
+            "|---|---|---|---|---|---|---|---|---|"]
     failures = []
     for row in table:
         if row["failure"]:
@@ -83,8 +97,10 @@ def write(table, csv_path, markdown_path, label):
         lines.append(f"{row['corner']},{row['vdd']},{row['code']},{row['w_high_mv']:.2f},{row['w_low_mv']:.2f},"
                      f"{row['sigma_mv']:.3f},{row['p_bit']:.4e},{row['p_word']:.4e}")
         mark = "*" if row["trimmed"] else ""
+        transistor = "" if row["transistor"] is None else "{:.1f}, {:.1f}".format(*row["transistor"])
         text.append(f"| {row['corner']} | {row['vdd']} | {row['code']}{mark} | {row['w_high_mv']:.1f} | "
-                    f"{row['w_low_mv']:.1f} | {row['sigma_mv']:.1f} | {row['p_bit']:.2e} | {row['p_word']:.2e} |")
+                    f"{row['w_low_mv']:.1f} | {row['sigma_mv']:.1f} | {row['p_bit']:.2e} | {row['p_word']:.2e} | "
+                    f"{transistor} |")
     text.append("\n## Runs that failed\n")
     text += failures or ["None."]
     Path(csv_path).write_text("\n".join(lines) + "\n")

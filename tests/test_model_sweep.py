@@ -18,6 +18,8 @@ sigma_i_na = 1000.000
 """ + "".join(f"ratio_code{code} = {(2 + code) / 10:.6f}\n" for code in range(8)) + """e_zero_mv = 30.000
 e_one_mv = 5.000
 t_decide_ns = 0.2500
+transistor_high_mv = 320.000
+transistor_low_mv = 40.000
 window_error_mv = 12.000
 """
 
@@ -56,3 +58,23 @@ def test_failed_run_is_listed(tmp_path):
     failures = model_sweep.write(table, tmp_path / "sweep.csv", tmp_path / "sweep.md", "a test")
     assert len(failures) == 9
     assert (tmp_path / "sweep.csv").read_text().count("\n") == 9
+
+
+def test_transistor_windows_beside_the_trimmed_code_only(tmp_path):
+    log = model_sweep.run_log(tmp_path, "tt", 0.8)
+    log.parent.mkdir(parents=True)
+    log.write_text(LOG)
+    done = [row for row in model_sweep.rows(tmp_path) if not row["failure"]]
+    assert [row["transistor"] for row in done if row["trimmed"]] == [(320.0, 40.0)]
+    assert all(row["transistor"] is None for row in done if not row["trimmed"])
+    model_sweep.write(model_sweep.rows(tmp_path), tmp_path / "sweep.csv", tmp_path / "sweep.md", "a test")
+    assert "| tt | 0.8 | 4* | 329.4 | 25.0 | " in (tmp_path / "sweep.md").read_text()
+    assert "| 320.0, 40.0 |" in (tmp_path / "sweep.md").read_text()
+
+
+def test_run_without_its_transistor_window_is_listed(tmp_path):
+    log = model_sweep.run_log(tmp_path, "tt", 0.8)
+    log.parent.mkdir(parents=True)
+    log.write_text(LOG.replace("transistor_low_mv = 40.000\n", ""))
+    failed = [row for row in model_sweep.rows(tmp_path) if row["corner"] == "tt" and row["vdd"] == 0.8]
+    assert len(failed) == 1 and "transistor_low_mv" in failed[0]["failure"]
