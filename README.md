@@ -55,7 +55,7 @@ path, so the string switches off when EN falls even with CLK stopped.
 
 ## Results
 
-Figures from the fresh-clone run of `.ci/run` on 2026-12-27 at commit 2644bd2
+Figures from the fresh-clone run of `.ci/run` on 2026-12-28 at commit 2004df3
 (`signoff run` of signoff/gulf.toml and signoff/gulf_column.toml, both
 SIGNOFF PASS). Every whole-circuit row ran on the drawn column, extracted
 with wire capacitance, in all 16 places of the macro or in the one column of a
@@ -80,7 +80,7 @@ documents, plots and the pending list's wording only.
 | Stretch: read current noise margin, mean - 3 sigma of 40 seeds, 0.8 V | at least 0 | 6.7004 | uA | ss_cold vdd=0.8, 3sigma of 40 samples | 6.7004 | 31.705 | met (stretch) | schematic cell |
 | Stretch: read current noise margin, typical mean of 40 seeds, 0.8 V | at least 0 | 18.055 | uA | tt vdd=0.8, mean of 40 samples | 18.055 | 18.055 | met (stretch) | schematic cell |
 | Standby supply current, reference and sense amplifiers off | at most 100 | 38.37 | nA | tt temp=27 vdd=0.8 | 38.37 | 38.37 | met | extracted column, schematic periphery |
-| Model against transistors: read window at typical, each side | at most 10 | 7.5 | mV | tt vdd=1.0 | 3.784 | 7.5 | met | model against the extracted column |
+| Model against transistors: read window at typical, each side | at most 10 | 5.681 | mV | tt vdd=1.0 | 4.131 | 5.681 | met | model from block runs against the extracted column |
 | Trim FSM: self-checking bench failures against the reference model | at most 0 | 0 | cases | tt | 0 | 0 | met | logic and routed FSM |
 | Trim FSM: unknown output bits after reset, in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met | logic and routed FSM |
 | Trim FSM through the kit's OpenROAD flow: routing violations | at most 0 | 0 | violations | tt | 0 | 0 | met | logic and routed FSM |
@@ -117,39 +117,42 @@ read window at sense time is smaller, and below the reference it is at most
 the '0' gap row's figure less the sense offset. The column's own configuration
 passed DRC, LVS and its write and read bench at tt, ss_cold and ff_hot.
 
+The read-error model takes every parameter from block runs that hold no read
+of the slice it is compared with (benches/model.py): the drawn column's read
+port (read current against the bitline's and the wordline's level, RBL's
+capacitance at each level, one cell's leakage), a timing run of the slice
+with RBL held at VDD, the column with no cell reading, the drawn column's own
+amplifier deciding a bitline that the model drives, and the reference's
+settled levels. Its windows came within 4.13 mV of the slice's margins at
+tt, 0.8 V, and 5.68 mV at 1.0 V, and within 6 mV at every corner and supply
+in the model sweep (doc/model_sweep.md).
+
 ## Run times
 
 Measured in that run, on this 8-core machine with nothing else running:
-80 min of wall time for `make test` (4,854 s, 80.9 min, for the whole
-`.ci/run`) and 609 CPU-minutes of user time. Each bench's time is the sum
+66 min of wall time for `make test` (3,992 s, 66.5 min, for the whole
+`.ci/run`) and 496 CPU-minutes of user time. Each bench's time is the sum
 over its runs, from each run folder's first to last file, eight runs at a
 time:
 
 | Item | Runs | Each | Sum |
 |---|---|---|---|
-| macro bench | 10 | 25.2 to 28.4 min | 269 min |
-| window bench | 250 | 1.03 min (median), 0.7 to 1.7 | 272 min |
-| standby bench | 6 | 8.4 to 9.4 min | 53 min |
-| model bench | 2 | 2.6 min | 5 min |
-| N-curve deck | 200 | 1.8 s | 6 min |
-| planted faults | 3 | | 3.1 min of wall time |
-| signoff/gulf_column.toml | 1 | | 33 s of wall time |
-| pytest | 477 cases | | 30 s |
+| macro bench | 10 | 18.7 to 23.4 min | 217 min |
+| window bench | 250 | 0.84 min (median), 0.52 to 1.25 | 208 min |
+| standby bench | 6 | 9.0 to 9.8 min | 57 min |
+| model bench | 2 | 2.9 min | 6 min |
+| N-curve deck | 200 | 1.8 s | 5 min |
+| planted faults | 3 | | 2.6 min of wall time |
+| signoff/gulf_column.toml | 1 | | 40 s, the sum of its checks |
+| pytest | 502 cases | | 33 s |
 
-The run is over the 60 min aimed at, and over the 80 min allowed after three
-attempts by 0.9 min (signoff/pending, ci_time). This machine's speed varies
-between runs: the same macro decks took 213 CPU-minutes in the run of commit
-1a6e9c0, which passed in 62 min, and 269 here.
-
-Since the run of commit dd67e97 the model's offset deck halves each
-amplifier copy's own bracket instead of stepping all 16 together (model
-runs 10 to 5 CPU-minutes), and the offset sigma moved from 7.211 to
-7.293 mV, each copy within the search's 1.9 mV resolution. Every other
-worst, least and greatest figure came out as in that run. Commit 1a6e9c0
-also replayed the margin decks without breakpoints, which stopped a margin
-search in a later run and was withdrawn (doc/failures.md, CI time).
-The levers measured, and those not taken with their reasons, are in
-doc/failures.md, under CI time.
+The run is over the 60 min aimed at (signoff/pending, ci_time). Simulation
+speed varies between runs and machines: the same macro decks took 269
+CPU-minutes in the run of commit 2644bd2, which took 80.9 min, and 217 here.
+The model bench's block runs cost about 0.4 min a run more than the decision
+decks that they replace (signoff sim at tt, 0.8 V, 2.4 against 2.0 min on
+this machine). Every worst, least and greatest figure came out as in that
+run, but for the model's window agreement.
 
 ## Using it
 

@@ -15,7 +15,7 @@ table gives the CI run of commit 36d8002, on the extracted column.
 | DR1 write margins with the write port off | pytest curve shapes; row winm at every corner | rvnm met, 315 mV at fs_hot; winm met, 4.82 uA at ss_cold; winm_ratio 0.38 (CI) |
 | DR2 wordline end, precharge and WEN on one edge | rows interlock_precharge and interlock_write_enable | both rows met in all ten macro runs, least 0.41 ns to PRE_B and 0.35 ns to WEN at ff_hot, 1.0 V; the fs_hot, 1.0 V run, which had stopped in ngspice until CLK became a PWL, gave 0.57 and 0.50 ns (CI) |
 | DR3 read-current spread absorbed by the trim | window bench: trim on rows 0 and 15, margins on rows 7 and 8 | every sample reads right; window_high met, 209 mV at sf_cold, 0.8 V; window_low met, 211 mV at ff_hot, 1.0 V (mean - 3 sigma of 20, CI) |
-| DR4 one sense time in the model | row model_window | missed after four attempts: 39.5 mV at 0.8 V and 18.6 mV at 1.0 V, tt (model bench, 2026-12-26); pending |
+| DR4 one sense time in the model | row model_window | met with every parameter from block runs that hold no read of the compared slice: 4.13 mV at 0.8 V and 5.68 mV at 1.0 V, tt (CI 2004df3); 3.0 to 5.9 mV at every corner and supply (model sweep at commit 0f6bb89) |
 | DR5 end crossings decided by sub-pA currents | N-curve sweep from -0.1 V to VDD + 0.1 V at both cold corners | rvnm met, 315 mV at fs_hot; winm met, 4.82 uA at ss_cold; winm_ratio 0.38 (CI) |
 | DR6 EN not captured | standby bench, row retention | retention met, 0 bits at every corner, with a row written and read back to back in both words and WE high with new data on every EN-low edge (CI) |
 | DR7 trim midpoint a step off, gaps accepted | trim rule in gulf/column_slice.py with its pytest cases; trim FSM bench | the cases pass; the FSM bench's 20 hand-typed cases pass (trim_bench_failures 0), and the planted midpoint_rounded_up fault gives 10 failures (trim bench, 2026-12-26) |
