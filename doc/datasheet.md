@@ -134,7 +134,7 @@ write curve crosses zero once, so the write wins.
 The margin at the decision on each side of the trimmed reference at every
 corner, both supplies, 85 C and 0 C (CI 2004df3).
 
-![Read window](window.png)
+![Margin at the decision](window.png)
 
 Read access over the corners at 0.8 and 1.0 V (CI 2004df3).
 
